@@ -1,0 +1,3 @@
+* outbuf: PLACEHOLDER, not designed yet (ports as in the plan)
+.subckt outbuf in out vdd vss
+.ends outbuf
