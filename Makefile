@@ -1,0 +1,26 @@
+# Jolt-Replica: the two set-up commands of the README, and one bench at one corner.
+#   make loop                      the whole transistor loop at typical, locked, and its plots
+#   make test                      the whole sign-off (signoff run); ends SIGNOFF OPEN or PASS
+#   make sim BENCH=vco CORNER=tt   one bench at one corner while designing
+CONFIG := signoff/jolt.toml
+BENCH ?= vco
+CORNER ?= tt
+SIM := build/signoff/jolt.sim
+
+.PHONY: loop test sim plots tuning
+
+loop:
+	signoff sim $(CONFIG) loop --corner tt
+	python3 model/plot_lock.py $(SIM).loop/spec/loop/tt docs/plots/lock_tt.png
+
+tuning:
+	signoff sim $(CONFIG) vco --corner tt
+	python3 benches/plot_tuning.py $(SIM).vco/spec/vco/tt/tuning.csv docs/plots/tuning_tt.png
+
+plots: loop tuning
+
+test:
+	signoff run $(CONFIG)
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
