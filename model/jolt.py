@@ -14,7 +14,7 @@ Bench loop (issue: whole loop on first-cut transistors, build step 7), at the co
 The model part (bench `model`: block measurements, loop model, noise budget, phase-step comparison)
 is not built yet; its rows are on signoff/pending.
 """
-import math
+import re
 import sys
 from pathlib import Path
 
@@ -28,9 +28,15 @@ FREF = 50e6            # reference, Hz
 N = 20                 # divide ratio of the loop run (p = 4)
 COUNT_CYCLES = 32      # reference cycles in one count window of the band search
 WINDOW = 40            # reference cycles judged at the end of the loop run
-T_LOOP = 6e-6          # loop run length, s: lock within about 3 us at typical, then the window
-T_BAND = 300e-9        # one band measurement with vctrl held, s
+T_LOOP = 3.0e-6        # loop run length, s: hold until T_HOLD, acquisition, then the 40-cycle window
+T_BAND_START = 250e-9  # band search: start-up wait before the first step, s (bias starts in 0.15 us)
+T_STEP = 60e-9         # one search step, s: the oscillator settles after a band change, then
+T_STEP_WAIT = 30e-9    # 10 periods are timed from T_STEP_WAIT into the step
+T_HOLD = 0.4e-6        # start-up wait with vctrl held at vmid before the loop is closed, s
 MAX_STEP = 20e-12      # 50 time points a cycle at 1 GHz
+# reltol 2e-3: the step is then bound by MAX_STEP (about 20 ps) rather than by truncation error
+# (12 ps at the default 1e-3), which halves the run; trap integration as the plan asks
+OPTIONS = "method=trap reltol=2e-3"
 VMID = 0.75            # planned hold level for the search; the bias block makes the real one
 # Pump current code by band (4-bit, Icp = code x 5 uA). First cut: 40 uA for every band; the
 # fixed table that takes out Kvco's band dependence comes with the loop model.
@@ -41,8 +47,13 @@ def bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
 
 
-def pll_deck(code, icp, hold, t_stop, record):
-    """Deck body: the whole loop (spice/jolt_pll.spice) with the bench's sources."""
+def pll_deck(code, icp, t_stop, record):
+    """Deck body: the whole loop (spice/jolt_pll.spice) with the bench's sources.
+
+    As the sequencer does it: power-up with en high and vctrl held at vmid by the pump's hold
+    driver (hold = 01) while bias, replica and regulator start, then the hold is released at
+    T_HOLD and the loop acquires from the preset band.
+    """
     p = N - 16
     src = ["vdd vdd 0 {vdd}",
            "* reference of the plan: 0 to 1.8 V, 50 MHz, 500 ps edges, behind 50 Ohm and 1 pF",
@@ -54,41 +65,97 @@ def pll_deck(code, icp, hold, t_stop, record):
     ctl.update({f"b{i}": v for i, v in enumerate(bits(code, 5))})
     ctl.update({f"icp{i}": v for i, v in enumerate(bits(icp, 4))})
     ctl.update({f"p{i}": v for i, v in enumerate(bits(p, 4))})
-    ctl.update({"hold0": hold & 1, "hold1": hold >> 1, "en": 1})
+    ctl.update({"hold1": 0, "en": 1})
     src += [f"v{k} {k} 0 {'{vdd}' if v else 0}" for k, v in ctl.items()]
+    src += [f"vhold0 hold0 0 pwl(0 {{vdd}} {T_HOLD:.4g} {{vdd}} {T_HOLD + 1e-9:.4g} 0)"]
     src += ["xpll ref_in clk_out ref_clk fb below above b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3",
             "+ p0 p1 p2 p3 hold0 hold1 en vdd 0 jolt_pll",
             "* the core clock load",
             "cload clk_out 0 200f",
-            f".ic v(xpll.vctrl)={VMID} v(xpll.xlpf.nz)={VMID}",
-            ".options method=trap",
+            "* power-up from rest (uic): the supply node and both filter nodes start where a",
+            "* settled filter at vmid puts them (the filter is returned to vdd)",
+            f".ic v(vdd)={{vdd}} v(xpll.vctrl)={VMID} v(xpll.xlpf.nz)={VMID}",
+            f".options {OPTIONS}",
             f".tran 5p {t_stop:.4g} 0 {MAX_STEP:.3g} uic"]
     return "\n".join(src + record)
 
 
-def band_frequency(corner, code):
-    """clk_out frequency with vctrl held at vmid by the hold driver, at band `code` (Hz)."""
-    t0 = T_BAND - 120e-9
-    # 50 output periods, from the first rising edge after t0
-    rec = [f".meas tran tpa when v(clk_out)={{vdd/2}} rise=1 td={t0:.4g}",
-           f".meas tran tpb when v(clk_out)={{vdd/2}} rise=51 td={t0:.4g}"]
-    v = spice.run(corner, f"band{code:02d}", pll_deck(code, ICP_TABLE[code], 1, T_BAND, rec),
-                  parents=("divider", "pll"), want=["tpa", "tpb"])
-    return 50.0 / (v["tpb"] - v["tpa"])
-
-
 def band_search(corner):
-    """The plan's binary search; returns (code, {code: frequency})."""
-    seen = {}
-    code = 0
-    for b in range(4, -1, -1):
-        trial = code | (1 << b)
-        seen[trial] = band_frequency(corner, trial)
-        count = math.floor(COUNT_CYCLES * seen[trial] / (N * FREF))
-        print(f"search: code {trial:2d}  f {seen[trial] / 1e9:.4f} GHz  count {count}", file=sys.stderr)
-        if count >= COUNT_CYCLES:
-            code = trial
-    return code, seen
+    """The plan's binary band search, in one run; returns (code, [(trial, frequency), ...]).
+
+    vctrl is held at the bias block's own vmid. The search holds it there through the pump's hold
+    driver, which the hold bench shows within 10 mV of the level; here an ideal follower stands
+    in for it, so that the search costs one run of the oscillator with its real loads (the output
+    buffer into 200 fF, the divider's clock input, the same wire load as in jolt_pll) and not
+    runs of the whole loop. After a start-up wait, each step sets the trial code, waits
+    T_STEP_WAIT, and takes the output frequency over 10 periods; its count in a 32-cycle reference
+    window is floor(32 f / (N fref)), and the bit is kept (slower) while the count is 32 or more.
+    A sixth step measures the final code.
+    """
+    ctl = {f"p{i}": v for i, v in enumerate(bits(N - 16, 4))}
+    src = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}"]
+    src += [f"v{k} {k} 0 {'{vdd}' if v else 0}" for k, v in ctl.items()]
+    src += [f"vb{i} b{i} 0 0" for i in range(5)]
+    src += ["xbias en irefcp ivco irefrep irefldo vmid vfast vslow vlo vhi vdd 0 bias",
+            "* vctrl held at vmid (stands in for the hold driver)",
+            "evctrl vctrl 0 vmid 0 1",
+            "xvco vctrl ivco b0 b1 b2 b3 b4 en vco_out vdd 0 vco",
+            "xout vco_out clk_out vdd 0 outbuf",
+            "cload clk_out 0 200f",
+            "xdiv vco_out p0 p1 p2 p3 en irefrep irefldo fb vdiv vrep vdd 0 divider",
+            "* the same wire load as on vco_out in spice/jolt_pll.spice",
+            "cw_vco vco_out 0 15f",
+            ".ic v(vdd)={vdd}",
+            f".options {OPTIONS}",
+            f".tran 5p {T_BAND_START + 6 * T_STEP:.4g} 0 {MAX_STEP:.3g} uic",
+            ".control",
+            "* successive approximation: stop, measure, set the next trial, resume",
+            f"let vdd = {corner.vdd}",
+            "let code = 0",
+            "let bit = 16",
+            "let step = 0",
+            f"let tseg = {T_BAND_START:.4g}",
+            "stop when time > $&tseg",
+            "run",
+            "while step < 6",
+            "  if step < 5",
+            "    let trial = code + bit",
+            "  else",
+            "    let trial = code",
+            "  end",
+            "  let tb = trial"]
+    for i in range(5):
+        src += [f"  let q{i} = floor(tb / {2 ** i}) - 2 * floor(tb / {2 ** (i + 1)})",
+                f"  alter vb{i} dc = vdd * q{i}"]
+    src += [f"  let tseg = tseg + {T_STEP:.4g}",
+            f"  let tm = tseg - {T_STEP - T_STEP_WAIT:.4g}",
+            "  delete all",
+            "  stop when time > $&tseg",
+            "  resume",
+            f"  meas tran tpa when v(clk_out)={corner.vdd / 2:.4g} rise=1 td=$&tm",
+            f"  meas tran tpb when v(clk_out)={corner.vdd / 2:.4g} rise=11 td=$&tm",
+            "  let f = 10 / (tpb - tpa)",
+            f"  let cnt = floor({COUNT_CYCLES} * f / {N * FREF:.6g})",
+            "  echo \"sar: trial $&trial f $&f count $&cnt\"",
+            "  if step < 5",
+            f"    if cnt >= {COUNT_CYCLES}",
+            "      let code = trial",
+            "    end",
+            "  end",
+            "  let bit = floor(bit / 2)",
+            "  let step = step + 1",
+            "end",
+            "echo \"sar: code $&code\"",
+            ".endc"]
+    spice.run(corner, "search", "\n".join(src), parents=("divider",))
+    log = (corner.dir / "search" / "search.log").read_text()
+    steps = [(int(float(t)), float(f)) for t, f in re.findall(r"^sar: trial (\S+) f (\S+) count", log, re.M)]
+    final = re.findall(r"^sar: code (\S+)", log, re.M)
+    if len(steps) != 6 or len(final) != 1:
+        raise spice.SimError("band search: the run did not finish its six steps; see search.log")
+    for trial, f in steps:
+        print(f"search: code {trial:2d}  f {f / 1e9:.4f} GHz", file=sys.stderr)
+    return int(float(final[0])), steps
 
 
 def loop_run(corner, code):
@@ -99,7 +166,7 @@ def loop_run(corner, code):
            "run",
            "wrdata loop.dat v(ref_clk) v(fb) v(xpll.vctrl) v(clk_out)",
            ".endc"]
-    v = spice.run(corner, "loop", pll_deck(code, ICP_TABLE[code], 0, T_LOOP, rec),
+    v = spice.run(corner, "loop", pll_deck(code, ICP_TABLE[code], T_LOOP, rec),
                   parents=("divider", "pll"), want=["idd"])
     d = np.loadtxt(corner.dir / "loop" / "loop.dat")
     t, vref, vfb, vctrl, vout = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
@@ -117,12 +184,10 @@ def main(argv):
         print("usage: python3 model/jolt.py loop", file=sys.stderr)
         return 2
     corner = spice.Corner()
-    code, seen = band_search(corner)
+    code, steps = band_search(corner)
     spice.figure("band", code)
     spice.figure("icp_code", ICP_TABLE[code])
-    if code not in seen:
-        seen[code] = band_frequency(corner, code)
-    spice.figure("band_f_vmid_ghz", seen[code] / 1e9)
+    spice.figure("band_f_vmid_ghz", steps[-1][1] / 1e9)
     m = loop_run(corner, code)
     for k in ("locked", "vctrl_v", "phase_error_ps", "spur_dbc", "power_mw", "duty_pct",
               "ref_fb_spread_ps", "freq_error_ppm", "fout_ghz"):

@@ -1,0 +1,69 @@
+# Design failures met, with cause and fix
+
+One short note for each failure met while designing, newest blocks last. Figures name the bench and
+corner where they were seen.
+
+## bias
+- Amplifier headroom at ss_cold. With the reference diode moved to its zero-temperature-coefficient
+  density (Vgs about 0.95 V), the amplifier could not pull the PMOS gate line low enough at 1.71 V;
+  the levels came out 14% high. Fix: PMOS mirror at 0.25 uA per square and a wide input pair.
+- Core loop oscillation. The diode path feeds back positively and faster than the resistor path;
+  the loop crossed at 30 to 100 MHz. Fix (checked by a loop-gain analysis): 45 kOhm degeneration in
+  the amplifier and 3.2 pF on the gate line; it now crosses at 5 to 10 MHz with at least 53 degrees
+  of margin at every corner.
+- Slow start-up, 1.4 us at ss_hot: the amplifier was slew-limited and the start-up device let go
+  too early. Fix: four times the amplifier current at the same gain, a stronger start-up device
+  that lets go only once R1 carries current; 0.15 us now (bench bias).
+- Supply sensitivity of the port currents, 9%/V: the consumer's diode moves the port with the
+  supply. Fix: cascoded outputs and master; 0.2%/V now.
+- A resistor-free irefrep (an NMOS with its gate on a level) was worse than the 1/R copy: -24% at
+  ss_hot, +35% at ff_cold, and out of headroom at ss_cold, since the slow corners make the resistor
+  high and the MOS weak at once. Fix: kept irefrep as a 1/R copy (second review, case 2); the
+  spread it leaves in the divider delay is measured by the divider bench on the real bias.
+- Trapezoidal integration left about 1.5% alternating ripple in branch currents at steady state.
+  Fix: the bias bench reads means over 2 us.
+
+## vwin
+- Hysteresis came out 14 and 38 mV: a narrow PMOS carried three times its drawn current ratio,
+  and the bench ramp was too fast. Fix: a 1/25 switched current and a 4 mV/us ramp; 4.5 to 7.5 mV.
+
+## vco
+- Tuning PMOS off at ss_cold: in this kit pfet_01v8 needs Vsg of 0.9 to 1.15 V to conduct at
+  L >= 0.3 (0.86 V at L = 0.15, ss_cold), so at vctrl 1.10 V on 1.71 V (Vsg 0.61 V) it is off and
+  no degeneration can linearise it (finding R2). Fix: the tuner is a pfet_01v8_lvt with its body at
+  vdd; it still conducts at 1.10 V at ss_cold.
+- The tuner's source sits below the ring's supply node, so it cannot feed it directly; and a ring
+  PMOS at twice minimum length pushed that node past the mirrors' headroom at ss_cold. Fix: the
+  tuning current is folded through an NMOS mirror; ring PMOS at minimum length (NMOS stays at 0.3).
+- Kvco 25% off at ff_hot: at vlo the tuner went into triode against its NMOS diode. Fix: body at
+  vdd, a narrower tuner (10/0.35) and a weak-inversion NMOS diode; spread 12.5% there now.
+- Local Kvco wrong by up to 2x: slow poles in the tuning path (1.7 and 3 ns) corrupted the 25 mV
+  steps. Fix: smaller NMOS mirror and L = 0.25 on the PMOS copy (pole about 0.3 ns).
+- vmid coverage failed once at ss_cold (0.997 GHz at code 0) after a narrower tuner and a larger
+  fixed capacitor. Fix: fixed MIM reduced from 7.8 to 6.9 um a side; 1.099 GHz now.
+- Bench: a .meas whose crossing lies past the end of the run stops the bench. Fix: levels in
+  falling order, fastest last, and a 16 ns tail. Periods from trig/targ intervals, since `when`
+  results print only six digits.
+
+## divider (div_head, div_tail, replica, ldo, lvlup)
+- First cell miscounted: the mod input was sampled on the falling clock output, leaving one input
+  period for two flip-flop delays; N came out 10 at 1 GHz on 1.1 V and it failed above 1.4 GHz.
+  Fix: a retimed cell that samples where the cell's clock output rises and holds it one more
+  period: a whole output period, hold-safe by construction.
+- A clock buffer on vdiv was too slow (225 ps edges at 1.1 V), so cell 1 never toggled at 1.4 GHz.
+  Fix: cell 1 takes the 1.8 V clock directly.
+- Bench start-up took 400 ns: at the DC point the replica ring does not oscillate, so vdiv started
+  at 1.78 V, and the regulator cannot sink. Fix: initial conditions from a replica-only run, a
+  kick to start the ring.
+- The regulator rang at 11 MHz: 24 pF of decoupling put its output pole near 7 MHz at a 40 uA load,
+  below the loop's unity gain. Fix: 6 pF decoupling and a 2 pF Miller capacitor.
+- The rail stuck at vdd at ss_cold: with 2/0.5 PMOS loads the input pair left saturation; 4/0.15
+  loads gave too little gain (dropout 310 to 370 mV). Fix: 8/0.3 loads, bias diodes at L = 0.5.
+- Bench: the probe of cell 1's output is v(xdiv.out); the clamp deck once had ivco tied to vdd
+  (fclamp read 0.81 GHz). Fixed.
+
+## benches
+- A .meas that refers to another measure (at=, from= set by a measure) is refused in ngspice's hsa
+  compatibility mode. Fix: find ... when ... and fixed numeric windows.
+- .meas in an .op analysis is not supported by ngspice 45. Fix: a short .tran and find ... at=.
+- In batch mode a deck with a .control section runs no analysis until `run` is called in it.
