@@ -19,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import spice  # noqa: E402
 
 T_EN = 20e-9            # en rises here
-T_STOP = 3e-6           # long enough for the slowest node at the slowest corner, with margin
+T_STOP = 1.5e-6         # the slowest node settles in 0.3 us at tt; the row allows 1 us
 SETTLE_FRACTION = 0.01  # within 1% of the final value
 LEVELS = ["vmid", "vfast", "vslow", "vlo", "vhi"]
 

@@ -29,10 +29,10 @@ N = 20                 # divide ratio of the loop run (p = 4)
 COUNT_CYCLES = 32      # reference cycles in one count window of the band search
 WINDOW = 40            # reference cycles judged at the end of the loop run
 T_LOOP = 3.0e-6        # loop run length, s: hold until T_HOLD, acquisition, then the 40-cycle window
-T_BAND_START = 250e-9  # band search: start-up wait before the first step, s (bias starts in 0.15 us)
+T_BAND_START = 20e-9   # band search: from the DC point, the ring's start before the first step, s
 T_STEP = 60e-9         # one search step, s: the oscillator settles after a band change, then
 T_STEP_WAIT = 30e-9    # 10 periods are timed from T_STEP_WAIT into the step
-T_HOLD = 0.4e-6        # start-up wait with vctrl held at vmid before the loop is closed, s
+T_HOLD = 0.5e-6        # start-up wait with vctrl held at vmid before the loop is closed, s
 MAX_STEP = 20e-12      # 50 time points a cycle at 1 GHz
 # reltol 2e-3: the step is then bound by MAX_STEP (about 20 ps) rather than by truncation error
 # (12 ps at the default 1e-3), which halves the run; trap integration as the plan asks
@@ -85,12 +85,14 @@ def band_search(corner):
 
     vctrl is held at the bias block's own vmid. The search holds it there through the pump's hold
     driver, which the hold bench shows within 10 mV of the level; here an ideal follower stands
-    in for it, so that the search costs one run of the oscillator with its real loads (the output
-    buffer into 200 fF, the divider's clock input, the same wire load as in jolt_pll) and not
-    runs of the whole loop. After a start-up wait, each step sets the trial code, waits
-    T_STEP_WAIT, and takes the output frequency over 10 periods; its count in a 32-cycle reference
-    window is floor(32 f / (N fref)), and the bit is kept (slower) while the count is 32 or more.
-    A sixth step measures the final code.
+    in for it, so that the search costs one run of the oscillator and not runs of the whole loop.
+    The run starts from the DC point (bias settled) with one ring node pulled low so that the ring
+    starts at once. out drives the output buffer into 200 fF, the wire load of jolt_pll and the
+    divider's two fastest cells; these sit on an ideal rail at the typical vrep (bench divider)
+    because the regulated rail has no DC point: a load on out delays the level restorer but does
+    not set the ring's frequency. Each step sets the trial code, waits T_STEP_WAIT, and times 10
+    output periods; its count in a 32-cycle reference window is floor(32 f / (N fref)), and the bit
+    is kept (slower) while the count is 32 or more. A sixth step measures the final code.
     """
     ctl = {f"p{i}": v for i, v in enumerate(bits(N - 16, 4))}
     src = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}"]
@@ -102,15 +104,17 @@ def band_search(corner):
             "xvco vctrl ivco b0 b1 b2 b3 b4 en vco_out vdd 0 vco",
             "xout vco_out clk_out vdd 0 outbuf",
             "cload clk_out 0 200f",
-            "xdiv vco_out p0 p1 p2 p3 en irefrep irefldo fb vdiv vrep vdd 0 divider",
+            "* the divider's clock input: its two fastest cells on an ideal rail at the typical vrep",
+            "vrail vdiv 0 1.16",
+            "xhead vco_out p0 p1 mod2 ck2 dout vdiv 0 div_head",
+            "xtail ck2 p2 p3 mod2 vdiv 0 div_tail",
             "* the same wire load as on vco_out in spice/jolt_pll.spice",
             "cw_vco vco_out 0 15f",
-            ".ic v(vdd)={vdd}",
+            ".ic v(xvco.n1)=0",
             f".options {OPTIONS}",
-            f".tran 5p {T_BAND_START + 6 * T_STEP:.4g} 0 {MAX_STEP:.3g} uic",
+            f".tran 5p {T_BAND_START + 6 * T_STEP:.4g} 0 {MAX_STEP:.3g}",
             ".control",
             "* successive approximation: stop, measure, set the next trial, resume",
-            f"let vdd = {corner.vdd}",
             "let code = 0",
             "let bit = 16",
             "let step = 0",
@@ -126,7 +130,7 @@ def band_search(corner):
             "  let tb = trial"]
     for i in range(5):
         src += [f"  let q{i} = floor(tb / {2 ** i}) - 2 * floor(tb / {2 ** (i + 1)})",
-                f"  alter vb{i} dc = vdd * q{i}"]
+                f"  alter vb{i} dc = {corner.vdd} * q{i}"]
     src += [f"  let tseg = tseg + {T_STEP:.4g}",
             f"  let tm = tseg - {T_STEP - T_STEP_WAIT:.4g}",
             "  delete all",
@@ -147,7 +151,7 @@ def band_search(corner):
             "end",
             "echo \"sar: code $&code\"",
             ".endc"]
-    spice.run(corner, "search", "\n".join(src), parents=("divider",))
+    spice.run(corner, "search", "\n".join(src))
     log = (corner.dir / "search" / "search.log").read_text()
     steps = [(int(float(t)), float(f)) for t, f in re.findall(r"^sar: trial (\S+) f (\S+) count", log, re.M)]
     final = re.findall(r"^sar: code (\S+)", log, re.M)
