@@ -19,8 +19,10 @@ tuning:
 
 plots: loop tuning
 
+# signoff runs the corners of every bench side by side, one core each; each bench then runs at
+# most two ngspice processes at once (JOLT_JOBS), so the machine is not oversubscribed.
 test:
-	signoff run $(CONFIG)
+	JOLT_JOBS=2 signoff run $(CONFIG)
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -62,6 +62,38 @@ corner where they were seen.
 - Bench: the probe of cell 1's output is v(xdiv.out); the clamp deck once had ivco tied to vdd
   (fclamp read 0.81 GHz). Fixed.
 
+## refbuf, pfd, cp
+- Amplifier input range: long-channel pfet_01v8 needs Vsg of 1.1 to 1.27 V at ss_cold and nfet
+  needs Vgs 0.64 V, so neither pair alone covers vctrl 0.40 to 1.10 V at 1.71 V. Fix: the dummy
+  buffer and the hold amplifier use NMOS and PMOS pairs with tied outputs; the clamp a PMOS pair;
+  short-channel inputs.
+- The reference buffer's output was inverted (three inversions). Fix: one inverter less.
+- PFD master flipped at the clock edge: the slave's keeper, as strong as the forward gate,
+  overpowered the master. Fix: weak keepers (L = 0.6).
+- PFD rang and locked up when reset came while the clock was low: the weak keeper could not flip
+  the slave node within the pulse. Fix: reset also pulls the slave node high.
+- PFD reset pulse 390 to 520 ps. Fix: NAND plus one inverter, sized for 153 to 278 ps.
+- PFD flip-flop mis-set at ss_hot and ff_hot (bench pump, pol_ok = 0 there): charge on the slave
+  node flowed back through the clocked switch into the master's output. Fix: each side is now a
+  D-high flip-flop of two static NAND latches (an arm latch set while the clock is low and cleared
+  by reset, and the q latch), with nothing shared through a clocked switch; pol_ok = 1 at every
+  corner (bench pump).
+- The new PFD's overlap was 370 ps at tt: reset NAND, two inverters and four gates in the path.
+  Fix: the NAND drives rstb directly, the reset path is widened, the qb NAND is minimum size:
+  166 ps (ff_cold) to 276 ps (ss_hot).
+- The new PFD read -5 ns as +15 ns at tt and ff_cold: at the DC point it resolved with UP already
+  set, since q's holding pull-up was stronger than qb's. Fix: the skew reversed (0.42 and 1.26 um),
+  so power-up and the DC point leave both outputs low at every corner.
+- Clamp dip, still open: on a sustained UP at code 15 vctrl falls through 0.40 V at 25 to 40 mV/ns
+  and the clamp amplifier's output must first slew about 0.7 V, so vctrl dips to 0.14 to 0.19 V for
+  20 to 30 ns before settling at 0.382 to 0.393 V (bench pump). A clamp amplifier with about
+  100 uA idle and a pre-biased output, or a fast comparator gating UP, is the planned fix.
+- Mismatch 5.23% at ff_hot, still open: vfast is 0.409 V there, so the clamp already conducts at
+  the window point 0.40 V. Part of the same clamp redesign.
+- Hold amplifier offset of 34 mV at vfast: the output NMOS needed 0.96 V at the node where the PMOS
+  half balanced at 0.5 V. Fix: mirror diode at the output device's density, output NMOS 100 um,
+  longer NMOS-half load; at most 5.9 mV now (bench hold).
+
 ## benches
 - A .meas that refers to another measure (at=, from= set by a measure) is refused in ngspice's hsa
   compatibility mode. Fix: find ... when ... and fixed numeric windows.
