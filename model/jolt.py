@@ -28,11 +28,12 @@ FREF = 50e6            # reference, Hz
 N = 20                 # divide ratio of the loop run (p = 4)
 COUNT_CYCLES = 32      # reference cycles in one count window of the band search
 WINDOW = 40            # reference cycles judged at the end of the loop run
-T_LOOP = 3.0e-6        # loop run length, s: hold until T_HOLD, acquisition, then the 40-cycle window
+T_LOOP = 3.6e-6        # loop run length, s: acquisition from a band up to one step (2 to 6%) fast
+                       # takes about 2.7 us (behavioural loop, 3% offset), then the 40-cycle window
 T_BAND_START = 20e-9   # band search: from the DC point, the ring's start before the first step, s
 T_STEP = 60e-9         # one search step, s: the oscillator settles after a band change, then
 T_STEP_WAIT = 30e-9    # 10 periods are timed from T_STEP_WAIT into the step
-T_HOLD = 0.5e-6        # start-up wait with vctrl held at vmid before the loop is closed, s
+RAIL_IC = 1.16         # starting value of vrep and vdiv for the DC point (bench divider: 1.16 V at tt)
 MAX_STEP = 20e-12      # 50 time points a cycle at 1 GHz
 # reltol 2e-3: the step is then bound by MAX_STEP (about 20 ps) rather than by truncation error
 # (12 ps at the default 1e-3), which halves the run; trap integration as the plan asks
@@ -50,9 +51,11 @@ def bits(value, width):
 def pll_deck(code, icp, t_stop, record):
     """Deck body: the whole loop (spice/jolt_pll.spice) with the bench's sources.
 
-    As the sequencer does it: power-up with en high and vctrl held at vmid by the pump's hold
-    driver (hold = 01) while bias, replica and regulator start, then the hold is released at
-    T_HOLD and the loop acquires from the preset band.
+    The run starts from the DC operating point, as after the sequencer's start-up wait (bench
+    startup: bias, vrep and vdiv settle in 0.3 us at tt): both filter nodes at vmid, one node of
+    each ring held low so that the rings start at once, and the replica's and the regulator's
+    rails given a starting value (RAIL_IC) so that the DC point converges; the rails settle from
+    it within tens of ns. The hold is off (hold = 00): the loop acquires from the preset band.
     """
     p = N - 16
     src = ["vdd vdd 0 {vdd}",
@@ -65,18 +68,18 @@ def pll_deck(code, icp, t_stop, record):
     ctl.update({f"b{i}": v for i, v in enumerate(bits(code, 5))})
     ctl.update({f"icp{i}": v for i, v in enumerate(bits(icp, 4))})
     ctl.update({f"p{i}": v for i, v in enumerate(bits(p, 4))})
-    ctl.update({"hold1": 0, "en": 1})
+    ctl.update({"hold0": 0, "hold1": 0, "en": 1})
     src += [f"v{k} {k} 0 {'{vdd}' if v else 0}" for k, v in ctl.items()]
-    src += [f"vhold0 hold0 0 pwl(0 {{vdd}} {T_HOLD:.4g} {{vdd}} {T_HOLD + 1e-9:.4g} 0)"]
     src += ["xpll ref_in clk_out ref_clk fb below above b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3",
             "+ p0 p1 p2 p3 hold0 hold1 en vdd 0 jolt_pll",
             "* the core clock load",
             "cload clk_out 0 200f",
-            "* power-up from rest (uic): the supply node and both filter nodes start where a",
-            "* settled filter at vmid puts them (the filter is returned to vdd)",
-            f".ic v(vdd)={{vdd}} v(xpll.vctrl)={VMID} v(xpll.xlpf.nz)={VMID}",
+            "* DC start: filter at vmid, rings kicked, rails given a starting value",
+            f".ic v(xpll.vctrl)={VMID} v(xpll.xlpf.nz)={VMID} v(xpll.xvco.n1)=0",
+            f"+ v(xpll.xdiv.xrep.n1)=0 v(xpll.xdiv.xrep.n2)={RAIL_IC} v(xpll.xdiv.xrep.n3)=0",
+            f"+ v(xpll.vrep)={RAIL_IC} v(xpll.xdiv.xrep.vr)={RAIL_IC} v(xpll.vdiv)={RAIL_IC}",
             f".options {OPTIONS}",
-            f".tran 5p {t_stop:.4g} 0 {MAX_STEP:.3g} uic"]
+            f".tran 5p {t_stop:.4g} 0 {MAX_STEP:.3g}"]
     return "\n".join(src + record)
 
 
