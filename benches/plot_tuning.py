@@ -1,8 +1,11 @@
 """Plot the VCO tuning curves: f against vctrl for every band, from the vco bench's tuning.csv.
 
 usage: python3 benches/plot_tuning.py CSV PNG
+The title names the bench, the corner (the CSV's folder) and the commit of the working tree the
+plot is made in: run it in the checkout that ran the bench.
 """
 import csv
+import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -33,7 +36,10 @@ def main(src, dst):
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("f (GHz)")
     corner = Path(src).resolve().parent.name      # the bench writes CSV into its corner's folder
-    ax.set_title(f"VCO tuning, every band (code 0 fastest), {corner}")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True).stdout.strip() or "uncommitted"
+    ax.set_title(f"VCO tuning, every band (code 0 fastest), bench vco, corner {corner}, "
+                 f"commit {commit}", fontsize=9)
     ax.legend(title="band", fontsize=7, ncol=2, loc="upper right")
     ax.grid(True, lw=0.3)
     fig.tight_layout()

@@ -43,6 +43,7 @@ xmlvco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1
 .control
 run
 wrdata startup.dat v(en) v(vdiv) v(vrep) {' '.join(f'v({n})' for n in LEVELS)}
+quit
 .endc
 """
 

@@ -28,8 +28,9 @@ FREF = 50e6            # reference, Hz
 N = 20                 # divide ratio of the loop run (p = 4)
 COUNT_CYCLES = 32      # reference cycles in one count window of the band search
 WINDOW = 40            # reference cycles judged at the end of the loop run
-T_LOOP = 3.6e-6        # loop run length, s: acquisition from a band up to one step (2 to 6%) fast
-                       # takes about 2.7 us (behavioural loop, 3% offset), then the 40-cycle window
+T_LOOP = 4.2e-6        # loop run length, s: from a band up to one step (2 to 6%) fast, the ref-to-fb
+                       # spread of a 40-cycle window falls 0.56 times every 0.4 us (tt, run of 3.6 us
+                       # at commit dac697e: 70 ps at 3.6 us); 4.2 us leaves it near 30 ps at tt
 T_BAND_START = 20e-9   # band search: from the DC point, the ring's start before the first step, s
 T_STEP = 60e-9         # one search step, s: the oscillator settles after a band change, then
 T_STEP_WAIT = 30e-9    # 10 periods are timed from T_STEP_WAIT into the step
@@ -153,6 +154,8 @@ def band_search(corner):
             "  let step = step + 1",
             "end",
             "echo \"sar: code $&code\"",
+            "* quit: in batch mode a deck with a .control block would otherwise run once more",
+            "quit",
             ".endc"]
     spice.run(corner, "search", "\n".join(src))
     log = (corner.dir / "search" / "search.log").read_text()
@@ -172,6 +175,8 @@ def loop_run(corner, code):
            ".control",
            "run",
            "wrdata loop.dat v(ref_clk) v(fb) v(xpll.vctrl) v(clk_out)",
+           "* quit: with a .meas line, batch mode would run the whole transient a second time",
+           "quit",
            ".endc"]
     v = spice.run(corner, "loop", pll_deck(code, ICP_TABLE[code], T_LOOP, rec),
                   parents=("divider", "pll"), want=["idd"])

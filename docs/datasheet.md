@@ -38,4 +38,8 @@ run (its commit is named there). All blocks are schematics with wire loads; noth
 | bias | spice/bias.spice | I = Vgs/R core (res_high_po, zero-TC diode), cascoded sinks; levels as Vgs times a resistor ratio | with vwin 0.3 mW |
 | vwin | spice/vwin.spice | two comparators with 4.5 to 7.5 mV hysteresis | 0.05 mW |
 
-DATASHEET_FIGURES
+## Figures by bench and corner
+
+<!-- figures:begin -->
+(filled from the sign-off run by docs/results.py)
+<!-- figures:end -->
