@@ -94,6 +94,28 @@ corner where they were seen.
   half balanced at 0.5 V. Fix: mirror diode at the output device's density, output NMOS 100 um,
   longer NMOS-half load; at most 5.9 mV now (bench hold).
 
+## loop bench (model/jolt.py)
+- Too slow for CI: the whole loop is about 450 BSIM4 devices at about 5 us per device and Newton
+  iteration, so at the default reltol the step was set by truncation error (12 ps) and 1 ns of
+  loop cost 1.3 s. Fix: reltol 2e-3, so the 20 ps maximum step (50 a cycle) binds; about 1 s/ns.
+- Band search in separate runs paid the bias block's 0.3 us start-up each time and read a
+  drifting frequency (code 24 read 1.002 then 0.946 GHz). Fix: the whole successive approximation
+  in one run (stop, measure, alter the band sources, resume), from the DC point.
+- In that search, `alter vbN dc = vdd * qN` in the .control block took `vdd` as the node voltage
+  vector, not a number, so the bits were wrong (code 16 read 1.28 GHz, in fact 0.69). Fix: the
+  corner's supply written as a number.
+- Power-up with uic and the hold driver holding vctrl: vctrl went to VDD (the hold driver does not
+  hold while the bias block starts from rest) and charged the 65 pF capacitor wrong, so after the
+  release the loop was still slewing at 3 us. Fix: the loop starts from its DC point (bias,
+  replica and regulator settled), with the filter nodes at vmid, one node of each ring held low
+  and the rails given a starting value so that the DC point converges.
+- With a .meas line in the deck, ngspice in batch mode ran the whole transient a second time
+  after the .control block (CI run at dac697e: the loop runs took twice as long). Fix: every
+  .control block ends with quit.
+- Run length: from a band up to one step fast, the ref-to-fb spread of the 40-cycle window falls
+  only 0.56 times every 0.4 us (the filter's zero at 196 kHz), so 3.6 us left 70 ps at tt (not
+  locked by the bench's rule). Fix: 4.2 us (about 30 ps expected at tt).
+
 ## benches
 - A .meas that refers to another measure (at=, from= set by a measure) is refused in ngspice's hsa
   compatibility mode. Fix: find ... when ... and fixed numeric windows.
