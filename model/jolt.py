@@ -3,12 +3,14 @@
     python3 model/jolt.py loop     whole transistor loop at the corner signoff gives
 
 Bench loop (issue: whole loop on first-cut transistors, build step 7), at the corner it is given:
- 1. band search as the plan's logic does it: the whole transistor loop with the hold driver holding
-    vctrl at vmid (hold = 01), a 5-bit successive approximation on the band code, each step judged
-    by the count of fb edges in a 32-cycle reference window (count = floor(32 f / (N fref)); keep
-    the bit, i.e. go slower, while the count is 32 or more);
- 2. the whole transistor loop at N = 20 from that band, hold released, vctrl starting at vmid, the
-    reference of the plan (0 to 1.8 V, 500 ps edges, behind 50 Ohm and 1 pF), 200 fF on clk_out;
+ 1. band search as the plan's logic does it, in one run of the oscillator with its loads and vctrl
+    held at the bias block's vmid (band_search says why not the whole loop): a 5-bit successive
+    approximation on the band code, each step judged by the count of fb edges in a 32-cycle
+    reference window (count = floor(32 f / (N fref)); keep the bit, i.e. go slower, while the
+    count is 32 or more), and a sixth step at the final code;
+ 2. the whole transistor loop at N = 20 from that band, from its DC point with vctrl at vmid and
+    the hold off, for T_LOOP, with the reference of the plan (0 to 1.8 V, 500 ps edges, behind
+    50 Ohm and 1 pF) and 200 fF on clk_out;
  3. over the last 40 reference cycles (model/lock.py): locked, vctrl_v, phase_error_ps, spur_dbc,
     duty_pct, and power_mw (mean power from the supply).
 The model part (bench `model`: block measurements, loop model, noise budget, phase-step comparison)
