@@ -1,61 +1,67 @@
-* div_head: Vaucher 2/3 cells 1 and 2 of the replica-biased divider, TSPC logic on the vdiv rail.
+* -------------------------------------------------------------------------------------------------
+* div_head: 2/3 cells 1 and 2; cell 1 on 1.8 V
+* -------------------------------------------------------------------------------------------------
 * After "Replica Bias Scheme for Efficient Power Utilization in High-Frequency CMOS Digital Circuits"
-* (Kathiah and Aniruddhan, 2014), section "Proposed Implementation": the divider cells run from a rail
-* that a current-starved ring of the same devices sets (replica.spice, through ldo.spice), so their delay
-* follows the ring's at a fixed current instead of the process and temperature.  The 2/3 cell is
-* Vaucher's modular cell (Vaucher et al., 2000), here as two TSPC flip-flops on the cell's input clock ci:
-*   A (prescaler):     QA <= NAND(QA, NAND(QB, p))  = NOT QA OR (QB AND p)
-*   B (end of cycle):  QB <= mi AND NOT QA
-* QB (mod out) is high for the one input period that starts where QA rises, if mi is high; with p high
-* the cell then holds QA high one more period (a 3-period output cycle).  mi comes from the next cell,
-* which is clocked by this cell's QA: it is sampled a full output period after it was set (two input
-* periods of set-up room), and changes only after this cell's own QA edge (hold by construction).
-* N = 16 + 8 p3 + 4 p2 + 2 p1 + p0.
-* Flip-flop = Yuan-Svensson positive-edge TSPC: stage 1 a clocked-PMOS NAND (transparent while ci low),
-* stage 2 precharged (y), stage 3 clocked (output = stage 1's NAND, taken at the rising edge).
-* L is 0.15 um throughout, as in the replica ring.  Stage-3 pull-downs (0.64 um) are weaker than the
-* stage-2 pull-downs (1.26 um) so that y falls before a held-high output can sag (the TSPC glitch).
-.subckt dh_c23 ci mi p co mo vdd vss
-* one 2/3 cell; ci is cell 1's 1.8 V clock or the previous cell's co (vdiv swing)
-* flip-flop A (prescaler): stage 1 xa = NAND(qa, sb) while ci low
-* stage 1 PMOS 2x the NMOS: the PMOS pair is in series with the clock PMOS
-XA1 n1a ci vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XA2 xa qa n1a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XA3 xa sb n1a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XA4 xa qa m1a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XA5 m1a sb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-* stage 2: y precharged while ci low, y = NOT xa when ci high
-XA6 ya ci vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XA7 ya xa m2a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-XA8 m2a ci vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-* stage 3: qa = xa taken at the rising edge, held while ci low
-XA9 qa ya vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XA10 qa ci m3a vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XA11 m3a ya vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-* qba feeds flip-flop B; co (2.52/1.26) drives the next cell's eight clocked gates
-XA12 qba qa vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XA13 qba qa vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
-XA14 co qba vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
-XA15 co qba vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-* sb = NAND(mo, p)
-XS1 sb mo vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XS2 sb p vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XS3 sb mo ms vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-XS4 ms p vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-* flip-flop B (end of cycle): xb = NAND(mi, qba); qbb = NOT QB
-XB1 n1b ci vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XB2 xb mi n1b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XB3 xb qba n1b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XB4 xb mi m1b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XB5 m1b qba vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XB6 yb ci vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XB7 yb xb m2b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-XB8 m2b ci vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-XB9 qbb yb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XB10 qbb ci m3b vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XB11 m3b yb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XB12 mo qbb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
-XB13 mo qbb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+* (Kathiah and Aniruddhan, 2014), section "Proposed Implementation"; the modular 2/3 cell after
+* Vaucher et al. (2000): QA <= NOT QA OR (QB AND p), QB <= mi AND NOT QA; N = 16 + p3..p0.
+* Flip-flops: Yuan-Svensson positive-edge TSPC, L 0.15 um as in the replica ring.
+* Cell 1 alone sees the full input rate: its flip-flops run from vdd, its output inverter (out,
+* the delay's edge) from vdiv; cell 2 and the tail stay on vdiv.
+.subckt dh_c1 ci mi p co mo vdd vdl vss
+* ci: 1.8 V clock; vdl: the vdiv rail
+* flip-flop A (prescaler), stage 1: xa = NOT(qa AND (qbb OR pb))
+* clock PMOS next to xa: no charge sharing at 1.8 V
+XA1 xa ci n1a vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XA2 n1a qa vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA3 n1a qbb n3a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA3b n3a pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA4 xa qa m1a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA5 m1a qbb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA5b m1a pb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* stage 2: precharged y
+XA6 ya ci vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XA7 ya xa m2a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XA8 m2a ci vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* stage 3: qa at the rising edge
+XA9 qa ya vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* pull-down 0.64 < 1.26 um: y falls first
+XA10 qa ci m3a vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XA11 m3a ya vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* qba to flip-flop B
+XA12 qba qa vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XA13 qba qa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* co: cell 2's clock, 1.8 V swing
+XA14 co qba vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XA15 co qba vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* pb = NOT p, static
+XS1 pb p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS3 pb p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* flip-flop B (end of cycle): xb = NAND(mih, qba)
+* clock PMOS next to xb; 2.52 um: xb rises within the low phase
+XB1 xb ci n1b vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XB2 n1b mih vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XB3 n1b qba vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XB4 xb mih m1b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB5 m1b qba vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB6 yb ci vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* stage 2 at 1.68 um: keeps y ahead of the wider stage 3
+XB7 yb xb m2b vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XB8 m2b ci vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XB9 qbb yb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* 1.26 um pull-down: qbb low before out's PMOS opens
+XB10 qbb ci m3b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XB11 m3b yb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* mo (out) on vdiv: the delay's edge tracks vrep
+XB12 mo qbb vdl vdl sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XB13 mo qbb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* mi (vdiv swing) to mih at 1.8 V; two periods to settle
+XL5 mib mi vdl vdl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XL6 mib mi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NMOS 4x the keepers: vdiv drive beats 1.8 V
+XL1 mhb mi vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XL2 mih mib vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XL3 mhb mih vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL4 mih mhb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wire load until drawn
 Cw_xa xa vss 1f
 Cw_ya ya vss 1f
@@ -64,14 +70,69 @@ Cw_qba qba vss 1f
 Cw_xb xb vss 1f
 Cw_yb yb vss 1f
 Cw_qbb qbb vss 1f
-Cw_sb sb vss 1f
+Cw_pb pb vss 1f
+Cw_mib mib vss 1f
+Cw_mih mih vss 1f
+Cw_mhb mhb vss 1f
+.ends dh_c1
+
+.subckt dh_c23 ci mi p co mo vdd vss
+* cell 2 on vdiv; ci: cell 1's co, 1.8 V swing
+* flip-flop A (prescaler), stage 1: xa = NOT(qa AND (qbb OR pb))
+XA1 n1a ci vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XA2 xa qa n1a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA3 xa qbb n3a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA3b n3a pb n1a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA4 xa qa m1a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA5 m1a qbb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA5b m1a pb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* stage 2: precharged y
+XA6 ya ci vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XA7 ya xa m2a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XA8 m2a ci vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* stage 3: qa at the rising edge
+XA9 qa ya vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* pull-down 0.64 < 1.26 um: y falls first
+XA10 qa ci m3a vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XA11 m3a ya vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* qba to flip-flop B; co drives eight clocked gates
+XA12 qba qa vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* qba falls fast: B's one-period path
+XA13 qba qa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XA14 co qba vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XA15 co qba vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* pb = NOT p, static
+XS1 pb p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS3 pb p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* flip-flop B (end of cycle): xb = NAND(mi, qba)
+* 2.52 um pull-up: xb rises within the low phase
+XB1 n1b ci vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XB2 xb mi n1b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XB3 xb qba n1b vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XB4 xb mi m1b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB5 m1b qba vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB6 yb ci vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XB7 yb xb m2b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XB8 m2b ci vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XB9 qbb yb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XB10 qbb ci m3b vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XB11 m3b yb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XB12 mo qbb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XB13 mo qbb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* wire load until drawn
+Cw_xa xa vss 1f
+Cw_ya ya vss 1f
+Cw_qa qa vss 1f
+Cw_qba qba vss 1f
+Cw_xb xb vss 1f
+Cw_yb yb vss 1f
+Cw_qbb qbb vss 1f
+Cw_pb pb vss 1f
 .ends dh_c23
 
-.subckt div_head clk p0 p1 mod2 ck2 out vdiv vss
-* cell 1 takes the VCO's 1.8 V clock directly: its clocked NMOS see 1.8 V of drive (cell 1 runs at the
-* full input rate), its clocked PMOS (source on vdiv) are held off by Vgs = +0.7 V when clk is high, and
-* no buffer on vdiv adds delay or current.  Cell 1 counts on the rising edge of clk.
-XC1 clk m1 p0 c1 out vdiv vss dh_c23
+.subckt div_head clk p0 p1 mod2 ck2 out vdiv vdd vss
+* clock input: 12.4 um of gate (11.4 before)
+XC1 clk m1 p0 c1 out vdd vdiv vss dh_c1
 XC2 c1 mod2 p1 ck2 m1 vdiv vss dh_c23
 * wire load until drawn
 Cw_c1 c1 vss 2f

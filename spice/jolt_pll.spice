@@ -1,8 +1,7 @@
-* jolt_pll: the whole Jolt-Replica loop (parent; included by decks, never listed as a signoff cell).
-* Ports as in the shared architecture ("Parents"). ref_clk (the buffered reference) and fb (the
-* divider output at 1.8 V) are ports because the control logic is clocked and counts from them
-* (design-review finding R10). The control logic (SystemVerilog) is not part of this netlist: its
-* outputs (band, icp, p, hold, en) are ports, driven by the bench until the logic is built.
+* ----------------------------------------------------------------------------------------------
+* jolt_pll: the whole loop, parent of the leaf blocks
+* ----------------------------------------------------------------------------------------------
+* ref_clk, fb: ports for the logic (R10)
 .subckt jolt_pll ref_in clk_out ref_clk fb below above b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3
 + p0 p1 p2 p3 hold0 hold1 en vdd vss
 * reference input: Schmitt buffer; its output is ref_clk
