@@ -1,12 +1,6 @@
-"""Bench "bias": the bias block's currents, levels, power and off current at one corner.
-
-Each current port sinks into a diode-connected PMOS from vdd (as its consumer presents), through a
-0 V source that measures it.  The supply ramps from 0 in 1 us with en following it (start-up from
-cold); figures are read at 19 us.  A second deck holds en at 0: off_ua is all current from vdd then.
-The five levels are read unloaded (high-impedance outputs, 0.2 pF of wiring each).  Every figure is
-the mean over 17..19 us: trapezoidal integration leaves a small step-to-step ripple in branch
-currents at a steady state, which the mean removes.
-"""
+# ---------------------------------------------------------------------------------------------
+# bias.py: bias block currents, levels and power
+# ---------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -19,10 +13,10 @@ Vmcp   lcp   pcp   0
 Vmvco  lvco  pvco  0
 Vmrep  lrep  prep  0
 Vmldo  lldo  pldo  0
-XLcp   lcp  lcp  vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=1
-XLvco  lvco lvco vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=1 m=5
-XLrep  lrep lrep vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=1 m=2
-XLldo  lldo lldo vddl vddl sky130_fd_pr__pfet_01v8 w=5 l=1
+XLcp   lcp  lcp  vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XLvco  lvco lvco vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=1 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XLrep  lrep lrep vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XLldo  lldo lldo vddl vddl sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Cmid vmid 0 0.2p
 Cfast vfast 0 0.2p
 Cslow vslow 0 0.2p

@@ -1,17 +1,6 @@
-"""Bench "blocks": the small blocks (vwin, outbuf, lpf) at one corner.
-
-vwin  with the bias block's own vlo and vhi (bias enabled, its current ports tied to vdd): vctrl
-      ramps slowly (4 mV/us) up through vhi and back, then down through vlo and back.
-      vwin_hi_trip_v: vctrl where "above" rises (going up); vwin_lo_trip_v: vctrl where "below"
-      rises (going down); vwin_hyst_mv: the smaller of the two comparators' hysteresis (the one
-      nearer to chattering); vwin_power_mw: vwin's own supply.
-outbuf driven by a 1 GHz, 50% square wave (50 ps edges, 0..vdd) into 200 fF: duty_pct at vdd/2,
-      rise_ps and fall_ps 10-90%, each the mean over cycles 5..12; power_mw from the buffer's own
-      supply over eight whole cycles (4.2..12.2 ns) (the 200 fF load's CV^2f included).
-lpf   small-signal AC current into vctrl with vdd held: Z = R + 1/(sC1) in parallel with 1/(sC2).
-      C1 from 1 kHz, R from 1 MHz, C2 from 100 MHz, solved exactly together (fixed point).
-refbuf is in the cell list for a later check and is not measured here.
-"""
+# --------------------------------------------------------------------------------------------
+# blocks bench: window comparators, output buffer, loop filter
+# --------------------------------------------------------------------------------------------
 import math
 import sys
 from pathlib import Path
@@ -20,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import spice  # noqa: E402
 
 
+# ---- vwin: slow vctrl ramps through the bias block's own vlo and vhi
 def vwin_deck(vdd):
     half = vdd / 2
     # hi pass: 0.95 -> 1.06 -> 0.95; lo pass: 0.55 -> 0.44 -> 0.55; 4 mV/us on the slow parts
@@ -45,6 +35,7 @@ Ca above 0 5f
 """
 
 
+# ---- outbuf: 1 GHz square wave (50 ps edges) into 200 fF; cycles 5..12
 def outbuf_deck(vdd):
     lo, mid, hi = 0.1 * vdd, 0.5 * vdd, 0.9 * vdd
     meas = []
@@ -68,6 +59,26 @@ CL out 0 200f
     return body + "\n".join(meas) + "\n.meas tran ib avg i(Vdd) from=4.2n to=12.2n\n"
 
 
+# ---- refbuf: slow triangle (thresholds), then 50 MHz with 500 ps edges (delay, power)
+def refbuf_deck(vdd):
+    mid = vdd / 2
+    return f"""
+Vdd vdd 0 {{vdd}}
+Vin in 0 pwl(0 0 1u {vdd} 2u 0 2.02u 0 2.0205u {vdd} 2.0305u {vdd} 2.031u 0 2.04u 0
++ 2.0405u {vdd} 2.0505u {vdd} 2.051u 0 2.06u 0)
+X1 in out vdd 0 refbuf
+CL out 0 20f
+.options method=trap
+.tran 10p 2.06u 0 20p
+.meas tran vtr find v(in) when v(out)={mid} rise=1
+.meas tran vtf find v(in) when v(out)={mid} fall=1
+.meas tran dr trig v(in) val={mid} rise=2 targ v(out) val={mid} rise=2
+.meas tran df trig v(in) val={mid} fall=2 targ v(out) val={mid} fall=2
+.meas tran ib avg i(Vdd) from=2.02u to=2.06u
+"""
+
+
+# ---- lpf: AC current into vctrl at 1 kHz, 1 MHz, 100 MHz
 def lpf_deck():
     return """
 Vdd vdd 0 {vdd}
@@ -106,6 +117,7 @@ def solve_lpf(z):
     return r, c1, c2
 
 
+# ---- bench
 def main():
     corner = spice.Corner()
     vdd = corner.vdd
@@ -114,8 +126,9 @@ def main():
         ("vwin", vwin_deck(vdd), {"want": ["vhr", "vhf", "vlf", "vlr", "iddw"]}),
         ("outbuf", outbuf_deck(vdd), {"want": ob_want + ["u_13", "ib"]}),
         ("lpf", lpf_deck(), {"want": ["zr_lo", "zi_lo", "zr_mid", "zi_mid", "zr_hi", "zi_hi"]}),
+        ("refbuf", refbuf_deck(vdd), {"want": ["vtr", "vtf", "dr", "df", "ib"]}),
     ])
-    vw, ob, lp = res["vwin"], res["outbuf"], res["lpf"]
+    vw, ob, lp, rb = res["vwin"], res["outbuf"], res["lpf"], res["refbuf"]
 
     spice.figure("vwin_lo_trip_v", vw["vlf"])
     spice.figure("vwin_hi_trip_v", vw["vhr"])
@@ -135,6 +148,13 @@ def main():
     spice.figure("rise_ps", 1e12 * sum(ob[f"r2_{k}"] - ob[f"r1_{k}"] for k in ks) / len(ks))
     spice.figure("fall_ps", 1e12 * sum(ob[f"f2_{k}"] - ob[f"f1_{k}"] for k in ks) / len(ks))
     spice.figure("power_mw", -ob["ib"] * vdd * 1e3)
+
+    spice.figure("refbuf_vth_rise_v", rb["vtr"])
+    spice.figure("refbuf_vth_fall_v", rb["vtf"])
+    if min(rb["dr"], rb["df"]) <= 0:
+        raise spice.SimError("refbuf: output edge before its input edge; see the refbuf log")
+    spice.figure("refbuf_delay_ps", 1e12 * max(rb["dr"], rb["df"]))
+    spice.figure("refbuf_power_mw", -rb["ib"] * vdd * 1e3)
 
     r, c1, c2 = solve_lpf(lp)
     spice.figure("lpf_r_kohm", r / 1e3)

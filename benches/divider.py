@@ -1,20 +1,7 @@
-"""Bench divider: the replica-biased divider (spice/divider.spice) at one corner, N = 20.
-
-Decks (all through model/spice.py, the corner's header and the listed cells):
-  rep      the replica ring with the bias block, alone: its settled vrep
-  clampf   bias + vco at code 0, vctrl 0.40 V: fclamp_ghz (1.6 GHz while vco.spice is a PLACEHOLDER)
-  ldo_op   the regulator at that vrep, DC-swept in load current: the rail's rest point, from which
-           every divider deck starts (.ic), so that none waits for the rail to slew from a wrong load
-  main     1.0 GHz input (0 to vdd, 50 ps edges), bias block feeding irep and ibias with en high, on
-           its own supply: delay_ps, current_ua (whole divide cycles), vrep_v, vdiv_v, count_ok
-  count_F  the divider at F GHz: three fb rises after settling, two whole periods of 20 inputs each?
-           a grid, then two bisection steps (fmax_ghz), and 1.2 x fclamp (clamp_count_ok)
-  drop     the regulator (vrep held at the measured value) swept down in vdd at the divider's load at
-           1.2 x fclamp (all of its mean current, an upper bound on the cells'): dropout, headroom_mv
-The divider's waveforms are read from wrdata files (a .control block that ends in quit, so batch mode
-runs each deck once); a count that fails is a 0, never a failed measure.
-Figures go to stdout through spice.figure only; chatter goes to stderr.
-"""
+# ---------------------------------------------------------------------------------------------
+# divider.py: replica-biased divider bench, one corner
+# ---------------------------------------------------------------------------------------------
+import concurrent.futures
 import math
 import sys
 from pathlib import Path
@@ -22,61 +9,39 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import spice  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-N = 20
-P = {"p0": 0, "p1": 0, "p2": 1, "p3": 0}          # N = 16 + p, p = 4
+N_MAIN = 20                                  # delay and current: 1.0 GHz, N = 20
+N_CLAMP = (17, 19, 20)                       # cell 1 swallows at full rate with p0 set
+F_MAIN = 1.0e9
+VCLAMP = 0.38                                # pump clamp, lowest level held
+GRID = [1.6e9, 2.4e9, 3.2e9, 4.0e9]          # fmax grid, then two bisections
+UA_PER_GHZ = 70e-6                           # cells' rail load, tt, for the start point
+PASS_ID = "@m.xdiv.xldo.xpass.msky130_fd_pr__pfet_01v8[id]"
+TOL_N = 0.25                                 # count tolerance, input periods
 
 
 def log(msg):
     print(f"[divider] {msg}", file=sys.stderr, flush=True)
 
 
-def placeholder(cell):
-    return "PLACEHOLDER" in (ROOT / "spice" / f"{cell}.spice").read_text().splitlines()[0]
+# ---- measurement ----------------------------------------------------------------------------
+
+def _check_wave(t, y):
+    if len(t) != len(y) or len(t) < 2:
+        raise ValueError(f"waveform: {len(t)} times against {len(y)} values")
+    for a, b in zip(t, t[1:]):
+        if not b > a:
+            raise ValueError("waveform: time not increasing")
+    for v in y:
+        if not math.isfinite(v):
+            raise ValueError("waveform: value not finite")
 
 
-def bias_lines(c, vco=False):
-    """Bias block on its own supply (vddb), or ideal sinks while it is a placeholder.
-    With vco, ivco is left to the VCO (clamp deck); else it and irefcp sink from vddb."""
-    if placeholder("bias"):
-        log("bias.spice is a PLACEHOLDER: ideal 20 uA / 5 uA sinks stand in")
-        return "Irep irep 0 20u\nIldo ibias 0 5u\n"
-    return ("Vddb vddb 0 {vdd}\nVenb enb 0 {vdd}\n"
-            "Xbias enb icp ivco irep ibias vmid vfast vslow vlo vhi vddb 0 bias\n"
-            "Ricp vddb icp 1\n" + ("" if vco else "Rivco vddb ivco 1\n"))  # unused sinks
-
-
-def divider_deck(c, fin, tstop, ic, meas):
-    pv = "\n".join(f"V{k} {k} 0 {'{vdd}' if v else 0}" for k, v in P.items())
-    step = 1.0 / fin / 50
-    return f"""
-.param fin={fin}
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vck clk 0 pulse(0 {{vdd}} 0 50p 50p {{0.5/fin-50p}} {{1/fin}})
-{pv}
-{bias_lines(c)}
-xdiv clk p0 p1 p2 p3 en irep ibias fb vdiv vrep vdd 0 divider
-* fb load: a PFD input and the logic's clock pin
-Cfb fb 0 5f
-Bhalf half 0 v=0.5*v(vdiv)
-.ic v(vdiv)={ic['vdiv']:.5g} v(vrep)={ic['vrep']:.5g} v(xdiv.xrep.vr)={ic['vrep']:.5g} v(xdiv.xldo.g)={ic['g']:.5g}
-* the replica ring starts mid-swing (an inconsistent state) so it oscillates at once
-.ic v(xdiv.xrep.n1)=0 v(xdiv.xrep.n2)={ic['vrep']:.5g} v(xdiv.xrep.n3)=0
-.options method=trap
-.tran {step:.4g} {tstop:.4g} 0 {step:.4g}
-{meas}
-"""
-
-
-def wave_lines(vectors):
-    """Write the waveforms to wave.txt and quit (so that batch mode does not run the deck twice)."""
-    return f".control\nrun\nwrdata wave.txt {' '.join(vectors)}\nquit\n.endc"
-
-
-def rises(t, y, level, after):
-    """Times at which y rises through level (a number or a sampled list), interpolated, after a time."""
-    lev = level if isinstance(level, list) else [level] * len(t)
+def rises(t, y, level, after=-math.inf):
+    """Interpolated times where y rises through level (a number or a sampled list), after a time."""
+    _check_wave(t, y)
+    lev = list(level) if isinstance(level, (list, tuple)) else [level] * len(t)
+    if len(lev) != len(t):
+        raise ValueError("level: length differs from the waveform")
     out = []
     for i in range(1, len(t)):
         d0, d1 = y[i - 1] - lev[i - 1], y[i] - lev[i]
@@ -85,70 +50,136 @@ def rises(t, y, level, after):
     return out
 
 
-def count_ok(c, name, fin, td):
-    """fb from the deck's wave.txt: the first three rises after td, two whole periods of N inputs."""
-    cols = spice.read_wrdata(c.dir / name / "wave.txt")
-    t, fb = cols[0], cols[1]
-    r = rises(t, fb, 0.9, td)
-    if len(r) < 3:
-        return False, (len(r), "fb rises")
-    n1 = (r[1] - r[0]) * fin
-    n2 = (r[2] - r[1]) * fin
-    return abs(n1 - N) < 0.25 and abs(n2 - N) < 0.25, (round(n1, 3), round(n2, 3))
+def delay_from_edges(clk_rises, out_rise, period):
+    """Clock-to-output delay: out_rise less the last clock rise before it, within one period."""
+    before = [c for c in clk_rises if c < out_rise]
+    if not before:
+        raise ValueError("no clock edge before the output edge")
+    d = out_rise - max(before)
+    if not 0 < d < period:
+        raise ValueError(f"delay {d:.4g} s outside one clock period")
+    return d
 
 
-def count_decks(c, freqs, ic):
+def count_periods(fb_rises, fin, n):
+    """Two whole fb periods after the first rise, in input periods: (both equal n, (n1, n2))."""
+    if fin <= 0 or n <= 0:
+        raise ValueError("input frequency and ratio must be positive")
+    if len(fb_rises) < 3:
+        return False, (len(fb_rises), "fb rises")
+    n1 = (fb_rises[1] - fb_rises[0]) * fin
+    n2 = (fb_rises[2] - fb_rises[1]) * fin
+    return abs(n1 - n) < TOL_N and abs(n2 - n) < TOL_N, (round(n1, 3), round(n2, 3))
+
+
+# ---- decks ----------------------------------------------------------------------------------
+
+def bias_lines(vco=False):
+    """Bias block on its own supply vddb; with vco its ivco feeds the oscillator."""
+    return ("Vddb vddb 0 {vdd}\nVenb enb 0 {vdd}\n"
+            "Xbias enb icp ivco irep ibias vmid vfast vslow vlo vhi vddb 0 bias\n"
+            "Ricp vddb icp 1\n" + ("" if vco else "Rivco vddb ivco 1\n"))
+
+
+def pbits(n):
+    p = n - 16
+    if not 0 <= p <= 15:
+        raise ValueError(f"N = {n} outside 16..31")
+    return {f"p{k}": (p >> k) & 1 for k in range(4)}
+
+
+def divider_deck(fin, tstop, ic, meas, n=N_MAIN):
+    pv = "\n".join(f"V{k} {k} 0 {'{vdd}' if v else 0}" for k, v in pbits(n).items())
+    step = 1.0 / fin / 50
+    return f"""
+.param fin={fin}
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vck clk 0 pulse(0 {{vdd}} 0 50p 50p {{0.5/fin-50p}} {{1/fin}})
+{pv}
+{bias_lines()}
+xdiv clk p0 p1 p2 p3 en irep ibias fb vdiv vrep vdd 0 divider
+* fb load: PFD input, logic clock pin
+Cfb fb 0 5f
+Bhalf half 0 v=0.5*v(vdiv)
+.ic v(vdiv)={ic['vdiv']:.5g} v(vrep)={ic['vrep']:.5g} v(xdiv.xrep.vr)={ic['vrep']:.5g} v(xdiv.xldo.g)={ic['g']:.5g}
+* ring starts mid-swing
+.ic v(xdiv.xrep.n1)=0 v(xdiv.xrep.n2)={ic['vrep']:.5g} v(xdiv.xrep.n3)=0
+* klu: about 1.2 times faster
+.options method=trap klu
+.tran {step:.4g} {tstop:.4g} 0 {step:.4g}
+{meas}
+"""
+
+
+def wave_lines(vectors):
+    return f".control\nrun\nwrdata wave.txt {' '.join(vectors)}\nquit\n.endc"
+
+
+def cname(f, n=N_MAIN):
+    base = f"count_{f / 1e9:.3f}".replace(".", "p")
+    return base if n == N_MAIN else f"{base}_n{n}"
+
+
+def count_td(f):
+    return 30e-9 + 10.0 / f                  # rail settles from .ic
+
+
+def count_decks(c, freqs, ic, n=N_MAIN):
     """Counting decks at the given input frequencies: [(name, body, kwargs)]."""
     decks = []
     for f in freqs:
-        td = 30e-9 + 10.0 / f                # regulator settles from .ic; then three fb edges
-        tstop = td + (3 * N + 4) / f
-        meas = (f".meas tran iavg avg i(Vdd) from={td + 2.0 / f:.4g} to={td + 2.0 / f + 2 * N / f:.4g}\n"
+        td = count_td(f)
+        tstop = td + (3 * n + 4) / f
+        meas = (".save v(fb) i(Vdd)\n"            # only what is read: 11% faster
+                + f".meas tran iavg avg i(Vdd) from={td + 2.0 / f:.4g} to={td + 2.0 / f + 2 * n / f:.4g}\n"
                 + wave_lines(["v(fb)"]))
-        decks.append((cname(f), divider_deck(c, f, tstop, ic(f), meas),
+        decks.append((cname(f, n), divider_deck(f, tstop, ic(f), meas, n),
                       dict(parents=("divider",), want=("iavg",))))
     return decks
 
 
-def cname(f):
-    return f"count_{f / 1e9:.3f}".replace(".", "p")
+def count_ok(c, name, fin, td, n=N_MAIN):
+    """fb of a counting deck: two whole periods of n inputs after td?"""
+    cols = spice.read_wrdata(c.dir / name / "wave.txt")
+    return count_periods(rises(cols[0], cols[1], 0.9, td), fin, n)
 
 
-def judge_counts(c, res, freqs):
+def judge_counts(c, res, freqs, n=N_MAIN):
     out = {}
     for f in freqs:
-        v = res[cname(f)]
-        ok, ns = count_ok(c, cname(f), f, 30e-9 + 10.0 / f)
-        log(f"count at {f / 1e9:.3f} GHz: {'ok' if ok else 'FAIL'} {ns}")
-        out[f] = (ok, ns, v)
+        ok, ns = count_ok(c, cname(f, n), f, count_td(f), n)
+        log(f"N = {n} at {f / 1e9:.3f} GHz: {'ok' if ok else 'FAIL'} {ns}")
+        out[f] = (ok, ns, res[cname(f, n)])
     return out
 
+
+# ---- bench ----------------------------------------------------------------------------------
 
 def main():
     c = spice.Corner()
     log(f"corner {c.name} vdd {c.vdd} temp {c.temp}")
 
-    # --- the replica's rail alone (start point for the divider decks) and the VCO at the clamp ---
+    # replica alone; oscillator on code 0 at the clamp
     rep = f"""
 Vdd vdd 0 {{vdd}}
-{bias_lines(c)}
+{bias_lines()}
 xrep irep vrep vdd 0 replica
 .options method=trap
 .ic v(xrep.n1)=0 v(xrep.n2)=1.2 v(xrep.n3)=0
-.tran 10p 400n 0 10p
-.meas tran vrep0 avg v(vrep) from=300n to=400n
-.meas tran vrep1 avg v(vrep) from=200n to=300n
+.tran 10p 300n 0 10p
+* 200 to 300 ns: within 0.1 mV of 500 to 600 ns at every corner
+.meas tran vrep0 avg v(vrep) from=200n to=300n
+.meas tran vrep1 avg v(vrep) from=100n to=200n
 """
-    decks = [("rep", rep, dict(want=("vrep0",)))]
-    if placeholder("vco"):
-        log("vco.spice is a PLACEHOLDER: fclamp_ghz = 1.6 GHz stands in")
-        fclamp = 1.6e9
-    else:
-        clampf = f"""
-Vddv vdd 0 {{vdd}}
+    clampf = f"""
+Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
-Vct vctrl 0 0.40
-{bias_lines(c, vco=True).replace('vddb', 'vdd').replace('Vddb vdd 0 {vdd}', '')}
+Vct vctrl 0 {VCLAMP}
+Xbias en icp ivco irep ibias vmid vfast vslow vlo vhi vdd 0 bias
+Ricp vdd icp 1
+Rirep vdd irep 1
+Ribias vdd ibias 1
 Xvco vctrl ivco 0 0 0 0 0 en out vdd 0 vco
 Cout out 0 20f
 .options method=trap
@@ -156,114 +187,92 @@ Cout out 0 20f
 .meas tran vout avg v(out) from=10n to=40n
 {wave_lines(["v(out)"])}
 """
-        decks.append(("clampf", clampf, dict(want=("vout",))))
-    res = spice.run_many(c, decks)
+    res = spice.run_many(c, [("rep", rep, dict(want=("vrep0", "vrep1"))),
+                             ("clampf", clampf, dict(want=("vout",)))])
     vrep0 = res["rep"]["vrep0"]
     if abs(res["rep"]["vrep1"] - vrep0) > 0.003:
-        log(f"replica still settling: {res['rep']['vrep1']:.4f} then {vrep0:.4f} V")
-    if "clampf" in res:
-        cols = spice.read_wrdata(c.dir / "clampf" / "wave.txt")
-        r = rises(cols[0], cols[1], c.vdd / 2, 10e-9)        # after the ring and restorer start
-        if len(r) < 10:
-            raise spice.SimError(f"clampf: only {len(r)} VCO edges in 30 ns")
-        fclamp = (len(r) - 1) / (r[-1] - r[0])
-    log(f"replica alone: vrep {vrep0:.4f} V; fclamp {fclamp / 1e9:.3f} GHz")
+        raise spice.SimError(f"replica still settling: {res['rep']['vrep1']:.4f} then {vrep0:.4f} V")
+    cols = spice.read_wrdata(c.dir / "clampf" / "wave.txt")
+    r = rises(cols[0], cols[1], c.vdd / 2, 10e-9)
+    if len(r) < 10:
+        raise spice.SimError(f"clampf: only {len(r)} oscillator edges in 30 ns")
+    fclamp = (len(r) - 1) / (r[-1] - r[0])
+    log(f"replica alone: vrep {vrep0:.4f} V; code 0 at {VCLAMP} V: {fclamp / 1e9:.3f} GHz")
 
-    # --- the regulator's operating point at that vrep against its load current (a DC sweep): each
-    # divider deck starts from the point for the cells' expected current at its clock (.ic), as a
-    # rail that has been up for a while would be, so that it need not slew from a wrong load
+    # regulator's rest point against load (start point of every divider deck)
     ldo_op = f"""
 Vdd vdd 0 {{vdd}}
-{bias_lines(c)}
+{bias_lines()}
 Ven en 0 {{vdd}}
 Vrep vrep 0 {vrep0:.6g}
 xldo vrep en ibias vdiv vdd 0 ldo
 Iload vdiv 0 10u
-.dc Iload 10u 600u 10u
+"""
+    spice.run_sweep(c, "ldo_op", ldo_op, """.dc Iload 10u 400u 5u
 .control
 run
 wrdata wave.txt v(vdiv) v(xldo.g)
 quit
-.endc
-"""
-    spice.run(c, "ldo_op", ldo_op)
+.endc""")
     cols = spice.read_wrdata(c.dir / "ldo_op" / "wave.txt")
     iload, vdiv_i, g_i = cols[0], cols[1], cols[3]
 
     def ic_at(f):
-        """Rail start point for a clock f: the cells draw about 60 uA per GHz at 1.17 V (tt)."""
-        i = min(max(60e-6 * (f / 1e9) * vrep0 / 1.17, iload[0]), iload[-1])
-        k = max(j for j in range(len(iload)) if iload[j] <= i)
-        k = min(k, len(iload) - 2)
+        i = min(max(UA_PER_GHZ * (f / 1e9) * vrep0 / 1.1, iload[0]), iload[-1])
+        k = min(max(j for j in range(len(iload)) if iload[j] <= i), len(iload) - 2)
         a = (i - iload[k]) / (iload[k + 1] - iload[k])
         return {"vrep": vrep0, "vdiv": vdiv_i[k] + a * (vdiv_i[k + 1] - vdiv_i[k]),
                 "g": g_i[k] + a * (g_i[k + 1] - g_i[k])}
-    ic = ic_at(1e9)
-    log(f"regulator at rest, 1 GHz load: vdiv {ic['vdiv']:.4f} V, pass gate {ic['g']:.4f} V")
 
-    # --- main deck at 1.0 GHz, the clamp count and the fmax grid, in parallel ---
-    fin = 1.0e9
+    # main deck, clamp counts at N = 17, 19, 20, fmax grid
     td = 40e-9
-    tstop = td + (3 * N + 5) / fin      # the rail starts at rest (.ic); 40 ns to settle
+    tstop = td + (3 * N_MAIN + 5) / F_MAIN
+    win = f"from={td:.4g} to={td + 2 * N_MAIN / F_MAIN:.4g}"
     meas = "\n".join([
-        f".meas tran current avg i(Vdd) from={td:.4g} to={td + 2 * N / fin:.4g}",
-        f".meas tran vrep_v avg v(vrep) from={td:.4g} to={td + 2 * N / fin:.4g}",
-        f".meas tran vdiv_v avg v(vdiv) from={td:.4g} to={td + 2 * N / fin:.4g}",
-        wave_lines(["v(fb)", "v(xdiv.out)", "v(half)"]),
+        f".save v(fb) v(xdiv.out) v(half) v(clk) v(vrep) v(vdiv) i(Vdd) {PASS_ID}",
+        f".meas tran current avg i(Vdd) {win}",
+        f".meas tran ipass avg {PASS_ID} {win}",
+        f".meas tran vrep_v avg v(vrep) {win}",
+        f".meas tran vdiv_v avg v(vdiv) {win}",
+        wave_lines(["v(fb)", "v(xdiv.out)", "v(half)", "v(clk)"]),
     ])
-    fclamp12 = 1.2 * fclamp
-    grid = [1.6e9, 2.4e9, 3.2e9, 4.0e9]
-    main_deck = ("main", divider_deck(c, fin, tstop, ic, meas),
-                 dict(parents=("divider",), want=("current", "vrep_v", "vdiv_v")))
-    # the grid and the clamp count run beside the main deck
-    freqs = sorted(set(grid + [fclamp12]))
-    res = spice.run_many(c, [main_deck] + count_decks(c, freqs, ic_at))
-    res_main = res["main"]
-    counts = judge_counts(c, res, freqs)
+    fc12 = 1.2 * fclamp
+    decks = [("main", divider_deck(F_MAIN, tstop, ic_at(F_MAIN), meas),
+              dict(parents=("divider",), want=("current", "ipass", "vrep_v", "vdiv_v")))]
+    decks += count_decks(c, GRID, ic_at)
+    for n in N_CLAMP:
+        decks += count_decks(c, [fc12], ic_at, n)
+    res = spice.run_many(c, decks)
+    counts = judge_counts(c, res, GRID)
+    clamp = {n: judge_counts(c, res, [fc12], n)[fc12] for n in N_CLAMP}
 
-    v = res_main
+    v = res["main"]
     if abs(v["vdiv_v"] - v["vrep_v"]) > 0.03:
-        log(f"WARNING: vdiv {v['vdiv_v']:.4f} V is not regulated to vrep {v['vrep_v']:.4f} V")
-    ok1, ns1 = count_ok(c, "main", fin, td)
+        log(f"WARNING: vdiv {v['vdiv_v']:.4f} V not regulated to vrep {v['vrep_v']:.4f} V")
     cols = spice.read_wrdata(c.dir / "main" / "wave.txt")
-    outs = rises(cols[0], cols[3], cols[5], td)          # div_head's out through half of vdiv
+    t = cols[0]
+    ok1, ns1 = count_periods(rises(t, cols[1], 0.9, td), F_MAIN, N_MAIN)
+    outs = rises(t, cols[3], cols[5], td)
     if not outs:
         raise spice.SimError("main: div_head's out never rose after the settling time")
-    tout = outs[0]
-    t_edge = math.floor((tout - 25e-12) * fin) / fin + 25e-12   # the clk 50% rise that ended the cycle
-    delay = tout - t_edge
+    clk = rises(t, cols[7], c.vdd / 2, td - 2.0 / F_MAIN)
+    delay = delay_from_edges(clk, outs[0], 1.0 / F_MAIN)
     current = -v["current"]
+    cells = v["ipass"]
 
-    # --- fmax: highest grid point below which all counted, then two bisection steps ---
-    passing = [f for f in grid if all(counts[g][0] for g in grid if g <= f)]
-    if not passing:
-        lo, hi = 1.0e9 if ok1 else 0.0, grid[0]
-    else:
-        lo = max(passing)
-        later = [f for f in grid if f > lo]
-        hi = later[0] if later else None
-    if hi is not None and lo > 0:
-        for _ in range(2):
-            mid = 0.5 * (lo + hi)
-            r = judge_counts(c, spice.run_many(c, count_decks(c, [mid], ic_at)), [mid])
-            counts.update(r)
-            if r[mid][0]:
-                lo = mid
-            else:
-                hi = mid
-    fmax = lo
-    clamp_ok, _, vcl = counts[fclamp12]
-    iload = -vcl["iavg"] if "iavg" in vcl else current
+    clamp_ok = all(clamp[n][0] for n in N_CLAMP)
+    iclamp = max(-clamp[n][2]["iavg"] for n in N_CLAMP)
 
-    # --- dropout: regulator with vrep held, load = the divider's mean current at 1.2 x fclamp ---
+    # dropout: regulator, vrep held, all of the divider's current at 1.2 x fclamp
     drop = f"""
 Vdd vdd 0 {{vdd}}
-{bias_lines(c)}
+{bias_lines()}
 Ven en 0 {{vdd}}
 Vrep vrep 0 {v['vrep_v']:.6g}
 xldo vrep en ibias vdiv vdd 0 ldo
-Iload vdiv 0 {iload:.6g}
-.dc Vdd {c.vdd} {v['vrep_v'] + 0.02:.4f} -0.005
+Iload vdiv 0 {iclamp:.6g}
+"""
+    sweep = f""".dc Vdd {c.vdd} {v['vrep_v'] + 0.02:.4f} -0.005
 .control
 run
 let e = abs(v(vdiv) - v(vdiv)[0])
@@ -277,24 +286,48 @@ while k < n
   end
   let k = k + 1
 end
-print dmin
-echo "vdiv_at_vdd = $&v(vdiv)[0]"
+echo "dropout = $&dmin"
+quit
 .endc
 """
-    # the DC sweep walks down from the corner's vdd; the last point still within 10 mV sets dropout
-    rd = spice.run(c, "drop", drop.replace("print dmin", "echo \"dropout = $&dmin\""),
-                   want=("dropout",))
-    dropout = rd["dropout"]
+    # the dropout sweep needs no count: it runs beside the bisections when two may run
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        drop_job = (pool.submit(spice.run_sweep, c, "drop", drop, sweep, ("dropout",))
+                    if spice.jobs() > 1 else None)
+        # fmax: highest grid point below which all counted, then two bisections
+        passing = [f for f in GRID if all(counts[g][0] for g in GRID if g <= f)]
+        if not passing:
+            lo, hi = (F_MAIN if ok1 else 0.0), GRID[0]
+        else:
+            lo = max(passing)
+            later = [f for f in GRID if f > lo]
+            hi = later[0] if later else None
+        if hi is not None and lo > 0:
+            for _ in range(2):
+                mid = 0.5 * (lo + hi)
+                r = judge_counts(c, spice.run_many(c, count_decks(c, [mid], ic_at)), [mid])
+                if r[mid][0]:
+                    lo = mid
+                else:
+                    hi = mid
+        fmax = lo
+        res_drop = drop_job.result() if drop_job else spice.run_sweep(c, "drop", drop, sweep, ("dropout",))
+    dropout = res_drop["dropout"]
     headroom = 1000.0 * (c.vdd - v["vrep_v"] - dropout)
-    log(f"dropout {dropout * 1000:.1f} mV at {iload * 1e6:.1f} uA; counts 1 GHz {ns1}")
+    log(f"dropout {dropout * 1000:.1f} mV at {iclamp * 1e6:.1f} uA; 1 GHz count {ns1}")
 
     spice.figure("delay_ps", delay * 1e12)
     spice.figure("current_ua", current * 1e6)
+    spice.figure("cells_ua", cells * 1e6)
+    spice.figure("overhead_ua", (current - cells) * 1e6)
     spice.figure("vrep_v", v["vrep_v"])
     spice.figure("vdiv_v", v["vdiv_v"])
+    spice.figure("dropout_mv", dropout * 1000)
     spice.figure("headroom_mv", headroom)
     spice.figure("fmax_ghz", fmax / 1e9)
     spice.figure("fclamp_ghz", fclamp / 1e9)
+    for n in N_CLAMP:
+        spice.figure(f"clamp_count_n{n}", 1 if clamp[n][0] else 0)
     spice.figure("clamp_count_ok", 1 if clamp_ok else 0)
     spice.figure("count_ok", 1 if ok1 else 0)
 

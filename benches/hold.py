@@ -1,11 +1,6 @@
-"""Bench "hold": the pump's hold driver settling the loop filter (cells cp lpf bias), finding R5.
-
-For each hold code (01 vmid, 10 vfast, 11 vslow): the filter starts discharged (vctrl and C1 at vdd,
-held there by a switch while hold = 00), then at t0 the switch opens and hold selects the level.
-Figures: hold_err_mid_mv, hold_err_fast_mv, hold_err_slow_mv = |vctrl - level| at t0 + 320 ns
-(16 reference cycles), the level read at the bias block's own node; hold_err_max_mv their maximum.
-Target 10 mV.
-"""
+# ---------------------------------------------------------------------------------------------
+# hold.py: hold driver settling bench (R5)
+# ---------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 

@@ -1,12 +1,8 @@
-Jolt-Replica behavioural loop: ideal PFD and pump, behavioural oscillator, ideal divider
-* Purpose: settle the pump polarity, the filter values and the lock measurement before the
-* transistor loop (issue: whole loop on first-cut transistors, build step 2). Every block here is
-* ideal or behavioural on purpose; the filter is the kit lpf cell. The post script
-* (benches/loop_behav.py) measures lock with model/lock.py, the very code the loop bench uses.
-*
-* Plan values (shared architecture, "Frequency plan and loop"): Icp 40 uA, Kvco -0.35 GHz/V,
-* N = 20, 50 MHz reference. The oscillator starts 1.5% slow of N x fref at vmid (as after a band
-* search), so the loop must pull vctrl down, below vmid, to lock: the sign of the pull tests polarity.
+* ---------------------------------------------------------------------------------------------
+* loop_behav.cir: behavioural loop around the kit filter
+* ---------------------------------------------------------------------------------------------
+* plan values: Icp 40 uA, Kvco -0.35 GHz/V, N = 20
+* f0 1.5% slow at vmid: pull tests polarity
 .param icp=40u kvco=-0.35e9 vmid=0.75 n=20 f0=0.985e9
 vdd vdd 0 {vdd}
 * reference: 0 to 1.8 V, 50 MHz, 500 ps edges
@@ -45,5 +41,6 @@ Bcp vctrl 0 I = {icp}*(v(up)-v(dn))/1.8
 .control
 run
 wrdata behav.dat v(ref) v(fb) v(vctrl) v(vco)
+quit
 .endc
 .end

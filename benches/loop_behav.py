@@ -1,4 +1,6 @@
-"""Post script of the behavioural loop bench: lock figures from the deck's waveforms (model/lock.py)."""
+# ---------------------------------------------------------------------------------------------
+# loop_behav.py: lock figures of the behavioural loop
+# ---------------------------------------------------------------------------------------------
 import os
 import sys
 from pathlib import Path

@@ -1,9 +1,6 @@
-"""Plot the VCO tuning curves: f against vctrl for every band, from the vco bench's tuning.csv.
-
-usage: python3 benches/plot_tuning.py CSV PNG
-The title names the bench, the corner (the CSV's folder) and the commit of the working tree the
-plot is made in: run it in the checkout that ran the bench.
-"""
+# --------------------------------------------------------------------------------------------
+# plot_tuning: VCO tuning curves of every band
+# --------------------------------------------------------------------------------------------
 import csv
 import subprocess
 import sys
@@ -35,9 +32,9 @@ def main(src, dst):
     ax.set_xlim(0.38, 1.12)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("f (GHz)")
-    corner = Path(src).resolve().parent.name      # the bench writes CSV into its corner's folder
+    corner = Path(src).resolve().parent.name      # CSV sits in its corner's folder
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "uncommitted"
+                            text=True).stdout.strip() or "uncommitted"   # run where the bench ran
     ax.set_title(f"VCO tuning, every band (code 0 fastest), bench vco, corner {corner}, "
                  f"commit {commit}", fontsize=9)
     ax.legend(title="band", fontsize=7, ncol=2, loc="upper right")
@@ -48,5 +45,5 @@ def main(src, dst):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit(__doc__)
+        sys.exit("usage: python3 benches/plot_tuning.py CSV PNG")
     main(sys.argv[1], sys.argv[2])

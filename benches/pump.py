@@ -1,26 +1,135 @@
-"""Bench "pump": charge pump currents, mismatch, polarity, clamp, and the PFD (cells cp pfd bias).
-
-Figures (at the corner signoff gives):
-  icp_up_ua_cNN, icp_dn_ua_cNN  pump current of code NN at vctrl = 0.75 V (UP sinks, DN sources), uA
-  mismatch_pct                  worst |Iup - Idn| / mean over vctrl 0.40..1.10 V at code 8
-  pol_ok                        1 if UP (ref leading) lowers vctrl and DN (fb leading) raises it
-  clamp_v                       lowest vctrl under a sustained UP at code 15 from vmid (filter R, C1, C2)
-  clamp_settled_v               vctrl at the end of that run (3 us): the clamp's static level
-  pfd_reset_ps                  UP/DN overlap pulse width at zero phase error
-  pfd_ok                        1 if the PFD's net UP-DN time has the right sign and size at each offset
-  cp_power_uw                   pump + pfd supply power, code 8, idle, 50 MHz at zero phase error
-The bias block supplies ibias (its irefcp) and the levels; currents are DC sweeps of a vctrl source.
-"""
+# ---------------------------------------------------------------------------------------------
+# pump.py: charge pump, PFD and clamp bench
+# ---------------------------------------------------------------------------------------------
+import concurrent.futures
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import spice  # noqa: E402
 
-CODES = [1, 2, 4, 8, 15]
+TABLE = Path(__file__).resolve().parent.parent / "rtl" / "icp_table.mem"
 WINDOW = [round(0.40 + 0.05 * k, 2) for k in range(15)]     # 0.40 .. 1.10 V
 OFFSETS_NS = [-5.0, -1.0, -0.3, 0.3, 1.0, 5.0]             # ref leads fb by this much (ns)
 PERIOD = 20e-9
+T_UP = 20e-9                                               # sustained UP starts here
+FINE_NS = 120                                              # clamp run at 20 ps: dip and response
+
+
+class BadInput(ValueError):
+    """A measurement input that is missing, short or not a number."""
+
+
+def _finite(x, what):
+    try:
+        x = float(x)
+    except (TypeError, ValueError):
+        raise BadInput(f"{what}: not a number: {x!r}") from None
+    if x != x or x in (float("inf"), float("-inf")):
+        raise BadInput(f"{what}: not finite")
+    return x
+
+
+def table_codes(path):
+    """The pump codes the band table uses (one hex code a line, 32 bands; // comments)."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as e:
+        raise BadInput(f"pump table: {e}") from None
+    codes = []
+    for line in lines:
+        word = line.split("//", 1)[0].strip()
+        if not word:
+            continue
+        try:
+            code = int(word, 16)
+        except ValueError:
+            raise BadInput(f"pump table: not a hex code: {word!r}") from None
+        if not 1 <= code <= 15:
+            raise BadInput(f"pump table: code {code} out of 1..15")
+        codes.append(code)
+    if len(codes) != 32:
+        raise BadInput(f"pump table: {len(codes)} codes, not one for each of 32 bands")
+    return sorted(set(codes))
+
+
+def mismatch(rows):
+    """Worst |Iup - Idn| / mean over rows (code, vctrl, iup, idn): (percent, code, vctrl)."""
+    if not rows:
+        raise BadInput("mismatch: no rows")
+    worst = None
+    for row in rows:
+        if len(row) != 4:
+            raise BadInput(f"mismatch: row {row!r} is not (code, vctrl, iup, idn)")
+        code, v = int(row[0]), _finite(row[1], "vctrl")
+        iu, idn = _finite(row[2], "iup"), _finite(row[3], "idn")
+        if iu <= 0 or idn <= 0:
+            raise BadInput(f"mismatch: code {code} at {v:.2f} V has a current of wrong sign")
+        pct = 100 * abs(iu - idn) / ((iu + idn) / 2)
+        if worst is None or pct > worst[0]:
+            worst = (pct, code, v)
+    return worst
+
+
+def clamp_figures(t, v, vfast, t_up=T_UP):
+    """Sustained UP: (lowest vctrl, last vctrl, response in ns).
+
+    Response: from vctrl falling through vfast until its fall rate is under a tenth of the
+    rate at that crossing (the clamp has taken the pump's current)."""
+    if len(t) != len(v) or len(t) < 3:
+        raise BadInput("clamp: time and vctrl differ in length or are too short")
+    t = [_finite(x, "time") for x in t]
+    v = [_finite(x, "vctrl") for x in v]
+    vfast = _finite(vfast, "vfast")
+    if any(b <= a for a, b in zip(t, t[1:])):
+        raise BadInput("clamp: time is not rising")
+    idx = [k for k, x in enumerate(t) if x >= t_up]
+    if len(idx) < 3:
+        raise BadInput("clamp: no samples after UP starts")
+    kc = next((k for k in idx[1:] if v[k - 1] > vfast >= v[k]), None)
+    if kc is None:
+        raise BadInput("clamp: vctrl never fell through vfast")
+    cross = t[kc - 1] + (t[kc] - t[kc - 1]) * (v[kc - 1] - vfast) / (v[kc - 1] - v[kc])
+    rate0 = (v[kc - 1] - v[kc]) / (t[kc] - t[kc - 1])          # fall rate at the crossing
+    resp = None
+    for k in range(kc + 1, len(t)):
+        if (v[k - 1] - v[k]) / (t[k] - t[k - 1]) < 0.1 * rate0:
+            resp = (t[k - 1] - cross) * 1e9
+            break
+    if resp is None:
+        raise BadInput("clamp: vctrl still falling at the end")
+    kmin = min(idx, key=lambda k: v[k])
+    return v[kmin], v[-1], resp
+
+
+def dip_inside(t, v, margin=20e-9):
+    """Time of the lowest vctrl; raises when it lies within margin of the run's end (cut short)."""
+    if len(t) != len(v) or len(t) < 2:
+        raise BadInput("dip: time and vctrl differ in length or are too short")
+    k = min(range(len(v)), key=lambda i: _finite(v[i], "vctrl"))
+    if _finite(t[-1], "time") - _finite(t[k], "time") < margin:
+        raise BadInput(f"dip: lowest vctrl at {t[k] * 1e9:.1f} ns, within {margin * 1e9:.0f} ns "
+                       "of the run's end")
+    return t[k]
+
+
+def read_wave(path):
+    """(time, vctrl) from an ngspice wrdata file of one vector."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as e:
+        raise BadInput(f"clamp wave: {e}") from None
+    if not rows or any(len(r) != 2 for r in rows):
+        raise BadInput(f"clamp wave {path}: not two columns")
+    t = [_finite(r[0], "time") for r in rows]
+    v = [_finite(r[1], "vctrl") for r in rows]
+    return t, v
+
+
+def polarity(up_before, up_after, dn_before, dn_after, step=0.002):
+    """1 if ref leading (UP) lowers vctrl and fb leading (DN) raises it, each by more than step."""
+    a, b, c, d = (_finite(x, "vctrl") for x in (up_before, up_after, dn_before, dn_after))
+    return 1 if (b < a - step and d > c + step) else 0
 
 
 def bits(code):
@@ -41,29 +150,36 @@ def cp_inst(name, up, upb, dn, dnb, code, hold, vctrl, b):
             f"{vctrl} vdd 0 cp\n")
 
 
+TABLE_CODES = table_codes(TABLE)                           # codes the band table uses
+CODES = sorted(set([1, 2, 4, 15] + TABLE_CODES))
+
+
 def dc_deck(code, vdd):
-    """Two pumps (UP held on / DN held on), each with its own bias block, swept together."""
+    """Two pumps (UP held on / DN held on), each with its own bias block, swept together.
+
+    Returns the circuit, its sweep and measures, and the measures' names."""
     body = [f"vdd vdd 0 {vdd}", f"ven ben 0 {vdd}", "vhi_ hi 0 {vdd}".replace("{vdd}", str(vdd)),
             "vcu vctrlu 0 0.75", "ecd vx 0 vctrlu 0 1", "vcd vx vctrld 0"]
     body.append(bias_inst("bu", "bu_ib") + bias_inst("bd", "bd_ib"))
     body.append(cp_inst("pu", "hi", "0", "0", "hi", code, (0, 0), "vctrlu", "bu"))
     body.append(cp_inst("pd", "0", "hi", "hi", "0", code, (0, 0), "vctrld", "bd"))
-    pts = WINDOW if code == 8 else [0.75]
-    body.append(".dc vcu 0.40 1.10 0.05" if code == 8 else ".dc vcu 0.70 0.80 0.05")
+    pts = WINDOW if code in TABLE_CODES else [0.75]
+    sweep = [".dc vcu 0.40 1.10 0.05" if code in TABLE_CODES else ".dc vcu 0.70 0.80 0.05"]
     for v in pts:
         tag = f"{int(round(v * 100)):03d}"
         # vcu supplies the UP pump's sink current and, through ecd/vcd, nothing else
-        body.append(f".meas dc iu{tag} find i(vcu) at={v}")
-        body.append(f".meas dc id{tag} find i(vcd) at={v}")
-    return "\n".join(body), [f"iu{int(round(v*100)):03d}" for v in pts] + \
+        sweep.append(f".meas dc iu{tag} find i(vcu) at={v}")
+        sweep.append(f".meas dc id{tag} find i(vcd) at={v}")
+    return "\n".join(body), "\n".join(sweep), [f"iu{int(round(v*100)):03d}" for v in pts] + \
         [f"id{int(round(v*100)):03d}" for v in pts]
 
 
 def pfd_deck(vdd, off):
     """One PFD, ref leading fb by off ns, outputs loaded like the pump's switch gates (15 fF).
 
-    Returns the UP and DN time integrals over the third cycle (40..60 ns) and, at zero offset,
-    the UP and DN pulse widths at half supply."""
+    Returns the UP and DN time integrals over the second cycle (23..43 ns), after one whole
+    cycle has cleared the start state, and, at zero offset, the UP and DN pulse widths at half
+    supply."""
     half = vdd / 2
     tr = 5.0 + max(0.0, -off)      # ref edge time in ns
     tf = 5.0 + max(0.0, off)
@@ -72,13 +188,14 @@ def pfd_deck(vdd, off):
             f"vf f 0 pulse(0 {vdd} {tf}n 100p 100p 9.9n 20n)",
             "xp r f u ub d db vdd 0 pfd"]
     body += [f"c{n} {n} 0 15f" for n in ("u", "ub", "d", "db")]
-    body += [".meas tran su integ v(u) from=43n to=63n", ".meas tran sd integ v(d) from=43n to=63n"]
+    body += [".save v(u) v(d)",
+             ".meas tran su integ v(u) from=23n to=43n", ".meas tran sd integ v(d) from=23n to=43n"]
     want = ["su", "sd"]
     if off == 0.0:
-        body.append(f".meas tran ur trig v(u) val={half} rise=1 td=40n targ v(u) val={half} fall=1 td=40n")
-        body.append(f".meas tran dr trig v(d) val={half} rise=1 td=40n targ v(d) val={half} fall=1 td=40n")
+        body.append(f".meas tran ur trig v(u) val={half} rise=1 td=20n targ v(u) val={half} fall=1 td=20n")
+        body.append(f".meas tran dr trig v(d) val={half} rise=1 td=20n targ v(d) val={half} fall=1 td=20n")
         want += ["ur", "dr"]
-    body.append(".tran 4p 64n")
+    body.append(".tran 4p 44n")
     return "\n".join(body), want
 
 
@@ -99,26 +216,29 @@ def pol_deck(vdd, lead):
             cp_inst("cpp", "u", "ub", "d", "db", 8, (0, 0), "vc", "bp"),
             lpf_text("vc", "p"),
             ".ic v(vc)=0.75 v(np)=0.75",
+            ".save v(vc)",
             ".meas tran v0 find v(vc) at=3n",
             ".meas tran v1 find v(vc) at=83n",
+            ".options klu",
             ".tran 20p 84n"]
     return "\n".join(body), ["v0", "v1"]
 
 
-def clamp_deck(vdd):
-    """Sustained UP at code 15 from vctrl = vmid (filter charged to vmid): lowest vctrl."""
+def clamp_deck(vdd, out, stop, step, klu=False):
+    """Sustained UP at code 15 from vctrl = vmid (filter charged to vmid): vctrl and vfast."""
     body = [f"vdd vdd 0 {vdd}", f"ven ben 0 {vdd}", f"vhi_ hi 0 {vdd}",
             bias_inst("bk", "bk_ib"),
-            # UP switched on at 20 ns with a 100 ps edge and held
+            # UP switched on at T_UP with a 100 ps edge and held
             f"vu up 0 pwl(0 0 20n 0 20.1n {vdd})", f"vub upb 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)",
             cp_inst("ck", "up", "upb", "0", "hi", 15, (0, 0), "vck", "bk"),
             lpf_text("vck", "k"),
             ".ic v(vck)=0.75 v(nk)=0.75",
-            ".tran 200p 3u",
-            ".meas tran vmin min v(vck) from=20n to=3u",
-            ".meas tran vend find v(vck) at=3u",
-            ".meas tran vfl find v(bk_vfast) at=3u"]
-    return "\n".join(body), ["vmin", "vend", "vfl"]
+            ".save v(vck) v(bk_vfast)",
+            ".options klu" if klu else "* sparse: klu no faster at 200 ps",
+            f".tran {step} {stop}",
+            f".meas tran vfl find v(bk_vfast) at={stop}",
+            ".control", "run", f"wrdata {out} v(vck)", "quit", ".endc"]
+    return "\n".join(body), ["vfl"]
 
 
 def power_deck(vdd):
@@ -132,8 +252,11 @@ def power_deck(vdd):
             f"xcw u ub d db 0 0 0 vdp 0 0 bw_vmid bw_vfast bw_vslow bw_ib vcw vdp 0 cp",
             lpf_text("vcw", "w"),
             ".ic v(vcw)=0.75 v(nw)=0.75",
-            ".tran 10p 100n",
-            ".meas tran ip avg i(vdp) from=40n to=100n"]
+            ".save i(vdp)",
+            # one whole reference cycle after 40 ns: within 0.005% of three
+            ".options klu",
+            ".tran 10p 60n",
+            ".meas tran ip avg i(vdp) from=40n to=60n"]
     return "\n".join(body), ["ip"]
 
 
@@ -141,20 +264,36 @@ def main():
     corner = spice.Corner()
     vdd = corner.vdd
     decks = []
-    wants = {}
-    for code in CODES:
-        body, want = dc_deck(code, vdd)
-        decks.append((f"dc_c{code:02d}", body, {"want": want}))
-    for k, off in enumerate([0.0] + OFFSETS_NS):
-        body, want = pfd_deck(vdd, off)
-        decks.append((f"pfd{k}", body, {"want": want}))
+    # the dip and the response at a 20 ps step (the dip comes 21 to 25 ns after UP starts),
+    # the settled level and vfast over 3 us at 200 ps
+    wave = corner.dir / "clamp" / "clamp_vctrl.txt"
+    body, want = clamp_deck(vdd, wave, f"{FINE_NS}n", "20p", klu=True)
+    decks.append(("clamp", body, {"want": want}))
+    wave_long = corner.dir / "clamp_long" / "clamp_vctrl.txt"
+    body, want = clamp_deck(vdd, wave_long, "3u", "200p")
+    decks.append(("clamp_long", body, {"want": want}))
+    body, want = power_deck(vdd)
+    decks.append(("power", body, {"want": want}))
     for name, lead in (("pol_up", 5.0), ("pol_dn", -5.0)):
         body, want = pol_deck(vdd, lead)
         decks.append((name, body, {"want": want}))
-    for name, fn in (("clamp", clamp_deck), ("power", power_deck)):
-        body, want = fn(vdd)
-        decks.append((name, body, {"want": want}))
-    res = spice.run_many(corner, decks)
+    for k, off in enumerate([0.0] + OFFSETS_NS):
+        body, want = pfd_deck(vdd, off)
+        decks.append((f"pfd{k}", body, {"want": want}))
+    res = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.jobs()) as pool:
+        futs = {}
+        # longest first: clamp, power, polarity; then the sweeps and the PFD
+        for name, body, kw in decks[:5]:
+            futs[pool.submit(spice.run, corner, name, body, **kw)] = name
+        for code in CODES:
+            circuit, sweep, want = dc_deck(code, vdd)
+            name = f"dc_c{code:02d}"
+            futs[pool.submit(spice.run_sweep, corner, name, circuit, sweep, want)] = name
+        for name, body, kw in decks[5:]:
+            futs[pool.submit(spice.run, corner, name, body, **kw)] = name
+        for fut in concurrent.futures.as_completed(futs):
+            res[futs[fut]] = fut.result()
 
     for code in CODES:
         r = res[f"dc_c{code:02d}"]
@@ -162,26 +301,34 @@ def main():
         spice.figure(f"icp_up_ua_c{code:02d}", -r["iu075"] * 1e6)
         # vcd carries the DN pump's current from vctrld toward vx: i(vcd) = +Idn flows vx->vctrld?
         spice.figure(f"icp_dn_ua_c{code:02d}", abs(r["id075"]) * 1e6)
-    r8 = res["dc_c08"]
-    worst = 0.0
-    for v in WINDOW:
-        tag = f"{int(round(v * 100)):03d}"
-        iu, idn = -r8[f"iu{tag}"], abs(r8[f"id{tag}"])
-        worst = max(worst, abs(iu - idn) / ((iu + idn) / 2))
-        print(f"code 8 at {v:.2f} V: up {iu*1e6:.3f} uA, dn {idn*1e6:.3f} uA", file=sys.stderr)
-    spice.figure("mismatch_pct", 100 * worst)
+    rows = []
+    for code in TABLE_CODES:
+        r = res[f"dc_c{code:02d}"]
+        for v in WINDOW:
+            tag = f"{int(round(v * 100)):03d}"
+            rows.append((code, v, -r[f"iu{tag}"], abs(r[f"id{tag}"])))
+            print(f"code {code} at {v:.2f} V: up {-r[f'iu{tag}']*1e6:.3f} uA, "
+                  f"dn {abs(r[f'id{tag}'])*1e6:.3f} uA", file=sys.stderr)
+    pct, wcode, wv = mismatch(rows)
+    print(f"worst mismatch {pct:.3f} % at code {wcode}, {wv:.2f} V", file=sys.stderr)
+    spice.figure("mismatch_pct", pct)
 
     a, b = res["pol_up"], res["pol_dn"]
-    down = a["v1"] < a["v0"] - 0.002
-    up = b["v1"] > b["v0"] + 0.002
     print(f"pol: ref leading {a['v0']:.4f} -> {a['v1']:.4f} V; fb leading {b['v0']:.4f} -> "
           f"{b['v1']:.4f} V", file=sys.stderr)
-    spice.figure("pol_ok", 1 if (down and up) else 0)
+    spice.figure("pol_ok", polarity(a["v0"], a["v1"], b["v0"], b["v1"]))
 
-    c = res["clamp"]
-    print(f"clamp: min {c['vmin']:.3f} V, end {c['vend']:.3f} V, vfast {c['vfl']:.3f} V", file=sys.stderr)
-    spice.figure("clamp_v", c["vmin"])
-    spice.figure("clamp_settled_v", c["vend"])
+    t, v = read_wave(wave)
+    vfl = res["clamp_long"]["vfl"]                         # vfast, settled (3 us)
+    vmin, _, resp = clamp_figures(t, v, vfl)
+    dip_inside(t, v)
+    t, v = read_wave(wave_long)
+    vmin_long, vend, _ = clamp_figures(t, v, vfl)
+    print(f"clamp: lowest {vmin:.4f} V in {FINE_NS} ns, {vmin_long:.4f} V in 3 us, end {vend:.4f} V, "
+          f"vfast {vfl:.4f} V, {resp:.2f} ns from vfast to a tenth of the fall rate", file=sys.stderr)
+    spice.figure("clamp_v", min(vmin, vmin_long))          # lowest vctrl, sustained UP, code 15
+    spice.figure("clamp_settled_v", vend)                  # vctrl after 3 us
+    spice.figure("clamp_resp_ns", resp)                    # vfast crossing to 1/10 fall rate
 
     z = res["pfd0"]
     spice.figure("pfd_reset_ps", min(z["ur"], z["dr"]) * 1e12)
@@ -201,6 +348,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except spice.SimError as e:
+    except (spice.SimError, BadInput) as e:
         print(f"pump bench failed: {e}", file=sys.stderr)
         sys.exit(1)

@@ -1,15 +1,6 @@
-"""Bench startup: time from en until the bias levels and the divider rail have settled.
-
-The sequencer waits a fixed time for bias and regulator before the band search (shared
-architecture, "Control logic": 1 us), and the cold-lock budget counts that wait. This bench
-measures it on transistors at the corner it is given (second review of the plan, case 1): the
-supply is up, en rises at 20 ns, and the bench records the five window and hold levels of the bias
-block, the replica's vrep and the regulated divider rail vdiv while the divider counts a 1 GHz
-clock at N = 20. A node has settled once it stays within SETTLE_FRACTION of its final value (taken
-over the last 50 ns of the run) to the end.
-
-Figures: settle_us (the slowest node), and settle_vdiv_us, settle_vrep_us, settle_levels_us.
-"""
+# ---------------------------------------------------------------------------------------------
+# startup.py: settling of bias, vrep and vdiv after en
+# ---------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -19,11 +10,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import spice  # noqa: E402
 
 T_EN = 20e-9            # en rises here
-T_STOP = 1.5e-6         # the slowest node settles in 0.3 us at tt; the row allows 1 us
+T_STOP = 1.0e-6         # shows settling to 0.78 us; slowest 0.56 (ss_cold)
 SETTLE_FRACTION = 0.01  # within 1% of the final value
+FINAL = 50e-9           # final value: mean of the last 50 ns
+HOLD = 0.2e-6           # settled: in band this long before the end
+FLAT = 0.25             # end drift over HOLD: within a quarter band
 LEVELS = ["vmid", "vfast", "vslow", "vlo", "vhi"]
+NODES = ["vdiv", "vrep"] + LEVELS
 
-BODY = f"""
+def deck(extra=(), t_stop=T_STOP):
+    """The start-up deck, recording NODES and any extra nodes, run to t_stop."""
+    rec = " ".join(["v(en)"] + [f"v({n})" for n in NODES + list(extra)])
+    return f"""
 vdd vdd 0 {{vdd}}
 * en steps up 20 ns after the supply
 ven en 0 pwl(0 0 {T_EN:.4g} 0 {T_EN + 0.1e-9:.4g} {{vdd}})
@@ -36,28 +34,56 @@ vp2 p2 0 {{vdd}}
 vp3 p3 0 0
 xdiv clk p0 p1 p2 p3 en irefrep irefldo fb vdiv vrep vdd 0 divider
 * the other bias outputs feed their consumers' diode-connected PMOS loads
-xmlcp irefcp irefcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
-xmlvco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1
-.options method=trap
-.tran 10p {T_STOP:.4g} 0 50p uic
+xmlcp irefcp irefcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlvco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.options method=trap klu
+.tran 10p {t_stop:.4g} 0 50p uic
+.save {rec}
 .control
 run
-wrdata startup.dat v(en) v(vdiv) v(vrep) {' '.join(f'v({n})' for n in LEVELS)}
+wrdata startup.dat {rec}
 quit
 .endc
 """
 
 
+BODY = deck()
+
+
 def settle_time(t, v, t_from):
-    """Time after t_from from which v stays within SETTLE_FRACTION of its final value."""
-    final = np.mean(v[t >= t[-1] - 50e-9])
+    """Time after t_from from which v stays within SETTLE_FRACTION of its final value.
+
+    Raises SimError unless the run shows the node settled: in its band for HOLD before the end,
+    and its mean over FINAL at HOLD before the end within FLAT of a band of the final value."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3:
+        raise spice.SimError("settle: time and value are not two equal columns")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise spice.SimError("settle: time not rising or a value not finite")
+    if t[-1] - HOLD - FINAL < t_from or t[0] > t_from:
+        raise spice.SimError(f"settle: run {t[0]:.3g}..{t[-1]:.3g} s too short to show settling")
+    final = np.mean(v[t >= t[-1] - FINAL])
     band = SETTLE_FRACTION * max(abs(final), 0.05)
+    earlier = v[(t >= t[-1] - HOLD - FINAL) & (t < t[-1] - HOLD)]
+    if len(earlier) == 0 or abs(np.mean(earlier) - final) > FLAT * band:
+        raise spice.SimError("a node still drifts at the end of the run")
     outside = np.nonzero((np.abs(v - final) > band) & (t >= t_from))[0]
     if len(outside) == 0:
         return 0.0
-    if outside[-1] == len(t) - 1:
+    if outside[-1] == len(t) - 1 or t[outside[-1] + 1] > t[-1] - HOLD:
         raise spice.SimError("a node had not settled by the end of the run")
     return t[outside[-1] + 1] - t_from
+
+
+def figures(times):
+    """Settle figures in us from {node: seconds}; every node of NODES must be there."""
+    missing = [k for k in NODES if k not in times]
+    if missing:
+        raise spice.SimError(f"settle: no time for {missing}")
+    return {"settle_vdiv_us": times["vdiv"] * 1e6,
+            "settle_vrep_us": times["vrep"] * 1e6,
+            "settle_levels_us": max(times[k] for k in LEVELS) * 1e6,
+            "settle_us": max(times[k] for k in NODES) * 1e6}
 
 
 def main():
@@ -67,11 +93,11 @@ def main():
     t = np.array(cols[0])
     series = {name: np.array(cols[2 * i + 1])
               for i, name in enumerate(["en", "vdiv", "vrep"] + LEVELS)}
-    times = {k: settle_time(t, series[k], T_EN) for k in ["vdiv", "vrep"] + LEVELS}
-    spice.figure("settle_vdiv_us", times["vdiv"] * 1e6)
-    spice.figure("settle_vrep_us", times["vrep"] * 1e6)
-    spice.figure("settle_levels_us", max(times[k] for k in LEVELS) * 1e6)
-    spice.figure("settle_us", max(times.values()) * 1e6)
+    times = {k: settle_time(t, series[k], T_EN) for k in NODES}
+    slowest = max(times, key=times.get)
+    print(f"[startup] slowest: {slowest} at {times[slowest] * 1e6:.3f} us", file=sys.stderr)
+    for name, value in figures(times).items():
+        spice.figure(name, value)
 
 
 if __name__ == "__main__":
