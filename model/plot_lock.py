@@ -1,9 +1,7 @@
-"""Plot the lock transient (vctrl against time) of a loop run: python3 model/plot_lock.py RUNDIR PNG.
-
-RUNDIR is the loop bench's run folder at one corner (it holds lock_vctrl.csv, written by
-model/jolt.py); the title names the corner and the commit the plot was made from.
-"""
-import subprocess
+# ---------------------------------------------------------------------------------------------
+# plot_lock.py: lock transient and phase step of a loop run
+# ---------------------------------------------------------------------------------------------
+import json
 import sys
 from pathlib import Path
 
@@ -15,17 +13,29 @@ import numpy as np  # noqa: E402
 
 def main(rundir, png):
     rundir = Path(rundir)
-    d = np.loadtxt(rundir / "lock_vctrl.csv", delimiter=",", skiprows=1)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "uncommitted"
-    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    ax.plot(d[:, 0] * 1e6, d[:, 1], lw=1)
-    ax.axvspan(d[-1, 0] * 1e6 - 0.8, d[-1, 0] * 1e6, color="0.9", label="judged window (40 ref cycles)")
-    ax.set_xlabel("time (us)")
-    ax.set_ylabel("vctrl (V)")
-    ax.set_title(f"Lock transient, bench loop, corner {rundir.name}, commit {commit}", fontsize=9)
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=8)
+    run = json.loads((rundir / "lock_run.json").read_text())
+    vc = np.loadtxt(rundir / "lock_vctrl.csv", delimiter=",", skiprows=1)
+    st = np.loadtxt(rundir / "lock_step.csv", delimiter=",", skiprows=1)
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=100)
+    # vctrl
+    a1.plot(vc[:, 0] * 1e6, vc[:, 1] * 1e3, lw=0.8)
+    a1.axvspan(run["window_from_s"] * 1e6, vc[-1, 0] * 1e6, color="0.9", label="judged window")
+    a1.set_xlabel("time (us)")
+    a1.set_ylabel("vctrl (mV)")
+    a1.grid(True, lw=0.3)
+    a1.legend(fontsize=8)
+    # phase step
+    a2.plot(st[:, 0], st[:, 1] * 1e12, ".", ms=3, label="transistors, about settled value")
+    a2.plot(st[:, 0], st[:, 2] * 1e12, lw=1, label="model")
+    a2.axhline(0, color="0.5", lw=0.5)
+    a2.set_xlabel("reference cycle after the step")
+    a2.set_ylabel("fb - ref (ps)")
+    a2.grid(True, lw=0.3)
+    a2.legend(fontsize=8)
+    a2.set_title(f"step {run['step_ps']:.0f} ps, model error {run['model_error_pct']:.1f}%, "
+                 f"static offset {run['offset_ps']:.1f} ps", fontsize=8)
+    fig.suptitle(f"Lock from a 0.5 ns step: bench loop, corner {run['corner']}, "
+                 f"commit {run['commit']}", fontsize=9)
     fig.tight_layout()
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(png)

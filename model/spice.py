@@ -1,17 +1,8 @@
-"""Run the project's ngspice decks inside signoff's command benches.
-
-A command bench is started by signoff with the corner in its environment:
-SIGNOFF_HEADER (the corner's models, temperature and .param vdd), SIGNOFF_NETLIST (the listed leaf
-cells), SIGNOFF_DIR (the run folder), SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP.  Every deck that
-a bench writes goes through run(): it includes the header and the cells, adds the parents
-(spice/divider.spice, spice/jolt_pll.spice) when asked, runs ngspice in batch mode with one thread,
-and returns the measures.  A failed .meas, an ngspice error or a missing value raises SimError,
-so the bench exits non-zero: a figure is never a default.
-
-Decks run in parallel processes, each with one ngspice thread; the pool is sized by a count
-(JOLT_JOBS, default the number of cores), never by time.
-"""
+# ---------------------------------------------------------------------------------------------
+# spice.py: runs the benches' decks in ngspice
+# ---------------------------------------------------------------------------------------------
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
@@ -21,6 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PARENTS = {"divider": ROOT / "spice" / "divider.spice", "pll": ROOT / "spice" / "jolt_pll.spice"}
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
+
+# CPU priority: the loop bench is the sign-off's longest path
+NICE = 10                # short benches yield the core
 
 _MEAS = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b")
 _FAILED = re.compile(r"^\s*\.?meas\S*\s+\S+\s+(\S+)\s.*failed!", re.IGNORECASE)
@@ -69,7 +63,8 @@ def run(corner, name, body, parents=(), want=(), may_fail=()):
     lines += [body.rstrip(), ".end", ""]
     deck = work / f"{name}.cir"
     deck.write_text("\n".join(lines))
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
+    proc = subprocess.run(["nice", "-n", str(NICE), "ngspice", "-b", deck.name], cwd=work,
+                          capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (work / f"{name}.log").write_text(log)
     if proc.returncode != 0:
@@ -104,6 +99,54 @@ def run_many(corner, decks):
         for fut in concurrent.futures.as_completed(futs):
             out[futs[fut]] = fut.result()
     return out
+
+
+# where Newton fails, source stepping: true gmin stepping took 2 to 3 times as long
+STEPPING = ".options gminsteps=0"
+
+
+def op_text(circuit):
+    """The circuit at its sources' values: operating point to op.txt."""
+    return circuit.rstrip() + f"\n{STEPPING}\n.control\nop\nprint all > op.txt\nquit\n.endc"
+
+
+def nodeset_lines(path):
+    """.nodeset lines from an operating point written by 'print all': node voltages only."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise ValueError(f"operating point: {e}") from None
+    out = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, eq, value = line.partition(" = ")
+        name = name.strip()
+        if not eq or not name or " " in name:
+            raise ValueError(f"operating point, line {number}: not 'name = value': {line!r}")
+        try:
+            v = float(value)
+        except ValueError:
+            raise ValueError(f"operating point, line {number}: not a number: {value!r}") from None
+        if not math.isfinite(v):
+            raise ValueError(f"operating point, line {number}: not finite")
+        if "#" in name:                      # branch currents, devices' inner nodes
+            continue
+        out.append(f".nodeset v({name})={v:.12g}")
+    if not out:
+        raise ValueError(f"operating point {path}: no node voltages")
+    return out
+
+
+def run_sweep(c, name, circuit, analysis, want=()):
+    """A .dc sweep started from the circuit's own operating point (.nodeset at every point).
+
+    In the kit's HSPICE mode each .dc point restarts from nothing, and the bias block's loop
+    needs gmin stepping there (about 4 s a point); from the nodesets Newton mostly converges
+    directly."""
+    run(c, f"{name}_op", op_text(circuit))
+    ns = nodeset_lines(c.dir / f"{name}_op" / "op.txt")
+    return run(c, name, "\n".join([circuit.rstrip()] + ns + [STEPPING, analysis]), want=want)
 
 
 def read_wrdata(path):

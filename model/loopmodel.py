@@ -1,0 +1,169 @@
+# ---------------------------------------------------------------------------------------------
+# loopmodel.py: charge-pump loop equations, continuous and sampled
+# ---------------------------------------------------------------------------------------------
+"""Loop of Jolt-Replica in the architecture's symbols.
+
+p: dict with icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v (magnitude), n, fref_hz.
+
+    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
+    A(s) = Icp / (2 pi) * Z(s) * Kvco_rad / s / N,   Kvco_rad = 2 pi Kvco
+    H(s) = N A / (1 + A)          reference phase to output phase
+"""
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+KEYS = ("icp_a", "r_ohm", "c1_f", "c2_f", "kvco_hz_per_v", "n", "fref_hz")
+
+
+def check(p):
+    """Every key present, every value a positive finite number (c2 may be 0)."""
+    missing = [k for k in KEYS if k not in p]
+    if missing:
+        raise ValueError(f"loop parameters missing: {missing}")
+    for k in KEYS:
+        v = float(p[k])
+        if not math.isfinite(v) or v < 0 or (v == 0 and k != "c2_f"):
+            raise ValueError(f"loop parameter {k} = {p[k]!r} is not a positive number")
+
+
+def z_filter(p, s):
+    """Filter impedance Z(s), Ohm."""
+    r, c1, c2 = p["r_ohm"], p["c1_f"], p["c2_f"]
+    ct = c1 + c2
+    return (1 + s * r * c1) / (s * ct * (1 + s * r * c1 * c2 / ct))
+
+
+def loop_gain(p, f_hz):
+    """Open-loop gain A(j 2 pi f), dimensionless (array or scalar)."""
+    check(p)
+    s = 2j * np.pi * np.asarray(f_hz, dtype=float)
+    kvco_rad = 2 * np.pi * p["kvco_hz_per_v"]
+    return p["icp_a"] / (2 * np.pi) * z_filter(p, s) * kvco_rad / s / p["n"]
+
+
+def closed_loop(p, f_hz):
+    """H(j 2 pi f) / N = A / (1 + A): 1 at DC."""
+    a = loop_gain(p, f_hz)
+    return a / (1 + a)
+
+
+def _grid(p):
+    # from far below the zero to far above the pole
+    return np.logspace(3, np.log10(50 * p["fref_hz"]), 4000)
+
+
+def peaking_db(p):
+    """Largest gain of H/N above its DC value, dB (0 if none)."""
+    f = _grid(p)
+    return max(0.0, float(np.max(20 * np.log10(np.abs(closed_loop(p, f))))))
+
+
+def bandwidth_hz(p):
+    """Closed-loop -3 dB frequency: where |H/N| last falls through 1/sqrt(2)."""
+    f = _grid(p)
+    g = np.abs(closed_loop(p, f)) - 1 / math.sqrt(2)
+    above = np.nonzero(g >= 0)[0]
+    if len(above) == 0 or above[-1] == len(f) - 1:
+        raise ValueError("closed loop has no -3 dB point on the grid")
+    i = above[-1]
+    return brentq(lambda x: abs(closed_loop(p, x)) - 1 / math.sqrt(2), f[i], f[i + 1], xtol=1e-3)
+
+
+def unity_gain_hz(p):
+    """Open-loop unity-gain frequency, Hz."""
+    f = _grid(p)
+    m = np.abs(loop_gain(p, f)) - 1
+    i = np.nonzero(m >= 0)[0][-1]
+    return brentq(lambda x: abs(loop_gain(p, x)) - 1, f[i], f[i + 1], xtol=1e-3)
+
+
+# ---- sampled model: tristate PFD, pump pulses, filter and oscillator, solved exactly ----------
+# pump current i into vctrl's node (sign: up raises frequency); w = C2 v + C1 z the filter's charge,
+# u = v - z the voltage across R, th the fb advance (s): the fb edge k falls at k T - th.
+#   dw/dt = i,   du/dt = i / C2 - u / tau (tau = R C1 C2 / Ct),   dth/dt = g v,  g = Kvco / (N fref)
+#   v = (w + C1 u) / Ct
+# A reference step of step_s moves the reference edges to k T - step_s.
+
+class _Loop:
+    def __init__(self, p):
+        r, self.c1, self.c2 = p["r_ohm"], p["c1_f"], p["c2_f"]
+        if self.c2 <= 0:
+            raise ValueError("the sampled model needs C2 > 0")
+        self.ct = self.c1 + self.c2
+        self.tau = r * self.c1 * self.c2 / self.ct
+        self.g = p["kvco_hz_per_v"] / (p["n"] * p["fref_hz"])
+
+    def advance(self, x, i, dt):
+        """State (w, u, th) after dt seconds at a constant pump current i."""
+        w0, u0, th0 = x
+        if dt <= 0:
+            return x
+        uinf = i * self.tau / self.c2
+        decay = math.exp(-dt / self.tau)
+        u = uinf + (u0 - uinf) * decay
+        w = w0 + i * dt
+        th = th0 + self.g / self.ct * (w0 * dt + i * dt * dt / 2
+                                       + self.c1 * (uinf * dt + (u0 - uinf) * self.tau * (1 - decay)))
+        return (w, u, th)
+
+    def vctrl(self, x):
+        return (x[0] + self.c1 * x[1]) / self.ct
+
+    def fb_edge(self, x, t0, i, t_nom):
+        """Time of the fb edge (t = t_nom - th(t)) from state x at t0 under current i."""
+        t = t_nom - x[2]
+        for _ in range(100):
+            t_new = t_nom - self.advance(x, i, max(t - t0, 0.0))[2]
+            if abs(t_new - t) <= 1e-18:
+                return t_new
+            t = t_new
+        raise ValueError("fb edge did not converge")
+
+
+def step_response(p, step_s, cycles):
+    """fb phase error (s, positive = reference leading) at each reference edge after a
+    reference phase step of step_s (positive: the reference edges move earlier)."""
+    check(p)
+    if cycles < 1:
+        raise ValueError("cycles must be at least 1")
+    loop = _Loop(p)
+    tref = 1 / p["fref_hz"]
+    icp = p["icp_a"]
+    x = (0.0, 0.0, 0.0)
+    t = -tref + min(0.0, -abs(step_s))          # loop at rest before the first edge
+    out = []
+    for k in range(cycles):
+        t_r = k * tref - step_s
+        t_f = loop.fb_edge(x, t, 0.0, k * tref)
+        if t_f <= t_r:
+            # fb first: DN (frequency down) from the fb edge to the ref edge
+            x = loop.advance(x, 0.0, t_f - t)
+            x = loop.advance(x, -icp, t_r - t_f)
+            t = t_r
+        else:
+            # ref first: UP (frequency up) from the ref edge until the fb edge
+            x = loop.advance(x, 0.0, t_r - t)
+            t_f = loop.fb_edge(x, t_r, icp, k * tref)
+            x = loop.advance(x, icp, t_f - t_r)
+            t = t_f
+        out.append(t_f - t_r)
+    return np.array(out)
+
+
+def step_response_continuous(p, step_s, cycles):
+    """The same error from the continuous-time loop, step_s / (1 + A(s)), sampled at k T."""
+    from scipy import signal
+    check(p)
+    r, c1, c2, n = p["r_ohm"], p["c1_f"], p["c2_f"], p["n"]
+    k = p["icp_a"] * p["kvco_hz_per_v"] / n          # A(s) = k Z(s) / s
+    ct = c1 + c2
+    tp = r * c1 * c2 / ct
+    # A = k (1 + s R C1) / (s^2 Ct (1 + s tp));  E/step = 1/(1+A) = den / (den + num)
+    num = np.array([0, 0, k * r * c1, k])
+    den = np.array([ct * tp, ct, 0, 0])
+    sys_e = signal.lti(den, den + num)
+    tgrid = np.arange(cycles) / p["fref_hz"]
+    _, y = signal.step(sys_e, T=tgrid)
+    return step_s * y
