@@ -1,0 +1,132 @@
+# ---------------------------------------------------------------------------------------------
+# test_blocks_model.py: band table, window use and worst picking
+# ---------------------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import model_bench as mb  # noqa: E402
+
+
+def band(code, kv=0.3e9):
+    """A band of the capacitor law: period 0.6 ns + 0.05 ns a code at 0.75 V, slope kv."""
+    f75 = 1 / (0.6e-9 + 0.05e-9 * code)
+    return {round(v, 3): f75 + kv * (0.75 - v) for v in mb.TUNE_V}
+
+
+def test_local_kvco_known_answer_and_sign():
+    c = band(3, kv=0.3e9)
+    assert mb.local_kvco(c, 0.50) == pytest.approx(0.3e9, rel=1e-9)
+    rising = {v: -f for v, f in c.items()}
+    assert mb.local_kvco(rising, 1.00) == pytest.approx(0.3e9, rel=1e-9)
+
+
+def test_interp_inside_and_beyond():
+    c = {0.4: 1.0e9, 0.5: 0.9e9}
+    assert mb.interp(c, 0.45) == pytest.approx(0.95e9)
+    assert mb.interp(c, 0.3) == pytest.approx(1.1e9)
+
+
+def test_in_use_window():
+    c = band(0)        # 1.667 GHz at vmid: far above 1 GHz
+    assert mb.in_use(c, 0.5, 1.0) == []
+    c = {0.4: 1.03e9, 0.5: 1.0e9, 0.75: 0.93e9, 1.0: 0.86e9, 1.1: 0.83e9}
+    assert mb.in_use(c, 0.5, 1.0) == [18, 19, 20]
+    assert mb.in_use(c, 0.55, 1.0) == [18, 19]
+
+
+def test_capacitor_law_fill():
+    def law(c, v):
+        return 1 / (0.6e-9 + 0.2e-9 * (v - 0.75) + 0.05e-9 * c)
+    measured = {c: {v: law(c, v) for v in mb.TABLE_V} for c in (4, 6, 9)}
+    table, worst = mb.full_table(measured)
+    assert worst < 1e-9
+    f, was = table[20]
+    assert not was and table[6][1]
+    for v in mb.TABLE_V:
+        assert f[v] == pytest.approx(law(20, v), rel=1e-9)
+    # one measured band off the law by 2% shows in the residual
+    measured[6] = {v: 1.02 * law(6, v) for v in mb.TABLE_V}
+    assert mb.full_table(measured)[1] > 0.005
+
+
+def pt(bw, pk):
+    return {"bw_hz": bw, "peak_db": pk}
+
+
+def test_judge_worst_in_both_orders(monkeypatch):
+    monkeypatch.setattr(mb.loopmodel, "bandwidth_hz", lambda p: p["bw"])
+    monkeypatch.setattr(mb.loopmodel, "peaking_db", lambda p: p["pk"])
+    a = {"bw": 1.4e6, "pk": 0.5}
+    b = {"bw": 2.9e6, "pk": 1.5}
+    for pts in ([dict(a), dict(b)], [dict(b), dict(a)]):
+        worst, lo, hi, pk = mb.judge(pts)
+        assert lo["bw"] == 1.4e6 and hi["bw"] == 2.9e6 and pk["pk"] == 1.5
+        # 2.9 is 3.4% under 3, 1.4 is 7.7% over 1.3: the high end is the worst
+        assert worst["bw"] == 2.9e6
+
+
+def write_filter(folder, r, c1, c2, garble=False):
+    import numpy as np
+    (folder / "filter").mkdir(parents=True, exist_ok=True)
+    f = np.logspace(2, 9, 36)
+    w = 2 * np.pi * f
+    z = 1 / (1j * w * c2 + 1 / (r + 1 / (1j * w * c1)))
+    rows = [f"{a:.8e} {b.real:.8e} {b.imag:.8e}" for a, b in zip(f, z)]
+    if garble:
+        rows = rows[:5]
+    (folder / "filter" / "filter.txt").write_text("\n".join(rows) + "\n")
+
+
+class _Corner:
+    def __init__(self, d):
+        self.dir = d
+
+
+def test_filter_fit_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setattr(mb.spice, "run", lambda *a, **k: {})
+    for r, c1, c2 in ((12.5e3, 65e-12, 1.6e-12), (11.2e3, 57.5e-12, 16e-12)):
+        write_filter(tmp_path, r, c1, c2)
+        got = mb.filter_run(_Corner(tmp_path))
+        assert got[0] == pytest.approx(r, rel=1e-3)
+        assert got[1] == pytest.approx(c1, rel=1e-3)
+        assert got[2] == pytest.approx(c2, rel=1e-3)
+
+
+def test_filter_fit_garbled_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(mb.spice, "run", lambda *a, **k: {})
+    write_filter(tmp_path, 12.5e3, 65e-12, 1.6e-12, garble=True)
+    with pytest.raises(mb.spice.SimError):
+        mb.filter_run(_Corner(tmp_path))
+
+
+def test_fit_filter_loop_points_known_answer():
+    # the loop bench's nine impedance points; both filters, so a swapped C1 and C2 shows
+    import numpy as np
+    f = np.array([1e3, 1e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8])
+    for r, c1, c2 in ((12.5e3, 65e-12, 1.6e-12), (6.0e3, 30e-12, 5e-12)):
+        w = 2 * np.pi * f
+        z = 1 / (1j * w * c2 + 1 / (r + 1 / (1j * w * c1)))
+        got = mb.blocks.fit_filter(f, z)
+        assert got[0] == pytest.approx(r, rel=1e-3)
+        assert got[1] == pytest.approx(c1, rel=1e-3)
+        assert got[2] == pytest.approx(c2, rel=1e-3)
+        assert got[3] < 1e-6
+
+
+def test_fit_filter_wrong_shape_or_input_fails():
+    import numpy as np
+    f = np.logspace(3, 8, 12)
+    w = 2 * np.pi * f
+    # a second pole at 2 MHz: no R, C1, C2 fits it within 2%
+    z = 1 / (1j * w * 1.6e-12 + 1 / (12.5e3 + 1 / (1j * w * 65e-12))) / (1 + 1j * f / 2e6)
+    with pytest.raises(mb.spice.SimError):
+        mb.blocks.fit_filter(f, z)
+    with pytest.raises(mb.spice.SimError):
+        mb.blocks.fit_filter(f[:5], z)
+    z = z.copy()
+    z[3] = np.nan
+    with pytest.raises(mb.spice.SimError):
+        mb.blocks.fit_filter(f, z)

@@ -1,0 +1,94 @@
+# ---------------------------------------------------------------------------------------------
+# test_results.py: the results tables' reading and worst values
+# ---------------------------------------------------------------------------------------------
+import hashlib
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+import results  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "results"
+BW = {"name": "bandwidth", "figure": "model.bw_mhz", "min": 1.3, "max": 3.0}
+VREP = {"name": "r7_vrep", "figure": "divider.vrep_v", "min": 0.94, "max": 1.27}
+
+
+def run_with(tmp_path, values):
+    (tmp_path / "spec").mkdir()
+    shutil.copy(CASES / values, tmp_path / "spec" / "values.csv")
+    return tmp_path
+
+
+# worst value, both orders
+@pytest.mark.parametrize("found, expect", [
+    ([(1.2, "s"), (3.5, "s")], 3.5),      # 0.5 over the max beats 0.1 under the min
+    ([(3.5, "s"), (1.2, "s")], 3.5),
+    ([(1.5, "s"), (2.9, "s")], 2.9),      # inside: nearest a limit
+    ([(2.9, "s"), (1.5, "s")], 2.9),
+    ([(1.25, "s"), (3.02, "s")], 1.25),   # 0.05 under the min beats 0.02 over the max
+    ([(3.02, "s"), (1.25, "s")], 1.25),
+])
+def test_worst(found, expect):
+    assert results.worst(BW, found) == expect
+
+
+def test_margin_sign():
+    assert results.margin(BW, 2.0) == pytest.approx(0.7)
+    assert results.margin(BW, 1.0) == pytest.approx(-0.3)
+    assert results.margin(BW, 3.3) == pytest.approx(-0.3)
+
+
+def test_values_by_corner(tmp_path):
+    values = results.read_values(run_with(tmp_path, "values_ok.csv"))
+    assert sorted(values["bandwidth"]) == ["ff_hot", "tt"]
+    assert [v for v, _ in values["bandwidth"]["tt"]] == [1.2, 3.5]
+    assert results.worst(BW, values["bandwidth"]["tt"]) == 3.5
+    assert values["r7_vrep"]["ss_cold"] == [(1.275, "layout")]
+
+
+def test_source_marks():
+    assert results.source(BW, {"schematic"}) == "model"
+    assert results.source(VREP, {"schematic"}) == "schematic"
+    assert results.source(VREP, {"layout"}) == "extracted"
+    assert results.source(VREP, {"layout", "schematic"}) == "schematic"
+    with pytest.raises(results.RunError):
+        results.source(VREP, {"garbled"})
+
+
+@pytest.mark.parametrize("case", ["values_garbled.csv", "values_corner.csv", "values_columns.csv"])
+def test_bad_values_fail(tmp_path, case):
+    with pytest.raises(results.RunError):
+        results.read_values(run_with(tmp_path, case))
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(results.RunError):
+        results.read_values(tmp_path)
+    with pytest.raises(results.RunError):
+        results.read_report(tmp_path)
+
+
+def test_report_without_spec_fails(tmp_path):
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
+    with pytest.raises(results.RunError):
+        results.read_report(tmp_path)
+
+
+def test_commit_check():
+    head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "HEAD"], capture_output=True,
+                          text=True, check=True).stdout.strip()
+    path = "signoff/jolt.limits.toml"
+    blob = subprocess.run(["git", "-C", str(ROOT), "show", f"{head}:{path}"], capture_output=True,
+                          check=True).stdout
+    good = {"inputs": {path: hashlib.sha256(blob).hexdigest(), "build/signoff/x.spice": "0"}}
+    results.check_commit(good, head)
+    with pytest.raises(results.RunError):
+        results.check_commit({"inputs": {path: "0" * 64}}, head)
+    with pytest.raises(results.RunError):
+        results.check_commit({"inputs": {}}, head)
