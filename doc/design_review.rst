@@ -1,0 +1,340 @@
+===========================================================
+design_review.rst: each finding and the test of its fix
+===========================================================
+
+Three reviews of Jolt-Replica, each finding with the test or run that shows its fix and where that
+stands. R1 to R10 are the review of the plan (shared design review), F1 to F16 the review of the
+first transistor loop, cases 1 to 4 the second review of the plan. No limit was eased for any of
+them.
+
+Tests are named as they stand in the project: a row of ``signoff/jolt.toml`` (the project's own
+``[[spec]]`` rows, beside the locked rows of ``signoff/jolt.limits.toml``), a figure that a bench
+prints, a pytest test under ``tests/`` (run first by ``make test``), or a scenario of the logic
+bench (``logic``). States read:
+
+- **built, met at RUN**: the test exists and its last run met it, with the figures of that run;
+- **built, not met at RUN**: the test exists and its last run missed it (its row is on
+  ``signoff/pending``);
+- **built, not run yet**: the test exists and has not run on the present design;
+- **not built yet**: the test does not exist yet (on ``signoff/pending`` with its reason).
+
+Runs. *dac697e* is ``signoff run signoff/jolt.toml`` on a clean clone at commit dac697e (five
+corners, schematics with wire loads, before the junction areas of F16). *logic 48adcde* is
+``signoff sim signoff/jolt.toml logic --corner tt`` at commit 48adcde (the logic bench around
+real-number block models on hand-written typical parameters; its scenarios are listed in
+rtl/jolt_ctrl.md). Commit 3010e1c added the junction areas to every MOS. A *design run* is one
+bench at one corner after the areas (``signoff sim``, or a block's own script), named by bench,
+corner and commit; it is not a sign-off figure, and "met" after it says only that this run met the
+limit. The sign-off run at 0701922, the first with the areas, is in progress.
+
+First review of the plan (R1 to R10)
+====================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 37 30
+
+   * - id
+     - finding
+     - test or run that shows the fix
+     - state
+   * - R1
+     - Kvco of a bare PMOS at vctrl is 4 to 13 times the plan and varies 3.5 times over the
+       window; bandwidth 1.0 to 5.9 MHz
+     - row ``r1_kvco_flat`` (bench vco: local Kvco at vlo, vmid, vhi of every band in use within
+       15%); model rows ``bandwidth`` and ``peaking`` judged at vlo and vhi of every band in use
+       (``tests/test_loopmodel.py`` checks the loop model's known answers)
+     - ``r1_kvco_flat``: built, met in design runs (bench vco, ad8a0be, five corners): 4.97%
+       ss_hot to 13.55% ss_cold; with the feed filter of f2e49b6, 3.98% tt, 6.77% ss_cold,
+       11.29% ff_hot (5.9 to 12.5% at dac697e). ``bandwidth``, ``peaking``: built (bench model,
+       b274788); met in design runs (bench model, afae59b, the pump table of that commit):
+       1.578 to 2.536 MHz and at most 1.196 dB over every band in use at five corners. Planted
+       fault ``circuit_c2_tenfold``: peaking 5.10 dB at tt against 0.99 dB clean, caught.
+       ``tests/test_loopmodel.py``: built, met (``make pytest`` on a clean clone at c4e0710:
+       162 passed)
+   * - R2
+     - window fixed against ground while the tuning PMOS works against VDD: Kvco near 0 at vhi,
+       ss_cold
+     - row ``r1_kvco_flat`` at ss_cold and ss_hot (Kvco at vhi within 15% of vlo and vmid); bench
+       vco prints ``kvco_vhi_min``
+     - built, met at dac697e: ``kvco_vhi_min`` 0.268 GHz/V (ss_cold), 0.246 GHz/V (ss_hot); the
+       tuner is an lvt PMOS (doc/failures.md, section 3)
+   * - R3
+     - lock windows bounded by ref edges count fb edges on those edges: a drift step reads as a
+       loss
+     - logic bench scenario: 3 ns fb phase excursion with no loss; model rows ``drift_no_loss`` and
+       ``drift_steps`` (the RTL on the drift ramp); ``crossings`` (fb Gray counter into ref_clk)
+     - logic scenario ``phase_step`` (fb 3 ns late for 1 us at N = 18): built, met at logic
+       48adcde (no loss, phase peak 3.18 ns); the fault ``logic_rising_window`` (windows closed
+       on the rising edge) is its planted bug. Scenario ``drift``: built, met at logic 48adcde
+       (0 losses); ``drift_f11`` holds lock with the table of afae59b (F11).
+       ``drift_no_loss``, ``drift_steps``: built, met in design runs (bench model, afae59b, every
+       N from both temperature ends, five corners: 0 losses, 1 to 3 steps). ``crossings``: not
+       built yet
+   * - R4
+     - search judges range at vmid while coverage is promised at the window edges; code 0 never
+       measured
+     - rows ``r4_vmid_low`` (slowest band at vmid at most 0.76 GHz) and ``r4_vmid_high`` (fastest
+       at least 1.05 GHz); logic bench: references at both range ends pass, out-of-range ones
+       flag (``search_flags_range``)
+     - ``r4_vmid_low``, ``r4_vmid_high``: built, met in design runs (bench vco, ad8a0be, five
+       corners): 0.304 to 0.688 GHz; 1.104 GHz ss_cold to 1.963 GHz ff_hot. Logic scenarios
+       ``range_30mhz``, ``range_70mhz`` (flag) and ``range_end_61mhz``, ``range_end_35mhz`` (pass
+       at vfast, vslow): built, met at logic 48adcde (``range_fail_flagged`` = 1)
+   * - R5
+     - hold cannot settle the filter from VDD before the first count
+     - row ``r5_hold_settle`` (bench hold: vctrl within 10 mV of vmid, vfast and vslow after 16
+       reference cycles, from VDD, every corner)
+     - built, met in design runs (bench hold, 4dfaae9, five corners): at most 5.90 mV
+       (ss_cold)
+   * - R6
+     - no way out when the loop or reference misbehaves (divider past its fmax, no lock, lost
+       reference)
+     - row ``r6_clamp_count`` (bench divider: counts at 1.2 times the VCO at the clamp on code 0);
+       row ``r6_clamp_level`` (bench pump: vctrl at or above 0.38 V under a sustained UP); logic
+       bench scenarios: lost reference, stuck divider, no lock within the 128-cycle timeout
+     - ``r6_clamp_count``: built, met in design runs at N = 17, 19 and 20 (bench divider,
+       61bf6cb, five corners; fclamp 1.27 to 2.14 GHz at ad8a0be, fmax at N = 20 2.0 to
+       3.4 GHz). ``r6_clamp_level``: built, not met (bench pump, 4dfaae9: dips to 0.287 to
+       0.322 V; F5). ``r6_clamp_response``: built, not met (3.68 to 10.09 ns against 5 ns).
+       Logic scenarios ``ref_lost``, ``stuck_div``, ``stuck_latch``, ``no_lock``: built, met at
+       logic 48adcde
+   * - R7
+     - at a fixed replica current the divider delay goes as vrep; 10 mV of regulator headroom
+     - rows ``r7_vrep`` (0.94 to 1.27 V) and ``r7_headroom`` (at least 150 mV), bench divider at
+       every corner
+     - built, met in design runs (bench divider, 61bf6cb, five corners): ``r7_vrep`` 1.022 to
+       1.237 V, ``r7_headroom`` at least 336.5 mV (ss_cold), ``r7_dropout`` 114.5 to 136.2 mV.
+       At dac697e ``r7_vrep`` was not met (1.275 V at ss_cold; F14)
+   * - R8
+     - the jitter budget's VCO line does not follow from its own phase noise
+     - model row ``jitter``; the model bench prints the noise budget by source (ISF transient and
+       .noise) at each corner
+     - noise budget by source (model/noise.py, tests/test_noise.py): built. Design runs at tt
+       (band 7, vctrl 0.756 V): 33.8 ps rms before the oscillator's feed filter (79a6522), 7.8 ps
+       after it (f2e49b6) against 12: met at tt. The oscillator's phase noise, -90.3 dBc/Hz at
+       1 MHz, still misses the plan's -95 (signoff/pending ``vco_phase_noise``). ``jitter`` and
+       ``supply_jitter``: printed by the model bench; supply jitter 129 ps pp at tt and 159 at
+       ss_cold against the stretch 20: not met. In a sign-off run: not run yet
+   * - R9
+     - a buffer cannot correct the duty cycle it is given
+     - row ``r9_duty`` (bench loop: clk_out duty 45 to 55%, locked); bench vco prints the
+       restorer's ``duty_pct``; row ``outbuf_duty`` (bench blocks)
+     - ``r9_duty``: built, met in the locked design runs (bench loop): 50.2% tt, 50.2% ss_cold,
+       50.0% ff_hot; ss_hot not locked (50.5%), ff_cold not run yet. ``outbuf_duty``: built, met
+       in design runs (bench blocks, f115336): 50.38% tt, 50.46% ss_cold (49.8 to 51.2% at
+       dac697e); restorer 49.5 to 51.3% at dac697e
+   * - R10
+     - the logic is clocked by the buffered reference, but the top had no such port
+     - ``spice/jolt_pll.spice`` has ref_clk and fb as ports; the loop bench probes them; the logic
+       bench uses them
+     - parent netlist: built. Logic bench: built; its testbench (tb/jolt_tb.sv) clocks jolt_ctrl
+       from ref_clk and fb, met at logic 48adcde
+
+Review of the first transistor loop (F1 to F16)
+===============================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 37 30
+
+   * - id
+     - finding
+     - test or run that shows the fix
+     - state
+   * - F1
+     - the transistor loop run (4.2 us, about 60 minutes a corner) is too long for CI
+     - the loop bench's run time at each corner, printed in its log, under 25 minutes a corner
+       after a timed pilot; CI's whole time on a clean clone (``.ci/run`` prints it in seconds and
+       minutes)
+     - preset start: built at f8ed41f (band by the binary search on measured bands, filter at the
+       band's interpolated lock voltage, a settling run with the pump off, then the 0.5 ns step;
+       run time printed; bench limit 60 minutes since eade91d). Design runs at 1.6 us (bench
+       loop, eede634; ff_cold at 75edc51): the loop transient cost 18.6 to 20.9 core-minutes a
+       corner on a loaded machine (``.options klu``; checked at tt, vctrl within 0.003 uV),
+       under the 25-minute limit at every corner; at 1.8 us, tt took 26.6 (24f9f24). The short
+       benches' ngspice run at a lower CPU priority than the loop's (acd0cb1), and the vco,
+       startup, divider, pump and model benches cost 1.4 to 4 times less a corner (5db37b3,
+       3c0b271, d482d9c, cb2711a). CI's whole time on a clean clone at 3697593 (``.ci/run``,
+       SIGNOFF OPEN): 66.4 minutes on 8 cores against 60, not met: spec 50.8 minutes, faults
+       15.4 (the fault run takes four corners at a time, so its fifth ran alone on two ngspice);
+       loop benches 23 to 29 minutes a corner, transient 17.6 to 22.3 core-minutes
+   * - F2
+     - acquisition from vmid, not a phase error, is what the loop run spends its time on
+     - loop row ``model_match`` at every corner, from the preset run (band, filter nodes at the
+       band's lock voltage, 0.5 ns phase step)
+     - built at f8ed41f (the phase step against the model from the same preset). Design runs
+       (bench loop at eede634; ff_cold at 75edc51), model error against 20%: 8.8% tt, 9.2%
+       ss_hot, 8.1% ss_cold, 6.7% ff_cold, 10.9% ff_hot: met; every corner locked (ref-to-fb
+       spread 21.6 to 34.1 ps over the last 40 cycles). The sign-off run: the README's table
+   * - F3
+     - Icp code 8 (40 uA) leaves ff_hot at vlo at 1.27 MHz, under the 1.3 MHz floor
+     - model rows ``bandwidth`` and ``peaking`` at vlo and vhi of every band in use, every corner;
+       one Icp table by band (``rtl/icp_table.mem``) read by the RTL and the model
+     - table: built (rtl/icp_table.mem, read by rtl/jolt_ctrl.sv with $readmemh and by the model
+       bench); generated again at afae59b by model/icp_table.py from bench model's runs at five
+       corners at 24f9f24, after the oscillator's feed filter lowered Kvco 7 to 19% (the table of
+       8a7755b then left ss_hot at 1.209 MHz): codes 6 to 11, 30 uA on the fastest band to 55 uA
+       on the slowest. Rows ``bandwidth``, ``peaking``: built (bench model, b274788), met in
+       design runs at five corners (afae59b): 1.578 to 2.536 MHz, peaking at most 1.196 dB.
+       In a sign-off run: see the README's table
+   * - F4
+     - the band choice of the loop bench ran on ideal elements (a held vctrl source, an ideal rail)
+     - read of every deck behind a loop figure; the loop bench's log names the band's source (the
+       model's block measurement or a search on the real hold driver and divider)
+     - built at f8ed41f: the band comes from the binary search on the measured bands and the
+       filter starts at the band's lock voltage from its measured tuning curve, trimmed by the
+       loop's own fb rate with the pump off; the log names the source. Read of the decks: not done
+       by a reviewer yet
+   * - F5
+     - the clamp is too slow: vctrl dips to 0.14 to 0.19 V for 20 to 30 ns under a sustained UP
+     - row ``r6_clamp_level`` (at least 0.38 V) at every corner, bench pump
+     - built, not met. Design runs (bench pump, 4dfaae9, five corners): vctrl dips to 0.287 V
+       (ff_hot) to 0.322 V (ss_cold); the slow path settles at 0.374 to 0.387 V (0.374 V at
+       ss_hot is itself under 0.38 V). Row ``r6_clamp_response`` (own, 5 ns): 3.68 ns ff_cold to
+       10.09 ns ss_hot, met at ff_cold only. History: 0.143 to 0.190 V at dac697e; three fast
+       stages at 81de8f6 settled at 0.352 V (tt); the slow amplifier of 79a6522 sets the level and
+       the fast catch acts under it. Open: a clamp reference with less spread than vfast's 11 mV
+       (doc/failures.md, section 2.1)
+   * - F6
+     - the clamp starts inside the window (vfast 0.409 V at ff_hot)
+     - row ``pump_mismatch`` (at most 5% over 0.40 to 1.10 V) and ``r6_clamp_count``, every corner
+     - ``pump_mismatch``: built, met in design runs at every code of the band table (bench pump,
+       4dfaae9, codes 5 to 11, five corners): 2.50% tt to 4.84% ff_hot (5.24% at ff_hot at
+       dac697e). The catch's onset sits 30 mV under vfast, so it leaks nothing at 0.40 V. The
+       clamp's level: not met (F5: 0.287 to 0.322 V). ``r6_clamp_count``: built, met in design
+       runs at five corners (bench divider, 61bf6cb). The sign-off run: not run yet
+   * - F7
+     - the fb clock planned for the flow (100 MHz) is slower than fb can run (133 MHz at N = 16)
+     - row ``flow_setup_slack`` at the slow corner with fb at 6.0 ns (167 MHz)
+     - not built yet (bench flow); the logic's fb domain is written for 167 MHz (rtl/jolt_ctrl.md)
+   * - F8
+     - the project's measurement code has no tests
+     - ``tests/test_lock.py`` (edges, pairing, spur, duty, lock rule), ``tests/test_vco_figures.py``
+       (coverage, overlap, Kvco), ``tests/test_divider_delay.py``, ``tests/test_loopmodel.py``;
+       ``make test`` runs them before the sign-off, and CI runs ``make test``
+     - built, met: ``make pytest`` on a clean clone at c4e0710 with an empty HOME, 162 passed, no
+       listed misses (``tests/test_lock.py``, ``test_vco_figures.py``, ``test_divider_delay.py``,
+       ``test_loopmodel.py``, ``test_pump_measure.py``, ``test_noise.py``, the logic bench's and
+       the model bench's readers, ``test_rtl_reset.py``, ``test_results.py``). CI's ``make test``
+       on a clean clone: not run yet
+   * - F9
+     - files spoke of how they were made and opened with summaries
+     - read of the files: one ruled banner a file, reasons beside the devices, labels for the rest;
+       ``git grep -nIiE`` for the words that name how a file was made
+     - built, met by reading at db61f46: the ``git grep`` finds no file that names how it was
+       made; documents, Makefile, CI, tests' plumbing, the deck runner and the leaf netlists open
+       with one banner
+   * - F10
+     - the open list missed parts of the specification
+     - CI's printed list (``signoff/pending``) against the specification: rows ``divider_direct``,
+       ``mismatch``, ``crossings``, ``rtl_reset``, ``datasheet_port``, ``datasheet_area``,
+       ``fault_logic``, ``fault_circuit_model``, ``fault_circuit_short``, ``fault_layout`` and the
+       stretch rows with no figure
+     - built (the rows are on signoff/pending; ``rtl_reset``, ``fault_logic`` and
+       ``fault_circuit_model`` left it when their test and ``[[fault]]`` entries landed); CI's
+       print: built, not run yet
+   * - F11
+     - band steps are 4 to 7% at the fast codes, so a drift step moves vctrl by up to 0.25 V
+     - model rows ``drift_no_loss`` and ``drift_steps`` at every corner, the RTL on the drift ramp
+       from the measured band tables
+     - ``drift_no_loss``, ``drift_steps``: built, met in design runs (bench model, f9aca32): the
+       drift ramp at every N from both temperature ends on the five measured corner tables, 0
+       losses and 1 to 3 steps (afae59b; at ff_cold and ff_hot the one step is the N = 19 ramp
+       from -40 C, datasheet section 6). The hand-written F11 case (logic scenario
+       ``drift_f11``, slow-cold table with 7.5 to 9% steps at codes 0 to 2) lost lock once at the
+       25 uA fast-band current of 8a7755b (peak 9.99 ns against the 10 ns count margin); with
+       the table of afae59b (30 uA) it holds lock, peak 9.37 ns (bench logic at cb2711a), and left
+       tb/misses. The margin is 0.6 ns: moving vctrl with the band on a drift step stays open
+   * - F12
+     - the drawn head was to be judged at a fixed 1.5 GHz; the divider bench tested N = 20 only
+     - row ``r6_clamp_count`` at N = 17, 19 and 20; locked row ``head_margin`` on the drawn head
+       (``signoff/div_head.limits.toml``), every corner
+     - ``r6_clamp_count`` at N = 17, 19 and 20 at vctrl 0.38 V: built at 78b936b, where it
+       missed at four corners. Met at five corners with cell 1's flip-flops on vdd (design runs,
+       bench divider, 61bf6cb; fmax at N = 20 2.0 GHz ss_cold to 3.4 GHz tt). ``head_margin``: not
+       built yet (head not drawn)
+   * - F13
+     - one run gives both the step response and the static phase error, and each spoils the other
+     - loop rows ``model_match`` (step response about its settled value) and ``phase_error``
+       printed with the model's predicted tail removed, the tail beside it, every corner
+     - built at f8ed41f and 5f0bd77 (model/lock.py: signed phase, step compared about its settled
+       value, tests/test_lock.py). Design runs (bench loop, as F2): phase error 91.8 ps tt,
+       119.3 ps ss_hot and 104.3 ps ss_cold (over the stretch 100 ps), 59.2 ps ff_cold, 70.6 ps
+       ff_hot, each with the model's tail of -21.8 to -35.3 ps beside it; model error 6.7 to
+       10.9%. The sign-off run: the README's table
+   * - F14
+     - the replica rail and the regulator's dropout are at their edges (1.275 V, 0.27 V at
+       ss_cold)
+     - rows ``r7_vrep`` and ``r7_headroom`` and a printed dropout at every corner (bench divider);
+       locked row ``ring_vrep`` on the drawn ring (``signoff/replica.limits.toml``)
+     - rail met in design runs (bench divider, 61bf6cb, five corners): ``r7_vrep`` 1.022 to
+       1.237 V, ``r7_headroom`` at least 336.5 mV, ``r7_dropout`` at most 136.2 mV (ss_cold).
+       Before the repair, with the areas in (circuits of 3010e1c): vrep 1.2754 V and headroom
+       146.5 mV at ss_cold, both missed. Ring re-centred and pass device resized at 78b936b. Not in
+       a sign-off run yet. ``ring_vrep``: not built yet (ring not drawn)
+   * - F15
+     - the replica bias costs as much current as the four cells (overhead 75 uA)
+     - the divider bench prints the cells' current and the overhead apart at every corner; the
+       datasheet's section on the port from 1.2 V (``datasheet_port``, with ``divider_direct``)
+     - cells and overhead apart: built at 78b936b (ring of two-device stacks at 8 uA from a
+       2.5 uA diode, regulator at 10 uA); the rail alone drew 93 to 96 uA with 17.6 to 25.4 uA of
+       overhead. Since 61bf6cb the overhead includes cell 1's flip-flops on vdd (about 60 uA the
+       rail does not track): design runs at five corners, cells 30.3 to 33.3 uA, overhead 85.5 to
+       107.1 uA, total 118.9 to 137.4 uA (max/min 1.16 against 1.6). Datasheet section 8 gives
+       the replica rail's side. ``divider_direct`` and the direct-supply comparison: not built
+       yet
+   * - F16
+     - the schematics were simulated with no junction capacitance (ad, as, pd, ps at 0)
+     - every bench at five corners with the areas in; a read of spice/ shows no MOS without them
+     - areas: built at 3010e1c; 37 devices had them behind an inline ``$`` comment, which
+       ngspice strips (moved ahead in cp and pfd at c36f7ea, refbuf at f115336). A read of spice/
+       at 0701922, comments stripped, finds all four on every one of the 445 MOS and none behind
+       a comment. Design runs with the areas this round: vco, divider, pump, hold, bias, startup
+       and model at five corners; blocks at tt and ss_cold; loop at three corners locked. Every
+       bench at five corners in a sign-off run: 0701922, in progress
+
+Second review of the plan (cases 1 to 4)
+========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 37 30
+
+   * - case
+     - finding
+     - test or run that shows the fix
+     - state
+   * - 1
+     - the 1 us wait for bias and regulator was assumed, not measured
+     - row ``c1_startup`` (bench startup: bias levels, vrep and vdiv within 1% in at most 1 us,
+       every corner); the sequencer's wait and the model's ``cold_lock`` count at least the slowest
+       measured settle time
+     - ``c1_startup``: built, met in design runs (bench startup, five corners): 0.280 us ff_cold
+       to 0.558 us ss_cold (ss_cold with cell 1 on vdd, 61bf6cb). Sequencer's wait: built, 50
+       reference cycles (1 us) in rtl/jolt_ctrl.sv; cold starts at N = 16 to 20 lock in 6.86 to
+       7.50 us at logic 48adcde. ``cold_lock``: built, met in design runs (bench model, five
+       corners): 7.50 us
+   * - 2
+     - the divider's spread was benched with an ideal replica current
+     - bench divider feeds irep and the regulator's bias from the bias block at every corner; rows
+       ``div_delay_*`` and ``div_current_*``, goals ``divider_delay_spread_pct`` and
+       ``divider_current_ratio``
+     - built, met in design runs (bench divider, 61bf6cb, five corners): delay 105.1 to
+       149.9 ps, spread 18.0% of tt (ff_cold) against 25%; current 118.9 to 137.4 uA, max/min 1.16
+       against 1.6 (at dac697e: 17.0% and 1.25)
+   * - 3
+     - the real logic never runs with corner parameters
+     - the model bench runs the RTL with each corner's measured parameters for ``cold_lock``,
+       ``drift_no_loss`` and ``drift_steps``, and reads the Icp table from ``rtl/icp_table.mem``
+     - logic bench's parameter reader and model mode (``tb/logic.py --params FILE --model``):
+       built. The model bench writes each corner's file and runs the RTL on it: built; design
+       runs at five corners give ``cold_lock`` 7.50 us and ``drift_no_loss`` 0 (F11)
+   * - 4
+     - the drift ramp had no measured temperature dependence
+     - the model bench measures the band table, Kvco, vlo and vhi at -40, 27 and 100 C at the
+       corner's process and supply and interpolates along the ramp; rows ``drift_no_loss`` and
+       ``drift_steps``
+     - built: the model bench measures the drift tables at -40, 27 and 100 C (four bands over the
+       reach, the rest by the capacitor law). Design runs (f9aca32, five corners, every N from
+       both ends): 0 losses, 1 to 5 steps

@@ -1,0 +1,248 @@
+# ---------------------------------------------------------------------------------------------
+# results.py: README and datasheet tables from one sign-off run
+# ---------------------------------------------------------------------------------------------
+import csv
+import hashlib
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+USAGE = "usage: python3 doc/results.py RUN_FOLDER [COMMIT]"
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+# what a bench's figures come from
+FROM_BENCH = {"model": "model", "behav": "model", "logic": "model (RTL)", "flow": "flow (gates)"}
+FROM_NETLIST = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
+
+# per-band and per-code lists
+PER_ITEM = re.compile(r"_(b|c)\d\d$")
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|inf)$")
+
+
+class RunError(RuntimeError):
+    """A run folder that cannot give the tables."""
+
+
+def rows():
+    """Every row: the locked limits, then the project's own."""
+    limits = tomllib.loads((ROOT / "signoff/jolt.limits.toml").read_text())
+    own = tomllib.loads((ROOT / "signoff/jolt.toml").read_text())
+    return [(r, "spec") for r in limits.get("spec", [])] + [(r, "own") for r in own.get("spec", [])]
+
+
+def benches():
+    """Bench names of the configuration, in order."""
+    own = tomllib.loads((ROOT / "signoff/jolt.toml").read_text())
+    return [b["name"] for b in own.get("bench", [])]
+
+
+def limit_text(r):
+    parts = []
+    if "min" in r:
+        parts.append(f">= {r['min']:g}")
+    if "max" in r:
+        parts.append(f"<= {r['max']:g}")
+    return " and ".join(parts) if parts else "recorded"
+
+
+def margin(r, v):
+    """Distance inside the limits; negative outside."""
+    bars = [v - r["min"]] if "min" in r else []
+    bars += [r["max"] - v] if "max" in r else []
+    return min(bars, default=0.0)
+
+
+def source(r, netlists):
+    """model, schematic or extracted, from the bench and the netlists it ran."""
+    bench = r["figure"].rpartition(".")[0]
+    if bench in FROM_BENCH:
+        return FROM_BENCH[bench]
+    kinds = {FROM_NETLIST.get(n) for n in netlists}
+    if None in kinds or not kinds:
+        raise RunError(f"row {r['name']}: unknown netlist kind {sorted(netlists)} in values.csv")
+    return "schematic" if "schematic" in kinds else "extracted"
+
+
+def read_values(run):
+    """{row: {corner: [(value, netlist)]}} from spec/values.csv."""
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise RunError(f"{path} is missing: not a finished signoff run")
+    values = {}
+    with open(path, newline="") as f:
+        reader = csv.DictReader(f)
+        if reader.fieldnames != COLUMNS:
+            raise RunError(f"{path}: columns {reader.fieldnames}, expected {COLUMNS}")
+        for n, line in enumerate(reader, 2):
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise RunError(f"{path} line {n}: value {line['value']!r} is not a number") from None
+            corner = line["where"].split()[0] if line["where"] else ""
+            if corner not in CORNERS:
+                raise RunError(f"{path} line {n}: corner {line['where']!r} is not one of {CORNERS}")
+            values.setdefault(line["row"], {}).setdefault(corner, []).append((value, line["netlist"]))
+    return values
+
+
+def read_report(run):
+    """report.json: verdict, and {row: (status, pending reason)} of the spec check."""
+    path = run / "report.json"
+    if not path.is_file():
+        raise RunError(f"{path} is missing: not a finished signoff run")
+    report = json.loads(path.read_text())
+    spec = report.get("checks", {}).get("spec")
+    if spec is None:
+        raise RunError(f"{path} has no spec check")
+    states = {item["name"]: (item["status"], item.get("pending")) for item in spec["items"]}
+    return report, states
+
+
+def check_commit(report, commit):
+    """The run judged this commit's files: every input's hash against git."""
+    differ = []
+    for path, digest in report.get("inputs", {}).items():
+        if path.startswith("build/"):
+            continue
+        blob = subprocess.run(["git", "-C", str(ROOT), "show", f"{commit}:{path}"], capture_output=True)
+        if blob.returncode != 0 or hashlib.sha256(blob.stdout).hexdigest() != digest:
+            differ.append(path)
+    if not report.get("inputs"):
+        raise RunError("report.json lists no inputs, so its commit cannot be checked")
+    if differ:
+        raise RunError(f"the run did not judge commit {commit}: {len(differ)} inputs differ "
+                       f"({', '.join(differ[:6])})")
+
+
+def worst(r, found):
+    """Worst value of a corner (first one for a recorded row)."""
+    if "min" not in r and "max" not in r:
+        return found[0][0]
+    return min((v for v, _ in found), key=lambda v: margin(r, v))
+
+
+def row_state(r, cells, states):
+    name = r["name"]
+    status, pending = states.get(name, (None, None))
+    if r.get("stretch"):
+        if not cells:
+            return "no figure (stretch)"
+        if "min" not in r and "max" not in r:
+            return "recorded (stretch)"
+        ok = all(margin(r, v) >= 0 for v in cells.values())
+        return ("met" if ok else "not met") + " (stretch)"
+    if status is None:
+        raise RunError(f"row {name} has no item in report.json's spec check")
+    word = {"pass": "met", "fail": "not met", "error": "not run (error)"}[status]
+    if not cells:
+        word = "no figure" if status != "error" else word
+    return word + (", pending" if pending else "")
+
+
+def table(run, values, states):
+    """README lines: one a row, figures by corner."""
+    out = ["| row | limit | unit | from | " + " | ".join(CORNERS) + " | state |",
+           "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    summary = []
+    for r, kind in rows():
+        per = values.get(r["name"], {})
+        cells = {c: worst(r, per[c]) for c in CORNERS if c in per}
+        corners = r.get("corners", CORNERS)
+        shown = [f"{cells[c]:.4g}" if c in cells else ("-" if c in corners else "") for c in CORNERS]
+        netlists = {n for found in per.values() for _, n in found}
+        origin = source(r, netlists) if netlists else FROM_BENCH.get(r["figure"].rpartition(".")[0], "schematic")
+        name = r["name"] + (" (own)" if kind == "own" else "")
+        state = row_state(r, cells, states)
+        out.append(f"| {name} | {limit_text(r)} | {r.get('unit', '')} | {origin} | "
+                   + " | ".join(shown) + f" | {state} |")
+        summary.append((r, kind, cells, origin, state))
+    return out, summary
+
+
+def electrical(summary):
+    """Datasheet section 4: least, typical and greatest over the corners."""
+    out = ["| parameter | row | min | typ (tt) | max | unit | limit | from | state |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for r, kind, cells, origin, state in summary:
+        if cells:
+            lo, hi = f"{min(cells.values()):.4g}", f"{max(cells.values()):.4g}"
+            typ = f"{cells['tt']:.4g}" if "tt" in cells else "-"
+        else:
+            lo = typ = hi = "not run yet"
+        about = r.get("about", r["name"]).replace("|", "/")
+        out.append(f"| {about} | {r['name']} | {lo} | {typ} | {hi} | {r.get('unit', '')} | "
+                   f"{limit_text(r)} | {origin} | {state} |")
+    return out
+
+
+def bench_figures(run):
+    """Datasheet figures by bench, as each printed them at each corner."""
+    out = []
+    for bench in benches():
+        figs = {}
+        for c in CORNERS:
+            folder = run / "spec" / bench / c
+            for log in (folder / "command.log", folder / "post.log"):
+                if not log.is_file():
+                    continue
+                for line in log.read_text(errors="replace").splitlines():
+                    m = FIGURE.match(line.strip())
+                    if m and not PER_ITEM.search(m.group(1)):
+                        figs.setdefault(m.group(1), {})[c] = float(m.group(2))
+        origin = FROM_BENCH.get(bench, "schematic")
+        out += [f"#### bench {bench} ({origin})", ""]
+        if not figs:
+            out += ["no figures in this run (see its log)", ""]
+            continue
+        out.append("| figure | " + " | ".join(CORNERS) + " |")
+        out.append("|---|" + "---|" * len(CORNERS))
+        for name, per in figs.items():
+            out.append(f"| {name} | " + " | ".join(f"{per[c]:.4g}" if c in per else "-" for c in CORNERS) + " |")
+        out.append("")
+    return out
+
+
+def replace_between(path, tag, lines):
+    begin, end = f"<!-- {tag}:begin -->", f"<!-- {tag}:end -->"
+    text = path.read_text()
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise RunError(f"{path.relative_to(ROOT)} needs one {begin} and one {end}")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    path.write_text(head + begin + "\n" + "\n".join(lines) + "\n" + end + tail)
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print(USAGE, file=sys.stderr)
+        return 2
+    run = Path(argv[1])
+    commit = argv[2] if len(argv) == 3 else subprocess.run(
+        ["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+        check=True).stdout.strip()
+    report, states = read_report(run)
+    check_commit(report, commit)
+    values = read_values(run)
+    named = (f"Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit {commit} "
+             f"(verdict SIGNOFF {report['verdict']}). From: model (loop model or behavioural "
+             "bench), schematic (transistors, schematics with wire loads), extracted (drawn cells).")
+    lines, summary = table(run, values, states)
+    replace_between(ROOT / "README.md", "results", [named, ""] + lines)
+    sheet = ROOT / "doc" / "datasheet.md"
+    replace_between(sheet, "electrical", [named, ""] + electrical(summary))
+    replace_between(sheet, "figures", [named + " Per-band and per-code lists are in the run's logs.", ""]
+                    + bench_figures(run))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (RunError, OSError, KeyError, json.JSONDecodeError, subprocess.CalledProcessError) as err:
+        print(f"results: {err}", file=sys.stderr)
+        sys.exit(1)

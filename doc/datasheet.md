@@ -1,0 +1,623 @@
+# Jolt-Replica datasheet: 0.8 to 1.0 GHz core-clock PLL, SKY130
+
+## 1 Overview
+
+Integer-N core-clock PLL for a many-core accelerator die: 0.8 to 1.0 GHz from a 50 MHz reference
+(N = 16 to 20), 2 MHz loop bandwidth, on SKY130 at 1.8 V (1.71 to 1.89 V), -40 to 100 C. Its
+divider, four TSPC 2/3 cells, runs on its own regulated rail whose voltage a current-starved replica
+ring sets, after *Replica Bias Scheme for Efficient Power Utilization in High-Frequency CMOS Digital
+Circuits* (Kathiah and Aniruddhan, 2014), section "Proposed Implementation", ported from 1.2 V.
+
+- Tristate PFD, current-steering pump with a current table by band, hold driver and clamp.
+- Second-order passive filter (res_high_po, cap_mim_m3_1) returned to VDD.
+- Current-fed three-stage ring: fixed ivco plus a degenerated PMOS at vctrl; 5-bit MIM bands.
+- Replica-biased divider rail: replica ring, two-stage Miller regulator, no off-chip capacitor.
+- Control logic in SystemVerilog: sequencer, band search, drift tracking, lock detect, registers.
+
+State of this edition. Every block is a hand-written schematic with wire loads, and every MOS
+carries its junction areas (since commit 3010e1c); nothing is drawn. Sections 4.1 and 4.2 are the
+sign-off run at commit 3697593 (`signoff run signoff/jolt.toml` on a clean clone, verdict SIGNOFF
+OPEN: all that fails is on signoff/pending). Other figures are design runs (`signoff sim` of one
+bench at one corner, or the block's own script), each named by its bench, corner and commit; they
+are not sign-off figures. A figure marked "not run yet" has no run behind it. Each figure is
+marked by what it comes from: **model** (the loop model or a behavioural bench), **schematic**
+(transistors, schematic netlists with wire loads) or **extracted** (drawn and extracted cells;
+none yet).
+
+Unmet in this edition (sign-off run at 3697593; section 4.1 has the figures):
+
+- Clamp level, r6_clamp_level: vctrl dips to 0.287 to 0.322 V under a sustained UP (limit 0.38 V).
+- Clamp response, r6_clamp_response: 3.68 to 10.09 ns against the own 5 ns; met at ff_cold only.
+- Supply-induced jitter (stretch): 117 to 171 ps pp over the corners, against 20.
+- Oscillator phase noise: -91.7 dBc/Hz at 1 MHz against the plan's -95 (bench model, tt); the
+  total jitter, 8.67 ps, meets its 12 ps.
+- Static phase error (stretch): 119.1 ps at ss_hot and 104.7 ps at ss_cold against 100.
+- Logic flow (OpenROAD, sky130hd) and the drawn cells (div_head, replica): not built yet.
+
+## 2 Block diagram
+
+```
+ ref 50 MHz    +------+ ref_clk +-----+ up/dn +----+ vctrl +-----+ vco_out +------+ clk_out
+ 50 R, 1 pF -->|refbuf|-------->| PFD |------>| CP |---+-->| VCO |-------->|outbuf|--> 200 fF
+               +------+   +---->|     |       +----+   |   +-----+    |    +------+
+                          |     +-----+  icp^ hold^  [LPF]   ^band    |
+                          | fb                        to VDD          v
+                          |  +-----+  +-----------------------------------------+
+                          +--|lvlup|<-| divider: div_head (cells 1,2), div_tail  |
+                             +-----+  | (cells 3,4), all on vdiv                 |
+                                      | replica ring --vrep--> LDO --vdiv-->     |
+                                      +-----------------------------------------+
+     bias: irefcp, ivco, irefrep, irefldo (~1/R of res_high_po); vmid, vfast, vslow, vlo, vhi
+     vwin: vctrl against vlo and vhi (below, above)
+     jolt_ctrl (rtl/, clocked by ref_clk, counts fb): en, band[4:0], icp[3:0], p[3:0], hold[1:0]
+```
+
+### 2.1 Pins (jolt_pll)
+
+| pin | dir | what |
+|---|---|---|
+| ref_in | in | reference, 50 MHz, 0 to 1.8 V; the bench drives it through 50 Ohm with 1 pF |
+| clk_out | out | core clock, 0.8 to 1.0 GHz, designed for 200 fF |
+| ref_clk | out | buffered reference, clock of the control logic |
+| fb | out | divider output at 1.8 V (also the PFD's feedback input) |
+| below, above | out | vctrl below vlo (0.50 V) / above vhi (1.00 V), for drift tracking |
+| b0..b4 | in | band code, binary, code 0 fastest |
+| icp0..icp3 | in | pump current code, Icp = code x 5 uA (nominal, follows 1/R of res_high_po) |
+| p0..p3 | in | N = 16 + p |
+| hold0, hold1 | in | 00 loop closed; 01, 10, 11 hold vctrl at vmid, vfast, vslow |
+| en | in | 1 runs; 0 turns off the bias and with it every current |
+| vdd, vss | supply | 1.8 V nominal |
+
+### 2.2 Blocks
+
+| block | file | what it is | budget (plan) |
+|---|---|---|---|
+| refbuf | spice/refbuf.spice | Schmitt-trigger input buffer | 0.1 mW |
+| pfd | spice/pfd.spice | tristate PFD of static NAND-latch flip-flops, reset delay 150 to 300 ps | 0.1 mW |
+| cp | spice/cp.spice | current-steering pump with unity-gain dummy buffer; clamp: a slow amplifier sets the level near 0.38 V, a fast three-stage catch acts 30 mV under vfast; class-A hold driver (about 0.7 mA only while holding) | 0.5 mW |
+| lpf | spice/lpf.spice | R 12.5 kOhm (res_high_po) + C1 65 pF, C2 1.6 pF (cap_mim_m3_1), returned to vdd; zero 196 kHz, pole 10.2 MHz | - |
+| vco | spice/vco.spice | three-stage current-fed ring: ivco x 26 fixed plus an lvt PMOS at vctrl degenerated by res_high_po, folded and copied x10; 5-bit MIM bands; AC-coupled self-biased level restorer. Feed filter: the fixed x26 copy's gate through 1 MOhm (res_high_po) to 20 pF (MOS cap to vdd), shorted by a self-timed bypass for about 0.8 us after en | 4 mW |
+| outbuf | spice/outbuf.spice | four-stage tapered buffer into 200 fF | 1.2 mW |
+| div_head, div_tail | spice/div_head.spice, spice/div_tail.spice | four retimed Vaucher 2/3 cells in TSPC logic; cell 1 takes the 1.8 V clock, its flip-flops on vdd and its output inverter (the delay's last stage) on vdiv; cells 2 to 4 on vdiv | with replica and ldo 0.8 mW |
+| replica | spice/replica.spice | three-stage ring of two-device stacks (half-width devices) fed 8 uA from a 2.5 uA diode, RC-filtered to vrep | 0.1 mW |
+| ldo | spice/ldo.spice | two-stage regulator at 10 uA, 60 um pass device, 1 pF Miller capacitor, vdiv follows vrep, 6 pF on-chip decoupling | 0.1 mW |
+| lvlup | spice/lvlup.spice | cross-coupled level shifter, vdiv swing to 1.8 V | - |
+| bias | spice/bias.spice | I = Vgs/R core (res_high_po, zero-TC diode), cascoded sinks; levels as Vgs times a resistor ratio | with vwin 0.3 mW |
+| vwin | spice/vwin.spice | two comparators with a few mV of hysteresis (4.4 to 5.4 mV, bench blocks) | 0.05 mW |
+| jolt_ctrl | rtl/ | control logic (section 5) | 0.2 mW |
+
+## 3 Frequency plan and loop
+
+Measured figures are design runs (bench, commit); dac697e was the sign-off run before the junction areas, 3697593 the one after (section 4).
+
+| item | plan | measured (bench, run; schematic unless marked model) |
+|---|---|---|
+| reference | 50 MHz, 0 to 1.8 V, 500 ps edges, behind 50 Ohm and 1 pF | refbuf thresholds 1.184 / 0.704 V, delay 362 ps at tt, 453 ps at ss_cold (blocks, f115336) |
+| divide ratio | N = 16 + p, p = 0..4 (four 2/3 cells, Vaucher chain); N > 20 refused by the registers | counts N = 17, 19 and 20 at 1.2 times code 0 at the clamp, every corner (divider, 61bf6cb) |
+| output | 0.8 to 1.0 GHz | covered at every corner: lowest 0.26 to 0.62 GHz, highest 1.26 to 2.13 GHz (vco, ad8a0be) |
+| bands | 5 bits, binary MIM on each ring node, code 0 fastest | least overlap of adjacent bands 71.5 to 77.3% (vco, ad8a0be) |
+| control window | vctrl 0.40 to 1.10 V; clamp just below (0.38 to 0.39 V) | clamp settles at 0.374 to 0.387 V, dips to 0.287 to 0.322 V first (pump, 4dfaae9): not met |
+| drift thresholds | vlo 0.50 V, vhi 1.00 V | trips 0.496 to 0.510 V and 0.995 to 1.022 V, hysteresis 4.4 to 5.4 mV (blocks, dac697e) |
+| hold levels | vmid 0.75 V, vfast 0.40 V, vslow 1.10 V | 0.745 to 0.766, 0.398 to 0.409, 1.093 to 1.124 V (bias, dac697e); settled within 5.90 mV (hold, 4dfaae9) |
+| VCO gain | Kvco about -0.35 GHz/V at 1 GHz, within 15% over vlo..vhi | local Kvco spread 4.97 to 13.55% (vco, ad8a0be); with the feed filter 3.98% tt, 6.77% ss_cold, 11.29% ff_hot (vco, f2e49b6); at vhi at least 0.206 GHz/V (vco, dac697e) |
+| pump | 4-bit code x 5 uA, table by band in rtl/icp_table.mem (plan 45 to 50 uA) | table at afae59b: codes 6 to 11 (30 to 55 uA) by band (section 6); mismatch 2.50 to 4.84% over codes 5 to 11 (pump, 4dfaae9) |
+| filter | R 12.5 kOhm, C1 65 pF, C2 1.6 pF, returned to VDD | R 10.4 to 14.8 kOhm, C1 57.5 to 73.0 pF, C2 1.42 to 1.81 pF (blocks, dac697e) |
+| bandwidth | 2.0 MHz nominal (1.5 to 2.7 MHz worst) | 1.578 to 2.536 MHz over every band in use, five corners (model, afae59b) |
+| peaking | 0.8 dB nominal, at most 1.5 dB | 0.785 to 1.196 dB, worst of each corner (model, afae59b) |
+| cold lock | start 1 us, search 4.4 us, acquire 1.5 us, one window 0.64 us: 7.5 us | start-up settles in 0.280 to 0.558 us (startup, 61bf6cb; 0.554 us at ss_cold with the 1 us run of 3c0b271); cold lock 7.50 us at every corner (model, afae59b) |
+
+## 4 Electrical characteristics
+
+Conditions: corners tt (1.8 V, 27 C), ss_hot and ss_cold (ss, 1.71 V, 100 and -40 C, res and cap
+high), ff_cold and ff_hot (ff, 1.89 V, -40 and 100 C, res and cap low). Figures stand by corner;
+tt is typical. Rows marked own are the project's tests of its plan and review.
+
+### 4.1 Rows of the specification and the project
+
+<!-- electrical:begin -->
+Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit 3697593 (verdict SIGNOFF OPEN). From: model (loop model or behavioural bench), schematic (transistors, schematics with wire loads), extracted (drawn cells).
+
+| parameter | row | min | typ (tt) | max | unit | limit | from | state |
+|---|---|---|---|---|---|---|---|---|
+| Lowest output frequency reached inside the control window, over all bands | cover_low | 0.2619 | 0.4023 | 0.6157 | GHz | <= 0.8 | schematic | met |
+| Highest output frequency reached inside the control window, over all bands | cover_high | 1.268 | 1.666 | 2.132 | GHz | >= 1 | schematic | met |
+| Least overlap of adjacent bands, as a share of the slower band's span inside the window | band_overlap | 71.73 | 74.84 | 77.68 | % | >= 10 | schematic | met |
+| Whole transistor loop locks at typical from preset codes (first release) | first_lock | 1 | 1 | 1 |  | >= 1 | schematic | met |
+| Whole transistor loop locks at both temperature ends of both process extremes | lock_corners | 1 | 1 | 1 |  | >= 1 | schematic | met |
+| Control voltage at lock lies inside its window | vctrl_window | 0.7688 | 0.8859 | 0.8859 | V | >= 0.4 and <= 1.1 | schematic | met |
+| Reference spur at 50 MHz offset, locked, N = 20 | ref_spur | -62.46 | -61.54 | -60.53 | dBc | <= -33 | schematic | met |
+| Supply power of the whole transistor loop, locked at 1.0 GHz, output into 200 fF | power | 6.05 | 6.05 | 6.05 | mW | <= 14 | schematic | met |
+| Largest gap between model and transistors on a reference phase step, as a share of the step | model_match | 6.714 | 9.084 | 10.58 | % | <= 20 | schematic | met |
+| Untrimmed static phase error at lock, magnitude | phase_error | 59.17 | 90.81 | 119.1 | ps | <= 100 | schematic | not met (stretch) |
+| Closed-loop -3 dB bandwidth, worst band and divide ratio | bandwidth | 1.578 | 2.264 | 2.536 | MHz | >= 1.3 and <= 3 | model | met |
+| Closed-loop peaking, worst band and divide ratio | peaking | 0.7853 | 0.8914 | 1.196 | dB | <= 2 | model | met |
+| Lock from cold start, band search included, worst divide ratio | cold_lock | 7.501 | 7.501 | 7.501 | us | <= 10 | model | met |
+| Loss-of-lock events through a -40 to 100 C ramp and back | drift_no_loss | 0 | 0 | 0 |  | <= 0 | model | met |
+| Band steps made by drift tracking through the ramp | drift_steps | 1 | 2 | 3 |  | >= 1 | model | met |
+| Integrated jitter 10 kHz to 25 MHz, estimate from the noise budget | jitter | 8.667 | 8.667 | 8.667 | ps | <= 12 | model | met |
+| Peak-to-peak jitter for 20 mV supply ripple at 10 MHz | supply_jitter | 117.3 | 139.7 | 170.9 | ps | <= 20 | model | not met (stretch) |
+| Divider clock-to-output delay, typical | div_delay_tt | 128.2 | 128.2 | 128.2 | ps | recorded | schematic | recorded (stretch) |
+| Divider clock-to-output delay, slow hot | div_delay_ss_hot | 150 | - | 150 | ps | recorded | schematic | recorded (stretch) |
+| Divider clock-to-output delay, slow cold | div_delay_ss_cold | 149.5 | - | 149.5 | ps | recorded | schematic | recorded (stretch) |
+| Divider clock-to-output delay, fast cold | div_delay_ff_cold | 105.1 | - | 105.1 | ps | recorded | schematic | recorded (stretch) |
+| Divider clock-to-output delay, fast hot | div_delay_ff_hot | 108.6 | - | 108.6 | ps | recorded | schematic | recorded (stretch) |
+| Divider supply current (cells, replica and regulator), typical | div_current_tt | 126.4 | 126.4 | 126.4 | uA | recorded | schematic | recorded (stretch) |
+| Divider supply current, slow hot | div_current_ss_hot | 122.7 | - | 122.7 | uA | recorded | schematic | recorded (stretch) |
+| Divider supply current, slow cold | div_current_ss_cold | 118.9 | - | 118.9 | uA | recorded | schematic | recorded (stretch) |
+| Divider supply current, fast cold | div_current_ff_cold | 132.9 | - | 132.9 | uA | recorded | schematic | recorded (stretch) |
+| Divider supply current, fast hot | div_current_ff_hot | 137.4 | - | 137.4 | uA | recorded | schematic | recorded (stretch) |
+| Failed assertions and scenarios of the logic bench around real-number block models | logic_failures | 0 | 0 | 0 |  | <= 0 | model (RTL) | met |
+| Scenarios run by the logic bench: cold start at N = 16 to 20, drift ramp, register access, out-of-range reference | logic_scenarios | 19 | 19 | 19 |  | >= 4 | model (RTL) | met |
+| An out-of-range reference makes the band search flag failure | search_flags_range | 1 | 1 | 1 |  | >= 1 | model (RTL) | met |
+| Worst setup slack of the control logic, slow and fast corners | flow_setup_slack | not run yet | not run yet | not run yet | ns | >= 0 | flow (gates) | no figure, pending |
+| Worst hold slack of the control logic, slow and fast corners | flow_hold_slack | not run yet | not run yet | not run yet | ns | >= 0 | flow (gates) | no figure, pending |
+| DRC violations of the control logic's GDS, kit deck | flow_drc | not run yet | not run yet | not run yet |  | <= 0 | flow (gates) | no figure, pending |
+| Router violations and antenna violations of the control logic | flow_route | not run yet | not run yet | not run yet |  | <= 0 | flow (gates) | no figure, pending |
+| LVS mismatches of the control logic (Magic and Netgen) | flow_lvs | not run yet | not run yet | not run yet |  | <= 0 | flow (gates) | no figure, pending |
+| Power of the control logic from the flow at 50 MHz | logic_power | not run yet | not run yet | not run yet | mW | recorded | flow (gates) | no figure (stretch) |
+| R1 and R2: local Kvco within 15% over vlo..vhi (so still conducting at vhi), worst band in use | r1_kvco_flat | 4.151 | 4.151 | 11.31 | % | <= 15 | schematic | met |
+| R4: bands reach down to 0.76 GHz at vmid | r4_vmid_low | 0.3032 | 0.4597 | 0.6836 | GHz | <= 0.76 | schematic | met |
+| R4: bands reach up to 1.05 GHz at vmid | r4_vmid_high | 1.104 | 1.493 | 1.952 | GHz | >= 1.05 | schematic | met |
+| R5: hold settles vctrl from VDD to vmid, vfast and vslow within 10 mV in 16 reference cycles | r5_hold_settle | 0.7508 | 1.908 | 5.904 | mV | <= 10 | schematic | met |
+| R6: the divider counts N = 17, 19 and 20 at 1.2 times the VCO on code 0 at vctrl 0.38 V, the lowest clamp level | r6_clamp_count | 1 | 1 | 1 |  | >= 1 | schematic | met |
+| R7: replica rail within 15% of 1.1 V at every corner | r7_vrep | 1.022 | 1.121 | 1.237 | V | >= 0.94 and <= 1.27 | schematic | met |
+| R7: supply less vrep less the regulator's dropout | r7_headroom | 336.5 | 561.8 | 753.2 | mV | >= 150 | schematic | met |
+| R7: regulator dropout at the divider's highest load (1.2 times the VCO on code 0 at the clamp) | r7_dropout | 114.6 | 117.6 | 136.2 | mV | <= 200 | schematic | met |
+| R9: clk_out duty cycle in the locked loop (plan budget 45 to 55%) | r9_duty | 49.98 | 50.21 | 50.51 | % | >= 45 and <= 55 | schematic | met |
+| Second review case 1: bias levels, vrep and vdiv settle within 1% before the sequencer's 1 us wait ends | c1_startup | 0.2663 | 0.3466 | 0.554 | us | <= 1 | schematic | met |
+| Plan: UP/DN mismatch at most 5% over the window, at every code of the band table (rtl/icp_table.mem) | pump_mismatch | 2.436 | 2.436 | 4.399 | % | <= 5 | schematic | met |
+| Plan: UP pulls vctrl down (ref leading raises frequency) | pump_polarity | 1 | 1 | 1 |  | >= 1 | schematic | met |
+| R6: under a sustained UP at code 15 the clamp holds vctrl at or above 0.38 V, just below the window | r6_clamp_level | 0.2869 | 0.3079 | 0.3216 | V | >= 0.38 | schematic | not met, pending |
+| F5: the clamp acts within a few ns (from vctrl falling through vfast until it falls at under a tenth of that rate) | r6_clamp_response | 3.679 | 5.861 | 10.09 | ns | <= 5 | schematic | not met, pending |
+| Behavioural loop (ideal PFD, pump, divider; behavioural oscillator; kit filter) locks | behav_lock | 1 | 1 | 1 |  | >= 1 | model | met |
+| Plan: output buffer duty 45 to 55% at 1 GHz into 200 fF | outbuf_duty | 49.72 | 50.38 | 51.22 | % | >= 45 and <= 55 | schematic | met |
+| Plan: output buffer edges under 100 ps into 200 fF | outbuf_edges | 58.09 | 70.81 | 87.21 | ps | <= 100 | schematic | met |
+| Plan: bias block within the 0.3 mW budget of bias and window comparators | bias_power | 0.06056 | 0.07547 | 0.09481 | mW | <= 0.3 | schematic | met |
+<!-- electrical:end -->
+
+### 4.2 Figures by bench and corner
+
+Each bench's figures as it printed them at each corner in the sign-off run at 3697593.
+
+<!-- figures:begin -->
+Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit 3697593 (verdict SIGNOFF OPEN). From: model (loop model or behavioural bench), schematic (transistors, schematics with wire loads), extracted (drawn cells). Per-band and per-code lists are in the run's logs.
+
+#### bench vco (schematic)
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| cover_min_ghz | 0.4023 | 0.3016 | 0.2619 | 0.5528 | 0.6157 |
+| cover_max_ghz | 1.666 | 1.328 | 1.268 | 2.132 | 2.123 |
+| overlap_min_pct | 74.84 | 71.73 | 75.47 | 77.68 | 72.49 |
+| vmid_min_ghz | 0.4597 | 0.3431 | 0.3032 | 0.6333 | 0.6836 |
+| vmid_max_ghz | 1.493 | 1.191 | 1.104 | 1.911 | 1.952 |
+| kvco_spread_pct | 4.151 | 5.849 | 6.894 | 6.492 | 11.31 |
+| kvco_vhi_min | 0.253 | 0.2506 | 0.2944 | 0.2646 | 0.2132 |
+| fclamp_ghz | 1.676 | 1.336 | 1.277 | 2.144 | 2.132 |
+| power_mw | 3.949 | 3.115 | 2.828 | 5.072 | 5.469 |
+| duty_pct | 50.21 | 51.06 | 50.29 | 49.21 | 49.8 |
+
+#### bench divider (schematic)
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| delay_ps | 128.2 | 150 | 149.5 | 105.1 | 108.6 |
+| current_ua | 126.4 | 122.7 | 118.9 | 132.9 | 137.4 |
+| cells_ua | 31.1 | 31.09 | 33.32 | 32.87 | 30.3 |
+| overhead_ua | 95.31 | 91.61 | 85.55 | 100.1 | 107.1 |
+| vrep_v | 1.121 | 1.112 | 1.237 | 1.152 | 1.022 |
+| vdiv_v | 1.131 | 1.134 | 1.247 | 1.159 | 1.037 |
+| dropout_mv | 117.6 | 130.9 | 136.2 | 115.8 | 114.6 |
+| headroom_mv | 561.8 | 467.1 | 336.5 | 621.8 | 753.2 |
+| fmax_ghz | 3.4 | 2.2 | 2 | 2.6 | 2.8 |
+| fclamp_ghz | 1.68 | 1.336 | 1.299 | 2.153 | 2.125 |
+| clamp_count_n17 | 1 | 1 | 1 | 1 | 1 |
+| clamp_count_n19 | 1 | 1 | 1 | 1 | 1 |
+| clamp_count_n20 | 1 | 1 | 1 | 1 | 1 |
+| clamp_count_ok | 1 | 1 | 1 | 1 | 1 |
+| count_ok | 1 | 1 | 1 | 1 | 1 |
+
+#### bench pump (schematic)
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| mismatch_pct | 2.436 | 3.152 | 2.623 | 2.588 | 4.399 |
+| pol_ok | 1 | 1 | 1 | 1 | 1 |
+| clamp_v | 0.3079 | 0.2917 | 0.3216 | 0.3207 | 0.2869 |
+| clamp_settled_v | 0.3819 | 0.3739 | 0.3837 | 0.3868 | 0.3855 |
+| clamp_resp_ns | 5.861 | 10.09 | 5.895 | 3.679 | 7.25 |
+| pfd_reset_ps | 242.6 | 318.5 | 288.6 | 186.9 | 210.9 |
+| pfd_ok | 1 | 1 | 1 | 1 | 1 |
+| cp_power_uw | 761.7 | 616.4 | 631.1 | 941.8 | 930.5 |
+
+#### bench bias (schematic)
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| irefcp_ua | 10.07 | 8.538 | 9.155 | 12 | 11.44 |
+| ivco_ua | 50.36 | 42.69 | 45.77 | 60.02 | 57.19 |
+| irefrep_ua | 2.324 | 1.98 | 2.037 | 2.774 | 2.729 |
+| irefldo_ua | 2.324 | 1.98 | 2.037 | 2.774 | 2.729 |
+| vmid_v | 0.7514 | 0.7454 | 0.7479 | 0.7525 | 0.766 |
+| vfast_v | 0.4007 | 0.3976 | 0.3989 | 0.4013 | 0.4086 |
+| vslow_v | 1.102 | 1.093 | 1.097 | 1.104 | 1.124 |
+| vlo_v | 0.5009 | 0.497 | 0.4986 | 0.5017 | 0.5107 |
+| vhi_v | 1.002 | 0.9939 | 0.9973 | 1.003 | 1.021 |
+| power_mw | 0.07547 | 0.06056 | 0.06492 | 0.09481 | 0.09044 |
+| off_ua | 0.0002036 | 0.001111 | 4.911e-05 | 5.862e-05 | 0.0014 |
+
+#### bench blocks (schematic)
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vwin_lo_trip_v | 0.5004 | 0.4963 | 0.4981 | 0.5013 | 0.5102 |
+| vwin_hi_trip_v | 1.003 | 0.995 | 0.9982 | 1.004 | 1.022 |
+| vwin_hyst_mv | 5.594 | 4.76 | 5.36 | 5.447 | 4.579 |
+| vwin_power_mw | 0.01434 | 0.01134 | 0.01101 | 0.0184 | 0.01849 |
+| duty_pct | 50.38 | 49.72 | 50.46 | 51.22 | 50.4 |
+| rise_ps | 70.81 | 85.42 | 87.21 | 58.09 | 67.16 |
+| fall_ps | 68.91 | 88.68 | 73.25 | 49.36 | 70.46 |
+| power_mw | 1.217 | 1.112 | 1.079 | 1.322 | 1.387 |
+| refbuf_vth_rise_v | 1.184 | 1.135 | 1.176 | 1.248 | 1.239 |
+| refbuf_vth_fall_v | 0.7037 | 0.718 | 0.5484 | 0.6981 | 0.816 |
+| refbuf_delay_ps | 362.2 | 408.9 | 452.6 | 332.2 | 308.2 |
+| refbuf_power_mw | 0.00711 | 0.006148 | 0.005874 | 0.008334 | 0.009125 |
+| lpf_r_kohm | 12.51 | 14.77 | 13.76 | 10.42 | 11.18 |
+| lpf_c1_pf | 65.03 | 72.96 | 72.96 | 57.51 | 57.51 |
+| lpf_c2_pf | 1.609 | 1.807 | 1.807 | 1.422 | 1.422 |
+
+#### bench startup (schematic)
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| settle_vdiv_us | 0.3466 | 0.4646 | 0.554 | 0.2697 | 0.2663 |
+| settle_vrep_us | 0.322 | 0.3987 | 0.444 | 0.2497 | 0.244 |
+| settle_levels_us | 0.2853 | 0.3725 | 0.4215 | 0.2357 | 0.2239 |
+| settle_us | 0.3466 | 0.4646 | 0.554 | 0.2697 | 0.2663 |
+
+#### bench hold (schematic)
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| hold_err_mid_mv | 0.3819 | 0.565 | 2.432 | 1.665 | 0.173 |
+| hold_err_fast_mv | 1.172 | 0.7508 | 0.9862 | 4.063 | 4.612 |
+| hold_err_slow_mv | 1.908 | 0.573 | 5.904 | 2.963 | 1.578 |
+| hold_err_max_mv | 1.908 | 0.7508 | 5.904 | 4.063 | 4.612 |
+
+#### bench behav (model)
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 | 1 |
+| vctrl_v | 0.7071 | 0.7071 | 0.7071 | 0.7072 | 0.7072 |
+| phase_error_ps | 35.67 | 52.33 | 46.26 | 13.65 | 20.12 |
+| ref_fb_spread_ps | 5.627 | 20.65 | 14.6 | 2.101 | 8.016 |
+| freq_error_ppm | 7.427 | 26.45 | 17.77 | -2.694 | -10.28 |
+
+#### bench loop (schematic)
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| band | 6 | 2 | 1 | 14 | 15 |
+| icp_code | 9 | 8 | 7 | 9 | 9 |
+| icp_ua | 45.29 | 34.1 | 31.71 | 53.79 | 51.64 |
+| vpreset_v | 0.8825 | 0.8435 | 0.7997 | 0.7669 | 0.8726 |
+| kvco_ghz_per_v | 0.363 | 0.3348 | 0.4018 | 0.3576 | 0.2894 |
+| vtrim_v | 0.8842 | 0.8477 | 0.8057 | 0.7669 | 0.8723 |
+| preset_error_ppm | 358.7 | 1073 | 2407 | -184 | -616.3 |
+| trim_error_ppm | 44.69 | 22.01 | -49.78 | 263.4 | -26.72 |
+| step_ps | 503.6 | 502.5 | 503.6 | 500 | 504.5 |
+| locked | 1 | 1 | 1 | 1 | 1 |
+| vctrl_v | 0.8859 | 0.8513 | 0.8079 | 0.7688 | 0.8737 |
+| spur_dbc | -61.54 | -62.44 | -61.97 | -60.53 | -62.46 |
+| duty_pct | 50.21 | 50.51 | 50.15 | 50.01 | 49.98 |
+| ref_fb_spread_ps | 21.33 | 23.15 | 22.62 | 34.06 | 33.01 |
+| freq_error_ppm | -26.81 | -31.1 | -28.24 | -39.73 | -39.63 |
+| fout_ghz | 1 | 1 | 1 | 1 | 1 |
+| power_mw | 6.05 | 5.009 | 4.738 | 7.708 | 7.959 |
+| phase_error_ps | 90.81 | 119.1 | 104.7 | 59.17 | 71.37 |
+| phase_tail_ps | -25.46 | -34.59 | -34.87 | -21.77 | -32.58 |
+| model_error_pct | 9.084 | 9.2 | 8.12 | 6.714 | 10.58 |
+| run_minutes | 19.19 | 17.62 | 18.53 | 22.28 | 20.03 |
+
+#### bench model (model)
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| bw_mhz | 2.264 | 1.592 | 2.536 | 2.534 | 1.578 |
+| bw_min_mhz | 1.845 | 1.592 | 1.786 | 1.908 | 1.578 |
+| bw_max_mhz | 2.264 | 2.104 | 2.536 | 2.534 | 2.099 |
+| peaking_db | 0.8914 | 0.8102 | 0.7853 | 1.09 | 1.196 |
+| bands_in_use | 9 | 6 | 7 | 13 | 13 |
+| settle_us | 0.3466 | 0.4646 | 0.554 | 0.2697 | 0.2663 |
+| div_clamp_ratio | 1.2 | 1.2 | 1.2 | 1.2 | 1.2 |
+| drift_losses | 0 | 0 | 0 | 0 | 0 |
+| drift_pe_max_ns | 3.918 | 6.822 | 6.667 | 2.874 | 3.036 |
+| drift_steps | 2 | 3 | 3 | 1 | 1 |
+| drift_steps_n16_cold | 0 | 1 | 1 | 0 | 0 |
+| drift_steps_n16_hot | 0 | 0 | 0 | 0 | 0 |
+| drift_steps_n17_cold | 1 | 1 | 1 | 0 | 0 |
+| drift_steps_n17_hot | 0 | 0 | 0 | 0 | 0 |
+| drift_steps_n18_cold | 1 | 0 | 0 | 0 | 0 |
+| drift_steps_n18_hot | 0 | 0 | 0 | 0 | 0 |
+| drift_steps_n19_cold | 0 | 0 | 0 | 1 | 1 |
+| drift_steps_n19_hot | 0 | 0 | 0 | 0 | 0 |
+| drift_steps_n20_cold | 0 | 1 | 1 | 0 | 0 |
+| drift_steps_n20_hot | 0 | 0 | 0 | 0 | 0 |
+| lock_time_n16_us | 6.861 | 6.861 | 6.861 | 7.501 | 6.861 |
+| lock_time_n17_us | 7.501 | 7.501 | 6.861 | 7.501 | 6.861 |
+| lock_time_n18_us | 6.861 | 6.861 | 7.501 | 7.501 | 7.501 |
+| lock_time_n19_us | 7.501 | 6.861 | 6.861 | 7.501 | 6.861 |
+| lock_time_n20_us | 6.861 | 7.501 | 6.861 | 6.861 | 6.861 |
+| lock_time_phases_us | 7.501 | 7.501 | 7.501 | 7.501 | 7.501 |
+| lock_time_us | 7.501 | 7.501 | 7.501 | 7.501 | 7.501 |
+| logic_assertions_failed | 0 | 0 | 0 | 0 | 0 |
+| jitter_div_ps | 0.01977 | - | - | - | - |
+| jitter_pump_ps | 1.075 | - | - | - | - |
+| jitter_r_ps | 0.7641 | - | - | - | - |
+| jitter_ref_ps | 0.2253 | - | - | - | - |
+| jitter_vco_ps | 8.563 | - | - | - | - |
+| jitter_ps | 8.667 | - | - | - | - |
+| supply_jitter_pp_ps | 139.7 | 141 | 170.9 | 138.3 | 117.3 |
+
+#### bench logic (model (RTL))
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| failures | 0 | - | - | - | - |
+| listed_misses | 0 | - | - | - | - |
+| scenarios | 19 | - | - | - | - |
+| range_fail_flagged | 1 | - | - | - | - |
+| lock_time_us | 7.501 | - | - | - | - |
+
+<!-- figures:end -->
+
+
+## 5 Control logic and registers
+
+<!-- registers:begin -->
+Read from rtl/jolt_ctrl.sv at commit b52bf83 (8-bit registers, 3-bit address, write enable,
+read data; clocked by ref_clk, reset by rst_n). Ports, hold codes, timing rules and the logic
+bench's scenarios are in rtl/jolt_ctrl.md. An accepted N starts the search again.
+
+| address | register | access | bits | reset |
+|---|---|---|---|---|
+| 0 | CONTROL | rw | [0] enable; [1] clear sticky bits (write 1); [2] restart search (write 1, with enable) | 0 |
+| 1 | DIVIDE | rw | [4:0] N, 16 to 20; any other value is refused, N kept, n_err set | N = 16 |
+| 2 | STATUS | ro | [0] locked; [1] lock_lost (sticky); [2] search_fail; [3] ref_lost; [4] n_err; [7:5] state | - |
+| 3 | BAND | ro | [4:0] band in use; [6:5] retries | - |
+| 4 | MANUAL | rw | [4:0] manual band; [7] override (band and icp from registers 4 and 5, no search); turning override on or off starts again from search | band 16, override 0 |
+| 5 | ICP | rw / ro | [3:0] manual icp (rw); [7:4] icp in use (ro) | icp 9 |
+| 6, 7 | - | ro | read 0 | - |
+
+States (STATUS[7:5]): 0 idle, 1 start wait, 2 search, 3 range check, 4 acquire, 5 lock wait,
+6 locked, 7 search failed. Outputs to the loop: en, band[4:0] (code 0 fastest), icp[3:0] (from
+the table rtl/icp_table.mem by band, or the manual code), p[3:0] = N - 16, hold[1:0] (00 off,
+01 vmid, 10 vfast, 11 vslow; vmid while the reference is lost). The start wait is 50 reference
+cycles (1 us), above the slowest measured settling (0.558 us, ss_cold, bench startup with the
+divider head of 61bf6cb, design run).
+<!-- registers:end -->
+
+Sequence (rtl/jolt_ctrl.sv): reset; wait for bias and regulator (1 us, above the slowest measured settling of
+0.558 us at ss_cold); binary band search over 5 bits with vctrl held at vmid (16-cycle first wait,
+4-cycle waits, 32-cycle counts, a sixth count at the final code); acquire; lock wait; locked. A loss
+of lock or a write of N starts again from search; acquire and lock wait time out after 128 cycles,
+and after two retries search_fail is set. fb is counted by a Gray counter in its own domain and read
+into ref_clk through two flip-flops. A reference-loss watchdog in the fb domain clears locked, holds
+vctrl at vmid and sets ref_lost. Drift tracking steps one band after 64 cycles beyond vlo or vhi,
+then waits 256 cycles. Timing: ref_clk 50 MHz, fb 167 MHz (6.0 ns) in the flow.
+
+Logic bench (model (RTL) around real-number block models, hand-written typical parameters,
+`signoff sim signoff/jolt.toml logic --corner tt` at commit 48adcde): 19 scenarios, 0 failures,
+out-of-range reference flagged; cold lock at N = 16 to 20 in 6.86 to 7.50 us; drift ramp with no
+loss. Scenario drift_f11 (a hand-written slow cold table with 7.5 to 9% band steps) lost lock
+once with the 25 to 55 uA table of 8a7755b (peak phase error 9.99 ns against the 10 ns count
+margin); with the table of afae59b (30 uA on the fast bands) it holds lock, peak 9.37 ns
+(`signoff sim signoff/jolt.toml logic --corner tt`, cb2711a with the bench's ICP reset check read
+from the table file): 19 scenarios, 0 failures, no listed miss. The RTL at each corner's measured
+parameters (bench model, design runs at afae59b): cold lock 7.50 us and no loss on the drift ramp
+at every N from both temperature ends, five corners (section 6).
+
+## 6 Loop equations
+
+Symbols: Icp pump current (A), R, C1, C2 the filter, Kvco the oscillator's gain (Hz/V, magnitude),
+N the divide ratio, fref the reference. The same equations are model/loopmodel.py.
+
+```
+Z(s)  = (1 + s R C1) / ( s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)) )     filter impedance
+A(s)  = Icp / (2 pi) * Z(s) * 2 pi Kvco / s / N                        open-loop gain
+H(s)  = N A(s) / (1 + A(s))                                             reference to output phase
+fz    = 1 / (2 pi R C1)                                                 zero
+fp    = (C1 + C2) / (2 pi R C1 C2)                                      pole
+K     = Icp R Kvco / N                                                  loop gain, held within 25%
+```
+
+| quantity | plan (typ, N = 18, mid band) | model run (bench model, design runs) |
+|---|---|---|
+| zero fz | 196 kHz (12.5 kOhm, 65 pF) | not run yet |
+| pole fp | 10.2 MHz | not run yet |
+| -3 dB bandwidth | 2.0 MHz | 1.578 to 2.536 MHz over every band in use and N, five corners |
+| peaking | 0.8 dB | 0.785 to 1.196 dB, worst of each corner |
+| phase margin | - | not run yet |
+| loop gain spread over bands, N, vlo..vhi, corners | within 25% | not run yet |
+
+By corner (bench model, `signoff sim` at afae59b, the table of that commit; drift every N from
+both temperature ends). The loop is judged at vlo and vhi of every band in use.
+
+| corner | bandwidth (MHz) | peaking (dB) | cold lock (us) | drift losses | drift steps |
+|---|---|---|---|---|---|
+| tt | 1.845 to 2.264 | 0.891 | 7.50 | 0 | 2 |
+| ss_hot | 1.592 to 2.104 | 0.810 | 7.50 | 0 | 3 |
+| ss_cold | 1.786 to 2.536 | 0.785 | 7.50 | 0 | 3 |
+| ff_cold | 1.908 to 2.534 | 1.090 | 7.50 | 0 | 1 |
+| ff_hot | 1.578 to 2.099 | 1.196 | 7.50 | 0 | 1 |
+
+Drift steps: over the whole -40 to 100 C ramp the locked vctrl moves 0.21 to 0.24 V, and vlo and
+vhi sit 0.25 V either side of vmid, where the search leaves the loop; a band step comes only where
+the search's lock point starts off centre in the direction of the drift. At ff_cold and ff_hot the
+one step is the N = 19 ramp from -40 C. The row is met with that margin only; a narrower drift
+window or a lock point set against the drift's direction would make it robust (open).
+
+Planted fault circuit_c2_tenfold (C2 ten times): peaking 5.10 dB at tt against 0.99 dB clean;
+the peaking row catches it.
+
+Pump table (rtl/icp_table.mem, generated by model/icp_table.py from bench model's runs at the
+five corners at 24f9f24, committed at afae59b; Icp = code x 5 uA). Every band in use lies within
+1.578 to 2.536 MHz and at most 1.2 dB over the five corners (model, afae59b). Bands 24 to 26 sit
+at code 11, the highest code the pump bench measures; their worst corner is 1.78 to 1.80 MHz.
+
+| bands | code | Icp (uA) |
+|---|---|---|
+| 0 | 6 | 30 |
+| 1 | 7 | 35 |
+| 2 to 5 | 8 | 40 |
+| 6 to 15 | 9 | 45 |
+| 16 to 23 | 10 | 50 |
+| 24 to 31 (27 to 31 not in use) | 11 | 55 |
+
+## 7 Noise budget by source
+
+Integrated 10 kHz to 25 MHz, each line at the corner's lowest bandwidth (plan); the reference is a
+crystal oscillator's phase noise, -130 dBc/Hz at 1 kHz and -150 dBc/Hz at 10 kHz and above, an
+assumption. Model values come from an impulse-sensitivity transient and .noise of the blocks.
+
+| source | plan (ps rms) | before the feed filter, 79a6522 (ps rms) | after, f2e49b6 (ps rms) | bench model, tt, cb2711a (ps rms) |
+|---|---|---|---|---|
+| VCO | 4.8 | 33.76 | 7.70 | 8.56 |
+| VCO phase noise at 1 MHz (dBc/Hz) | -95 at most | -77.1 | -90.3 (not met) | -91.7 (not met) |
+| filter resistor | 1.0 | 0.79 | 0.79 | 0.76 |
+| charge pump | 1.5 | 1.12 | 1.12 | 1.07 |
+| reference and refbuf | 1.0 | 0.23 (assumed crystal) | 0.23 (assumed crystal) | 0.23 (assumed crystal) |
+| divider and regulator | 1.0 | 0.02 | 0.02 | 0.02 |
+| total (root sum of squares) | 5.4 | 33.79 (limit 12: not met) | 7.82 (limit 12: met) | 8.67 (limit 12: met) |
+| supply-induced, 20 mV at 10 MHz (ps pp) | 20 (stretch limit) | 207 tt, 283 ss_cold | 129 tt, 159 ss_cold (not met) | 139.7 tt; 117 to 171 over five corners at afae59b (not met) |
+
+Design runs of model/noise.py outside the sign-off (model), at tt, band 7, vctrl 0.756 V, 1.0 GHz;
+the supply line also at ss_cold. The last column is bench model's own run at tt (band 14, vctrl
+0.501 V, 0.800 GHz, the corner's lowest bandwidth; plot doc/plots/noise_tt.png), a different
+band and vctrl from the columns before it, so the two are not a like-for-like comparison. Before: the oscillator as at 79a6522, whose line was the bias
+block's current noise copied into the ring's supply node about 130 times. After: the feed filter
+of f2e49b6 on the fixed copy's gate (1 MOhm, 20 pF; section 2.2) and the tuning NMOS mirror at
+L = 1. The oscillator's line is still the largest: -90.3 dBc/Hz at 1 MHz against the plan's -95,
+most of it from the tuning mirror in weak inversion. The supply line stays over its stretch
+limit: the copies into the ring's supply node cannot be cascoded in 0.26 V of headroom, and a
+regulated ring supply is open. Causes and fixes: doc/failures.md (section 6 and the oscillator
+feed filter).
+
+## 8 Divider rail: the port from 1.2 V
+
+The original runs the cells at 1.2 V with a replica ring setting the rail; here a 1.8 V supply feeds
+a two-stage regulator that follows the replica's vrep (about 1.0 to 1.25 V), so the cells keep the
+delay of their own devices at a fixed current while the supply moves. Schematic figures (bench
+divider, design runs at 61bf6cb, N = 20; counts at 1.2 times the oscillator's code 0 at the clamp;
+start-up from bench startup, ss_cold with the head of 61bf6cb):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vrep (V) | 1.1206 | 1.1120 | 1.2374 | 1.1524 | 1.0222 |
+| regulator dropout (mV) | 115.5 | 131.0 | 136.2 | 115.8 | 114.5 |
+| headroom: vdd less vrep less dropout (mV) | 563.9 | 467.0 | 336.5 | 621.7 | 753.3 |
+| clock-to-output delay (ps) | 128.2 | 149.9 | 149.7 | 105.1 | 108.7 |
+| current from VDD (uA) | 126.4 | 122.7 | 118.9 | 133.0 | 137.4 |
+| cells / overhead (uA) | 31.1 / 95.3 | 31.1 / 91.6 | 33.3 / 85.5 | 32.9 / 100.1 | 30.3 / 107.1 |
+| fmax at N = 20 (GHz) | 3.4 | 2.2 | 2.0 | 2.6 | 2.8 |
+| counts N = 17, 19, 20 at 1.2 x fclamp | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
+| start-up settling (us) | 0.369 | 0.441 | 0.558 | 0.280 | 0.296 |
+
+Goals: delay spread 18.0% of tt (ff_cold) against 25%; current max/min 1.16 against 1.6. Both met
+in these design runs.
+
+What changed since the first divider (vrep 1.275 V at ss_cold in the dac697e run; overhead 75 uA
+in finding F15):
+
+- Rail (78b936b, findings F14, F15): the replica ring is three stages of two-device stacks fed
+  8 uA from a 2.5 uA diode; the regulator runs at 10 uA with a 60 um pass device and a 1 pF Miller
+  capacitor. The bench prints the cells' current, the overhead and the dropout apart. With the
+  areas in, the circuits of 3010e1c had given vrep 1.2754 V and headroom 146.5 mV at ss_cold, both
+  over their limits. The rail alone (78b936b) drew 93 to 96 uA with 17.6 to 25.4 uA of overhead
+  and a delay spread of 22.5%, but missed r6_clamp_count at four corners.
+- Head (61bf6cb, finding F12): cell 1's flip-flops run on vdd for the clamp margin; its output
+  inverter, the delay's last stage, stays on vdiv, so the delay still follows the rail. Cell 1
+  draws about 60 uA from vdd that the rail does not track; it is booked as overhead, which is why
+  the overhead is 85 to 107 uA. The divider now counts N = 17, 19 and 20 at 1.2 times code 0 at
+  the clamp at every corner.
+
+Not drawn yet, and not built yet: the same four cells on the direct supply over the corners, which
+this section compares with the replica rail, cells and overhead apart (signoff/pending:
+divider_direct, datasheet_port).
+
+## 9 Power by block
+
+Typical corner, schematic, design runs. The whole loop locked at 1.0 GHz into 200 fF (row power,
+bench loop at tt, 8732130 with the divider head and oscillator changes then uncommitted) draws
+6.02 mW against 14 mW. By block, from each block's own bench:
+
+| block | plan (mW) | measured at tt (mW) | bench, commit |
+|---|---|---|---|
+| vco | 4.0 | 3.96 | vco, ad8a0be (before the feed filter) |
+| outbuf | 1.2 | 1.22 | blocks, f115336 |
+| divider with replica and ldo | 0.8 | 0.23 (126.4 uA x 1.8 V) | divider, 61bf6cb |
+| pfd, cp, refbuf | 0.7 | 0.76 (pfd and cp with its clamp; refbuf not counted) | pump, 4dfaae9 |
+| bias and vwin | 0.3 | 0.08 (bias; vwin 0.014 at dac697e) | bias, 4dfaae9 |
+| logic | 0.2 | not run yet | flow |
+| sum of block benches | 7.2 | 6.25 without refbuf, vwin and logic | - |
+| whole loop (row power) | - | 6.02 | loop |
+
+The PFD and pump are over their share of the plan: 0.76 mW against 0.6 mW (0.26 mW at dac697e,
+before the clamp's redesign). The block benches run at their own operating points, not the locked
+loop's; their sum is 0.23 mW above the loop's own figure. The
+loop's power at the other corners: 4.67 mW ss_cold, 7.96 mW ff_hot, 5.00 mW ss_hot (not locked);
+ff_cold not run yet.
+
+## 10 Area
+
+Estimate only: nothing is drawn. Device areas are summed from the schematics under spice/ at the
+present commit; the estimate takes 1.2 times the MIM area, twice the resistor area, three times
+W (L + 0.6 um) of every MOS and 5 um^2 a device for contacts and wells.
+
+| block | MIM (um^2) | resistor (um^2) | MOS W (um) | MOS W L (um^2) | MOS (with mult) | estimate (um^2) |
+|---|---|---|---|---|---|---|
+| lpf | 32976 | 152 | 0 | 0 | 0 | 39900 |
+| bias | 1600 | 1000 | 565 | 643 | 67 | 7200 |
+| cp (with hold driver and clamp) | 1280 | 0 | 861 | 763 | 237 | 6600 |
+| vco | 1150 | 51 | 1406 | 513 | 198 | 6500 |
+| ldo | 4049 | 0 | 65 | 15 | 13 | 5100 |
+| vwin | 0 | 224 | 89 | 85 | 27 | 1000 |
+| replica | 421 | 7 | 44 | 19 | 30 | 800 |
+| pfd | 0 | 0 | 65 | 10 | 60 | 450 |
+| outbuf | 0 | 0 | 84 | 13 | 16 | 270 |
+| div_head, div_tail | 0 | 0 | 82 | 12 | 64 | 510 |
+| refbuf, lvlup | 0 | 0 | 15 | 2 | 16 | 120 |
+| analog total | 41476 | 1434 | 3278 | 2075 | 728 | about 68000 (0.07 mm^2) |
+| control logic | - | - | - | - | - | not built yet (flow) |
+
+## 11 Plots
+
+![VCO tuning curves, every band, tt](plots/tuning_tt.png)
+
+VCO tuning curves at tt, every band (bench vco, run dac697e, schematic, before junction areas).
+
+![Lock from a 0.5 ns step at tt](plots/lock_tt.png)
+
+Lock from a preset with a 0.5 ns reference-leading step at tt (bench loop, schematic, a design run
+on commit 8732130 with the divider head and oscillator changes then uncommitted, plotted at
+0d81ab3; pump table of 8a7755b; not a sign-off run): locked with a 41.8 ps spread over the judged
+window, model error 5.4%, static phase error 89.9 ps.
+
+![Logic bench: cold start to lock at N = 20](../tb/plots/logic_cold_n20.png)
+
+Cold start to lock at N = 20 (bench logic, model (RTL) around real-number block models, commit
+e25b3f3): locked about 7 us after reset. Its block parameters are hand-written
+(tests/cases/logic_params_tt.txt), not yet a corner's measured ones.
+
+![Logic bench: drift ramp](../tb/plots/logic_drift.png)
+
+Drift ramp -40 to 100 C and back at 1 C/us, N = 20 (bench logic, model (RTL), hand-written
+parameters, commit e25b3f3): locked throughout, five band steps.
+
+![Phase noise by source at tt](plots/noise_tt.png)
+
+Phase noise by source at the output, 10 kHz to 25 MHz (model/noise.py outside the sign-off, tt,
+band 7, vctrl 0.756 V, 1.0 GHz, oscillator of commit ad8a0be, plot of 7fe272c): 33.8 ps rms, the
+oscillator's feed noise dominating; a design run, not a sign-off figure. This is the budget before
+the feed filter; the plot after it (7.82 ps, f2e49b6) is not drawn yet.

@@ -1,0 +1,397 @@
+# failures.md: design failures met, cause and fix
+
+One note for each failure met while designing: what failed, its cause and its fix, with the
+bench and corner where it was seen. Notes stand by block along the signal path, then the
+benches; each keeps its words as written when it was met, so a later note on the same block
+may supersede it.
+
+## 1 Bias and window comparators
+
+- Amplifier headroom at ss_cold. With the reference diode moved to its zero-temperature-coefficient
+  density (Vgs about 0.95 V), the amplifier could not pull the PMOS gate line low enough at 1.71 V;
+  the levels came out 14% high. Fix: PMOS mirror at 0.25 uA per square and a wide input pair.
+- Core loop oscillation. The diode path feeds back positively and faster than the resistor path;
+  the loop crossed at 30 to 100 MHz. Fix (checked by a loop-gain analysis): 45 kOhm degeneration in
+  the amplifier and 3.2 pF on the gate line; it now crosses at 5 to 10 MHz with at least 53 degrees
+  of margin at every corner.
+- Slow start-up, 1.4 us at ss_hot: the amplifier was slew-limited and the start-up device let go
+  too early. Fix: four times the amplifier current at the same gain, a stronger start-up device
+  that lets go only once R1 carries current; 0.15 us now (bench bias).
+- Supply sensitivity of the port currents, 9%/V: the consumer's diode moves the port with the
+  supply. Fix: cascoded outputs and master; 0.2%/V now.
+- A resistor-free irefrep (an NMOS with its gate on a level) was worse than the 1/R copy: -24% at
+  ss_hot, +35% at ff_cold, and out of headroom at ss_cold, since the slow corners make the resistor
+  high and the MOS weak at once. Fix: kept irefrep as a 1/R copy (second review, case 2); the
+  spread it leaves in the divider delay is measured by the divider bench on the real bias.
+- Trapezoidal integration left about 1.5% alternating ripple in branch currents at steady state.
+  Fix: the bias bench reads means over 2 us.
+
+### 1.1 vwin
+
+- Hysteresis came out 14 and 38 mV: a narrow PMOS carried three times its drawn current ratio,
+  and the bench ramp was too fast. Fix: a 1/25 switched current and a 4 mV/us ramp; 4.5 to 7.5 mV.
+
+## 2 Reference buffer, PFD and pump
+
+- Amplifier input range: long-channel pfet_01v8 needs Vsg of 1.1 to 1.27 V at ss_cold and nfet
+  needs Vgs 0.64 V, so neither pair alone covers vctrl 0.40 to 1.10 V at 1.71 V. Fix: the dummy
+  buffer and the hold amplifier use NMOS and PMOS pairs with tied outputs; the clamp a PMOS pair;
+  short-channel inputs.
+- The reference buffer's output was inverted (three inversions). Fix: one inverter less.
+- PFD master flipped at the clock edge: the slave's keeper, as strong as the forward gate,
+  overpowered the master. Fix: weak keepers (L = 0.6).
+- PFD rang and locked up when reset came while the clock was low: the weak keeper could not flip
+  the slave node within the pulse. Fix: reset also pulls the slave node high.
+- PFD reset pulse 390 to 520 ps. Fix: NAND plus one inverter, sized for 153 to 278 ps.
+- PFD flip-flop mis-set at ss_hot and ff_hot (bench pump, pol_ok = 0 there): charge on the slave
+  node flowed back through the clocked switch into the master's output. Fix: each side is now a
+  D-high flip-flop of two static NAND latches (an arm latch set while the clock is low and cleared
+  by reset, and the q latch), with nothing shared through a clocked switch; pol_ok = 1 at every
+  corner (bench pump).
+- The new PFD's overlap was 370 ps at tt: reset NAND, two inverters and four gates in the path.
+  Fix: the NAND drives rstb directly, the reset path is widened, the qb NAND is minimum size:
+  166 ps (ff_cold) to 276 ps (ss_hot).
+- The new PFD read -5 ns as +15 ns at tt and ff_cold: at the DC point it resolved with UP already
+  set, since q's holding pull-up was stronger than qb's. Fix: the skew reversed (0.42 and 1.26 um),
+  so power-up and the DC point leave both outputs low at every corner.
+- Clamp dip, still open: on a sustained UP at code 15 vctrl falls through 0.40 V at 25 to 40 mV/ns
+  and the clamp amplifier's output must first slew about 0.7 V, so vctrl dips to 0.14 to 0.19 V for
+  20 to 30 ns before settling at 0.382 to 0.393 V (bench pump). A clamp amplifier with about
+  100 uA idle and a pre-biased output, or a fast comparator gating UP, is the planned fix.
+- Mismatch 5.23% at ff_hot, still open: vfast is 0.409 V there, so the clamp already conducts at
+  the window point 0.40 V. Part of the same clamp redesign.
+- Hold amplifier offset of 34 mV at vfast: the output NMOS needed 0.96 V at the node where the PMOS
+  half balanced at 0.5 V. Fix: mirror diode at the output device's density, output NMOS 100 um,
+  longer NMOS-half load; at most 5.9 mV now (bench hold).
+- Three devices (Xpf, Xnf, Xi2p) carried their junction areas after a '$' comment, which ngspice
+  strips, so they ran with none. Fix: areas before the comment (cp.spice and pfd.spice have the
+  same pattern).
+
+### 2.1 Pump clamp (findings F5, F6)
+
+- Current-mode clamp (amplifier output into a PMOS diode mirrored 16 to 64 times onto the clamp
+  device): the diode's gate node, at a few uA, became the slowest pole; with vctrl's 1.6 pF acting
+  as an integrator the loop rang at about 50 MHz (vctrl 0.27 to 0.53 V, tt) and kicked vfast by
+  15 mV through the pair's gate. Fix: no high-impedance node in the path (resistor-loaded stages
+  steering a standing current), vfast reaches the pair through 70 kOhm and 0.8 pF.
+- Cross-coupled loads in the preamplifier latched while vctrl sat high: the off side collapsed to
+  0.05 V and had to swing 0.7 V first (dip to 0.31 V at tt). Fix: resistor loads, swing It x R.
+- Reverse conduction of the steering switch: with vctrl at 1.10 V above the steering node (about
+  1.0 V) the into-vctrl device conducted from vctrl (mismatch 4.5% at 1.10 V, tt). Fix: the last
+  stage's loads sit on a common 7.6 kOhm that lifts the steering node to 1.14 to 1.47 V.
+- Gain against stability: each stage's gain goes as It R / (2 n kT/q), so three stages are two
+  times softer at 100 C than at -40 C; loads of 17 kOhm oscillated at ss_cold (25 mV ripple) while
+  the hot corners still needed more gain. The clamp now acts within about 3 ns and dips 1 to 3 mV
+  below its settled level, but the settled level (0.352 V tt, 0.363 V ss_cold, bench pump) sits
+  under 0.38 V: an onset that must stay off at 0.40 V where vfast is 0.4086 V (ff_hot) cannot
+  also reach 75 uA by 0.38 V where vfast is 0.3976 V (ss_hot) with a loop of this bandwidth.
+- Bench: the clamp transient at a 20 ps step over 3 us with two bias blocks ran over 5 minutes.
+  Fix: a 300 ns run at 20 ps (dip and response) and a 3 us run at 200 ps (settled level).
+- The fast clamp alone (commit 81de8f6) was too soft at the hot corners: at ff_hot it already gave
+  about 6 uA at 0.40 V (pump_mismatch 27.8%, both bench pumps clamp) and settled at 0.332 V (bench
+  pump, ff_hot). Fix: the level comes from a precise slow path again (the Miller-compensated
+  amplifier, onset 1.4 x ratio under vfast, settled 0.382 V at tt), and the fast stages catch the
+  dip with an onset 25 mV lower; the dip is still open (0.320 V at tt, bench pump).
+- The band table now uses codes 5 to 11 (25 to 55 uA). With the catch's onset 25 mV under vfast
+  its leak at 0.40 V (about 0.4 uA at ff_hot) gave 5.82% at code 5 and 5.22% at code 6 (bench
+  pump's DC decks, ff_hot, commit 79a6522). Fix: onset 30 mV under vfast; the bench measures every
+  code of the table: 4.84% worst at ff_hot (code 5, 0.40 V).
+
+## 3 Oscillator
+
+- Tuning PMOS off at ss_cold: in this kit pfet_01v8 needs Vsg of 0.9 to 1.15 V to conduct at
+  L >= 0.3 (0.86 V at L = 0.15, ss_cold), so at vctrl 1.10 V on 1.71 V (Vsg 0.61 V) it is off and
+  no degeneration can linearise it (finding R2). Fix: the tuner is a pfet_01v8_lvt with its body at
+  vdd; it still conducts at 1.10 V at ss_cold.
+- The tuner's source sits below the ring's supply node, so it cannot feed it directly; and a ring
+  PMOS at twice minimum length pushed that node past the mirrors' headroom at ss_cold. Fix: the
+  tuning current is folded through an NMOS mirror; ring PMOS at minimum length (NMOS stays at 0.3).
+- Kvco 25% off at ff_hot: at vlo the tuner went into triode against its NMOS diode. Fix: body at
+  vdd, a narrower tuner (10/0.35) and a weak-inversion NMOS diode; spread 12.5% there now.
+- Local Kvco wrong by up to 2x: slow poles in the tuning path (1.7 and 3 ns) corrupted the 25 mV
+  steps. Fix: smaller NMOS mirror and L = 0.25 on the PMOS copy (pole about 0.3 ns).
+- vmid coverage failed once at ss_cold (0.997 GHz at code 0) after a narrower tuner and a larger
+  fixed capacitor. Fix: fixed MIM reduced from 7.8 to 6.9 um a side; 1.099 GHz now.
+- Bench: a .meas whose crossing lies past the end of the run stops the bench. Fix: levels in
+  falling order, fastest last, and a 16 ns tail. Periods from trig/targ intervals, since `when`
+  results print only six digits.
+
+### 3.1 With junction areas
+
+- Code 0 too slow at ss_cold once the junctions were simulated: 0.992 GHz at vmid (vco bench,
+  ss_cold, vco.spice of 3010e1c) against 1.05; 1.356 GHz at tt. Cause: drain junctions on the ring
+  nodes, much of it from the off band switches, whose drains sit in series with their MIMs. Fix
+  (91f4e0a): band switches in two fingers (half the drain junction on the node), fixed MIM 6.9 to
+  6.3 um; 1.092 GHz at ss_cold, 1.478 GHz at tt.
+- The vco bench read local Kvco before the ring settled: each level was timed 3 ns after its step
+  while vr settles with a time constant near 3 ns, so the first level of each triplet lagged and
+  the spread read 13.9% at ss_cold (vco bench, 91f4e0a) where settled decks of the same band give
+  19%. Fix: 12 ns after start-up or a step of 75 mV or more, 6 ns after a 25 mV step (12/6 and
+  24/12 ns agree within 0.5 MHz).
+- Settled, Kvco sagged at the ends: at vhi at ss_cold (19%, band 1) and at vlo at ff_hot (13 to
+  14%, bands 14 and 24). Cause: the x10 tuning copy at L = 0.25, whose current followed vr, plus a
+  tuner too small for ss_cold's headroom at vhi. Fix: copy mirror at L = 0.5 (W doubled), tuner
+  10 to 13 um (wider lifts vhi at ss_cold but drops vlo at ff_hot; 13 um gives about 12% at both
+  in decks of bands 3 and 14), fixed MIM 6.5 um to hold code 0.
+
+## 4 Divider
+
+- First cell miscounted: the mod input was sampled on the falling clock output, leaving one input
+  period for two flip-flop delays; N came out 10 at 1 GHz on 1.1 V and it failed above 1.4 GHz.
+  Fix: a retimed cell that samples where the cell's clock output rises and holds it one more
+  period: a whole output period, hold-safe by construction.
+- A clock buffer on vdiv was too slow (225 ps edges at 1.1 V), so cell 1 never toggled at 1.4 GHz.
+  Fix: cell 1 takes the 1.8 V clock directly.
+- Bench start-up took 400 ns: at the DC point the replica ring does not oscillate, so vdiv started
+  at 1.78 V, and the regulator cannot sink. Fix: initial conditions from a replica-only run, a
+  kick to start the ring.
+- The regulator rang at 11 MHz: 24 pF of decoupling put its output pole near 7 MHz at a 40 uA load,
+  below the loop's unity gain. Fix: 6 pF decoupling and a 2 pF Miller capacitor.
+- The rail stuck at vdd at ss_cold: with 2/0.5 PMOS loads the input pair left saturation; 4/0.15
+  loads gave too little gain (dropout 310 to 370 mV). Fix: 8/0.3 loads, bias diodes at L = 0.5.
+- Bench: the probe of cell 1's output is v(xdiv.out); the clamp deck once had ivco tied to vdd
+  (fclamp read 0.81 GHz). Fixed.
+
+### 4.1 Overhead and rail (findings F12, F14, F15)
+
+- The replica ring (20 uA, one device a side) and the regulator (35 uA) drew 75 uA, as much as
+  the four cells, and the ring's rail reached 1.275 V at ss_cold against 1.27 V with 0.27 V of
+  dropout (findings F14, F15). Fix: a ring of two-device stacks fed 8 uA from a 2.5 uA diode
+  (x3.2), the regulator at 10 uA (2.5 uA diode, 5 uA tail) with a 60 um pass device: overhead
+  21 uA at tt (bench divider, tt), vrep 1.237 V and dropout 69 mV at ss_cold.
+- The regulator's pair tailed straight by the bias block's 10 uA sink left the tail node at
+  0.32 V at ff_hot, under the sink's 0.35 V compliance; an lvt pair, load and pass device raised
+  it, but the lvt pass could not turn down to 20 uA at ff_hot (vdiv 50 mV over vrep). Fix: an
+  NMOS tail of L 2 um inside the regulator, mirrored from its own 2.5 uA diode.
+- With a 5 uA tail over 2 pF the pass gate slewed at 2.5 mV/ns and vdiv took 0.91 us to settle at
+  ss_cold (bench startup), nearly the whole 1 us start wait. Fix: Miller capacitor 1 pF
+  (5 mV/ns): 0.58 us at ss_cold, load steps still settle without ringing at tt and ss_cold.
+- The ring's feed mirror (2/0.5 um units) gave 2.6 x at tt but about 2 x at ss_cold (the ring
+  side at 0.5 V of Vsd against 0.9 V on the diode), so vrep sat at 1.20 V there. Fix: 16 units,
+  sized on the measured corners.
+- Cell 1 missed its swallow at N = 17 and 19 at 1.79 GHz (tt) while N = 20 counted: the path
+  clk, QB, mo, NAND(mo, p), stage 1 of A was five gates in one input period at 1.12 V, and in
+  flip-flop B the path clk, qa, qba, xb left xb at 0.6 V at the edge (N = 19 read 22). Fix:
+  the NAND merged into A's stage 1 (xa from qbb and NOT p), qba's pull-down and B's stage-1
+  pull-up widened: N = 17 and 19 count at 1.79 GHz at tt; still not at 1.96 GHz, the 1.2 x clamp
+  frequency of the oscillator's latest code 0 (open).
+
+## 5 Control logic
+
+- Stuck divider in lock (bench logic): with the divider stopping only 2% above the target, the
+  closed loop's acquisition overshoot stopped it, the PFD saw no fb, UP ran vctrl to the clamp and
+  the oscillator stayed above the divider's limit; each search recovered (hold at vmid) and each
+  acquisition latched again, three times, then search_fail. The logic's only way out of that latch
+  is the search; the divider must count above the clamp frequency (R6). Fix in the bench: the
+  scenario's divider stops above 1.15 x target, above the lock band's clamp frequency.
+- The pump model drew UP current before the bias settled (no fb, ref edges only), dragging vctrl
+  from VDD towards 1.1 V before the hold driver was on. Fix: pump idle until the bias settles.
+- Icarus 13 gave $isunknown true for a concatenation of known wires. Fix: one $isunknown a signal.
+
+## 6 Noise budget
+
+- Oscillator feed noise (model/noise.py at tt, band 5, vctrl 0.80 V, 1.0 GHz, tree of 8740de9
+  before the re-centred oscillator): L(1 MHz) -76.7 dBc/Hz against the -95 budget, 35 ps of output
+  jitter from the oscillator alone. The ring's own devices give -102.9 dBc/Hz (1.7 ps); the rest is
+  current noise into vr: the fixed current is the bias block's 10 uA master copied x5 (ivco) and
+  x26 (XMPO), so the master's white noise (XMNO, XMPD, XMPO, XOvco of bias) reaches vr 130 times
+  larger, 5.3e-10 A/rtHz at 1 MHz, at 0.39 GHz/mA. Tried outside the tree: 100 kOhm and 10 pF on
+  XMPO's gate gave 13 ps (the filter resistor itself and the tuning NMOS mirror XMND/XMNM, x10
+  through XMPTO, then lead with 5 to 6 ps each). Fix to make in the oscillator: a quiet fixed
+  current (source degeneration of the x26 mirror with its gate filtered by a large MIM to vdd) and
+  a tuning mirror in strong inversion with a lower copy ratio.
+- Oscillator supply sensitivity (same run, 20 mV at 10 MHz on vdd, vctrl riding through the
+  filter): 325 MHz/V at tt and 424 MHz/V at ss_cold (band 0), so 223 and 294 ps pp at the output
+  against the 20 ps stretch row (budget 30 MHz/V). Cause: the x26 mirror into vr is a single
+  L 0.5 um PMOS; vdd - vr moves with vdd and its output conductance moves the ring current. Fix:
+  cascode the fixed and tuning copies into vr, or filter vdd into them.
+- Fix tried for the feed noise (copy of the oscillator outside the tree, tt, band 5): XMPO's gate
+  filtered by 300 kOhm (res_high_po 0.35 x 300 um) and 20 pF (MIM 100 x 100 um) to vdd takes the
+  oscillator line from 38 to 9.4 ps and the total to 9.5 ps (L(1 MHz) -88.7 dBc/Hz); the tuning
+  NMOS mirror XMND/XMNM (weak inversion, copied x10) then leads with 5.8 ps each. The filter's
+  6 us time constant must be bypassed at start-up. Supply sensitivity with it: 210 MHz/V (an .ac of
+  the current into vr: 0.51 mA/V from the oscillator's own mirrors, 0.83 mA/V at 10 MHz with the
+  bias block), so the copies into vr still need a cascode.
+
+## 7 Loop bench
+
+- Too slow for CI: the whole loop is about 450 BSIM4 devices at about 5 us per device and Newton
+  iteration, so at the default reltol the step was set by truncation error (12 ps) and 1 ns of
+  loop cost 1.3 s. Fix: reltol 2e-3, so the 20 ps maximum step (50 a cycle) binds; about 1 s/ns.
+- Band search in separate runs paid the bias block's 0.3 us start-up each time and read a
+  drifting frequency (code 24 read 1.002 then 0.946 GHz). Fix: the whole successive approximation
+  in one run (stop, measure, alter the band sources, resume), from the DC point.
+- In that search, `alter vbN dc = vdd * qN` in the .control block took `vdd` as the node voltage
+  vector, not a number, so the bits were wrong (code 16 read 1.28 GHz, in fact 0.69). Fix: the
+  corner's supply written as a number.
+- Power-up with uic and the hold driver holding vctrl: vctrl went to VDD (the hold driver does not
+  hold while the bias block starts from rest) and charged the 65 pF capacitor wrong, so after the
+  release the loop was still slewing at 3 us. Fix: the loop starts from its DC point (bias,
+  replica and regulator settled), with the filter nodes at vmid, one node of each ring held low
+  and the rails given a starting value so that the DC point converges.
+- With a .meas line in the deck, ngspice in batch mode ran the whole transient a second time
+  after the .control block (CI run at dac697e: the loop runs took twice as long). Fix: every
+  .control block ends with quit.
+- Run length: from a band up to one step fast, the ref-to-fb spread of the 40-cycle window falls
+  only 0.56 times every 0.4 us (the filter's zero at 196 kHz), so 3.6 us left 70 ps at tt (not
+  locked by the bench's rule). Fix: 4.2 us (about 30 ps expected at tt).
+
+### 7.1 Phase step from a preset
+
+- From the DC point the divider's first two fb periods were 12 oscillator cycles, not 20 (its
+  cells start in no counting state; tt, band 5), so a reference edge placed 0.5 ns before fb's
+  first edge met fb's second edge 8 ns early: the run became an 8 ns DN kick and an acquisition
+  (spread 307 ps after 1.6 us). Fix: a settling run with the pump off (code 0) and the reference
+  low lets the rails and divider settle; the loop run restarts from that run's node voltages just
+  after a full-count fb edge (PFD, pump and filter left to the operating point, the filter at the
+  preset voltage), and the reference's start sets the step against the next fb edge.
+- The model's first phase error is a little under the step (the pump acts within the first
+  pulse: 0.998 of it at tt), so the step about the settled value is read from the whole sequence,
+  not taken as the first edge's offset.
+- The lock voltage interpolated from the oscillator's block tuning left the loop's own oscillator
+  and divider 636 to 3264 ppm off N x 50 MHz (tt 636 to 720, ss_hot 2017, ss_cold 3264 ppm,
+  pump off), a drift of up to 65 ps a reference cycle that the window still showed after 1.6 us
+  (tt at 745 ppm: spread 54.9 ps, not locked). Fix: one step along the band's local slope from the
+  settling run's measured fb rate (tt 309, ss_hot 225, ss_cold -425 ppm left); the model of the
+  step carries what is left as a reference step every cycle (tt: model error 13.8% without it,
+  6.1% with it, on the same run).
+- The band search's 34 ns step times 8 periods only down to 0.57 GHz; at ss_hot the first trial
+  band is slower and the measure failed. Fix in the loop bench: a 60 ns step (down to 0.25 GHz).
+- At ff_hot the 150 ns settling run had not ended after 4.9 core-minutes (tt: 1.6, ss_cold: 1.9;
+  ff_cold also past 1.7 when stopped), so the deck costs at least three times more a simulated
+  nanosecond at the fast corners and their 1.6 us loop run cannot stay under 25 core-minutes as it
+  is (open: find what shortens the step there).
+
+## 8 Model bench
+
+- Pump currents by a DC sweep of six codes on one deck ran over 8 minutes (each sweep point of a
+  self-biased bias block and pump took about 10 s). Fix: one transient steps the codes and the
+  vctrl levels, two unread 80 ns segments after each code change (the 5 uA mirrors settle in
+  about 150 ns after 0111 to 1000); a free code-15 UP pump beside them settles at the clamp level.
+- Divider count at 1.2 x code 0 at the clamp failed at ff_hot (2.14 GHz, two fb edges) when the
+  count deck started from the rail of the start-up run (a 1 GHz load). Fix: start from the
+  regulator's rest point at the count's own load (a DC sweep of the regulator at that vrep); it
+  then counts 20.001 at 2.144 GHz.
+- A tuning level whose last crossings fell past the end of the run made ngspice print
+  "Error: measure ... out of interval", which fails the deck. Fix: the last level asks for fewer
+  crossings and the run ends 15 ns after that level's first timed edge.
+
+## 9 Netlists and benches
+
+- A .meas that refers to another measure (at=, from= set by a measure) is refused in ngspice's hsa
+  compatibility mode. Fix: find ... when ... and fixed numeric windows.
+- .meas in an .op analysis is not supported by ngspice 45. Fix: a short .tran and find ... at=.
+- In batch mode a deck with a .control section runs no analysis until `run` is called in it.
+
+### 9.1 Junction areas behind inline comments (finding F16)
+
+- The areas added by formula to every MOS landed after the `$` inline comment on 34 devices of the
+  pump and the PFD (and on the reference buffer's), where ngspice reads them as comment: those
+  devices were still simulated with no junction capacitance. Fix: the areas moved ahead of the
+  comment; a read of spice/ (`grep '\$.*ad='`) finds none behind a comment.
+
+### 9.2 Blocks bench
+
+- The refbuf delay, taken as the difference of two absolute .meas times near 2 us, came out in
+  whole 10 ps steps (360, 450 ps): a .meas result prints six digits. Fix: trig/targ measures of
+  the delay itself (362.2 ps at tt, 452.6 ps at ss_cold).
+
+### 7.2 Loop bench cost at ff and the preset's trim
+
+- The threefold cost a simulated nanosecond at ff_hot was the operating point, not the step. With
+  the divider head as netlisted before its first cell was drawn, the settling deck's DC point at
+  ff_hot failed gmin and source stepping and ngspice fell back to a transient operating point (a
+  40 ns piece: still inside it after 4.3 core-minutes; at tt true gmin stepping converged and the
+  whole piece took 0.8). With the drawn first cell both corners converge by true gmin stepping and
+  the transient costs the same: 150 ns from DC, ff_hot 7697 time points, 142 rejected, 150 s; tt
+  7738, 150 rejected, 153 s; in both the 20 ps limit binds (96% of steps, none under 5 ps). Fix:
+  none in the bench; the operating point at every corner is the thing to watch.
+- One trim step by the band's block slope left 225 to 425 ppm. Three steps on the measured slope
+  left -58 ppm at tt and 114 ppm at ss_hot: the oscillator still creeps about 15 ppm every 10 ns at
+  the end of the 150 ns settling run (tt, clk_out in 10 ns windows: 1.00038 GHz at 20 ns, 1.00081
+  at 130 ns) while the divider rail comes down from its start (vdiv 1.32 V at 20 ns to 1.12 V at
+  110 ns, tt; 1.40 to 1.02 V still moving at 140 ns, ff_hot), so each 45 ns trim reads a moving
+  target. Open: a settling run long enough for the rail (about 250 ns) or the rail started at the
+  corner's replica level.
+
+## divider head speed (row r6_clamp_count)
+- Cell 1 on the rail missed N = 17 and 19 at 1.2 x code 0 at the clamp (2.55 GHz at ff_hot, rail
+  1.02 V). Two paths: the two-period loop (clock, qa, co, cell 2's flip-flop B, mo, cell 1's xb)
+  took 820 ps against 784, and B's one-period path (clock, qa, qba, xb rising in the low phase)
+  left xb low across two edges, so cell 1 swallowed twice (N = 17 read 19). Widening cell 1 2x to
+  3x fixed the loop but not the one-period path. Fix: cell 1's flip-flops on vdd, out's inverter
+  on vdiv, mi shifted to 1.8 V; counts at 2.8 GHz at ff_hot (free-form decks, ideal rail).
+- Cell 1's flip-flops on vdd first ran through: stage 1's clock PMOS sat at the supply, and when
+  qa fell with the clock high the charged node between the PMOS shared onto xa (1.1 V at 1.8 V),
+  enough to discharge y. Fix: the clock PMOS next to xa and xb, the logic PMOS at the supply.
+- A 1.8 V version of qbb for A's swallow input (cross-coupled shifter driven by qbb and mo) took
+  225 ps at ff_hot and missed the swallow (N = 17 read 16). Fix: flip-flop B on vdd as well, so
+  the shifter moved to mi, which has two input periods.
+
+## oscillator feed filter
+- A 1 MOhm gate filter with a 1 um PMOS pull-up to vdd (en = 0) on the filtered gate: the pull-up's
+  off leak through the resistor held the gate 13 mV above the diode at ff_hot (operating point),
+  150 uA (11%) less fixed current. Fix: nothing but the resistor, the bypass switch and the MOS
+  capacitor on that gate; the bypass's PMOS half pulls it to vdd through ivco when en = 0 (offset
+  0.5 uV at tt, 0.15 uV at ff_hot).
+- The first start-up bypass let go at 0.48 us (tt), while ivco was still settling: the gate was left
+  1.2 mV low and the ring 0.5% fast, decaying with the filter's 20 us. Fix: timer 0.8 MOhm and
+  2.1 pF (bypass off at 0.70 us ff_hot, 0.85 us tt, 1.02 us ss_cold); the ring is then within
+  0.04% of its settled frequency from 0.7 us at tt and ff_hot, 0.9 us at ss_cold (transient of
+  bias and oscillator from en, band 7 / vctrl 0.756 V, outside the sign-off).
+- A second device named XRF in the oscillator (the filter beside the level restorer's XRF) made
+  ngspice stop with "device already exists" on the kit resistor's inner element. Fix: XRG.
+- Tuning NMOS mirror at L = 2 (flicker down 3.5x, 7.1 ps) put 2 x 770 um2 of gate on td: the
+  tuning path fell to -3 dB at 20.5 MHz at ss_cold (81 MHz before), 7.8 degrees of lag at 2 MHz
+  (1.9 before). Kept L = 1: 53 MHz and 3.1 degrees at ss_cold (.ac of the current into vr).
+- The restart left the PFD to the operating point, where its DN latch came up set (dq 1.71 V, uq 0)
+  with reference and fb both low: at ss_hot (commit 8732130, pump code 6) DN ran from t = 0 to the
+  first reference edge at 17 ns, vctrl rose from 0.857 V to 1.09 V by 100 ns, fb slipped a cycle
+  and the window was not locked (spread 1080 ps). At tt the same restart kicked vctrl 8 mV. Fix:
+  the restart's .ic sets both latches to reset (uq = dq = 0, uqb = dqb = vdd); a 4 ns piece of
+  the same ss_hot deck then holds vctrl within 0.1 mV with UP and DN off.
+- Bench model with one ngspice at a time (JOLT_JOBS=1) on a busy machine, commit 24f9f24: ff_cold
+  hit the bench's 30 minutes in its logic bench (13 bands tuned), tt ended at 29.6 and ss_cold,
+  ss_hot at 23 to 24 minutes; the 1 us start-up transient alone took 10 minutes and runs first.
+  With two (JOLT_JOBS=2, as CI) the start-up overlaps the tuning runs. Fix: run the bench with
+  two ngspice, never one.
+- Oscillator bench, cost: dropping the vhi and vlo centre levels (Kvco by the two side levels,
+  8 ns after the 50 mV step between them) moved Kvco by up to 0.85% (band 2 at vhi, tt) and
+  0.5% at vmid (band 31), although no vmid level changed: each level's residual settling of the
+  tuning mirror carries into the next. Kept all twelve levels and their timing; the cost cut is
+  the band's time step only. Ending the run at the last window (no 16 ns tail) left the last
+  level's later crossings unmet, which ngspice prints as an error: the tail stays.
+- Divider and pump benches, cost: every .dc sweep point took 1 to 4 s. In the kit's HSPICE mode
+  (ngbehavior=hsa) ngspice solves each .dc point from nothing, and there the bias block's loop
+  fails plain Newton and dynamic gmin stepping; true gmin stepping then finds it. The pump's
+  seven 15-point sweeps were 470 of its 734 CPU seconds at tt (24f9f24). Fix: one operating
+  point first, then the sweep with a .nodeset on every node from it and source stepping where
+  Newton still fails: 57 s to 7 s a sweep, the pump's currents the same to five digits (tt,
+  ss_cold). The regulator's load sweep moves its pass gate too far for the nodesets to hold at
+  every point; source stepping still halves it.
+- Loop bench, ff_cold, commit eede634: the settle deck (150 ns from a DC start with the filter,
+  the ring and the replica set by .ic) ran over 30 minutes against 2 at 0701922. Cause: its DC
+  operating point failed gmin and source stepping for a preset 0.6 mV away (0.76686 V against
+  0.76624) and fell to ngspice's transient operating point; the earlier deck had converged only
+  by source stepping. Fix: the DC start alone takes `.options rshunt=1e12` (1 pA a volt, a 1 ms
+  time constant on 1 fF); both presets then converge by source stepping in 30 s for 10 ns.
+- Sign-off run of CI at 24f9f24 (loop bench at 1.8 us): SIGNOFF FAIL after 101 minutes; the run
+  measured no loop figure at any corner (the part of CI's output on record lists the figures of
+  the run; the failing rows themselves were not in that part). Likely cause: each loop corner
+  needed 24 to 27 core-minutes of transient plus its preset on a machine running sixteen ngspice,
+  about the bench's 60-minute limit; the clean-clone run at 0701922 had also shown drift_steps 0
+  at ff_cold and bandwidth 3.45 MHz at ss_cold with the pump table of f8ed41f. Fix: the loop back
+  at 1.6 us with the table of afae59b (spread 21 to 34 ps), the
+  short benches' ngspice at nice 10 below the loop's, and the short benches cut 1.4 to 4 times;
+  the clean-clone run at 3697593 ended SIGNOFF OPEN in 66.4 minutes.
+- Logic bench, commit afae59b: scenario registers failed (ICP after reset a9, expected 99): the
+  check held the old table's code for band 16 as a constant. Fix: the bench reads
+  rtl/icp_table.mem itself ($readmemh, apart from the logic) and expects its band-16 code.
+- Model bench, commit 3c0b271: the start-up deck gained a .save line naming the same nodes as its
+  wrdata line, so the model's edit of that deck (adding the pass gate) matched twice and its own
+  guard would have stopped the bench. Fix (05e3f62): the guard checks the .save and wrdata lines
+  themselves; the model's runs at afae59b and 3697593 use it.
+- Sign-off run with up to four ngspice a bench (d305245, clean clone): the vco bench took its five
+  corners' slots 1.4 minutes longer, the last two loop corners started later, and the spec phase
+  took 62.5 minutes against 50.8 for the run at 3697593 (two ngspice a bench), with the same
+  verdict on every row. Back to two.
