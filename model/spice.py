@@ -6,6 +6,8 @@ import math
 import os
 import re
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,8 +65,13 @@ def run(corner, name, body, parents=(), want=(), may_fail=()):
     lines += [body.rstrip(), ".end", ""]
     deck = work / f"{name}.cir"
     deck.write_text("\n".join(lines))
+    t0 = time.monotonic()
     proc = subprocess.run(["nice", "-n", str(NICE), "ngspice", "-b", deck.name], cwd=work,
                           capture_output=True, text=True)
+    wall = time.monotonic() - t0
+    with open(corner.dir / "run_times.txt", "a") as f:      # wall time a deck
+        f.write(f"{name} {wall:.1f}\n")
+    print(f"[spice] {name}: {wall:.1f} s", file=sys.stderr, flush=True)
     log = proc.stdout + proc.stderr
     (work / f"{name}.log").write_text(log)
     if proc.returncode != 0:
