@@ -151,10 +151,14 @@ def figure(name, value):
     print(f"{name} = {value:g}")
 
 
+def jobs():
+    """Simulator processes at once (a count, from JOLT_JOBS)."""
+    return max(1, int(os.environ.get("JOLT_JOBS", "2")))
+
+
 def drift_ramps(vvp, pfile, tfile):
     """The -40 to 100 C ramp and back at every N, from either end; {(n, t0): (errors, figs)}."""
-    jobs = max(1, int(os.environ.get("JOLT_JOBS", "2")))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
         futs = {(n, t0): pool.submit(run_scenario, vvp, "drift_model", pfile, tfile,
                                      (f"+drift_n={n}", f"+drift_t0={t0:.1f}"))
                 for n, t0 in DRIFT}
@@ -166,16 +170,20 @@ def drift_ramps(vvp, pfile, tfile):
 
 
 # ---- modes ----
+def one_scenario(vvp, scen, pfile, tfile):
+    if scen in OWN_CASE:
+        own = pfile.parent / scen
+        own.mkdir(exist_ok=True)
+        return run_scenario(vvp, scen, *write_inputs(read_params(OWN_CASE[scen]), own))
+    return run_scenario(vvp, scen, pfile, tfile)
+
+
 def bench(vvp, pfile, tfile, scenarios):
-    results = {}
-    for scen in scenarios:
-        if scen in OWN_CASE:
-            own = pfile.parent / scen
-            own.mkdir(exist_ok=True)
-            errors, figs = run_scenario(vvp, scen, *write_inputs(read_params(OWN_CASE[scen]), own))
-        else:
-            errors, figs = run_scenario(vvp, scen, pfile, tfile)
-        results[scen] = (errors, figs)
+    """Every scenario, side by side; {scen: (errors, figs)} in the given order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
+        futs = {scen: pool.submit(one_scenario, vvp, scen, pfile, tfile) for scen in scenarios}
+        results = {scen: futs[scen].result() for scen in scenarios}
+    for scen, (errors, figs) in results.items():
         print(f"{scen}: {'pass' if errors == 0 else f'{errors} failed'} {figs}", file=sys.stderr)
     return results
 
