@@ -14,6 +14,7 @@ N_CLAMP = (17, 19, 20)                       # cell 1 swallows at full rate with
 F_MAIN = 1.0e9
 VCLAMP = 0.38                                # pump clamp, lowest level held
 GRID = [1.6e9, 2.4e9, 3.2e9, 4.0e9]          # fmax grid, then two bisections
+FMAX_RES = 0.2e9                             # fmax resolution above the grid's first point
 UA_PER_GHZ = 70e-6                           # cells' rail load, tt, for the start point
 PASS_ID = "@m.xdiv.xldo.xpass.msky130_fd_pr__pfet_01v8[id]"
 TOL_N = 0.25                                 # count tolerance, input periods
@@ -224,7 +225,7 @@ quit
         return {"vrep": vrep0, "vdiv": vdiv_i[k] + a * (vdiv_i[k + 1] - vdiv_i[k]),
                 "g": g_i[k] + a * (g_i[k + 1] - g_i[k])}
 
-    # main deck, clamp counts at N = 17, 19, 20, fmax grid
+    # main deck: delay, current and rail at 1 GHz
     td = 40e-9
     tstop = td + (3 * N_MAIN + 5) / F_MAIN
     win = f"from={td:.4g} to={td + 2 * N_MAIN / F_MAIN:.4g}"
@@ -237,13 +238,49 @@ quit
         wave_lines(["v(fb)", "v(xdiv.out)", "v(half)", "v(clk)"]),
     ])
     fc12 = 1.2 * fclamp
-    decks = [("main", divider_deck(F_MAIN, tstop, ic_at(F_MAIN), meas),
-              dict(parents=("divider",), want=("current", "ipass", "vrep_v", "vdiv_v")))]
-    decks += count_decks(c, GRID, ic_at)
-    for n in N_CLAMP:
-        decks += count_decks(c, [fc12], ic_at, n)
-    res = spice.run_many(c, decks)
-    counts = judge_counts(c, res, GRID)
+
+    def main_and_clamps():
+        deck = divider_deck(F_MAIN, tstop, ic_at(F_MAIN), meas)
+        out = {"main": spice.run(c, "main", deck, parents=("divider",),
+                                 want=("current", "ipass", "vrep_v", "vdiv_v"))}
+        cols = spice.read_wrdata(c.dir / "main" / "wave.txt")
+        out["count_ok"], out["count_ns"] = count_periods(rises(cols[0], cols[1], 0.9, td),
+                                                         F_MAIN, N_MAIN)
+        for n in N_CLAMP:
+            name, body, kw = count_decks(c, [fc12], ic_at, n)[0]
+            out[name] = spice.run(c, name, body, **kw)
+        return out
+
+    def counts(f):
+        name, body, kw = count_decks(c, [f], ic_at)[0]
+        return judge_counts(c, {name: spice.run(c, name, body, **kw)}, [f])[f][0]
+
+    def search():
+        # fmax: the grid upward to its first miss (the points above it cannot count), then
+        # two bisections; below the grid, the 1 GHz count of the main deck
+        lo, hi = None, None
+        for f in GRID:
+            if not counts(f):
+                hi = f
+                break
+            lo = f
+        if lo is None:
+            lo = F_MAIN if first.result()["count_ok"] else 0.0
+        if hi is not None and lo > 0:
+            for _ in range(2):
+                mid = 0.5 * (lo + hi)
+                if counts(mid):
+                    lo = mid
+                else:
+                    hi = mid
+        return lo
+
+    # the search beside the main deck and the clamp counts, one deck at a time each
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(2, spice.jobs())) as pool:
+        first = pool.submit(main_and_clamps)
+        found = pool.submit(search)
+        res = first.result()
+        fmax = found.result()
     clamp = {n: judge_counts(c, res, [fc12], n)[fc12] for n in N_CLAMP}
 
     v = res["main"]
@@ -251,7 +288,7 @@ quit
         log(f"WARNING: vdiv {v['vdiv_v']:.4f} V not regulated to vrep {v['vrep_v']:.4f} V")
     cols = spice.read_wrdata(c.dir / "main" / "wave.txt")
     t = cols[0]
-    ok1, ns1 = count_periods(rises(t, cols[1], 0.9, td), F_MAIN, N_MAIN)
+    ok1, ns1 = res["count_ok"], res["count_ns"]
     outs = rises(t, cols[3], cols[5], td)
     if not outs:
         raise spice.SimError("main: div_head's out never rose after the settling time")
@@ -290,31 +327,11 @@ echo "dropout = $&dmin"
 quit
 .endc
 """
-    # the dropout sweep needs no count: it runs beside the bisections when two may run
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        drop_job = (pool.submit(spice.run_sweep, c, "drop", drop, sweep, ("dropout",))
-                    if spice.jobs() > 1 else None)
-        # fmax: highest grid point below which all counted, then two bisections
-        passing = [f for f in GRID if all(counts[g][0] for g in GRID if g <= f)]
-        if not passing:
-            lo, hi = (F_MAIN if ok1 else 0.0), GRID[0]
-        else:
-            lo = max(passing)
-            later = [f for f in GRID if f > lo]
-            hi = later[0] if later else None
-        if hi is not None and lo > 0:
-            for _ in range(2):
-                mid = 0.5 * (lo + hi)
-                r = judge_counts(c, spice.run_many(c, count_decks(c, [mid], ic_at)), [mid])
-                if r[mid][0]:
-                    lo = mid
-                else:
-                    hi = mid
-        fmax = lo
-        res_drop = drop_job.result() if drop_job else spice.run_sweep(c, "drop", drop, sweep, ("dropout",))
+    res_drop = spice.run_sweep(c, "drop", drop, sweep, ("dropout",))
     dropout = res_drop["dropout"]
     headroom = 1000.0 * (c.vdd - v["vrep_v"] - dropout)
     log(f"dropout {dropout * 1000:.1f} mV at {iclamp * 1e6:.1f} uA; 1 GHz count {ns1}")
+    log(f"fmax {fmax / 1e9:.2f} GHz, resolution {FMAX_RES / 1e9:.2f} GHz")
 
     spice.figure("delay_ps", delay * 1e12)
     spice.figure("current_ua", current * 1e6)

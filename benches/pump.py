@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------------------------
 # pump.py: charge pump, PFD and clamp bench
 # ---------------------------------------------------------------------------------------------
-import concurrent.futures
 import sys
 from pathlib import Path
 
@@ -132,6 +131,23 @@ def polarity(up_before, up_after, dn_before, dn_after, step=0.002):
     return 1 if (b < a - step and d > c + step) else 0
 
 
+def op_currents(path, names):
+    """Currents of named voltage sources from an operating point written by 'print all'."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise BadInput(f"operating point: {e}") from None
+    found = {}
+    for line in text.splitlines():
+        name, eq, value = line.partition(" = ")
+        if eq and name.strip().endswith("#branch"):
+            found[name.strip()[:-len("#branch")].lower()] = value
+    missing = [n for n in names if n.lower() not in found]
+    if missing:
+        raise BadInput(f"operating point {path}: no current for {', '.join(missing)}")
+    return {n: _finite(found[n.lower()], f"i({n})") for n in names}
+
+
 def bits(code):
     return [(code >> k) & 1 for k in range(4)]
 
@@ -157,21 +173,20 @@ CODES = sorted(set([1, 2, 4, 15] + TABLE_CODES))
 def dc_deck(code, vdd):
     """Two pumps (UP held on / DN held on), each with its own bias block, swept together.
 
-    Returns the circuit, its sweep and measures, and the measures' names."""
+    Returns the circuit, its sweep over the window and measures, and the measures' names."""
     body = [f"vdd vdd 0 {vdd}", f"ven ben 0 {vdd}", "vhi_ hi 0 {vdd}".replace("{vdd}", str(vdd)),
             "vcu vctrlu 0 0.75", "ecd vx 0 vctrlu 0 1", "vcd vx vctrld 0"]
     body.append(bias_inst("bu", "bu_ib") + bias_inst("bd", "bd_ib"))
     body.append(cp_inst("pu", "hi", "0", "0", "hi", code, (0, 0), "vctrlu", "bu"))
     body.append(cp_inst("pd", "0", "hi", "hi", "0", code, (0, 0), "vctrld", "bd"))
-    pts = WINDOW if code in TABLE_CODES else [0.75]
-    sweep = [".dc vcu 0.40 1.10 0.05" if code in TABLE_CODES else ".dc vcu 0.70 0.80 0.05"]
-    for v in pts:
+    sweep = [".dc vcu 0.40 1.10 0.05"]
+    for v in WINDOW:
         tag = f"{int(round(v * 100)):03d}"
         # vcu supplies the UP pump's sink current and, through ecd/vcd, nothing else
         sweep.append(f".meas dc iu{tag} find i(vcu) at={v}")
         sweep.append(f".meas dc id{tag} find i(vcd) at={v}")
-    return "\n".join(body), "\n".join(sweep), [f"iu{int(round(v*100)):03d}" for v in pts] + \
-        [f"id{int(round(v*100)):03d}" for v in pts]
+    return "\n".join(body), "\n".join(sweep), [f"iu{int(round(v*100)):03d}" for v in WINDOW] + \
+        [f"id{int(round(v*100)):03d}" for v in WINDOW]
 
 
 def pfd_deck(vdd, off):
@@ -195,7 +210,8 @@ def pfd_deck(vdd, off):
         body.append(f".meas tran ur trig v(u) val={half} rise=1 td=20n targ v(u) val={half} fall=1 td=20n")
         body.append(f".meas tran dr trig v(d) val={half} rise=1 td=20n targ v(d) val={half} fall=1 td=20n")
         want += ["ur", "dr"]
-    body.append(".tran 4p 44n")
+    # 10 ps: reset width within 0.3% of a 4 ps step
+    body.append(".tran 10p 44n")
     return "\n".join(body), want
 
 
@@ -205,7 +221,7 @@ def lpf_text(node, tag):
 
 
 def pol_deck(vdd, lead):
-    """PFD + pump (code 8) + filter, ref leading fb by lead ns for four cycles: vctrl before and after."""
+    """PFD + pump (code 8) + filter, ref leading fb by lead ns for two cycles: vctrl before and after."""
     tr = 5.0 + max(0.0, -lead)
     tf = 5.0 + max(0.0, lead)
     body = [f"vdd vdd 0 {vdd}", f"ven ben 0 {vdd}",
@@ -218,9 +234,10 @@ def pol_deck(vdd, lead):
             ".ic v(vc)=0.75 v(np)=0.75",
             ".save v(vc)",
             ".meas tran v0 find v(vc) at=3n",
-            ".meas tran v1 find v(vc) at=83n",
+            # two cycles: 75 mV at tt, against 97 mV after four
+            ".meas tran v1 find v(vc) at=43n",
             ".options klu",
-            ".tran 20p 84n"]
+            ".tran 20p 44n"]
     return "\n".join(body), ["v0", "v1"]
 
 
@@ -253,10 +270,10 @@ def power_deck(vdd):
             lpf_text("vcw", "w"),
             ".ic v(vcw)=0.75 v(nw)=0.75",
             ".save i(vdp)",
-            # one whole reference cycle after 40 ns: within 0.005% of three
+            # one whole reference cycle after 20 ns: within 0.01% of the cycle after 40 ns
             ".options klu",
-            ".tran 10p 60n",
-            ".meas tran ip avg i(vdp) from=40n to=60n"]
+            ".tran 10p 40n",
+            ".meas tran ip avg i(vdp) from=20n to=40n"]
     return "\n".join(body), ["ip"]
 
 
@@ -280,27 +297,24 @@ def main():
     for k, off in enumerate([0.0] + OFFSETS_NS):
         body, want = pfd_deck(vdd, off)
         decks.append((f"pfd{k}", body, {"want": want}))
-    res = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.jobs()) as pool:
-        futs = {}
-        # longest first: clamp, power, polarity; then the sweeps and the PFD
-        for name, body, kw in decks[:5]:
-            futs[pool.submit(spice.run, corner, name, body, **kw)] = name
-        for code in CODES:
-            circuit, sweep, want = dc_deck(code, vdd)
-            name = f"dc_c{code:02d}"
-            futs[pool.submit(spice.run_sweep, corner, name, circuit, sweep, want)] = name
-        for name, body, kw in decks[5:]:
-            futs[pool.submit(spice.run, corner, name, body, **kw)] = name
-        for fut in concurrent.futures.as_completed(futs):
-            res[futs[fut]] = fut.result()
+    # every code at its operating point (vctrl 0.75 V); the band table's codes then swept
+    circuits = {code: dc_deck(code, vdd) for code in CODES}
+    ops = [(f"dc_c{code:02d}_op", spice.op_text(circuits[code][0]), {}) for code in CODES]
+    # longest first; the 3 us clamp run beside the sweeps
+    res = spice.run_many(corner, decks[:1] + decks[2:5] + ops + decks[5:])
+    sweeps = [decks[1]]
+    for code in TABLE_CODES:
+        circuit, sweep, want = circuits[code]
+        ns = spice.nodeset_lines(corner.dir / f"dc_c{code:02d}_op" / "op.txt")
+        sweeps.append((f"dc_c{code:02d}", "\n".join([circuit] + ns + [spice.STEPPING, sweep]),
+                       {"want": want}))
+    res.update(spice.run_many(corner, sweeps))
 
     for code in CODES:
-        r = res[f"dc_c{code:02d}"]
+        i = op_currents(corner.dir / f"dc_c{code:02d}_op" / "op.txt", ("vcu", "vcd"))
         # vcu's current flows out of its + node into the UP pump: i(vcu) is -Iup
-        spice.figure(f"icp_up_ua_c{code:02d}", -r["iu075"] * 1e6)
-        # vcd carries the DN pump's current from vctrld toward vx: i(vcd) = +Idn flows vx->vctrld?
-        spice.figure(f"icp_dn_ua_c{code:02d}", abs(r["id075"]) * 1e6)
+        spice.figure(f"icp_up_ua_c{code:02d}", -i["vcu"] * 1e6)
+        spice.figure(f"icp_dn_ua_c{code:02d}", abs(i["vcd"]) * 1e6)
     rows = []
     for code in TABLE_CODES:
         r = res[f"dc_c{code:02d}"]

@@ -159,3 +159,23 @@ def test_dip_inside_lowest_of_two(late):
 def test_dip_inside_bad_input_raises(t, v):
     with pytest.raises(pump.BadInput):
         pump.dip_inside(t, v)
+
+
+# ---- pump currents at the operating point
+def test_op_currents_known_answer():
+    # UP sinks through vcu (-5.026 uA); DN's copy source vcd: both signs kept as printed
+    i = pump.op_currents(CASES / "pump_op_print.txt", ("vcu", "vcd"))
+    assert i["vcu"] == pytest.approx(-5.025957511e-06, rel=1e-9)
+    assert i["vcd"] == pytest.approx(-5.030381277e-06, rel=1e-9)
+
+
+def test_op_currents_not_node_voltages():
+    assert pump.op_currents(CASES / "pump_op_print.txt", ("ecd",))["ecd"] > 0
+    with pytest.raises(pump.BadInput):
+        pump.op_currents(CASES / "pump_op_print.txt", ("vx",))     # a node, not a source
+
+
+@pytest.mark.parametrize("name", ["pump_op_garbled.txt", "pump_op_absent.txt"])
+def test_op_currents_bad_input_raises(name):
+    with pytest.raises(pump.BadInput):
+        pump.op_currents(CASES / name, ("vcu", "vcd"))
