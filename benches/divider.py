@@ -15,7 +15,7 @@ F_MAIN = 1.0e9
 VCLAMP = 0.38                                # pump clamp, lowest level held
 GRID = [1.6e9, 2.4e9, 3.2e9, 4.0e9]          # fmax grid, then two bisections
 FMAX_RES = 0.2e9                             # fmax resolution above the grid's first point
-UA_PER_GHZ = 70e-6                           # cells' rail load, tt, for the start point
+UA_PER_GHZ = 34e-6                           # cells' rail load a GHz (34.5 uA at 1 GHz, tt)
 PASS_ID = "@m.xdiv.xldo.xpass.msky130_fd_pr__pfet_01v8[id]"
 TOL_N = 0.25                                 # count tolerance, input periods
 

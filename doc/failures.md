@@ -395,3 +395,12 @@ may supersede it.
   corners' slots 1.4 minutes longer, the last two loop corners started later, and the spec phase
   took 62.5 minutes against 50.8 for the run at 3697593 (two ngspice a bench), with the same
   verdict on every row. Back to two.
+- Divider bench, commit 2d38b62: the counting decks and the 1 GHz deck started the rail from the
+  regulator's rest point at a guessed load of 70 uA a GHz, about twice what the four cells draw
+  (34.5 uA at 1 GHz, tt). vdiv started 20 to 40 mV high and was still falling when counting
+  began, so the counts ran on a raised rail: fmax read 3.4 GHz at tt, and the 1 GHz deck's delay
+  read 128.2 ps on a rail falling 17 mV across its window. Fix: the start load is the cells'
+  measured 34 uA a GHz; from there the rail is within a few millivolts of its loaded rest point
+  when counting starts. With 31 uA a GHz (a trial): fmax 2.2 GHz at tt, 1.8 at ss_cold, 2.6 at
+  ff_hot; delay 131.8, 154.8 and 110.8 ps; the clamp counts at N = 17, 19 and 20 still pass at
+  those three corners.
