@@ -131,8 +131,8 @@ def _fake_bands(monkeypatch, fmax):
         ran.append((int(name[4:]), step))
         return {"code": int(name[4:])}
 
-    def analyse(corner, code, vals):
-        return {vco.VSLOW: fmax[code] * 0.7, vco.VCLAMP: fmax[code]}, {}
+    def analyse(corner, code, vals, timing=None):
+        return {v: fmax[code] * (0.7 + 0.3 * k / 11) for k, v in enumerate(vco.LEVELS)}, {}
 
     class Corner:
         vdd = 1.8
@@ -163,3 +163,151 @@ def test_run_bands_faster_band_runs_again(monkeypatch):
     assert last[4] == pytest.approx(vco.step_for(1.02 * 1.3))
     for k in range(6):
         assert last[k] * 50 * fmax[k] * 1e9 <= 1 + 1e-9
+
+
+# ---- windows from the bands below
+def test_expected_periods_known():
+    table = {0: {v: 1.0 for v in vco.LEVELS}, 1: {v: 0.8 for v in vco.LEVELS}}
+    p = vco.expected_periods(table, 3)                  # 1 ns, 1.25 ns: on to 1.75 ns
+    assert p[vco.key(vco.VSLOW)] == pytest.approx(1.75e-9, abs=1e-15)
+    table[2] = {v: 0.5 for v in vco.LEVELS}             # the two highest: 1.25, 2 ns
+    assert vco.expected_periods(table, 4)[vco.key(vco.VFAST)] == pytest.approx(3.5e-9, abs=1e-15)
+
+
+def test_expected_periods_never_faster():
+    table = {0: {v: 0.8 for v in vco.LEVELS}, 1: {v: 1.0 for v in vco.LEVELS}}
+    assert vco.expected_periods(table, 3)[vco.key(vco.VMID)] == pytest.approx(1e-9, abs=1e-15)
+
+
+def test_expected_periods_too_few_bands():
+    assert vco.expected_periods({}, 0) == {}
+    assert vco.expected_periods({0: {v: 1.0 for v in vco.LEVELS}}, 2) == {}
+
+
+def test_timing_known():
+    periods = {vco.key(v): 1e-9 for v in vco.LEVELS}
+    periods[vco.key(vco.VSLOW)] = 2e-9                  # 8 x 2 ns x 1.1 past WINDOW
+    windows, tail = vco.timing_for(periods)
+    w = dict(zip(vco.LEVELS, windows))
+    assert w[vco.VHI] == pytest.approx(8.8e-9, abs=1e-15)
+    assert w[vco.VSLOW] == pytest.approx(vco.WINDOW, abs=1e-15)
+    assert w[vco.VMID] == pytest.approx(vco.WINDOW, abs=1e-15)
+    assert tail == pytest.approx(vco.TAIL_MIN, abs=1e-15)
+    periods[vco.key(vco.VCLAMP)] = 2e-9                 # last level: 17.6 ns of crossings
+    assert vco.timing_for(periods)[1] == pytest.approx(17.6e-9 - vco.WINDOW, abs=1e-15)
+    assert vco.timing_for({}) == vco.full_timing()
+    del periods[vco.key(vco.VFAST)]
+    assert vco.timing_for(periods) == vco.full_timing()
+
+
+# ---- a band's measures
+def _vals(timing, period, late=()):
+    """Measures of a band running at one period, first crossing 0.1 ns into each window;
+    levels in late have their NMAX-th crossing past the window."""
+    vals = {"ivdd": -1e-3}
+    windows = timing[0]
+    for i, v in enumerate(vco.LEVELS):
+        t1 = vco.level_start(i, windows) + vco.settle(i)
+        r1 = t1 + 0.1e-9
+        vals[f"r{i}_1"] = r1
+        for n in range(2, vco.NMAX + 1):
+            vals[f"p{i}_{n}"] = (n - 1) * period + (windows[i] if i in late and n == vco.NMAX else 0)
+        if v == vco.VMID:
+            for n in range(1, vco.NMAX + 1):
+                vals[f"r{i}_{n}x"] = r1 + (n - 1) * period
+                vals[f"f{i}_{n}"] = r1 + (n - 0.6) * period
+    return vals
+
+
+def test_analyse_known():
+    w = vco.timing_for({vco.key(v): 1e-9 for v in vco.LEVELS})
+    freqs, extra = vco.analyse(type("C", (), {"vdd": 1.8})(), 5, _vals(w, 1e-9), w)
+    assert all(f == pytest.approx(1.0, abs=1e-9) for f in freqs.values())
+    assert extra["duty"] == pytest.approx(40.0, abs=1e-6)
+    assert extra["power"] == pytest.approx(1.8, abs=1e-9)
+
+
+def test_analyse_short_window_raises():
+    corner = type("C", (), {"vdd": 1.8})()
+    w = vco.timing_for({vco.key(v): 1e-9 for v in vco.LEVELS})
+    with pytest.raises(vco.ShortWindow):
+        vco.analyse(corner, 5, _vals(w, 1e-9, late={3}), w)
+    full = vco.full_timing()                           # a full window takes fewer crossings
+    freqs, _ = vco.analyse(corner, 5, _vals(full, 1e-9, late={3}), full)
+    assert freqs[vco.LEVELS[3]] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_analyse_garbled_raises():
+    corner = type("C", (), {"vdd": 1.8})()
+    full = vco.full_timing()
+    vals = _vals(full, 1e-9)
+    for n in range(2, vco.NMAX + 1):
+        del vals[f"p4_{n}"]
+    with pytest.raises(vco.spice.SimError):
+        vco.analyse(corner, 5, vals, full)
+
+
+def test_run_bands_short_window_runs_again(monkeypatch):
+    fmax = [1.6, 1.5, 1.2, 1.0, 0.8]
+    ran = []
+
+    def run(corner, name, body, **kw):
+        tend = float(body.split(".tran ")[1].split()[1])
+        ran.append((int(name[4:]), tend))
+        return {}
+
+    def analyse(corner, code, vals, timing=None):
+        if code == 3 and timing != vco.full_timing():
+            raise vco.ShortWindow("band 3: slow")
+        return {v: fmax[code] * (0.7 + 0.3 * k / 11) for k, v in enumerate(vco.LEVELS)}, {}
+
+    class Corner:
+        vdd = 1.8
+    monkeypatch.setattr(vco.spice, "run", run)
+    monkeypatch.setattr(vco, "analyse", analyse)
+    monkeypatch.setattr(vco, "NBANDS", len(fmax))
+    vco.run_bands(Corner())
+    full = vco.level_start(len(vco.LEVELS), vco.full_timing()[0]) + vco.TAIL
+    tends = {}
+    for k, t in ran:
+        tends.setdefault(k, []).append(t)
+    assert tends[0] == [pytest.approx(full)] and tends[1] == [pytest.approx(full)]
+    assert len(tends[3]) == 2 and tends[3][0] < full and tends[3][1] == pytest.approx(full)
+    assert tends[2][0] < full and tends[4][0] < full   # from bands 0 and 1, 2 and 3
+
+
+def test_run_bands_measure_past_end_runs_again(monkeypatch):
+    fmax = [1.6, 1.5, 1.2, 1.0, 0.8]
+    ran = []
+
+    def run(corner, name, body, **kw):
+        tend = float(body.split(".tran ")[1].split()[1])
+        ran.append((int(name[4:]), tend))
+        if name == "band04" and len([k for k, _ in ran if k == 4]) == 1:
+            raise vco.spice.SimError("band04: ngspice said 'Error:'")   # a crossing past the end
+        return {}
+
+    def analyse(corner, code, vals, timing=None):
+        return {v: fmax[code] * (0.7 + 0.3 * k / 11) for k, v in enumerate(vco.LEVELS)}, {}
+
+    class Corner:
+        vdd = 1.8
+    monkeypatch.setattr(vco.spice, "run", run)
+    monkeypatch.setattr(vco, "analyse", analyse)
+    monkeypatch.setattr(vco, "NBANDS", len(fmax))
+    vco.run_bands(Corner())
+    full = vco.level_start(len(vco.LEVELS), vco.full_timing()[0]) + vco.TAIL
+    tends = [t for k, t in ran if k == 4]
+    assert len(tends) == 2 and tends[0] < full and tends[1] == pytest.approx(full)
+
+
+def test_run_bands_full_timing_error_raises(monkeypatch):
+    def run(corner, name, body, **kw):
+        raise vco.spice.SimError(f"{name}: ngspice exit 1")
+
+    class Corner:
+        vdd = 1.8
+    monkeypatch.setattr(vco.spice, "run", run)
+    monkeypatch.setattr(vco, "NBANDS", 2)
+    with pytest.raises(vco.spice.SimError):
+        vco.run_bands(Corner())
