@@ -10,16 +10,64 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import spice  # noqa: E402
 
 T_EN = 20e-9            # en rises here
-T_STOP = 1.0e-6         # shows settling to 0.78 us; slowest 0.56 (ss_cold)
+T_STOP = 1.0e-6         # longest run: shows settling to 0.78 us; slowest 0.56 (ss_cold)
 SETTLE_FRACTION = 0.01  # within 1% of the final value
 FINAL = 50e-9           # final value: mean of the last 50 ns
 HOLD = 0.2e-6           # settled: in band this long before the end
 FLAT = 0.25             # end drift over HOLD: within a quarter band
 LEVELS = ["vmid", "vfast", "vslow", "vlo", "vhi"]
 NODES = ["vdiv", "vrep"] + LEVELS
+# stop: every node settled
+CHECK_FROM = 0.3e-6     # first check: after T_EN + HOLD + FINAL
+CHECK_EVERY = 10e-9     # later checks
+MARGIN = 0.9            # the run's check is stricter than settle_time's
+
+
+def stop_check(t_stop):
+    """Control lines: run on in CHECK_EVERY steps until every node of NODES is settled (in its
+    band since HOLD before the end, flat against the mean before HOLD), or to t_stop."""
+    return f"""let tc = {CHECK_FROM:.4g}
+let ok = 0
+stop when time > $&tc
+run
+while ok < 1
+  let ok = 1
+  let tend = time[length(time) - 1]
+  let mf = time ge (tend - {FINAL:.4g})
+  let me = (time ge (tend - {HOLD + FINAL:.4g})) * (time lt (tend - {HOLD:.4g}))
+  let mh = time ge (tend - {HOLD + 1e-9:.4g})
+  foreach n {" ".join(NODES)}
+    let x = v($n)
+    let fin = mean(x * mf) / mean(mf)
+    let band = {SETTLE_FRACTION:g} * abs(fin)
+    if band < {SETTLE_FRACTION * 0.05:g}
+      let band = {SETTLE_FRACTION * 0.05:g}
+    end
+    if abs(mean(x * me) / mean(me) - fin) > {MARGIN * FLAT:g} * band
+      let ok = 0
+    end
+    if vecmax(abs(x - fin) * mh) > {MARGIN:g} * band
+      let ok = 0
+    end
+  end
+  if ok < 1
+    let tc = tc + {CHECK_EVERY:.4g}
+    delete all
+    if tc < {t_stop:.4g}
+      stop when time > $&tc
+    else
+      let ok = 2
+    end
+    resume
+  end
+end
+let tend = time[length(time) - 1]
+echo "startup: run ends at $&tend s"
+"""
+
 
 def deck(extra=(), t_stop=T_STOP):
-    """The start-up deck, recording NODES and any extra nodes, run to t_stop."""
+    """The start-up deck, recording NODES and any extra nodes, run until settled or t_stop."""
     rec = " ".join(["v(en)"] + [f"v({n})" for n in NODES + list(extra)])
     return f"""
 vdd vdd 0 {{vdd}}
@@ -40,8 +88,7 @@ xmlvco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58
 .tran 10p {t_stop:.4g} 0 50p uic
 .save {rec}
 .control
-run
-wrdata startup.dat {rec}
+{stop_check(t_stop)}wrdata startup.dat {rec}
 quit
 .endc
 """

@@ -152,8 +152,9 @@ def level_start(order, i, window=WINDOW):
     return T0 + sum(settle(order, k) + window for k in range(i))
 
 
-def tuning(corner, code, volts, temp=None, name=None, tstep=TSTEP, window=WINDOW):
-    """[(v, f_hz)] of band `code` at the given vctrl values (a vctrl source steps through them)."""
+def tuning(corner, code, volts, temp=None, name=None, tstep=TSTEP, window=WINDOW, tail=TAIL):
+    """[(v, f_hz)] of band `code` at the given vctrl values (a vctrl source steps through them);
+    the run ends `tail` after the last level's window."""
     vdd = corner.vdd
     order = sorted(volts, reverse=True)          # slowest first, fastest last
     name = name or f"tune_b{code:02d}" + ("" if temp is None else f"_t{temp:+04.0f}")
@@ -161,7 +162,7 @@ def tuning(corner, code, volts, temp=None, name=None, tstep=TSTEP, window=WINDOW
     for i in range(1, len(order)):
         ts = level_start(order, i, window)
         pwl.append(f"{ts:.4e} {order[i - 1]} {ts + 0.2e-9:.4e} {order[i]}")
-    tend = level_start(order, len(order), window) + TAIL
+    tend = level_start(order, len(order), window) + tail
     src = osc_lines() + temp_line(temp)
     src += [f"vb{i} b{i} 0 {vdd * b}" for i, b in enumerate(bits(code, 5))]
     src += [f"vctrl vctrl 0 pwl {' '.join(pwl)}",

@@ -31,6 +31,8 @@ TUNE_STEP = 12e-12                     # probes: 50 steps a cycle up to 1.6 GHz
 STEPS_CYCLE = 50                       # at the band's fastest, 1.25 x its vmid law (0.40 V, heat)
 PROBES = (4, 14)                       # two bands at vmid place the others by the law
 PROBE_WINDOW = 12e-9                   # two whole periods down to 0.17 GHz
+PROBE_FLOOR = 0.5e9                    # probes' rises all inside the run down to here
+TAIL_MARGIN = 1.25                     # a band's last level at least its vmid law / 1.25 (heat)
 ICP_MEM = ROOT / "rtl" / "icp_table.mem"
 
 
@@ -139,7 +141,7 @@ def startup_run(corner):
     """Slowest settling of bias levels, vrep and vdiv from en (bench startup's deck); the
     settled rail and pass gate for the divider's count deck."""
     import startup
-    # the pass gate recorded too; 1 us, the sequencer's wait (the slowest corner settles in 0.6 us)
+    # the pass gate recorded too; ends once settled, by 1 us (the sequencer's wait)
     body = startup.deck(extra=["xdiv.xldo.g"], t_stop=1e-6)
     spice.run(corner, "startup", body, parents=("divider",))
     cols = spice.read_wrdata(corner.dir / "startup" / "startup.dat")
@@ -248,9 +250,17 @@ def run_all(pool, calls):
     return out
 
 
+def tail_for(f_low, window):
+    """Run after the last level's window: its NLAST rises inside the run down to f_low."""
+    if not f_low > 0:
+        raise ValueError(f"tail: frequency floor {f_low!r} not positive")
+    return max(0.0, blocks.NLAST / f_low - window)
+
+
 def tune(corner, code, volts, temp=None, name=None, window=blocks.WINDOW, f_vmid=None):
     step = TUNE_STEP if f_vmid is None else min(16e-12, 1 / (STEPS_CYCLE * 1.25 * f_vmid))
-    return blocks.tuning(corner, code, volts, temp, name, step, window)
+    f_low = PROBE_FLOOR if f_vmid is None else f_vmid / TAIL_MARGIN
+    return blocks.tuning(corner, code, volts, temp, name, step, window, tail_for(f_low, window))
 
 
 def measure(corner):
@@ -334,7 +344,9 @@ def measure(corner):
             for c in spread:
                 calls[("drift", t, c)] = (tune, (corner, c, list(TABLE_V), t, None, blocks.WINDOW,
                                                  curves[c][0.75] if c in curves else guess[c]))
-    calls["clamp0"] = (blocks.tuning, (corner, 0, [m["vclamp"]], None, "tune_clamp0"))
+    calls["clamp0"] = (blocks.tuning, (corner, 0, [m["vclamp"]], None, "tune_clamp0",
+                                       blocks.TSTEP, blocks.WINDOW,
+                                       tail_for(guess[0] / TAIL_MARGIN, blocks.WINDOW)))
     res = run_all(pool, calls)
     m["measured_t"] = {own: {c: {v: curves[c][v] for v in TABLE_V} for c in curves}}
     for t in TEMPS:

@@ -130,3 +130,17 @@ def test_fit_filter_wrong_shape_or_input_fails():
     z[3] = np.nan
     with pytest.raises(mb.spice.SimError):
         mb.blocks.fit_filter(f, z)
+
+
+# ---- tuning runs: tail after the last window
+def test_tail_known_answer():
+    # six rises at 0.5 GHz take 12 ns: 6 ns past a 6 ns window; none at 1 GHz
+    assert mb.tail_for(0.5e9, 6e-9) == pytest.approx(6e-9, rel=1e-9)
+    assert mb.tail_for(1.0e9, 6e-9) == 0.0
+    assert mb.tail_for(0.25e9, 12e-9) == pytest.approx(12e-9, rel=1e-9)
+
+
+def test_tail_bad_floor_fails():
+    for f in (0.0, -1e9, float("nan")):
+        with pytest.raises(ValueError):
+            mb.tail_for(f, 6e-9)

@@ -97,3 +97,19 @@ def test_figures_worst_first_and_last():
 def test_figures_missing_node_raises():
     with pytest.raises(spice.SimError):
         startup.figures({"vdiv": 0.5e-6, "vrep": 0.3e-6})
+
+
+# ---- the run's own stop: every node checked, by the bench's rule or stricter
+def test_stop_check_follows_rule():
+    text = startup.stop_check(startup.T_STOP)
+    loop = [l.split()[2:] for l in text.splitlines() if l.strip().startswith("foreach")]
+    assert loop == [startup.NODES]
+    assert f"time ge (tend - {startup.FINAL:.4g})" in text
+    assert f"time lt (tend - {startup.HOLD:.4g})" in text
+    assert f"> {startup.MARGIN * startup.FLAT:g} * band" in text
+    assert 0 < startup.MARGIN <= 1
+    assert startup.CHECK_FROM >= startup.T_EN + startup.HOLD + startup.FINAL
+    assert f"if tc < {startup.T_STOP:.4g}" in text
+    deck = startup.deck(extra=["xdiv.xldo.g"])
+    assert f".tran 10p {startup.T_STOP:.4g} 0 50p uic" in deck
+    assert deck.index("stop when") < deck.index("wrdata startup.dat")
