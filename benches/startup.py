@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# startup.py: settling of bias, vrep and vdiv after en
+# startup.py: start-up deck and its settling rule
 # ---------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -94,8 +94,6 @@ quit
 """
 
 
-BODY = deck()
-
 
 def settle_time(t, v, t_from):
     """Time after t_from from which v stays within SETTLE_FRACTION of its final value.
@@ -131,25 +129,3 @@ def figures(times):
             "settle_vrep_us": times["vrep"] * 1e6,
             "settle_levels_us": max(times[k] for k in LEVELS) * 1e6,
             "settle_us": max(times[k] for k in NODES) * 1e6}
-
-
-def main():
-    corner = spice.Corner()
-    spice.run(corner, "startup", BODY, parents=("divider",))
-    cols = spice.read_wrdata(corner.dir / "startup" / "startup.dat")
-    t = np.array(cols[0])
-    series = {name: np.array(cols[2 * i + 1])
-              for i, name in enumerate(["en", "vdiv", "vrep"] + LEVELS)}
-    times = {k: settle_time(t, series[k], T_EN) for k in NODES}
-    slowest = max(times, key=times.get)
-    print(f"[startup] slowest: {slowest} at {times[slowest] * 1e6:.3f} us", file=sys.stderr)
-    for name, value in figures(times).items():
-        spice.figure(name, value)
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except spice.SimError as err:
-        print(f"startup bench failed: {err}", file=sys.stderr)
-        sys.exit(1)

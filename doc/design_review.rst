@@ -49,7 +49,8 @@ First review of the plan (R1 to R10)
        11.29% ff_hot (5.9 to 12.5% at dac697e). ``bandwidth``, ``peaking``: built (bench model,
        b274788); met in design runs (bench model, afae59b, the pump table of that commit):
        1.578 to 2.536 MHz and at most 1.196 dB over every band in use at five corners. Planted
-       fault ``circuit_c2_tenfold``: peaking 5.10 dB at tt against 0.99 dB clean, caught.
+       fault ``circuit_c2_tenfold``: jitter 14.57 ps and peaking 4.73 dB at tt (bench model,
+       6a8e2ef with the patch); the sign-off's fault run judges the jitter row.
        ``tests/test_loopmodel.py``: built, met (``make pytest`` on a clean clone at c4e0710:
        162 passed)
    * - R2
@@ -307,8 +308,9 @@ Second review of the plan (cases 1 to 4)
      - state
    * - 1
      - the 1 us wait for bias and regulator was assumed, not measured
-     - row ``c1_startup`` (bench startup: bias levels, vrep and vdiv within 1% in at most 1 us,
-       every corner); the sequencer's wait and the model's ``cold_lock`` count at least the slowest
+     - row ``c1_startup`` (bench model's start-up run, the deck and settling rule of
+       benches/startup.py: bias levels, vrep and vdiv within 1% in at most 1 us, every corner; a
+       bench of its own ran the same deck until the two were one run); the sequencer's wait and the model's ``cold_lock`` count at least the slowest
        measured settle time
      - ``c1_startup``: built, met in design runs (bench startup, five corners): 0.280 us ff_cold
        to 0.558 us ss_cold (ss_cold with cell 1 on vdd, 61bf6cb). Sequencer's wait: built, 50

@@ -138,8 +138,8 @@ def filter_run(corner):
 # ---- start-up and divider (their benches' decks, read only) ----------------------------------
 
 def startup_run(corner):
-    """Slowest settling of bias levels, vrep and vdiv from en (bench startup's deck); the
-    settled rail and pass gate for the divider's count deck."""
+    """Settling of bias levels, vrep and vdiv from en (benches/startup.py's deck and rule), in
+    us; the settled rail and pass gate for the divider's count deck."""
     import startup
     # the pass gate recorded too; ends once settled, by 1 us (the sequencer's wait)
     body = startup.deck(extra=["xdiv.xldo.g"], t_stop=1e-6)
@@ -150,10 +150,10 @@ def startup_run(corner):
     if len(cols) != 2 * len(names):
         raise spice.SimError("startup.dat: wrong column count")
     series = {k: np.array(cols[2 * i + 1]) for i, k in enumerate(names)}
-    times = [startup.settle_time(t, series[k], startup.T_EN) for k in ["vdiv", "vrep"] + startup.LEVELS]
+    times = {k: startup.settle_time(t, series[k], startup.T_EN) for k in startup.NODES}
     tail = t >= t[-1] - 50e-9
     rail = {k: float(np.mean(series[k][tail])) for k in ("vdiv", "vrep", "g")}
-    return max(times), rail
+    return startup.figures(times), rail
 
 
 def rail_at_load(corner, vrep):
@@ -356,7 +356,8 @@ def measure(corner):
     m["fclamp0"] = fclamp0
     log(f"oscillator on code 0 at the clamp ({m['vclamp']:.3f} V): {fclamp0 / 1e9:.3f} GHz")
 
-    settle, rail = f_start.result()
+    m["startup"], rail = f_start.result()
+    settle = m["startup"]["settle_us"] * 1e-6
     m["settle_s"] = settle
     log(f"start-up: slowest node settles in {settle * 1e6:.3f} us; rail vrep {rail['vrep']:.4f} "
         f"vdiv {rail['vdiv']:.4f} V")
@@ -530,7 +531,8 @@ def main():
     spice.figure("bw_max_mhz", hi["bw_hz"] / 1e6)
     spice.figure("peaking_db", pk["peak_db"])
     spice.figure("bands_in_use", len(m["used"]))
-    spice.figure("settle_us", m["settle_s"] * 1e6)
+    for k, v in m["startup"].items():             # settle_us: row c1_startup
+        spice.figure(k, v)
     spice.figure("div_clamp_ratio", m["div_ratio"])
     path = write_params(corner, m, table)
     log(f"parameters written: {path}")

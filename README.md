@@ -141,7 +141,7 @@ numpy, scipy, matplotlib and pytest (requirements.txt), make.
 | path | what |
 |---|---|
 | spice/ | one leaf block a file (refbuf, pfd, cp, lpf, vco, outbuf, div_head, div_tail, replica, ldo, lvlup, bias, vwin), and the parents divider.spice and jolt_pll.spice |
-| benches/ | command benches (vco, divider, pump, hold, bias, blocks, startup), the behavioural loop deck loop_behav.cir |
+| benches/ | command benches (vco, divider, pump, hold, bias, blocks), the start-up deck and its settling rule (startup.py, run by bench model), the behavioural loop deck loop_behav.cir |
 | model/ | jolt.py (benches model and loop), model_bench.py, blocks.py (block measurements), loopmodel.py (the loop's equations), noise.py (noise budget), icp_table.py (the pump table's generator), loop_bench.py (the whole transistor loop from a preset), lock.py (lock figures), spice.py (runs the decks), plots |
 | rtl/ | jolt_ctrl.sv and its parts (sequencer, band search, drift tracking, lock and reference-loss detection, registers), icp_table.mem (pump code by band), jolt_ctrl.md (the logic's datasheet) |
 | tb/ | the logic bench: jolt_tb.sv around real-number models of the PFD, pump, filter, oscillator and divider; logic.py (bench logic and the model's cold-start and drift runs); misses (failing scenarios kept in) |
