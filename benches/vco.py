@@ -362,6 +362,7 @@ def run_bands(corner):
 
 def main():
     corner = spice.Corner()
+    spice.NICE = 5           # ahead of the short benches: its slots go to the loop corners
     res = run_bands(corner)
     rows, ex = [], {}
     for code in range(NBANDS):

@@ -41,8 +41,8 @@ def log(msg):
 
 
 def jobs():
-    # two ngspice processes at most
-    return max(1, min(2, spice.jobs()))
+    # twice the bench's share, four at most: the fault run has it alone
+    return max(1, min(4, 2 * spice.jobs()))
 
 
 # ---- pump table (the file the RTL reads) -----------------------------------------------------
@@ -484,7 +484,8 @@ def write_params(corner, m, table):
 def run_logic(path):
     """The logic's SystemVerilog bench on this corner's parameters: its figures."""
     cmd = [sys.executable, str(ROOT / "tb" / "logic.py"), "--params", str(path), "--model"]
-    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    env = dict(os.environ, JOLT_JOBS=str(jobs()))          # the bench's own share
+    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, env=env)
     (path.parent / "logic_model.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:
         raise spice.SimError(f"logic bench on {path.name} exited {proc.returncode}; "
