@@ -24,11 +24,9 @@ BAND_LOW, BAND_HIGH = 0.8, 1.0    # output range, GHz
 T0 = 8e-9         # ring start-up from the operating point
 SETTLE = 6e-9     # after a 25 mV step
 SETTLE_BIG = 12e-9  # after start-up or a 75 mV or larger step: vr settles in about 3 ns
-WINDOW = 12e-9    # longest window: 2 or more whole cycles down to 0.25 GHz
+WINDOW = 12e-9    # 2 or more whole cycles down to 0.25 GHz
 NMAX = 8          # rising crossings timed a level
-SLACK = 0.10      # window: NMAX periods of the expected band, plus 10%
 TAIL = 16e-9      # last level: 8 crossings down to 0.29 GHz
-TAIL_MIN = 0.5e-9  # after the last level's crossings
 STEPS = 50        # time steps a cycle at the band's fastest level
 TSTEP = 8e-12     # first bands: 50 steps a cycle up to 2.5 GHz
 LAG = 2           # band k's step from band k - 2's fastest level: codes slow as they rise
@@ -141,52 +139,21 @@ def settle(i):
     return SETTLE_BIG if i == 0 or abs(LEVELS[i] - LEVELS[i - 1]) > 2 * DV else SETTLE
 
 
-def full_timing():
-    """(window a level, tail): a band of unknown speed."""
-    return [WINDOW] * len(LEVELS), TAIL
+def level_start(i):
+    return T0 + sum(settle(k) + WINDOW for k in range(i))
 
 
-def timing_for(periods):
-    """Window a level: NMAX expected periods plus SLACK, at most WINDOW; vmid keeps WINDOW
-    (its supply current is averaged over WINDOW). Tail: the last level's NMAX crossings."""
-    if any(key(v) not in periods for v in LEVELS):
-        return full_timing()
-    reach = [NMAX * periods[key(v)] * (1 + SLACK) for v in LEVELS]
-    windows = [WINDOW if v == VMID else min(WINDOW, r) for v, r in zip(LEVELS, reach)]
-    return windows, max(TAIL_MIN, reach[-1] - windows[-1])
-
-
-def expected_periods(table, code):
-    """{level: period} of a band, straight on from the two highest bands measured below it
-    (a period grows about linearly with the band's capacitance); {} with fewer than two."""
-    below = sorted(c for c in table if c < code)[-2:]
-    if len(below) < 2:
-        return {}
-    b, a = below
-    out = {}
-    for v in LEVELS:
-        pa, pb = 1e-9 / table[a][v], 1e-9 / table[b][v]
-        slope = max(0.0, (pa - pb) / (a - b))     # bands slow as the code rises
-        out[key(v)] = pa + (code - a) * slope
-    return out
-
-
-def level_start(i, windows):
-    return T0 + sum(settle(k) + windows[k] for k in range(i))
-
-
-def deck(corner, code, step=TSTEP, timing=None):
-    windows, tail = timing or full_timing()
+def deck(corner, code, step=TSTEP):
     vdd = corner.vdd
     bits = [(code >> k) & 1 for k in range(5)]
     pwl = []
     for i, v in enumerate(LEVELS):
-        ts = level_start(i, windows)
+        ts = level_start(i)
         if i == 0:
             pwl.append(f"0 {v}")
         else:
             pwl.append(f"{ts:.4e} {LEVELS[i - 1]} {ts + 0.2e-9:.4e} {v}")
-    tend = level_start(len(LEVELS), windows) + tail
+    tend = level_start(len(LEVELS)) + TAIL
     lines = [
         f"* vco band {code}",
         "Vddv vddv 0 {vdd}",                  # the vco's own supply, for its power
@@ -211,7 +178,7 @@ def deck(corner, code, step=TSTEP, timing=None):
     ]
     half = vdd / 2
     for i in range(len(LEVELS)):
-        t1 = level_start(i, windows) + settle(i)
+        t1 = level_start(i) + settle(i)
         edge = f"v(out) val={half} rise=1 td={t1:.4e}"
         lines.append(f".meas tran r{i}_1 when v(out)={half} rise=1 td={t1:.4e}")
         for n in range(2, NMAX + 1):      # n-1 whole periods
@@ -220,7 +187,7 @@ def deck(corner, code, step=TSTEP, timing=None):
             for n in range(1, NMAX + 1):
                 lines.append(f".meas tran r{i}_{n}x when v(out)={half} rise={n} td={t1:.4e}")
                 lines.append(f".meas tran f{i}_{n} when v(out)={half} fall={n} td={t1:.4e}")
-            lines.append(f".meas tran ivdd avg i(Vddv) from={t1:.4e} to={t1 + windows[i]:.4e}")
+            lines.append(f".meas tran ivdd avg i(Vddv) from={t1:.4e} to={t1 + WINDOW:.4e}")
     return "\n".join(lines), tend
 
 
@@ -255,22 +222,14 @@ def crossings(vals, names, t_lo, t_hi):
     return out
 
 
-class ShortWindow(Exception):
-    """A shortened window held fewer than NMAX crossings: the band was slower than expected."""
-
-
-def analyse(corner, code, vals, timing=None):
-    windows = (timing or full_timing())[0]
+def analyse(corner, code, vals):
     freqs, extra = {}, {}
     for i, v in enumerate(LEVELS):
-        t1 = level_start(i, windows) + settle(i)
-        t2 = t1 + windows[i]
+        t1 = level_start(i) + settle(i)
+        t2 = t1 + WINDOW
         r1 = vals.get(f"r{i}_1")
         whole = [n for n in range(2, NMAX + 1)
                  if r1 is not None and f"p{i}_{n}" in vals and r1 + vals[f"p{i}_{n}"] <= t2]
-        if windows[i] < WINDOW and (not whole or max(whole) < NMAX):
-            raise ShortWindow(f"band {code}: {max(whole, default=0)} crossings in "
-                              f"{windows[i] * 1e9:.2f} ns at vctrl {v} V")
         if not whole or max(whole) < 3:
             raise spice.SimError(f"band {code}: fewer than 2 whole cycles at vctrl {v} V")
         n = max(whole)
@@ -303,60 +262,39 @@ def may_fail():
 # ---- bench
 
 def run_bands(corner):
-    """Every band, code 0 first; band k starts when band k - LAG and two bands are measured, at
-    the step that band's fastest level allows and with windows from the bands below it.
-    Returns {code: (freqs, extra)}."""
-    out, steps, plan = {}, {}, {}
-
-    def measure(code):
-        name = f"band{code:02d}"
-        try:
-            vals = spice.run(corner, name, deck(corner, code, steps[code], plan[code])[0],
-                             may_fail=may_fail())
-            return analyse(corner, code, vals, plan[code])
-        except (ShortWindow, spice.SimError) as err:   # slower than expected: full windows
-            if plan[code] == full_timing():
-                raise
-            print(f"{err}; run again with {WINDOW * 1e9:.0f} ns windows", file=sys.stderr)
-            plan[code] = full_timing()
-            vals = spice.run(corner, name, deck(corner, code, steps[code], plan[code])[0],
-                             may_fail=may_fail())
-            return analyse(corner, code, vals, plan[code])
+    """Every band, code 0 first; band k starts when band k - LAG is measured, at the step that
+    band's fastest level allows. Returns {code: (freqs, extra)}."""
+    out, steps = {}, {}
 
     def one(code):
-        freqs, extra = measure(code)
+        name = f"band{code:02d}"
+        vals = spice.run(corner, name, deck(corner, code, steps[code])[0], may_fail=may_fail())
+        freqs, extra = analyse(corner, code, vals)
         fmax = max(freqs.values())
         if steps[code] > step_for(fmax):     # faster than the band it was sized from: again
             print(f"band {code}: {fmax:.4f} GHz, run again at a finer step", file=sys.stderr)
             steps[code] = step_for(1.02 * fmax)
-            freqs, extra = measure(code)
+            vals = spice.run(corner, name, deck(corner, code, steps[code])[0], may_fail=may_fail())
+            freqs, extra = analyse(corner, code, vals)
         return freqs, extra
 
-    def start(code, step):
-        steps[code] = step
-        plan[code] = timing_for(expected_periods({c: out[c][0] for c in out}, code))
-        running[pool.submit(one, code)] = code
-
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(LAG, spice.jobs())) as pool:
-        running, ready = {}, []
+        running = {}
         for code in range(min(LAG, NBANDS)):
-            start(code, TSTEP)
+            steps[code] = TSTEP
+            running[pool.submit(one, code)] = code
         while running:
             done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
             for fut in sorted(done, key=running.get):
                 code = running.pop(fut)
                 out[code] = fut.result()
                 check_steps(code, steps[code], out[code][0])
-                if code + LAG < NBANDS:
-                    ready.append((code + LAG, step_for(max(out[code][0].values()))))
-            if len(out) >= 2 or not running:       # two bands measured: windows for the next
-                for nxt, step in sorted(ready):
-                    start(nxt, step)
-                ready = []
+                nxt = code + LAG
+                if nxt < NBANDS:
+                    steps[nxt] = step_for(max(out[code][0].values()))
+                    running[pool.submit(one, nxt)] = nxt
     for code in sorted(steps):
-        windows, tail = plan[code]
-        print(f"band {code}: step {steps[code] * 1e12:.1f} ps, "
-              f"{(level_start(len(LEVELS), windows) + tail) * 1e9:.1f} ns", file=sys.stderr)
+        print(f"band {code}: step {steps[code] * 1e12:.1f} ps", file=sys.stderr)
     return out
 
 
