@@ -25,7 +25,11 @@ real-number block models on hand-written typical parameters; its scenarios are l
 rtl/jolt_ctrl.md). Commit 3010e1c added the junction areas to every MOS. A *design run* is one
 bench at one corner after the areas (``signoff sim``, or a block's own script), named by bench,
 corner and commit; it is not a sign-off figure, and "met" after it says only that this run met the
-limit. The sign-off run at 0701922, the first with the areas, is in progress.
+limit. *bd3357e* is the sign-off run (``.ci/run`` on a clean clone) at commit bd3357e: SIGNOFF
+OPEN, every row's figure at its corners, faults caught. Runs named by a commit that is not on
+main's history (0701922, 3010e1c, 61bf6cb, ad8a0be, afae59b, 4dfaae9, 3697593 and others) were
+made on the work that commits 48685e2 to 0550449 hold; those commits were not kept apart, so such
+a figure records its run, and where the run at bd3357e differs, it stands.
 
 First review of the plan (R1 to R10)
 ====================================
@@ -94,9 +98,9 @@ First review of the plan (R1 to R10)
      - row ``r6_clamp_count`` (bench divider: counts at 1.2 times the VCO at the clamp on code 0);
        row ``r6_clamp_level`` (bench pump: vctrl at or above 0.38 V under a sustained UP); logic
        bench scenarios: lost reference, stuck divider, no lock within the 128-cycle timeout
-     - ``r6_clamp_count``: built, met in design runs at N = 17, 19 and 20 (bench divider,
-       61bf6cb, five corners; fclamp 1.27 to 2.14 GHz at ad8a0be, fmax at N = 20 2.0 to
-       3.4 GHz). ``r6_clamp_level``: built, not met (bench pump, 4dfaae9: dips to 0.287 to
+     - ``r6_clamp_count``: built, met at N = 17, 19 and 20 at five corners (bench divider,
+       sign-off run at bd3357e, the rail started at the cells' measured load; fclamp 1.30 to
+       2.15 GHz, fmax at N = 20 1.8 to 2.6 GHz). ``r6_clamp_level``: built, not met (bench pump, 4dfaae9: dips to 0.287 to
        0.322 V; F5). ``r6_clamp_response``: built, not met (3.68 to 10.09 ns against 5 ns).
        Logic scenarios ``ref_lost``, ``stuck_div``, ``stuck_latch``, ``no_lock``: built, met at
        logic 48adcde
@@ -253,7 +257,8 @@ Review of the first transistor loop (F1 to F16)
        (``signoff/div_head.limits.toml``), every corner
      - ``r6_clamp_count`` at N = 17, 19 and 20 at vctrl 0.38 V: built at 78b936b, where it
        missed at four corners. Met at five corners with cell 1's flip-flops on vdd (design runs,
-       bench divider, 61bf6cb; fmax at N = 20 2.0 GHz ss_cold to 3.4 GHz tt). ``head_margin``: not
+       bench divider, 61bf6cb; at bd3357e, from the rail at the cells' measured load, fmax at
+       N = 20 1.8 GHz ss_cold to 2.6 GHz ff). ``head_margin``: not
        built yet (head not drawn)
    * - F13
      - one run gives both the step response and the static phase error, and each spoils the other

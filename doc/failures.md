@@ -3,7 +3,8 @@
 One note for each failure met while designing: what failed, its cause and its fix, with the
 bench and corner where it was seen. Notes stand by block along the signal path, then the
 benches; each keeps its words as written when it was met, so a later note on the same block
-may supersede it.
+may supersede it. A commit named here that is not on main's history was folded into commits
+48685e2 to 0550449 with the rest of that work.
 
 ## 1 Bias and window comparators
 
@@ -410,3 +411,9 @@ may supersede it.
   and the local Kvco's spread over vlo..vhi reads low: band 0 about 6.0% settled against 4.2 to
   4.5% as timed, band 31 3.84% against 3.4 to 3.6%. Not mended: a longer settle costs about 1.6
   times the bench's time; r1_kvco_flat (15%) stands at 11.3% worst (ff_hot) as timed. Listed.
+- Oscillator bench, commits a04010f to fe1a32e: each band's windows were sized from the two
+  highest bands already measured, and which bands had finished depended on the machine's load, so
+  the same code gave different windows and, through the short settle (note above), different
+  figures: Kvco spread at tt 3.84% in a design run and 5.47% in the sign-off run at bd3357e
+  (4.15% with fixed windows). Fix: fixed windows again (the bench of 0550449); a bench's figures
+  must not depend on the order its decks finish in.
