@@ -31,8 +31,4 @@ XCR vr vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * filter to vrep, 60 kOhm and 0.4 pF: corner near 7 MHz
 XRF vr vrep vss sky130_fd_pr__res_high_po w=0.35 l=20
 XCF vrep vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* wire load until drawn
-Cw_n1 n1 vss 1f
-Cw_n2 n2 vss 1f
-Cw_n3 n3 vss 1f
 .ends replica
