@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------------------------
 # Layers: sky130A.map (KLayout tech); device recognition: sky130A.tech, "cifinput" and "extract".
 # Rules: the kit's KLayout deck and Magic's full rules. Units: um, on the 5 nm grid.
+import os
 import sys
 from pathlib import Path
 
@@ -166,3 +167,16 @@ out = ROOT / "build/gds/replica.gds"
 out.parent.mkdir(parents=True, exist_ok=True)
 lay.write(str(out))
 print(f"wrote {out}")
+
+# ---- plot: python3 layout/replica.py --png doc/plots/replica_layout.png
+if "--png" in sys.argv:
+    import klayout.lay as klay
+    png = ROOT / sys.argv[sys.argv.index("--png") + 1]
+    view = klay.LayoutView()
+    view.load_layout(str(out))
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.set_config("background-color", "#ffffff")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 640, 360)
+    print(f"wrote {png}")
