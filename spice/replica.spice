@@ -28,7 +28,7 @@ XP3a n1 n3 s3p vr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 XP3b s3p n3 vr vr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * vr reservoir, 0.45 pF: smooths the ring's pulses
 XCR vr vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* filter to vrep, 60 kOhm and 0.4 pF: corner near 7 MHz
+* filter to vrep, 20.9 kOhm (op, tt) and 0.39 pF: corner near 20 MHz
 XRF vr vrep vss sky130_fd_pr__res_high_po w=0.35 l=20
 XCF vrep vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 .ends replica
