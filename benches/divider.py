@@ -21,7 +21,7 @@ TOL_N = 0.25                                 # count tolerance, input periods
 
 
 def log(msg):
-    print(f"[divider] {msg}", file=sys.stderr, flush=True)
+    print(f"[{Path(sys.argv[0]).stem}] {msg}", file=sys.stderr, flush=True)
 
 
 # ---- measurement ----------------------------------------------------------------------------
@@ -60,6 +60,14 @@ def delay_from_edges(clk_rises, out_rise, period):
     if not 0 < d < period:
         raise ValueError(f"delay {d:.4g} s outside one clock period")
     return d
+
+
+def ring_frequency(t, y, level, after, least=10):
+    """Mean frequency of an oscillator's rises through level after a time; at least that many."""
+    r = rises(t, y, level, after)
+    if len(r) < least:
+        raise ValueError(f"only {len(r)} oscillator edges")
+    return (len(r) - 1) / (r[-1] - r[0])
 
 
 def count_periods(fb_rises, fin, n):
@@ -126,7 +134,7 @@ def count_td(f):
     return 30e-9 + 10.0 / f                  # rail settles from .ic
 
 
-def count_decks(c, freqs, ic, n=N_MAIN):
+def count_decks(c, freqs, ic, n=N_MAIN, schematics=()):
     """Counting decks at the given input frequencies: [(name, body, kwargs)]."""
     decks = []
     for f in freqs:
@@ -136,7 +144,7 @@ def count_decks(c, freqs, ic, n=N_MAIN):
                 + f".meas tran iavg avg i(Vdd) from={td + 2.0 / f:.4g} to={td + 2.0 / f + 2 * n / f:.4g}\n"
                 + wave_lines(["v(fb)"]))
         decks.append((cname(f, n), divider_deck(f, tstop, ic(f), meas, n),
-                      dict(parents=("divider",), want=("iavg",))))
+                      dict(parents=("divider",), want=("iavg",), schematics=schematics)))
     return decks
 
 
@@ -155,14 +163,10 @@ def judge_counts(c, res, freqs, n=N_MAIN):
     return out
 
 
-# ---- bench ----------------------------------------------------------------------------------
+# ---- rail and clamp --------------------------------------------------------------------------
 
-def main():
-    c = spice.Corner()
-    log(f"corner {c.name} vdd {c.vdd} temp {c.temp}")
-
-    # replica alone; oscillator on code 0 at the clamp
-    rep = f"""
+def replica_deck():
+    return f"""
 Vdd vdd 0 {{vdd}}
 {bias_lines()}
 xrep irep vrep vdd 0 replica
@@ -173,7 +177,11 @@ xrep irep vrep vdd 0 replica
 .meas tran vrep0 avg v(vrep) from=200n to=300n
 .meas tran vrep1 avg v(vrep) from=100n to=200n
 """
-    clampf = f"""
+
+
+def clamp_deck():
+    """Oscillator on code 0 at the clamp level."""
+    return f"""
 Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
 Vct vctrl 0 {VCLAMP}
@@ -188,19 +196,28 @@ Cout out 0 20f
 .meas tran vout avg v(out) from=10n to=40n
 {wave_lines(["v(out)"])}
 """
-    res = spice.run_many(c, [("rep", rep, dict(want=("vrep0", "vrep1"))),
-                             ("clampf", clampf, dict(want=("vout",)))])
+
+
+def rail_and_clamp(c, schematics=()):
+    """Replica alone and the oscillator on code 0 at the clamp: (vrep, fclamp)."""
+    res = spice.run_many(c, [("rep", replica_deck(), dict(want=("vrep0", "vrep1"),
+                                                          schematics=schematics)),
+                             ("clampf", clamp_deck(), dict(want=("vout",),
+                                                           schematics=schematics))])
     vrep0 = res["rep"]["vrep0"]
     if abs(res["rep"]["vrep1"] - vrep0) > 0.003:
         raise spice.SimError(f"replica still settling: {res['rep']['vrep1']:.4f} then {vrep0:.4f} V")
     cols = spice.read_wrdata(c.dir / "clampf" / "wave.txt")
-    r = rises(cols[0], cols[1], c.vdd / 2, 10e-9)
-    if len(r) < 10:
-        raise spice.SimError(f"clampf: only {len(r)} oscillator edges in 30 ns")
-    fclamp = (len(r) - 1) / (r[-1] - r[0])
+    try:
+        fclamp = ring_frequency(cols[0], cols[1], c.vdd / 2, 10e-9)
+    except ValueError as e:
+        raise spice.SimError(f"clampf: {e} in 30 ns") from None
     log(f"replica alone: vrep {vrep0:.4f} V; code 0 at {VCLAMP} V: {fclamp / 1e9:.3f} GHz")
+    return vrep0, fclamp
 
-    # regulator's rest point against load (start point of every divider deck)
+
+def rail_start(c, vrep0, schematics=()):
+    """Regulator's rest point against load: the start point of every divider deck, by frequency."""
     ldo_op = f"""
 Vdd vdd 0 {{vdd}}
 {bias_lines()}
@@ -214,7 +231,7 @@ Iload vdiv 0 10u
 run
 wrdata wave.txt v(vdiv) v(xldo.g)
 quit
-.endc""")
+.endc""", schematics=schematics)
     cols = spice.read_wrdata(c.dir / "ldo_op" / "wave.txt")
     iload, vdiv_i, g_i = cols[0], cols[1], cols[3]
 
@@ -224,6 +241,16 @@ quit
         a = (i - iload[k]) / (iload[k + 1] - iload[k])
         return {"vrep": vrep0, "vdiv": vdiv_i[k] + a * (vdiv_i[k + 1] - vdiv_i[k]),
                 "g": g_i[k] + a * (g_i[k + 1] - g_i[k])}
+    return ic_at
+
+
+# ---- bench ----------------------------------------------------------------------------------
+
+def main():
+    c = spice.Corner()
+    log(f"corner {c.name} vdd {c.vdd} temp {c.temp}")
+    vrep0, fclamp = rail_and_clamp(c)
+    ic_at = rail_start(c, vrep0)
 
     # main deck: delay, current and rail at 1 GHz
     td = 40e-9

@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = {"divider": ROOT / "spice" / "divider.spice", "pll": ROOT / "spice" / "jolt_pll.spice"}
+SCHEMATICS = ROOT / "spice"              # leaf schematics, spice/CELL.spice
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
 
@@ -49,11 +50,31 @@ def jobs():
     return max(1, int(os.environ.get("JOLT_JOBS", os.cpu_count() or 1)))
 
 
-def run(corner, name, body, parents=(), want=(), may_fail=()):
+def schematic_lines(netlist, cells):
+    """.include lines of named leaf schematics, for cells that the netlist does not hold."""
+    if not cells:
+        return []
+    try:
+        text = Path(netlist).read_text().lower()
+    except OSError as e:
+        raise SimError(f"netlist: {e}") from None
+    out = []
+    for cell in cells:
+        path = SCHEMATICS / f"{cell}.spice"
+        if not path.is_file():
+            raise SimError(f"schematic {path} not found")
+        if re.search(rf"^\s*\.subckt\s+{re.escape(cell.lower())}\s", text, re.MULTILINE):
+            raise SimError(f"{cell} is in the netlist already: include it once")
+        out.append(f".include {path}")
+    return out
+
+
+def run(corner, name, body, parents=(), want=(), may_fail=(), schematics=()):
     """Run one deck and return {measure: value}.
 
     body: the deck's own lines (sources, instances, analyses, .meas), without .end.
     parents: keys of PARENTS to include after the leaf cells.
+    schematics: leaf cells taken from spice/CELL.spice, beside the netlist's listed cells.
     want: measures that must be present; each failed .meas raises unless listed in may_fail.
     """
     work = corner.dir / name
@@ -61,6 +82,7 @@ def run(corner, name, body, parents=(), want=(), may_fail=()):
     (work / ".spiceinit").write_text(SPICEINIT)
     lines = [f"* {name} at {corner.name} (written by model/spice.py)",
              f".include {corner.header}", f".include {corner.netlist}"]
+    lines += schematic_lines(corner.netlist, schematics)
     lines += [f".include {PARENTS[p]}" for p in parents]
     lines += [body.rstrip(), ".end", ""]
     deck = work / f"{name}.cir"
@@ -145,15 +167,16 @@ def nodeset_lines(path):
     return out
 
 
-def run_sweep(c, name, circuit, analysis, want=()):
+def run_sweep(c, name, circuit, analysis, want=(), schematics=()):
     """A .dc sweep started from the circuit's own operating point (.nodeset at every point).
 
     In the kit's HSPICE mode each .dc point restarts from nothing, and the bias block's loop
     needs gmin stepping there (about 4 s a point); from the nodesets Newton mostly converges
     directly."""
-    run(c, f"{name}_op", op_text(circuit))
+    run(c, f"{name}_op", op_text(circuit), schematics=schematics)
     ns = nodeset_lines(c.dir / f"{name}_op" / "op.txt")
-    return run(c, name, "\n".join([circuit.rstrip()] + ns + [STEPPING, analysis]), want=want)
+    return run(c, name, "\n".join([circuit.rstrip()] + ns + [STEPPING, analysis]), want=want,
+               schematics=schematics)
 
 
 def read_wrdata(path):
