@@ -329,6 +329,15 @@ may supersede it. A commit named here that is not on main's history was folded i
   225 ps at ff_hot and missed the swallow (N = 17 read 16). Fix: flip-flop B on vdd as well, so
   the shifter moved to mi, which has two input periods.
 
+- Cells 2 to 4 on the direct supply (bench divider_direct, tt, ss_hot, ff_hot; schematic): the
+  same charge sharing as in cell 1 above. Their stage 1 still had the clock PMOS at the supply;
+  at 1.8 V, in the last cell's 8 ns clock-high phase, xa sat near 0.6 V and drained y, so that
+  cell divided by 3 (N = 20 read 28 at tt and ss_hot; at ff_hot fb never rose). On the 1.1 V rail
+  they counted, and the head's fastest count at N = 20 was 2.2 GHz at tt. Fix: the clock PMOS
+  next to xa and xb in cells 2 to 4 as in cell 1. Then the direct supply counts N = 20 at all
+  five corners, and on the rail fmax at N = 20 reads 3.8 GHz at tt (delay 131.5 ps against
+  131.6).
+
 ## oscillator feed filter
 - A 1 MOhm gate filter with a 1 um PMOS pull-up to vdd (en = 0) on the filtered gate: the pull-up's
   off leak through the resistor held the gate 13 mV above the diode at ff_hot (operating point),
