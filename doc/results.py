@@ -12,7 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
-USAGE = "usage: python3 doc/results.py RUN_FOLDER [COMMIT]"
+USAGE = "usage: python3 doc/results.py RUN_FOLDER [COMMIT]   (RUN_FOLDER: build/signoff/jolt)"
+DRAWN = ["div_head", "replica"]        # their runs sit beside the loop's: build/signoff/CELL
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 # what a bench's figures come from
@@ -22,23 +23,24 @@ FROM_NETLIST = {"schematic": "schematic", "layout": "extracted", "configured": "
 # per-band and per-code lists
 PER_ITEM = re.compile(r"_(b|c)\d\d$")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|inf)$")
+MEAS = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+([-+0-9.eE]+)$")      # a deck's .meas line
 
 
 class RunError(RuntimeError):
     """A run folder that cannot give the tables."""
 
 
-def rows():
+def rows(config="jolt"):
     """Every row: the locked limits, then the project's own."""
-    limits = tomllib.loads((ROOT / "signoff/jolt.limits.toml").read_text())
-    own = tomllib.loads((ROOT / "signoff/jolt.toml").read_text())
+    limits = tomllib.loads((ROOT / f"signoff/{config}.limits.toml").read_text())
+    own = tomllib.loads((ROOT / f"signoff/{config}.toml").read_text())
     return [(r, "spec") for r in limits.get("spec", [])] + [(r, "own") for r in own.get("spec", [])]
 
 
-def benches():
-    """Bench names of the configuration, in order."""
-    own = tomllib.loads((ROOT / "signoff/jolt.toml").read_text())
-    return [b["name"] for b in own.get("bench", [])]
+def benches(config="jolt"):
+    """Bench names of the configuration, in order, with their kind (deck or command)."""
+    own = tomllib.loads((ROOT / f"signoff/{config}.toml").read_text())
+    return [(b["name"], "deck" in b) for b in own.get("bench", [])]
 
 
 def limit_text(r):
@@ -144,12 +146,12 @@ def row_state(r, cells, states):
     return word + (", pending" if pending else "")
 
 
-def table(run, values, states):
+def table(run, values, states, config="jolt"):
     """README lines: one a row, figures by corner."""
     out = ["| row | limit | unit | from | " + " | ".join(CORNERS) + " | state |",
            "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     summary = []
-    for r, kind in rows():
+    for r, kind in rows(config):
         per = values.get(r["name"], {})
         cells = {c: worst(r, per[c]) for c in CORNERS if c in per}
         corners = r.get("corners", CORNERS)
@@ -183,15 +185,16 @@ def electrical(summary):
 def bench_figures(run):
     """Datasheet figures by bench, as each printed them at each corner."""
     out = []
-    for bench in benches():
+    for bench, deck in benches():
         figs = {}
         for c in CORNERS:
             folder = run / "spec" / bench / c
-            for log in (folder / "command.log", folder / "post.log"):
+            logs = ("run.log",) if deck else ("command.log", "post.log")
+            for log in (folder / name for name in logs):
                 if not log.is_file():
                     continue
                 for line in log.read_text(errors="replace").splitlines():
-                    m = FIGURE.match(line.strip())
+                    m = (MEAS if deck else FIGURE).match(line.strip())
                     if m and not PER_ITEM.search(m.group(1)):
                         figs.setdefault(m.group(1), {})[c] = float(m.group(2))
         origin = FROM_BENCH.get(bench, "schematic")
@@ -204,6 +207,35 @@ def bench_figures(run):
         for name, per in figs.items():
             out.append(f"| {name} | " + " | ".join(f"{per[c]:.4g}" if c in per else "-" for c in CORNERS) + " |")
         out.append("")
+    return out
+
+
+def drawn(run, commit):
+    """The drawn cells' runs beside the loop's: DRC, LVS, area, wiring and their rows."""
+    out = ["| cell | drc | lvs | area (um^2) | wiring (fF) | row | limit | "
+           + " | ".join(CORNERS) + " | state |",
+           "|---|---|---|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for cell in DRAWN:
+        folder = run.parent / cell
+        report, states = read_report(folder)
+        check_commit(report, commit)
+        checks = report["checks"]
+        for check in ("drc", "lvs"):
+            if check not in checks:
+                raise RunError(f"{folder}/report.json has no {check} check")
+        figs = report.get("figures", {})
+        for key in (f"{cell}.area_um2", f"{cell}.wiring_fF"):
+            if key not in figs:
+                raise RunError(f"{folder}/report.json has no figure {key}")
+        values = read_values(folder)
+        for r, _ in rows(cell):
+            per = values.get(r["name"], {})
+            cells = {c: worst(r, per[c]) for c in CORNERS if c in per}
+            shown = [f"{cells[c]:.4g}" if c in cells else "-" for c in CORNERS]
+            out.append(f"| {cell} | {checks['drc']['status']} | {checks['lvs']['status']} | "
+                       f"{figs[cell + '.area_um2']:.1f} | {figs[cell + '.wiring_fF']:.1f} | "
+                       f"{r['name']} | {limit_text(r)} | " + " | ".join(shown)
+                       + f" | {row_state(r, cells, states)} |")
     return out
 
 
@@ -233,6 +265,11 @@ def main(argv):
              "bench), schematic (transistors, schematics with wire loads), extracted (drawn cells).")
     lines, summary = table(run, values, states)
     replace_between(ROOT / "README.md", "results", [named, ""] + lines)
+    cells = drawn(run, commit)
+    named_cells = (f"Generated by doc/results.py from `signoff run signoff/CELL.toml` for "
+                   f"{' and '.join(DRAWN)} at commit {commit}; figures on the extracted layout.")
+    replace_between(ROOT / "README.md", "drawn", [named_cells, ""] + cells)
+    replace_between(ROOT / "doc" / "datasheet.md", "drawn", [named_cells, ""] + cells)
     sheet = ROOT / "doc" / "datasheet.md"
     replace_between(sheet, "electrical", [named, ""] + electrical(summary))
     replace_between(sheet, "figures", [named + " Per-band and per-code lists are in the run's logs.", ""]

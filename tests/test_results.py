@@ -92,3 +92,28 @@ def test_commit_check():
         results.check_commit({"inputs": {path: "0" * 64}}, head)
     with pytest.raises(results.RunError):
         results.check_commit({"inputs": {}}, head)
+
+
+# drawn cells' runs beside the loop's
+def drawn_lines(monkeypatch, case):
+    monkeypatch.setattr(results, "check_commit", lambda report, commit: None)
+    return results.drawn(CASES / "drawn" / case / "jolt", "abc1234")
+
+
+def test_drawn_known_answer(monkeypatch):
+    lines = drawn_lines(monkeypatch, "ok")
+    head = next(l for l in lines if l.startswith("| div_head"))
+    ring = next(l for l in lines if l.startswith("| replica"))
+    assert "| 412.5 | 150.2 | head_margin | >= 1.2 | 1.4 | 1.3 | 1.25 | 1.6 | 1.55 | met |" in head
+    assert "| 526.7 | 85.9 | ring_vrep | >= 0.94 and <= 1.27 | 1.119 | 1.111 | 1.236 |" in ring
+
+
+def test_drawn_needs_lvs(monkeypatch):
+    with pytest.raises(results.RunError, match="no lvs check"):
+        drawn_lines(monkeypatch, "nolvs")
+
+
+def test_drawn_needs_the_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(results, "check_commit", lambda report, commit: None)
+    with pytest.raises(results.RunError, match="missing"):
+        results.drawn(tmp_path / "jolt", "abc1234")

@@ -577,7 +577,13 @@ ff_cold not run yet.
 
 ## 10 Area
 
-Estimate only: nothing is drawn. Device areas are summed from the schematics under spice/ at the
+The drawn cells (div_head, replica) carry the area of their drawn boundary from their sign-off
+runs; their DRC, LVS and rows stand with them:
+
+<!-- drawn:begin -->
+<!-- drawn:end -->
+
+The other blocks are estimated, not drawn. Device areas are summed from the schematics under spice/ at the
 present commit; the estimate takes 1.2 times the MIM area, twice the resistor area, three times
 W (L + 0.6 um) of every MOS and 5 um^2 a device for contacts and wells.
 
