@@ -5,8 +5,16 @@ CONFIG := signoff/jolt.toml
 BENCH ?= vco
 CORNER ?= tt
 SIM := build/signoff/jolt.sim
+PYTHON_EXE ?= python3
 
-.PHONY: loop test pytest sim plots tuning
+CONFIGS := div_head replica jolt
+
+.PHONY: loop test pytest sim plots tuning layout
+
+# drawn cells: build/gds/*.gds
+layout:
+	$(PYTHON_EXE) layout/div_head.py
+	$(PYTHON_EXE) layout/replica.py
 
 # transistor loop, typical
 loop:
@@ -23,9 +31,14 @@ plots: loop tuning
 pytest:
 	python3 -m pytest -q tests
 
-# two ngspice jobs a bench
-test: pytest
-	JOLT_JOBS=2 signoff run $(CONFIG)
+# three configurations side by side, a log each; two ngspice jobs a bench
+test: pytest layout
+	@mkdir -p build/logs
+	$(MAKE) -k -j3 $(CONFIGS:%=signoff-%)
+
+signoff-%:
+	JOLT_JOBS=2 signoff run signoff/$*.toml > build/logs/$*.log 2>&1; rc=$$?; \
+	  echo "signoff/$*.toml: $$(grep -E '^SIGNOFF ' build/logs/$*.log | tail -n 1) (exit $$rc)"; exit $$rc
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
