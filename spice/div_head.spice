@@ -62,18 +62,6 @@ XL1 mhb mi vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 XL2 mih mib vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XL3 mhb mih vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XL4 mih mhb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wire load until drawn
-Cw_xa xa vss 1f
-Cw_ya ya vss 1f
-Cw_qa qa vss 1f
-Cw_qba qba vss 1f
-Cw_xb xb vss 1f
-Cw_yb yb vss 1f
-Cw_qbb qbb vss 1f
-Cw_pb pb vss 1f
-Cw_mib mib vss 1f
-Cw_mih mih vss 1f
-Cw_mhb mhb vss 1f
 .ends dh_c1
 
 .subckt dh_c23 ci mi p co mo vdd vss
@@ -119,23 +107,10 @@ XB10 qbb ci m3b vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd
 XB11 m3b yb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XB12 mo qbb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XB13 mo qbb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* wire load until drawn
-Cw_xa xa vss 1f
-Cw_ya ya vss 1f
-Cw_qa qa vss 1f
-Cw_qba qba vss 1f
-Cw_xb xb vss 1f
-Cw_yb yb vss 1f
-Cw_qbb qbb vss 1f
-Cw_pb pb vss 1f
 .ends dh_c23
 
 .subckt div_head clk p0 p1 mod2 ck2 out vdiv vdd vss
 * clock input: 12.4 um of gate (11.4 before)
 XC1 clk m1 p0 c1 out vdd vdiv vss dh_c1
 XC2 c1 mod2 p1 ck2 m1 vdiv vss dh_c23
-* wire load until drawn
-Cw_c1 c1 vss 2f
-Cw_m1 m1 vss 2f
-Cw_out out vss 2f
 .ends div_head
