@@ -39,10 +39,11 @@ COLS = [
     ("XC1.XB4 0.84 1m1b 1mih 1xb", "XC1.XB2 1.68 1n1b 1mih vdd"),
     ("XC1.XL1 1.68 vss m1 1mhb", "XC1.XL3 0.42 vdd 1mih 1mhb"),
     ("XC1.XL2 1.68 vss 1mib 1mih", "XC1.XL4 0.42 vdd 1mhb 1mih"),
-    ("XC1.XL6 0.42 vss m1 1mib", None),
+    ("XC1.XL2b 1.68 1mih 1mib vss", None),
+    ("XC1.XL6 1.26 vss m1 1mib", None),
     "|",
     # cell 1 on vdiv: level shifter's input, output driver
-    (None, "XC1.XL5 0.84 vdiv m1 1mib"),
+    (None, "XC1.XL5 2.52 vdiv m1 1mib"),
     ("XC1.XB13 1.68 vss 1qbb out", "XC1.XB12 3.36 vdiv 1qbb out"),
     # cell 2 on vdiv: flip-flop B from stage 1 to stage 3, output driver
     ("XC2.XB5 0.84 vss 2qba 2m1b", "XC2.XB3 2.52 vdiv 2qba 2n1b"),

@@ -338,6 +338,18 @@ may supersede it. A commit named here that is not on main's history was folded i
   five corners, and on the rail fmax at N = 20 reads 3.8 GHz at tt (delay 131.5 ps against
   131.6).
 
+- Drawn head (extracted, tt): N = 20 miscounted at 1.2 x code 0 at the clamp (2.016 GHz; fb
+  periods of 2 then 18). The modulus path, clock to qa, qba, c1, cell 2's yb and qbb, m1 falling,
+  the level shifter's mib rising and mih falling, must end and let cell 1's xb recover before
+  flip-flop B's next sampling edge, two input periods on. Extracted wiring on c1, m1, cell 2's
+  qbb and the shifter (3 to 9 fF against the 1 to 2 fF wire loads) put mih's fall at 585 ps
+  against the edge at 682 ps with xb still recovering, so B sampled mi twice; the schematic's
+  head failed the same way in a band near 2.44 GHz (N = 20 at 2.436 GHz read 2 then 18 at tt).
+  Denser placement and shorter tracks moved it 20 to 40 ps, not enough. Fix: the shifter's mib
+  inverter three times wider (XL5 2.52, XL6 1.26 um) and mih's pull-down twice (two 1.68 um
+  fingers). Schematic head at tt: clamp_ratio 1.55 (N = 20 to 2.60 GHz) against 1.40; drawn head:
+  the N = 20 count at 2.016 GHz passes, divider fmax 2.6 GHz at tt.
+
 ## oscillator feed filter
 - A 1 MOhm gate filter with a 1 um PMOS pull-up to vdd (en = 0) on the filtered gate: the pull-up's
   off leak through the resistor held the gate 13 mV above the diode at ff_hot (operating point),
