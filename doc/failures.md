@@ -345,7 +345,7 @@ may supersede it. A commit named here that is not on main's history was folded i
   qbb and the shifter (3 to 9 fF against the 1 to 2 fF wire loads) put mih's fall at 585 ps
   against the edge at 682 ps with xb still recovering, so B sampled mi twice; the schematic's
   head failed the same way in a band near 2.44 GHz (N = 20 at 2.436 GHz read 2 then 18 at tt).
-  Denser placement and shorter tracks moved it 20 to 40 ps, not enough. Fix: the shifter's mib
+  Five placements and track plans left it failing, 20 to 40 ps short. Fix: the shifter's mib
   inverter three times wider (XL5 2.52, XL6 1.26 um) and mih's pull-down twice (two 1.68 um
   fingers). Schematic head at tt: clamp_ratio 1.55 (N = 20 to 2.60 GHz) against 1.40; drawn head:
   the N = 20 count at 2.016 GHz passes, divider fmax 2.6 GHz at tt.
