@@ -15,9 +15,9 @@ devices (spice/), with the reasons for its sizes beside the devices.
                           |     +-----+  icp^ hold^  [LPF]   ^band    |
                           | fb                        to VDD          v
                           |  +-----+  +-----------------------------------------+
-                          +--|lvlup|<-| divider: div_head (cells 1,2), div_tail  |
-                             +-----+  | (cells 3,4), all on vdiv                 |
-                                      | replica ring --vrep--> LDO --vdiv-->     |
+                          +--|lvlup|<-| divider: div_head (cells 1,2, drawn),    |
+                             +-----+  | div_tail (3,4) on vdiv; cell 1 FFs: vdd |
+                                      | replica ring (drawn) --vrep--> LDO -vdiv |
                                       +-----------------------------------------+
      bias: irefcp, ivco, irefrep, irefldo (~1/R of res_high_po); vmid, vfast, vslow, vlo, vhi
      vwin: vctrl against vlo and vhi (below, above)      ref_clk and fb are ports for the logic
@@ -118,14 +118,18 @@ is on the list signoff/pending (printed by CI), with its reason.
 
 ```
 make loop     # the whole transistor loop at typical: band search, lock, figures; writes doc/plots/lock_tt.png
-make test     # the measurement tests (pytest), then the sign-off: signoff run signoff/jolt.toml
+make test     # the measurement tests (pytest), the drawn cells (make layout), then the sign-off:
+              # signoff run on signoff/div_head.toml, signoff/replica.toml and signoff/jolt.toml
 ```
 
 `make sim BENCH=vco CORNER=tt` runs one bench at one corner while designing; `make tuning` redraws
 doc/plots/tuning_tt.png. CI (.ci/run) installs what the project uses (apt packages, then
 requirements.txt, pinned), checks the tools that come with the machine, prints signoff/pending and
-tests/misses, runs `make test`, passes only on SIGNOFF OPEN or SIGNOFF PASS, and prints its whole
-time.
+tests/misses, runs `make test`, prints each configuration's log (build/logs/), passes only when
+each of the three ends in SIGNOFF OPEN or SIGNOFF PASS, and prints its whole time. `make layout`
+draws build/gds/div_head.gds and build/gds/replica.gds (never committed); `python3
+layout/div_head.py --png doc/plots/div_head_layout.png` and the same for replica redraw the
+layout plots.
 
 ## Tests
 
@@ -147,11 +151,12 @@ numpy, scipy, matplotlib and pytest (requirements.txt), make.
 | path | what |
 |---|---|
 | spice/ | one leaf block a file (refbuf, pfd, cp, lpf, vco, outbuf, div_head, div_tail, replica, ldo, lvlup, bias, vwin), and the parents divider.spice and jolt_pll.spice |
-| benches/ | command benches (vco, divider, pump, hold, bias, blocks), the start-up deck and its settling rule (startup.py, run by bench model), the behavioural loop deck loop_behav.cir |
+| benches/ | command benches (vco, divider, pump, hold, bias, blocks, head), plain decks (divider_direct.cir, ring.cir), the start-up deck and its settling rule (startup.py, run by bench model), the behavioural loop deck loop_behav.cir |
 | model/ | jolt.py (benches model and loop), model_bench.py, blocks.py (block measurements), loopmodel.py (the loop's equations), noise.py (noise budget), icp_table.py (the pump table's generator), loop_bench.py (the whole transistor loop from a preset), lock.py (lock figures), spice.py (runs the decks), plots |
 | rtl/ | jolt_ctrl.sv and its parts (sequencer, band search, drift tracking, lock and reference-loss detection, registers), icp_table.mem (pump code by band), jolt_ctrl.md (the logic's datasheet) |
 | tb/ | the logic bench: jolt_tb.sv around real-number models of the PFD, pump, filter, oscillator and divider; logic.py (bench logic and the model's cold-start and drift runs); misses (failing scenarios kept in) |
-| signoff/ | jolt.toml (cells, benches, the project's own rows), jolt.limits.toml (the locked limits, an exact copy), pending (open items) |
+| layout/ | div_head.py and replica.py: one klayout.db script a drawn cell, writing build/gds/CELL.gds |
+| signoff/ | jolt.toml (cells, benches, the project's own rows), div_head.toml and replica.toml (the drawn cells' DRC, LVS and rows), the locked limits (*.limits.toml, exact copies), pending (open items) |
 | doc/ | datasheet.md, design_review.rst (each finding, the test of its fix and its state), failures.md (design failures met), plots/, results.py (this README's table) |
 | tests/ | pytest tests of the measurement code, cases/ (their inputs), misses (failing cases kept in) |
 
