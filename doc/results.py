@@ -182,21 +182,27 @@ def electrical(summary):
     return out
 
 
+def figures_of(run, bench, deck):
+    """{figure: {corner: value}} as one bench printed them at each corner."""
+    figs = {}
+    for c in CORNERS:
+        folder = run / "spec" / bench / c
+        logs = ("run.log",) if deck else ("command.log", "post.log")
+        for log in (folder / name for name in logs):
+            if not log.is_file():
+                continue
+            for line in log.read_text(errors="replace").splitlines():
+                m = (MEAS if deck else FIGURE).match(line.strip())
+                if m and not PER_ITEM.search(m.group(1)):
+                    figs.setdefault(m.group(1), {})[c] = float(m.group(2))
+    return figs
+
+
 def bench_figures(run):
     """Datasheet figures by bench, as each printed them at each corner."""
     out = []
     for bench, deck in benches():
-        figs = {}
-        for c in CORNERS:
-            folder = run / "spec" / bench / c
-            logs = ("run.log",) if deck else ("command.log", "post.log")
-            for log in (folder / name for name in logs):
-                if not log.is_file():
-                    continue
-                for line in log.read_text(errors="replace").splitlines():
-                    m = (MEAS if deck else FIGURE).match(line.strip())
-                    if m and not PER_ITEM.search(m.group(1)):
-                        figs.setdefault(m.group(1), {})[c] = float(m.group(2))
+        figs = figures_of(run, bench, deck)
         origin = FROM_BENCH.get(bench, "schematic")
         out += [f"#### bench {bench} ({origin})", ""]
         if not figs:
@@ -207,6 +213,49 @@ def bench_figures(run):
         for name, per in figs.items():
             out.append(f"| {name} | " + " | ".join(f"{per[c]:.4g}" if c in per else "-" for c in CORNERS) + " |")
         out.append("")
+    return out
+
+
+# the 1.2 V original's published figures: Replica Bias Scheme for Efficient Power Utilization in
+# High-Frequency CMOS Digital Circuits, "Proposed divider - Simulation Results" and "Conventional
+# implementation - Simulation results" (clock-to-output delay min, typ, max in ps; current in mA)
+ORIGINAL = {"replica rail": ((305, 345, 400), (1.2, 1.4, 1.5), "-11% to +19%"),
+            "direct supply": ((145, 235, 360), (1.5, 2.0, 2.51), "-39% to +50%")}
+
+
+def spread(per):
+    """Delay's extremes against tt, in %: (lowest, highest)."""
+    return tuple(100.0 * (f(per.values()) / per["tt"] - 1.0) for f in (min, max))
+
+
+def port(run):
+    """Datasheet section 8: both ways over the corners, beside the original's figures."""
+    ways = {"replica rail": figures_of(run, "divider", False),
+            "direct supply": figures_of(run, "divider_direct", True)}
+    out = ["| way | figure | " + " | ".join(CORNERS) + " | spread or ratio |",
+           "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for way, figs in ways.items():
+        for name in ("delay_ps", "current_ua"):
+            per = figs.get(name, {})
+            if sorted(per) != sorted(CORNERS):
+                raise RunError(f"{way}: {name} not printed at every corner ({sorted(per)})")
+        d, i = figs["delay_ps"], figs["current_ua"]
+        lo, hi = spread(d)
+        out.append(f"| {way} | delay (ps) | " + " | ".join(f"{d[c]:.1f}" for c in CORNERS)
+                   + f" | {lo:+.1f}% to {hi:+.1f}% of tt |")
+        out.append(f"| {way} | current (uA) | " + " | ".join(f"{i[c]:.1f}" for c in CORNERS)
+                   + f" | max/min {max(i.values()) / min(i.values()):.3f} |")
+        if way == "replica rail":
+            for name, label in (("cells_ua", "cells (uA)"), ("overhead_ua", "overhead (uA)"),
+                                ("vrep_v", "vrep (V)"), ("dropout_mv", "dropout (mV)"),
+                                ("headroom_mv", "headroom (mV)")):
+                per = figs.get(name, {})
+                out.append(f"| {way} | {label} | " + " | ".join(
+                    f"{per[c]:.4g}" if c in per else "-" for c in CORNERS) + " | |")
+    for way, ((dmin, dtyp, dmax), (imin, _, imax), stated) in ORIGINAL.items():
+        out.append(f"| original, {way} (1.2 V) | delay (ps); current (mA) | min {dmin}, typ {dtyp}, "
+                   f"max {dmax}; {imin} to {imax} | | | | | {stated} as published; "
+                   f"max/min {imax / imin:.2f} |")
     return out
 
 
@@ -270,6 +319,8 @@ def main(argv):
                    f"{' and '.join(DRAWN)} at commit {commit}; figures on the extracted layout.")
     replace_between(ROOT / "README.md", "drawn", [named_cells, ""] + cells)
     replace_between(ROOT / "doc" / "datasheet.md", "drawn", [named_cells, ""] + cells)
+    replace_between(sheet, "port", [named + " Original: typed in from its published tables.", ""]
+                    + port(run))
     sheet = ROOT / "doc" / "datasheet.md"
     replace_between(sheet, "electrical", [named, ""] + electrical(summary))
     replace_between(sheet, "figures", [named + " Per-band and per-code lists are in the run's logs.", ""]

@@ -117,3 +117,23 @@ def test_drawn_needs_the_run(monkeypatch, tmp_path):
     monkeypatch.setattr(results, "check_commit", lambda report, commit: None)
     with pytest.raises(results.RunError, match="missing"):
         results.drawn(tmp_path / "jolt", "abc1234")
+
+
+# section 8: both ways over the corners
+def test_port_known_answer():
+    lines = results.port(CASES / "port" / "ok")
+    delay = next(l for l in lines if l.startswith("| replica rail | delay"))
+    assert "| 150.0 | 180.0 | 170.0 | 120.0 | 135.0 | -20.0% to +20.0% of tt |" in delay
+    direct = next(l for l in lines if l.startswith("| direct supply | current"))
+    assert direct.endswith("| max/min 1.226 |")                 # 149.7 / 122.1, not 122.1 / 149.7
+    assert any("-11% to +19% as published" in l for l in lines)
+
+
+def test_port_spread_both_orders():
+    assert results.spread({"tt": 100.0, "a": 80.0, "b": 125.0}) == pytest.approx((-20.0, 25.0))
+    assert results.spread({"b": 125.0, "a": 80.0, "tt": 100.0}) == pytest.approx((-20.0, 25.0))
+
+
+def test_port_needs_every_corner():
+    with pytest.raises(results.RunError, match="direct supply: delay_ps not printed at every corner"):
+        results.port(CASES / "port" / "nocorner")

@@ -510,47 +510,47 @@ feed filter).
 
 ## 8 Divider rail: the port from 1.2 V
 
-The original runs the cells at 1.2 V with a replica ring setting the rail; here a 1.8 V supply feeds
-a two-stage regulator that follows the replica's vrep (about 1.0 to 1.25 V), so the cells keep the
-delay of their own devices at a fixed current while the supply moves. Schematic figures (bench
-divider and, for the start-up, bench model's run of the start-up deck; sign-off run at bd3357e,
-N = 20; counts at 1.2 times the oscillator's code 0 at the clamp). Every divider deck starts its
-rail at the cells' measured load (doc/failures.md): the earlier runs at 61bf6cb started it at twice
-that load and read the delay 2.5 to 4% low and fmax 0.2 to 1.2 GHz high.
+The divider follows *Replica Bias Scheme for Efficient Power Utilization in High-Frequency CMOS
+Digital Circuits* (Kathiah and Aniruddhan, 2014), sections "Proposed Implementation" and
+"Results": four modular TSPC 2/3 cells on a rail that a current-starved three-stage ring sets at a
+fixed current, copied to the cells by a two-stage Miller regulator with no external capacitor. The
+original runs at 1.2 V (1.08 to 1.32 V) and 4.8 GHz; Jolt-Replica runs from 1.8 V (1.71 to
+1.89 V) at 0.8 to 1.0 GHz. Both ways, over the five corners, from one sign-off run (bench divider:
+the drawn head and ring, extracted, on the regulated rail; bench divider_direct: the same four
+cells and the level shifter on the corner's supply, no replica and no regulator; delay from the
+50% crossing of the clock edge that ends a divide cycle to the 50% crossing of div_head's out, at
+1.0 GHz and N = 20; current all that the divider draws from VDD):
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| vrep (V) | 1.1207 | 1.1120 | 1.2374 | 1.1525 | 1.0222 |
-| regulator dropout (mV) | 119.9 | 135.5 | 141.2 | 116.6 | 115.7 |
-| headroom: vdd less vrep less dropout (mV) | 559.4 | 462.5 | 331.4 | 620.9 | 752.0 |
-| clock-to-output delay (ps) | 131.1 | 155.7 | 154.3 | 105.7 | 110.5 |
-| current from VDD (uA) | 129.2 | 126.2 | 121.3 | 133.7 | 140.3 |
-| cells / overhead (uA) | 34.1 / 95.1 | 35.3 / 91.0 | 36.0 / 85.3 | 33.6 / 100.1 | 33.4 / 106.9 |
-| fmax at N = 20 (GHz, 0.2 GHz steps) | 2.2 | 2.0 | 1.8 | 2.6 | 2.6 |
-| counts N = 17, 19, 20 at 1.2 x fclamp | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
-| start-up settling (us) | 0.347 | 0.465 | 0.554 | 0.270 | 0.266 |
+<!-- port:begin -->
+<!-- port:end -->
 
-Goals: delay spread 19.4% of tt (ff_cold) against 25%; current max/min 1.16 against 1.6. Both met
-in this run, on the schematic (the goals on extracted cells come with the drawn head and ring).
+What changed from the original, and why:
 
-What changed since the first divider (vrep 1.275 V at ss_cold in the dac697e run; overhead 75 uA
-in finding F15):
+- Headroom. 1.71 V less the highest vrep less the regulator's dropout must stay at least 150 mV
+  (row r7_headroom); the original's 1.2 V left its rail at 0.77 to 1.0 V. Here the ring sits at
+  1.02 to 1.24 V over the corners (rows r7_vrep, ring_vrep), so the cells run near the 1.1 V their
+  delay was sized for, and the headroom row above gives the margin at each corner.
+- Replica current. The original biases its ring at 100 uA; here the ring runs from a 2.5 uA diode
+  copied 3.2 times (8 uA into the ring), and each stage is a stack of two 0.42/0.84 um devices
+  standing for a half-width device below the kit's minimum width, so the ring's voltage is that of
+  the cells' devices at a tenth of the original's current (finding F15).
+- Regulator. Two stages as in the original (NMOS pair with a mirror load, then a 60 um PMOS pass
+  device), 10 uA in all as in the original, a 1 pF Miller capacitor and 6 pF on vdiv; the pass
+  device is sized for its dropout at the divider's current at 1.2 times the clamp frequency, so
+  the headroom row holds at ss_cold.
+- Cell 1 on the supply. The clamp margin (row r6_clamp_count, locked row head_margin) needs cell 1
+  to count N = 17, 19 and 20 at up to 2.55 GHz (1.2 times code 0 at the clamp, ff_hot) on a
+  1.02 V rail; its flip-flops run from vdd, its output inverter (the delay's last stage) from vdiv,
+  and its modulus input is shifted up to 1.8 V (finding F12). Their current is booked as
+  overhead: it does not follow the rail.
+- Lower top frequency. The original's rail lowers its top frequency from 6.5 to 5.8 GHz; here the
+  highest correct input frequency over 1.2 times the clamp frequency is the drawn head's row
+  head_margin (signoff/div_head.toml), at every corner.
+- Drawn cells. The head and ring are drawn (layout/), and every figure above is on their extracted
+  capacitance; the head's wiring (section 10) slows its modulus path (doc/failures.md,
+  "divider head speed").
 
-- Rail (78b936b, findings F14, F15): the replica ring is three stages of two-device stacks fed
-  8 uA from a 2.5 uA diode; the regulator runs at 10 uA with a 60 um pass device and a 1 pF Miller
-  capacitor. The bench prints the cells' current, the overhead and the dropout apart. With the
-  areas in, the circuits of 3010e1c had given vrep 1.2754 V and headroom 146.5 mV at ss_cold, both
-  over their limits. The rail alone (78b936b) drew 93 to 96 uA with 17.6 to 25.4 uA of overhead
-  and a delay spread of 22.5%, but missed r6_clamp_count at four corners.
-- Head (61bf6cb, finding F12): cell 1's flip-flops run on vdd for the clamp margin; its output
-  inverter, the delay's last stage, stays on vdiv, so the delay still follows the rail. Cell 1
-  draws about 60 uA from vdd that the rail does not track; it is booked as overhead, which is why
-  the overhead is 85 to 107 uA. The divider now counts N = 17, 19 and 20 at 1.2 times code 0 at
-  the clamp at every corner.
-
-Not drawn yet, and not built yet: the same four cells on the direct supply over the corners, which
-this section compares with the replica rail, cells and overhead apart (signoff/pending:
-divider_direct, datasheet_port).
+Area: section 10 (the drawn cells' areas from their sign-off runs).
 
 ## 9 Power by block
 
