@@ -53,7 +53,8 @@ COLS = [
     ("XC2.XB8 1.26 2m2b c1 vss", "XC2.XB6 1.26 vdiv c1 2yb"),
     ("XC2.XB11 0.64 vss 2yb 2m3b", "XC2.XB9 1.68 vdiv 2yb 2qbb"),
     ("XC2.XB10 0.64 2m3b c1 2qbb", None),
-    ("XC2.XB13 1.26 vss 2qbb m1", "XC2.XB12 2.52 vdiv 2qbb m1"),
+    ("XC2.XB13 1.26 vss 2qbb m1", "XC2.XB12 3.36 vdiv 2qbb m1"),
+    ("XC2.XB13b 1.26 m1 2qbb vss", None),
     # qa inverter, co driver, flip-flop A from stage 1 to stage 3, p1 inverter
     ("XC2.XA13 1.26 vss 2qa 2qba", "XC2.XA12 1.26 vdiv 2qa 2qba"),
     ("XC2.XA15 1.26 vss 2qba ck2", "XC2.XA14 2.52 vdiv 2qba ck2"),

@@ -350,6 +350,12 @@ may supersede it. A commit named here that is not on main's history was folded i
   fingers). Schematic head at tt: clamp_ratio 1.55 (N = 20 to 2.60 GHz) against 1.40; drawn head:
   the N = 20 count at 2.016 GHz passes, divider fmax 2.6 GHz at tt.
 
+- Drawn head at ff_hot after the shifter fix (extracted, 2.55 GHz, N = 20): clamp_ratio 1.15.
+  m1, cell 2's mo on the 1.02 V rail, fell 0.6 input periods after cell 2's qbb rose (it drives
+  5.5 um of shifter gate and 5 fF of wire from a 1.26 um NMOS), so mih fell 0.3 periods into
+  flip-flop B's next evaluation. Fix: cell 2's mo driver 3.36 um PMOS and two 1.26 um NMOS
+  fingers; clamp_ratio 1.55 at tt and ff_hot. Record: doc/attempts/head_margin.md.
+
 ## oscillator feed filter
 - A 1 MOhm gate filter with a 1 um PMOS pull-up to vdd (en = 0) on the filtered gate: the pull-up's
   off leak through the resistor held the gate 13 mV above the diode at ff_hot (operating point),
