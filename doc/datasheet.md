@@ -583,8 +583,8 @@ runs; their DRC, LVS and rows stand with them:
 <!-- drawn:begin -->
 <!-- drawn:end -->
 
-The other blocks are estimated, not drawn. Device areas are summed from the schematics under spice/ at the
-present commit; the estimate takes 1.2 times the MIM area, twice the resistor area, three times
+The other blocks are estimated, not drawn. Device areas are summed from the schematics under spice/ as
+they stood before the head and ring were drawn; the estimate takes 1.2 times the MIM area, twice the resistor area, three times
 W (L + 0.6 um) of every MOS and 5 um^2 a device for contacts and wells.
 
 | block | MIM (um^2) | resistor (um^2) | MOS W (um) | MOS W L (um^2) | MOS (with mult) | estimate (um^2) |
@@ -595,10 +595,10 @@ W (L + 0.6 um) of every MOS and 5 um^2 a device for contacts and wells.
 | vco | 1150 | 51 | 1406 | 513 | 198 | 6500 |
 | ldo | 4049 | 0 | 65 | 15 | 13 | 5100 |
 | vwin | 0 | 224 | 89 | 85 | 27 | 1000 |
-| replica | 421 | 7 | 44 | 19 | 30 | 800 |
+| replica (drawn: see above) | 421 | 7 | 44 | 19 | 30 | 800 |
 | pfd | 0 | 0 | 65 | 10 | 60 | 450 |
 | outbuf | 0 | 0 | 84 | 13 | 16 | 270 |
-| div_head, div_tail | 0 | 0 | 82 | 12 | 64 | 510 |
+| div_head (drawn: see above), div_tail | 0 | 0 | 82 | 12 | 64 | 510 |
 | refbuf, lvlup | 0 | 0 | 15 | 2 | 16 | 120 |
 | analog total | 41476 | 1434 | 3278 | 2075 | 728 | about 68000 (0.07 mm^2) |
 | control logic | - | - | - | - | - | not built yet (flow) |

@@ -13,6 +13,18 @@ signoff/div_head.toml head --corner C` on each layout's extraction (capacitance)
 | 2 | shifter's mib inverter 3x (XL5 2.52, XL6 1.26 um), mih pull-down 2x | 1.55 | 1.15 | ff_hot: m1 (cell 2's mo) now falls 0.6 input periods after qbb rises; mih falls after B's next evaluation starts |
 | 3 | mib taken from cell 2's qbb, shifter inverter removed (trial, not kept) | 1.25 | 1.15 | all three N miss together: the extra load on qbb slows cell 2 |
 | 4 | step 2, and cell 2's mo driver 3.36 / 2 x 1.26 um (was 2.52 / 1.26) | 1.55 | 1.55 | kept; N = 20 counts to 2.60 GHz at tt and 3.82 GHz at ff_hot |
+| 5 | step 4, and cell 2's flip-flop B faster to qbb's rise (XB7, XB8 1.68; XB9 3.36 um; trial) | 1.20 | 1.10 | all three N miss together: m1's pulse now too short for B to capture at the fast corners (ff_cold 1.15) |
+| 6 | step 4, and the shifter's mih pull-up XL4 0.84 or 1.26 um (was 0.42; trials) | - | - | ff_cold 1.05 both: mih rises sooner but falls later |
+
+Step 4 at the other corners (same runs' code, kept): ss_hot 1.35, ss_cold 1.60, ff_cold 1.10 (N =
+20 misses from 2.48 GHz: at 2.58 GHz m1 is high 2.4 input periods and mih 2.3, and xb, pulled
+low as qba rises with mih still high, is not back up at B's next edge). Best at ff_cold: 1.10
+against 1.2, the row's figure at that corner. The pulse's two edges set its two limits (B must
+capture once and not twice) about two input periods apart at 2.5 GHz; the loop from the clock
+through cell 1's co, cell 2 on the 1.15 V rail, m1 and the shifter is about that long. Not tried:
+cell 2's flip-flops on vdd as cell 1's (its mo at 1.8 V needs no shifter; the rail then holds
+only cell 1's output inverter and cells 3 and 4).
+
 
 The path: clock, cell 1's qa, qba and co; cell 2's flip-flop B on vdiv (yb, qbb); its mo driver
 into m1 with 5.5 um of shifter gate and 5 fF of wire; the shifter's mib and mih. m1's pulse lasts
