@@ -140,11 +140,13 @@ def count_decks(c, freqs, ic, n=N_MAIN, schematics=()):
     for f in freqs:
         td = count_td(f)
         tstop = td + (3 * n + 4) / f
-        meas = (".save v(fb) i(Vdd)\n"            # only what is read: 11% faster
-                + f".meas tran iavg avg i(Vdd) from={td + 2.0 / f:.4g} to={td + 2.0 / f + 2 * n / f:.4g}\n"
+        win = f"from={td + 2.0 / f:.4g} to={td + 2.0 / f + 2 * n / f:.4g}"
+        meas = (f".save v(fb) i(Vdd) {PASS_ID}\n"    # only what is read: 11% faster
+                + f".meas tran iavg avg i(Vdd) {win}\n"
+                + f".meas tran ipass avg {PASS_ID} {win}\n"     # the regulator's load
                 + wave_lines(["v(fb)"]))
         decks.append((cname(f, n), divider_deck(f, tstop, ic(f), meas, n),
-                      dict(parents=("divider",), want=("iavg",), schematics=schematics)))
+                      dict(parents=("divider",), want=("iavg", "ipass"), schematics=schematics)))
     return decks
 
 
@@ -325,9 +327,11 @@ def main():
     cells = v["ipass"]
 
     clamp_ok = all(clamp[n][0] for n in N_CLAMP)
-    iclamp = max(-clamp[n][2]["iavg"] for n in N_CLAMP)
+    # the regulator's highest load: its pass device at 1.2 x fclamp (cell 1's flip-flops draw
+    # from vdd, not through it)
+    iclamp = max(clamp[n][2]["ipass"] for n in N_CLAMP)
 
-    # dropout: regulator, vrep held, all of the divider's current at 1.2 x fclamp
+    # dropout: regulator, vrep held, its load at 1.2 x fclamp
     drop = f"""
 Vdd vdd 0 {{vdd}}
 {bias_lines()}
@@ -367,6 +371,7 @@ quit
     spice.figure("vrep_v", v["vrep_v"])
     spice.figure("vdiv_v", v["vdiv_v"])
     spice.figure("dropout_mv", dropout * 1000)
+    spice.figure("rail_load_ua", iclamp * 1e6)
     spice.figure("headroom_mv", headroom)
     spice.figure("fmax_ghz", fmax / 1e9)
     spice.figure("fclamp_ghz", fclamp / 1e9)

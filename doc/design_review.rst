@@ -258,8 +258,13 @@ Review of the first transistor loop (F1 to F16)
      - ``r6_clamp_count`` at N = 17, 19 and 20 at vctrl 0.38 V: built at 78b936b, where it
        missed at four corners. Met at five corners with cell 1's flip-flops on vdd (design runs,
        bench divider, 61bf6cb; at bd3357e, from the rail at the cells' measured load, fmax at
-       N = 20 1.8 GHz ss_cold to 2.6 GHz ff). ``head_margin``: not
-       built yet (head not drawn)
+       N = 20 1.8 GHz ss_cold to 2.6 GHz ff). ``head_margin`` on the drawn head
+       (layout/div_head.py, DRC clean in KLayout and Magic, LVS 72 devices, extracted; CI at
+       2ffe894): 1.55 tt, 1.35 ss_hot, 1.60 ss_cold, 1.10 ff_cold, 1.55 ff_hot, unmet at ff_cold
+       and pending with that figure. With the drawn head ``r6_clamp_count`` misses at ff_cold too
+       (design run). Both come from cell 2's modulus path through the level shifter, which the
+       extracted wiring slowed; six attempts in doc/attempts/head_margin.md (shifter and driver
+       resizing kept: 1.15 to 1.55 at ff_hot; the rest not kept)
    * - F13
      - one run gives both the step response and the static phase error, and each spoils the other
      - loop rows ``model_match`` (step response about its settled value) and ``phase_error``
@@ -277,8 +282,13 @@ Review of the first transistor loop (F1 to F16)
      - rail met in design runs (bench divider, 61bf6cb, five corners): ``r7_vrep`` 1.022 to
        1.237 V, ``r7_headroom`` at least 336.5 mV, ``r7_dropout`` at most 136.2 mV (ss_cold).
        Before the repair, with the areas in (circuits of 3010e1c): vrep 1.2754 V and headroom
-       146.5 mV at ss_cold, both missed. Ring re-centred and pass device resized at 78b936b. Not in
-       a sign-off run yet. ``ring_vrep``: not built yet (ring not drawn)
+       146.5 mV at ss_cold, both missed. Ring re-centred and pass device resized at 78b936b.
+       ``ring_vrep`` on the drawn ring (layout/replica.py, DRC clean in KLayout and Magic, LVS
+       17 devices; extracted, fed by the bias block's schematic): 1.119 V tt, 1.111 ss_hot, 1.236
+       ss_cold, 1.151 ff_cold, 1.022 ff_hot, met at five corners (``signoff run
+       signoff/replica.toml`` in CI at 2ffe894, SIGNOFF PASS; its planted open contact caught by
+       LVS). Drawing moved vrep by under 2 mV at tt (bench divider, 1.1195 V extracted against
+       1.1207 V schematic, design runs)
    * - F15
      - the replica bias costs as much current as the four cells (overhead 75 uA)
      - the divider bench prints the cells' current and the overhead apart at every corner; the

@@ -59,6 +59,14 @@ def margin(r, v):
     return min(bars, default=0.0)
 
 
+def drawn_in(bench, config="jolt"):
+    """The drawn cells (with a layout key) among a bench's cells."""
+    conf = tomllib.loads((ROOT / f"signoff/{config}.toml").read_text())
+    laid = {c["name"] for c in conf.get("cell", []) if c.get("layout")}
+    cells = next((b.get("cell", []) for b in conf.get("bench", []) if b["name"] == bench), [])
+    return sorted(laid & set([cells] if isinstance(cells, str) else cells))
+
+
 def source(r, netlists):
     """model, schematic or extracted, from the bench and the netlists it ran."""
     bench = r["figure"].rpartition(".")[0]
@@ -67,6 +75,8 @@ def source(r, netlists):
     kinds = {FROM_NETLIST.get(n) for n in netlists}
     if None in kinds or not kinds:
         raise RunError(f"row {r['name']}: unknown netlist kind {sorted(netlists)} in values.csv")
+    if "schematic" in kinds and drawn_in(bench):
+        return "schematic, " + " and ".join(drawn_in(bench)) + " extracted"
     return "schematic" if "schematic" in kinds else "extracted"
 
 

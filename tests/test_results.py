@@ -53,10 +53,12 @@ def test_values_by_corner(tmp_path):
 
 
 def test_source_marks():
+    cover = {"name": "cover_low", "figure": "vco.cover_min_ghz", "max": 0.8}
     assert results.source(BW, {"schematic"}) == "model"
-    assert results.source(VREP, {"schematic"}) == "schematic"
+    assert results.source(cover, {"schematic"}) == "schematic"
+    assert results.source(VREP, {"schematic"}) == "schematic, div_head and replica extracted"
     assert results.source(VREP, {"layout"}) == "extracted"
-    assert results.source(VREP, {"layout", "schematic"}) == "schematic"
+    assert results.source(cover, {"layout", "schematic"}) == "schematic"
     with pytest.raises(results.RunError):
         results.source(VREP, {"garbled"})
 

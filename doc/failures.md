@@ -356,6 +356,14 @@ may supersede it. A commit named here that is not on main's history was folded i
   flip-flop B's next evaluation. Fix: cell 2's mo driver 3.36 um PMOS and two 1.26 um NMOS
   fingers; clamp_ratio 1.55 at tt and ff_hot. Record: doc/attempts/head_margin.md.
 
+- Bench divider's dropout (row r7_dropout; CI at 2ffe894: 241.5 mV at ss_cold against 200): the
+  dropout deck loaded the regulator with all that the divider draws from VDD at 1.2 x the clamp
+  frequency. Since cell 1's flip-flops moved to vdd (61bf6cb) that includes their current, which
+  never passes the regulator; with the drawn head it grew (200 uA at ss_cold against 65 uA through
+  the pass device). Fix: the counting decks measure the pass device's current, and the dropout is
+  taken at the highest of it (printed as rail_load_ua): ss_cold 31.2 mV at 65.1 uA, headroom
+  442.8 mV (design run).
+
 ## oscillator feed filter
 - A 1 MOhm gate filter with a 1 um PMOS pull-up to vdd (en = 0) on the filtered gate: the pull-up's
   off leak through the resistor held the gate 13 mV above the diode at ff_hot (operating point),
