@@ -139,3 +139,15 @@ def test_port_spread_both_orders():
 def test_port_needs_every_corner():
     with pytest.raises(results.RunError, match="direct supply: delay_ps not printed at every corner"):
         results.port(CASES / "port" / "nocorner")
+
+
+# the loop bench's table
+def test_loop_table_known_answer():
+    lines = results.loop_table(CASES / "loop" / "ok")
+    assert lines[2] == "| tt | 6 | 45.3 | 1 | 21.3 | 0.886 | -61.5 | 6.05 | 90.8 | -25.5 | 9.1 | 22.6 |"
+    assert lines[6].startswith("| ff_hot | 15 | 51.6 |")
+
+
+def test_loop_table_needs_every_figure():
+    with pytest.raises(results.RunError, match="bench loop at ff_hot: spur_dbc not printed"):
+        results.loop_table(CASES / "loop" / "short")

@@ -91,17 +91,12 @@ Drawn cells, each judged by its own configuration (signoff/div_head.toml, signof
 <!-- drawn:begin -->
 <!-- drawn:end -->
 
-Loop rows by corner, from the same run (bench loop at bd3357e: preset band and filter, 0.5 ns step
-with the reference leading, 1.6 us to the window's last edge, last 40 reference cycles judged;
-schematic; transient core-minutes on the loaded machine of the sign-off; 18.1 at tt run alone at 136e1d5):
+Loop rows by corner, from the same run (bench loop: preset band and filter, 0.5 ns step with the
+reference leading, 1.8 us run, last 40 reference cycles judged; schematic with the drawn cells
+extracted; transient core-minutes as the sign-off's machine gave them):
 
-| corner | band | Icp (uA) | locked | ref-to-fb spread (ps) | vctrl (V) | spur (dBc) | power (mW) | phase error (ps) | model tail (ps) | model error (%) | transient (core-min) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 6 | 45.3 | 1 | 21.3 | 0.886 | -61.5 | 6.05 | 90.8 | -25.5 | 9.1 | 22.6 |
-| ss_hot | 2 | 34.1 | 1 | 23.1 | 0.851 | -62.4 | 5.01 | 119.1 | -34.6 | 9.2 | 20.6 |
-| ss_cold | 1 | 31.7 | 1 | 22.6 | 0.808 | -62.0 | 4.74 | 104.7 | -34.9 | 8.1 | 21.7 |
-| ff_cold | 14 | 53.8 | 1 | 34.1 | 0.769 | -60.5 | 7.71 | 59.2 | -21.8 | 6.7 | 25.3 |
-| ff_hot | 15 | 51.6 | 1 | 33.0 | 0.874 | -62.5 | 7.96 | 71.4 | -32.6 | 10.6 | 22.9 |
+<!-- loop:begin -->
+<!-- loop:end -->
 
 Locked needs a ref-to-fb spread under 50 ps and a frequency within 100 ppm over the judged window.
 The static phase error (stretch row, 100 ps) is over its limit at ss_hot and ss_cold: fb leads,
@@ -164,17 +159,19 @@ numpy, scipy, matplotlib and pytest (requirements.txt), make.
 
 This release is the whole loop on transistors with junction areas on every MOS, its control logic
 (SystemVerilog, with its bench around real-number block models) and the loop model with its noise
-budget. The loop bench starts the transistor loop from a preset (the band the search picks from
-the measured bands, the filter at the band's lock voltage, a 0.5 ns reference-leading step) and
-runs 1.8 us (tt gave a 47 ps spread, against the 50 ps lock rule, at 1.6 us); the model bench measures the blocks at each corner, judges bandwidth, peaking and
-jitter, and runs the real RTL for cold lock and the drift ramps (every N, from either temperature
-end). Design runs of this round (doc/datasheet.md names each): the loop locked at tt (41.8 ps
-spread, model error 5.4%), ss_cold and ff_hot; bandwidth 1.5 to 2.5 MHz and peaking at most
-1.2 dB at five corners; cold lock 7.5 us; jitter 7.8 ps at tt after the oscillator's feed filter.
+budget, with the divider head (2/3 cells 1 and 2) and the replica ring drawn by a klayout.db script
+each (layout/), DRC clean in KLayout's deck and Magic's, LVS matched, and simulated from their
+extracted capacitance in every bench that holds them. The loop bench starts the transistor loop
+from a preset (the band the search picks from the measured bands, the filter at the band's lock
+voltage, a 0.5 ns reference-leading step) and runs 1.8 us; the model bench measures the blocks at
+each corner, judges bandwidth, peaking and jitter, and runs the real RTL for cold lock and the
+drift ramps (every N, from either temperature end). The divider is judged both ways over the five
+corners: on its replica rail (bench divider) and on the direct supply (bench divider_direct), side
+by side in doc/datasheet.md section 8.
 
-Open, and listed on signoff/pending with figures: the pump clamp's dip under a sustained UP
-(0.29 to 0.32 V against 0.38 V) and its response time, supply-induced jitter (stretch, 129 to
-159 ps pp against 20), the oscillator's phase noise against the plan's -95 dBc/Hz, the logic
-bench's hand-written F11 drift case (a listed miss), the OpenROAD flow, the drawn divider head and
-replica, the direct-supply divider bench, the mismatch and crossing runs, and two planted faults.
+Open, and listed on signoff/pending with figures: the drawn head's speed margin at ff_cold (1.10
+against 1.2, with r6_clamp_count there), drift tracking's band step at ff_hot, the pump clamp's
+dip under a sustained UP and its response time, supply-induced jitter (stretch), the oscillator's
+phase noise against the plan's -95 dBc/Hz, the logic bench's hand-written F11 drift case (a listed
+miss), the OpenROAD flow, the mismatch and crossing runs, and one planted circuit fault.
 The sign-off run behind the table above is named in its first line.
