@@ -237,8 +237,10 @@ Review of the first transistor loop (F1 to F16)
        ``fault_logic``, ``fault_circuit_model``, ``fault_circuit_short``, ``fault_layout`` and the
        stretch rows with no figure
      - built (the rows are on signoff/pending; ``rtl_reset``, ``fault_logic`` and
-       ``fault_circuit_model`` left it when their test and ``[[fault]]`` entries landed); CI's
-       print: built, not run yet
+       ``fault_circuit_model`` left it when their test and ``[[fault]]`` entries landed;
+       ``divider_direct``, ``datasheet_port``, ``datasheet_area``, ``fault_layout`` (the
+       replica's open contact, caught by LVS in CI at 2ffe894), ``div_head_drawn`` and
+       ``replica_drawn`` left it with the drawn cells). CI prints the list first (.ci/run)
    * - F11
      - band steps are 4 to 7% at the fast codes, so a drift step moves vctrl by up to 0.25 V
      - model rows ``drift_no_loss`` and ``drift_steps`` at every corner, the RTL on the drift ramp

@@ -633,3 +633,15 @@ Phase noise by source at the output, 10 kHz to 25 MHz (model/noise.py outside th
 band 7, vctrl 0.756 V, 1.0 GHz, oscillator of commit ad8a0be, plot of 7fe272c): 33.8 ps rms, the
 oscillator's feed noise dominating; a design run, not a sign-off figure. This is the budget before
 the feed filter; the plot after it (7.82 ps, f2e49b6) is not drawn yet.
+
+![Drawn divider head](plots/div_head_layout.png)
+
+Drawn divider head, 2/3 cells 1 and 2 (layout/div_head.py; `python3 layout/div_head.py --png
+doc/plots/div_head_layout.png`): NMOS row below, PMOS row above, cell 1's flip-flops in the nwell
+on vdd at the left, its output driver and cell 2 in the nwell on vdiv at the right.
+
+![Drawn replica ring](plots/replica_layout.png)
+
+Drawn replica ring (layout/replica.py; `python3 layout/replica.py --png
+doc/plots/replica_layout.png`): the three stacked stages at the lower left, the mirror's 21
+units in a row across, the filter resistor above them, all under the two MIM capacitors.
