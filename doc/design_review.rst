@@ -299,9 +299,11 @@ Review of the first transistor loop (F1 to F16)
        2.5 uA diode, regulator at 10 uA); the rail alone drew 93 to 96 uA with 17.6 to 25.4 uA of
        overhead. Since 61bf6cb the overhead includes cell 1's flip-flops on vdd (about 60 uA the
        rail does not track): design runs at five corners, cells 30.3 to 33.3 uA, overhead 85.5 to
-       107.1 uA, total 118.9 to 137.4 uA (max/min 1.16 against 1.6). Datasheet section 8 gives
-       the replica rail's side. ``divider_direct`` and the direct-supply comparison: not built
-       yet
+       107.1 uA, total 118.9 to 137.4 uA (max/min 1.16 against 1.6). Both ways in CI at 0af7851
+       (datasheet section 8), drawn cells extracted: on the rail cells 39 to 42 uA, overhead 104
+       to 128 uA, total 146.6 to 167.6 uA (max/min 1.14), delay -21.0% to +21.9% of tt; the same
+       cells on the direct supply (bench ``divider_direct``) 149.7 to 181.3 uA (max/min 1.21),
+       delay -23.6% to +31.8%. The rail draws 3 to 14 uA less at every corner
    * - F16
      - the schematics were simulated with no junction capacitance (ad, as, pd, ps at 0)
      - every bench at five corners with the areas in; a read of spice/ shows no MOS without them

@@ -350,9 +350,9 @@ def main(argv):
                    f"{' and '.join(DRAWN)} at commit {commit}; figures on the extracted layout.")
     replace_between(ROOT / "README.md", "drawn", [named_cells, ""] + cells)
     replace_between(ROOT / "doc" / "datasheet.md", "drawn", [named_cells, ""] + cells)
+    sheet = ROOT / "doc" / "datasheet.md"
     replace_between(sheet, "port", [named + " Original: typed in from its published tables.", ""]
                     + port(run))
-    sheet = ROOT / "doc" / "datasheet.md"
     replace_between(sheet, "electrical", [named, ""] + electrical(summary))
     replace_between(sheet, "figures", [named + " Per-band and per-code lists are in the run's logs.", ""]
                     + bench_figures(run))

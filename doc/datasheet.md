@@ -14,23 +14,30 @@ Circuits* (Kathiah and Aniruddhan, 2014), section "Proposed Implementation", por
 - Replica-biased divider rail: replica ring, two-stage Miller regulator, no off-chip capacitor.
 - Control logic in SystemVerilog: sequencer, band search, drift tracking, lock detect, registers.
 
-State of this edition. Every block is a hand-written schematic with wire loads, and every MOS
-carries its junction areas (since commit 3010e1c); nothing is drawn. Sections 4.1 and 4.2 are the
-sign-off run at commit bd3357e (`.ci/run` on a clean clone, `signoff run signoff/jolt.toml`,
-verdict SIGNOFF OPEN: all that fails is on signoff/pending; faults 2 of 2 caught). Other figures
+State of this edition. Every block is a hand-written schematic, and every MOS carries its junction
+areas (since commit 3010e1c); the divider head (2/3 cells 1 and 2) and the replica ring are drawn
+(layout/), and every bench that holds them simulates their extracted capacitance; the other blocks
+keep their wire loads. Sections 4.1, 4.2, 8 and 10 are the sign-off run at commit 0af7851
+(`.ci/run` on a clean clone: `signoff run` on signoff/jolt.toml, signoff/div_head.toml and
+signoff/replica.toml, verdicts SIGNOFF OPEN, OPEN and PASS: all that fails is on signoff/pending;
+faults 3 of 3 caught). Other figures
 are design runs (`signoff sim` of one bench at one corner, or the block's own script), each named
 by its bench, corner and commit; they are not sign-off figures. A figure marked "not run yet" has
 no run behind it. Each figure is marked by what it comes from: **model** (the loop model or a
-behavioural bench), **schematic** (transistors, schematic netlists with wire loads) or
-**extracted** (drawn and extracted cells; none yet).
+behavioural bench), **schematic** (transistors, schematic netlists with wire loads; "div_head and
+replica extracted" where a bench holds the drawn cells) or **extracted** (the drawn cells alone).
 
 Runs named by a commit that is not on main's history (for example 3010e1c, 61bf6cb, ad8a0be,
 f2e49b6, afae59b, 4dfaae9, cb2711a, 3697593) were made on the work that commits 48685e2 to
-0550449 hold: those commits were not kept apart. Such a figure records its run; the sign-off run at
-bd3357e made every row's figure again (section 4), and where it differs the table of section 4
-stands.
+0550449 hold: those commits were not kept apart. Such a figure records its run; the sign-off runs
+at bd3357e and 0af7851 made every row's figure again (section 4), and where it differs the table
+of section 4 stands.
 
-Unmet in this edition (sign-off run at bd3357e; section 4.1 has the figures):
+Unmet in this edition (sign-off run at 0af7851; section 4.1 has the figures):
+
+- Drawn head's speed margin, head_margin: 1.10 at ff_cold against 1.2 (1.35 to 1.60 elsewhere),
+  and r6_clamp_count at ff_cold with it (doc/attempts/head_margin.md).
+- Drift tracking, drift_steps: no band step at ff_hot in any ramp (1 to 2 elsewhere).
 
 - Clamp level, r6_clamp_level: vctrl dips to 0.287 to 0.322 V under a sustained UP (limit 0.38 V).
 - Clamp response, r6_clamp_response: 3.68 to 10.09 ns against the own 5 ns; met at ff_cold only.
@@ -39,8 +46,8 @@ Unmet in this edition (sign-off run at bd3357e; section 4.1 has the figures):
   total jitter, 8.67 ps, meets its 12 ps.
 - Oscillator bench settling: the local Kvco spread reads up to about 1.8 points low (signoff/pending,
   vco_settle).
-- Static phase error (stretch): 119.1 ps at ss_hot and 104.7 ps at ss_cold against 100.
-- Logic flow (OpenROAD, sky130hd) and the drawn cells (div_head, replica): not built yet.
+- Static phase error (stretch): 120.4 ps at ss_hot and 105.7 ps at ss_cold against 100.
+- Logic flow (OpenROAD, sky130hd): not built yet.
 
 ## 2 Block diagram
 
@@ -51,9 +58,9 @@ Unmet in this edition (sign-off run at bd3357e; section 4.1 has the figures):
                           |     +-----+  icp^ hold^  [LPF]   ^band    |
                           | fb                        to VDD          v
                           |  +-----+  +-----------------------------------------+
-                          +--|lvlup|<-| divider: div_head (cells 1,2), div_tail  |
-                             +-----+  | (cells 3,4), all on vdiv                 |
-                                      | replica ring --vrep--> LDO --vdiv-->     |
+                          +--|lvlup|<-| divider: div_head (cells 1,2, drawn),    |
+                             +-----+  | div_tail (3,4) on vdiv; cell 1 FFs: vdd |
+                                      | replica ring (drawn) --vrep--> LDO -vdiv |
                                       +-----------------------------------------+
      bias: irefcp, ivco, irefrep, irefldo (~1/R of res_high_po); vmid, vfast, vslow, vlo, vhi
      vwin: vctrl against vlo and vhi (below, above)
@@ -96,7 +103,7 @@ Unmet in this edition (sign-off run at bd3357e; section 4.1 has the figures):
 
 ## 3 Frequency plan and loop
 
-Measured figures are design runs (bench, commit); dac697e was the sign-off run before the junction areas, bd3357e the latest (section 4).
+Measured figures are design runs (bench, commit); dac697e was the sign-off run before the junction areas, bd3357e the one before the drawn cells, 0af7851 the latest (section 4).
 
 | item | plan | measured (bench, run; schematic unless marked model) |
 |---|---|---|
@@ -123,37 +130,37 @@ tt is typical. Rows marked own are the project's tests of its plan and review.
 ### 4.1 Rows of the specification and the project
 
 <!-- electrical:begin -->
-Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit bd3357e (verdict SIGNOFF OPEN). From: model (loop model or behavioural bench), schematic (transistors, schematics with wire loads), extracted (drawn cells).
+Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit 0af7851 (verdict SIGNOFF OPEN). From: model (loop model or behavioural bench), schematic (transistors, schematics with wire loads), extracted (drawn cells).
 
 | parameter | row | min | typ (tt) | max | unit | limit | from | state |
 |---|---|---|---|---|---|---|---|---|
 | Lowest output frequency reached inside the control window, over all bands | cover_low | 0.2619 | 0.4023 | 0.6157 | GHz | <= 0.8 | schematic | met |
 | Highest output frequency reached inside the control window, over all bands | cover_high | 1.268 | 1.666 | 2.132 | GHz | >= 1 | schematic | met |
 | Least overlap of adjacent bands, as a share of the slower band's span inside the window | band_overlap | 71.73 | 74.84 | 77.68 | % | >= 10 | schematic | met |
-| Whole transistor loop locks at typical from preset codes (first release) | first_lock | 1 | 1 | 1 |  | >= 1 | schematic | met |
-| Whole transistor loop locks at both temperature ends of both process extremes | lock_corners | 1 | 1 | 1 |  | >= 1 | schematic | met |
-| Control voltage at lock lies inside its window | vctrl_window | 0.7688 | 0.8859 | 0.8859 | V | >= 0.4 and <= 1.1 | schematic | met |
-| Reference spur at 50 MHz offset, locked, N = 20 | ref_spur | -62.46 | -61.54 | -60.53 | dBc | <= -33 | schematic | met |
-| Supply power of the whole transistor loop, locked at 1.0 GHz, output into 200 fF | power | 6.05 | 6.05 | 6.05 | mW | <= 14 | schematic | met |
-| Largest gap between model and transistors on a reference phase step, as a share of the step | model_match | 6.714 | 9.084 | 10.58 | % | <= 20 | schematic | met |
-| Untrimmed static phase error at lock, magnitude | phase_error | 59.17 | 90.81 | 119.1 | ps | <= 100 | schematic | not met (stretch) |
+| Whole transistor loop locks at typical from preset codes (first release) | first_lock | 1 | 1 | 1 |  | >= 1 | schematic, div_head and replica extracted | met |
+| Whole transistor loop locks at both temperature ends of both process extremes | lock_corners | 1 | 1 | 1 |  | >= 1 | schematic, div_head and replica extracted | met |
+| Control voltage at lock lies inside its window | vctrl_window | 0.7688 | 0.8857 | 0.8857 | V | >= 0.4 and <= 1.1 | schematic, div_head and replica extracted | met |
+| Reference spur at 50 MHz offset, locked, N = 20 | ref_spur | -61.89 | -60.96 | -59.47 | dBc | <= -33 | schematic, div_head and replica extracted | met |
+| Supply power of the whole transistor loop, locked at 1.0 GHz, output into 200 fF | power | 6.118 | 6.118 | 6.118 | mW | <= 14 | schematic, div_head and replica extracted | met |
+| Largest gap between model and transistors on a reference phase step, as a share of the step | model_match | 6.488 | 8.762 | 9.007 | % | <= 20 | schematic, div_head and replica extracted | met |
+| Untrimmed static phase error at lock, magnitude | phase_error | 58.82 | 91.59 | 120.4 | ps | <= 100 | schematic, div_head and replica extracted | not met (stretch) |
 | Closed-loop -3 dB bandwidth, worst band and divide ratio | bandwidth | 1.578 | 2.264 | 2.536 | MHz | >= 1.3 and <= 3 | model | met |
 | Closed-loop peaking, worst band and divide ratio | peaking | 0.7853 | 0.8914 | 1.196 | dB | <= 2 | model | met |
 | Lock from cold start, band search included, worst divide ratio | cold_lock | 7.501 | 7.501 | 7.501 | us | <= 10 | model | met |
 | Loss-of-lock events through a -40 to 100 C ramp and back | drift_no_loss | 0 | 0 | 0 |  | <= 0 | model | met |
-| Band steps made by drift tracking through the ramp | drift_steps | 1 | 2 | 3 |  | >= 1 | model | met |
+| Band steps made by drift tracking through the ramp | drift_steps | 0 | 2 | 2 |  | >= 1 | model | not met, pending |
 | Integrated jitter 10 kHz to 25 MHz, estimate from the noise budget | jitter | 8.667 | 8.667 | 8.667 | ps | <= 12 | model | met |
 | Peak-to-peak jitter for 20 mV supply ripple at 10 MHz | supply_jitter | 117.3 | 139.7 | 170.9 | ps | <= 20 | model | not met (stretch) |
-| Divider clock-to-output delay, typical | div_delay_tt | 131.1 | 131.1 | 131.1 | ps | recorded | schematic | recorded (stretch) |
-| Divider clock-to-output delay, slow hot | div_delay_ss_hot | 155.7 | - | 155.7 | ps | recorded | schematic | recorded (stretch) |
-| Divider clock-to-output delay, slow cold | div_delay_ss_cold | 154.3 | - | 154.3 | ps | recorded | schematic | recorded (stretch) |
-| Divider clock-to-output delay, fast cold | div_delay_ff_cold | 105.7 | - | 105.7 | ps | recorded | schematic | recorded (stretch) |
-| Divider clock-to-output delay, fast hot | div_delay_ff_hot | 110.5 | - | 110.5 | ps | recorded | schematic | recorded (stretch) |
-| Divider supply current (cells, replica and regulator), typical | div_current_tt | 129.2 | 129.2 | 129.2 | uA | recorded | schematic | recorded (stretch) |
-| Divider supply current, slow hot | div_current_ss_hot | 126.2 | - | 126.2 | uA | recorded | schematic | recorded (stretch) |
-| Divider supply current, slow cold | div_current_ss_cold | 121.3 | - | 121.3 | uA | recorded | schematic | recorded (stretch) |
-| Divider supply current, fast cold | div_current_ff_cold | 133.7 | - | 133.7 | uA | recorded | schematic | recorded (stretch) |
-| Divider supply current, fast hot | div_current_ff_hot | 140.3 | - | 140.3 | uA | recorded | schematic | recorded (stretch) |
+| Divider clock-to-output delay, typical | div_delay_tt | 155.6 | 155.6 | 155.6 | ps | recorded | schematic, div_head and replica extracted | recorded (stretch) |
+| Divider clock-to-output delay, slow hot | div_delay_ss_hot | 189.8 | - | 189.8 | ps | recorded | schematic, div_head and replica extracted | recorded (stretch) |
+| Divider clock-to-output delay, slow cold | div_delay_ss_cold | 180.4 | - | 180.4 | ps | recorded | schematic, div_head and replica extracted | recorded (stretch) |
+| Divider clock-to-output delay, fast cold | div_delay_ff_cold | 122.9 | - | 122.9 | ps | recorded | schematic, div_head and replica extracted | recorded (stretch) |
+| Divider clock-to-output delay, fast hot | div_delay_ff_hot | 132.1 | - | 132.1 | ps | recorded | schematic, div_head and replica extracted | recorded (stretch) |
+| Divider supply current (cells, replica and regulator), typical | div_current_tt | 155.8 | 155.8 | 155.8 | uA | recorded | schematic, div_head and replica extracted | recorded (stretch) |
+| Divider supply current, slow hot | div_current_ss_hot | 151.7 | - | 151.7 | uA | recorded | schematic, div_head and replica extracted | recorded (stretch) |
+| Divider supply current, slow cold | div_current_ss_cold | 146.6 | - | 146.6 | uA | recorded | schematic, div_head and replica extracted | recorded (stretch) |
+| Divider supply current, fast cold | div_current_ff_cold | 160.8 | - | 160.8 | uA | recorded | schematic, div_head and replica extracted | recorded (stretch) |
+| Divider supply current, fast hot | div_current_ff_hot | 167.6 | - | 167.6 | uA | recorded | schematic, div_head and replica extracted | recorded (stretch) |
 | Failed assertions and scenarios of the logic bench around real-number block models | logic_failures | 0 | 0 | 0 |  | <= 0 | model (RTL) | met |
 | Scenarios run by the logic bench: cold start at N = 16 to 20, drift ramp, register access, out-of-range reference | logic_scenarios | 19 | 19 | 19 |  | >= 4 | model (RTL) | met |
 | An out-of-range reference makes the band search flag failure | search_flags_range | 1 | 1 | 1 |  | >= 1 | model (RTL) | met |
@@ -163,16 +170,16 @@ Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit bd335
 | Router violations and antenna violations of the control logic | flow_route | not run yet | not run yet | not run yet |  | <= 0 | flow (gates) | no figure, pending |
 | LVS mismatches of the control logic (Magic and Netgen) | flow_lvs | not run yet | not run yet | not run yet |  | <= 0 | flow (gates) | no figure, pending |
 | Power of the control logic from the flow at 50 MHz | logic_power | not run yet | not run yet | not run yet | mW | recorded | flow (gates) | no figure (stretch) |
-| R1 and R2: local Kvco within 15% over vlo..vhi (so still conducting at vhi), worst band in use | r1_kvco_flat | 5.472 | 5.472 | 11.25 | % | <= 15 | schematic | met |
+| R1 and R2: local Kvco within 15% over vlo..vhi (so still conducting at vhi), worst band in use | r1_kvco_flat | 4.151 | 4.151 | 11.31 | % | <= 15 | schematic | met |
 | R4: bands reach down to 0.76 GHz at vmid | r4_vmid_low | 0.3032 | 0.4597 | 0.6836 | GHz | <= 0.76 | schematic | met |
 | R4: bands reach up to 1.05 GHz at vmid | r4_vmid_high | 1.104 | 1.493 | 1.952 | GHz | >= 1.05 | schematic | met |
 | R5: hold settles vctrl from VDD to vmid, vfast and vslow within 10 mV in 16 reference cycles | r5_hold_settle | 0.7508 | 1.908 | 5.904 | mV | <= 10 | schematic | met |
-| R6: the divider counts N = 17, 19 and 20 at 1.2 times the VCO on code 0 at vctrl 0.38 V, the lowest clamp level | r6_clamp_count | 1 | 1 | 1 |  | >= 1 | schematic | met |
-| R7: replica rail within 15% of 1.1 V at every corner | r7_vrep | 1.022 | 1.121 | 1.237 | V | >= 0.94 and <= 1.27 | schematic | met |
-| R7: supply less vrep less the regulator's dropout | r7_headroom | 331.4 | 559.4 | 752 | mV | >= 150 | schematic | met |
-| R7: regulator dropout at the divider's highest load (1.2 times the VCO on code 0 at the clamp) | r7_dropout | 115.7 | 119.9 | 141.2 | mV | <= 200 | schematic | met |
-| R9: clk_out duty cycle in the locked loop (plan budget 45 to 55%) | r9_duty | 49.98 | 50.21 | 50.51 | % | >= 45 and <= 55 | schematic | met |
-| Second review case 1: bias levels, vrep and vdiv settle within 1% before the sequencer's 1 us wait ends | c1_startup | 0.2663 | 0.3465 | 0.554 | us | <= 1 | model | met |
+| R6: the divider counts N = 17, 19 and 20 at 1.2 times the VCO on code 0 at vctrl 0.38 V, the lowest clamp level | r6_clamp_count | 0 | 1 | 1 |  | >= 1 | schematic, div_head and replica extracted | not met, pending |
+| R7: replica rail within 15% of 1.1 V at every corner | r7_vrep | 1.022 | 1.12 | 1.236 | V | >= 0.94 and <= 1.27 | schematic, div_head and replica extracted | met |
+| R7: supply less vrep less the regulator's dropout | r7_headroom | 442.8 | 649.2 | 838 | mV | >= 150 | schematic, div_head and replica extracted | met |
+| R7: regulator dropout at the divider's highest load (1.2 times the VCO on code 0 at the clamp) | r7_dropout | 30.44 | 31.26 | 34.72 | mV | <= 200 | schematic, div_head and replica extracted | met |
+| R9: clk_out duty cycle in the locked loop (plan budget 45 to 55%) | r9_duty | 49.96 | 50.21 | 50.54 | % | >= 45 and <= 55 | schematic, div_head and replica extracted | met |
+| Second review case 1: bias levels, vrep and vdiv settle within 1% before the sequencer's 1 us wait ends | c1_startup | 0.2859 | 0.3665 | 0.5637 | us | <= 1 | model | met |
 | Plan: UP/DN mismatch at most 5% over the window, at every code of the band table (rtl/icp_table.mem) | pump_mismatch | 2.436 | 2.436 | 4.399 | % | <= 5 | schematic | met |
 | Plan: UP pulls vctrl down (ref leading raises frequency) | pump_polarity | 1 | 1 | 1 |  | >= 1 | schematic | met |
 | R6: under a sustained UP at code 15 the clamp holds vctrl at or above 0.38 V, just below the window | r6_clamp_level | 0.2869 | 0.3079 | 0.3216 | V | >= 0.38 | schematic | not met, pending |
@@ -181,14 +188,25 @@ Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit bd335
 | Plan: output buffer duty 45 to 55% at 1 GHz into 200 fF | outbuf_duty | 49.72 | 50.38 | 51.22 | % | >= 45 and <= 55 | schematic | met |
 | Plan: output buffer edges under 100 ps into 200 fF | outbuf_edges | 58.09 | 70.81 | 87.21 | ps | <= 100 | schematic | met |
 | Plan: bias block within the 0.3 mW budget of bias and window comparators | bias_power | 0.06056 | 0.07547 | 0.09481 | mW | <= 0.3 | schematic | met |
+| The direct-supply divider counts N = 20 at 1.0 GHz (two fb periods), so its delay and current are of the same pattern | direct_count | 1 | 1 | 1 |  | >= 1 | schematic, div_head extracted | met |
+| Divider clock-to-output delay on the direct supply, typical | direct_delay_tt | 91.21 | 91.21 | 91.21 | ps | recorded | schematic, div_head extracted | recorded (stretch) |
+| Divider clock-to-output delay on the direct supply, slow hot | direct_delay_ss_hot | 120.2 | - | 120.2 | ps | recorded | schematic, div_head extracted | recorded (stretch) |
+| Divider clock-to-output delay on the direct supply, slow cold | direct_delay_ss_cold | 109.7 | - | 109.7 | ps | recorded | schematic, div_head extracted | recorded (stretch) |
+| Divider clock-to-output delay on the direct supply, fast cold | direct_delay_ff_cold | 69.66 | - | 69.66 | ps | recorded | schematic, div_head extracted | recorded (stretch) |
+| Divider clock-to-output delay on the direct supply, fast hot | direct_delay_ff_hot | 78.23 | - | 78.23 | ps | recorded | schematic, div_head extracted | recorded (stretch) |
+| Divider supply current on the direct supply (cells and level shifter), typical | direct_current_tt | 163.4 | 163.4 | 163.4 | uA | recorded | schematic, div_head extracted | recorded (stretch) |
+| Divider supply current on the direct supply, slow hot | direct_current_ss_hot | 159.1 | - | 159.1 | uA | recorded | schematic, div_head extracted | recorded (stretch) |
+| Divider supply current on the direct supply, slow cold | direct_current_ss_cold | 149.7 | - | 149.7 | uA | recorded | schematic, div_head extracted | recorded (stretch) |
+| Divider supply current on the direct supply, fast cold | direct_current_ff_cold | 167.4 | - | 167.4 | uA | recorded | schematic, div_head extracted | recorded (stretch) |
+| Divider supply current on the direct supply, fast hot | direct_current_ff_hot | 181.3 | - | 181.3 | uA | recorded | schematic, div_head extracted | recorded (stretch) |
 <!-- electrical:end -->
 
 ### 4.2 Figures by bench and corner
 
-Each bench's figures as it printed them at each corner in the sign-off run at bd3357e.
+Each bench's figures as it printed them at each corner in the sign-off run at 0af7851.
 
 <!-- figures:begin -->
-Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit bd3357e (verdict SIGNOFF OPEN). From: model (loop model or behavioural bench), schematic (transistors, schematics with wire loads), extracted (drawn cells). Per-band and per-code lists are in the run's logs.
+Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit 0af7851 (verdict SIGNOFF OPEN). From: model (loop model or behavioural bench), schematic (transistors, schematics with wire loads), extracted (drawn cells). Per-band and per-code lists are in the run's logs.
 
 #### bench vco (schematic)
 
@@ -196,33 +214,49 @@ Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit bd335
 |---|---|---|---|---|---|
 | cover_min_ghz | 0.4023 | 0.3016 | 0.2619 | 0.5528 | 0.6157 |
 | cover_max_ghz | 1.666 | 1.328 | 1.268 | 2.132 | 2.123 |
-| overlap_min_pct | 74.84 | 71.73 | 75.47 | 77.68 | 72.48 |
+| overlap_min_pct | 74.84 | 71.73 | 75.47 | 77.68 | 72.49 |
 | vmid_min_ghz | 0.4597 | 0.3431 | 0.3032 | 0.6333 | 0.6836 |
 | vmid_max_ghz | 1.493 | 1.191 | 1.104 | 1.911 | 1.952 |
-| kvco_spread_pct | 5.472 | 5.754 | 6.897 | 6.526 | 11.25 |
+| kvco_spread_pct | 4.151 | 5.849 | 6.894 | 6.492 | 11.31 |
 | kvco_vhi_min | 0.253 | 0.2506 | 0.2944 | 0.2646 | 0.2132 |
 | fclamp_ghz | 1.676 | 1.336 | 1.277 | 2.144 | 2.132 |
-| power_mw | 3.949 | 3.107 | 2.828 | 5.08 | 5.469 |
-| duty_pct | 50.19 | 51.07 | 50.29 | 49.19 | 49.81 |
+| power_mw | 3.949 | 3.115 | 2.828 | 5.072 | 5.469 |
+| duty_pct | 50.21 | 51.06 | 50.29 | 49.21 | 49.8 |
 
 #### bench divider (schematic)
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| delay_ps | 131.1 | 155.7 | 154.3 | 105.7 | 110.5 |
-| current_ua | 129.2 | 126.2 | 121.3 | 133.7 | 140.3 |
-| cells_ua | 34.1 | 35.27 | 35.99 | 33.58 | 33.45 |
-| overhead_ua | 95.07 | 90.95 | 85.26 | 100.1 | 106.9 |
-| vrep_v | 1.121 | 1.112 | 1.237 | 1.152 | 1.022 |
-| vdiv_v | 1.125 | 1.115 | 1.241 | 1.159 | 1.031 |
-| dropout_mv | 119.9 | 135.5 | 141.2 | 116.6 | 115.7 |
-| headroom_mv | 559.4 | 462.5 | 331.4 | 620.9 | 752 |
-| fmax_ghz | 2.2 | 2 | 1.8 | 2.6 | 2.6 |
+| delay_ps | 155.6 | 189.8 | 180.4 | 122.9 | 132.1 |
+| current_ua | 155.8 | 151.7 | 146.6 | 160.8 | 167.6 |
+| cells_ua | 40.42 | 41.79 | 42.19 | 39.47 | 39.24 |
+| overhead_ua | 115.4 | 109.9 | 104.4 | 121.3 | 128.4 |
+| vrep_v | 1.12 | 1.111 | 1.236 | 1.151 | 1.022 |
+| vdiv_v | 1.122 | 1.11 | 1.239 | 1.157 | 1.029 |
+| dropout_mv | 31.26 | 34.72 | 31.2 | 33.75 | 30.44 |
+| rail_load_ua | 79.58 | 65.76 | 65.1 | 102 | 96.48 |
+| headroom_mv | 649.2 | 564.2 | 442.8 | 705.3 | 838 |
+| fmax_ghz | 2.6 | 2.6 | 2.4 | 2.2 | 3.8 |
 | fclamp_ghz | 1.68 | 1.336 | 1.299 | 2.153 | 2.125 |
 | clamp_count_n17 | 1 | 1 | 1 | 1 | 1 |
 | clamp_count_n19 | 1 | 1 | 1 | 1 | 1 |
-| clamp_count_n20 | 1 | 1 | 1 | 1 | 1 |
-| clamp_count_ok | 1 | 1 | 1 | 1 | 1 |
+| clamp_count_n20 | 1 | 1 | 1 | 0 | 1 |
+| clamp_count_ok | 1 | 1 | 1 | 0 | 1 |
+| count_ok | 1 | 1 | 1 | 1 | 1 |
+
+#### bench divider_direct (schematic)
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| tout | 4.312e-08 | 4.315e-08 | 4.313e-08 | 4.309e-08 | 4.31e-08 |
+| tclk0 | 2.5e-11 | 2.5e-11 | 2.5e-11 | 2.5e-11 | 2.5e-11 |
+| delay_ps | 91.21 | 120.2 | 109.7 | 69.66 | 78.23 |
+| current_ua | 163.4 | 159.1 | 149.7 | 167.4 | 181.3 |
+| fb1 | 4.317e-08 | 4.322e-08 | 4.321e-08 | 4.314e-08 | 4.315e-08 |
+| fb2 | 6.317e-08 | 6.322e-08 | 6.321e-08 | 6.314e-08 | 6.315e-08 |
+| fb3 | 8.317e-08 | 8.322e-08 | 8.321e-08 | 8.314e-08 | 8.315e-08 |
+| count_n1 | 20 | 20 | 20 | 20 | 20 |
+| count_n2 | 20 | 20 | 20 | 20 | 20 |
 | count_ok | 1 | 1 | 1 | 1 | 1 |
 
 #### bench pump (schematic)
@@ -285,13 +319,7 @@ Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit bd335
 
 #### bench behav (model)
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| locked | 1 | 1 | 1 | 1 | 1 |
-| vctrl_v | 0.7071 | 0.7071 | 0.7071 | 0.7072 | 0.7072 |
-| phase_error_ps | 35.67 | 52.33 | 46.26 | 13.65 | 20.12 |
-| ref_fb_spread_ps | 5.627 | 20.65 | 14.6 | 2.101 | 8.016 |
-| freq_error_ppm | 7.427 | 26.45 | 17.77 | -2.694 | -10.28 |
+no figures in this run (see its log)
 
 #### bench loop (schematic)
 
@@ -302,22 +330,22 @@ Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit bd335
 | icp_ua | 45.29 | 34.1 | 31.71 | 53.79 | 51.64 |
 | vpreset_v | 0.8825 | 0.8435 | 0.7997 | 0.7669 | 0.8726 |
 | kvco_ghz_per_v | 0.363 | 0.3348 | 0.4018 | 0.3576 | 0.2894 |
-| vtrim_v | 0.8842 | 0.8477 | 0.8057 | 0.7669 | 0.8723 |
-| preset_error_ppm | 358.7 | 1073 | 2407 | -184 | -616.3 |
-| trim_error_ppm | 44.69 | 22.01 | -49.78 | 263.4 | -26.72 |
-| step_ps | 503.6 | 502.5 | 503.6 | 500 | 504.5 |
+| vtrim_v | 0.8841 | 0.8477 | 0.8055 | 0.7669 | 0.8722 |
+| preset_error_ppm | 374.6 | 1072 | 2388 | -179.3 | -615.2 |
+| trim_error_ppm | 37.01 | 22.48 | 7.206 | 252.4 | -5.596 |
+| step_ps | 503.9 | 503 | 503.2 | 501.2 | 503.3 |
 | locked | 1 | 1 | 1 | 1 | 1 |
-| vctrl_v | 0.8859 | 0.8513 | 0.8079 | 0.7688 | 0.8737 |
-| spur_dbc | -61.54 | -62.44 | -61.97 | -60.53 | -62.46 |
-| duty_pct | 50.21 | 50.51 | 50.15 | 50.01 | 49.98 |
-| ref_fb_spread_ps | 21.33 | 23.15 | 22.62 | 34.06 | 33.01 |
-| freq_error_ppm | -26.81 | -31.1 | -28.24 | -39.73 | -39.63 |
+| vctrl_v | 0.8857 | 0.8513 | 0.8077 | 0.7688 | 0.8735 |
+| spur_dbc | -60.96 | -61.88 | -61.5 | -59.47 | -61.89 |
+| duty_pct | 50.21 | 50.54 | 50.03 | 49.96 | 50.01 |
+| ref_fb_spread_ps | 22.11 | 22.19 | 23.87 | 32.07 | 32.18 |
+| freq_error_ppm | -27.31 | -27.64 | -28.17 | -41.61 | -38.07 |
 | fout_ghz | 1 | 1 | 1 | 1 | 1 |
-| power_mw | 6.05 | 5.009 | 4.738 | 7.708 | 7.959 |
-| phase_error_ps | 90.81 | 119.1 | 104.7 | 59.17 | 71.37 |
-| phase_tail_ps | -25.46 | -34.59 | -34.87 | -21.77 | -32.58 |
-| model_error_pct | 9.084 | 9.2 | 8.12 | 6.714 | 10.58 |
-| run_minutes | 22.62 | 20.61 | 21.68 | 25.28 | 22.93 |
+| power_mw | 6.118 | 5.07 | 4.8 | 7.781 | 8.032 |
+| phase_error_ps | 91.59 | 120.4 | 105.7 | 58.82 | 75.13 |
+| phase_tail_ps | -23.47 | -32.47 | -32.85 | -21.99 | -27.85 |
+| model_error_pct | 8.762 | 9.007 | 7.904 | 6.488 | 8.578 |
+| run_minutes | 10.8 | 9.531 | 10.49 | 13.84 | 12.44 |
 
 #### bench model (model)
 
@@ -328,29 +356,29 @@ Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit bd335
 | bw_max_mhz | 2.264 | 2.104 | 2.536 | 2.534 | 2.099 |
 | peaking_db | 0.8914 | 0.8102 | 0.7853 | 1.09 | 1.196 |
 | bands_in_use | 9 | 6 | 7 | 13 | 13 |
-| settle_vdiv_us | 0.3465 | 0.4646 | 0.554 | 0.2697 | 0.2663 |
-| settle_vrep_us | 0.322 | 0.3986 | 0.444 | 0.2497 | 0.244 |
-| settle_levels_us | 0.2853 | 0.3725 | 0.4215 | 0.2357 | 0.2239 |
-| settle_us | 0.3465 | 0.4646 | 0.554 | 0.2697 | 0.2663 |
-| div_clamp_ratio | 1.2 | 1.2 | 1.2 | 1.2 | 1.2 |
+| settle_vdiv_us | 0.3665 | 0.4784 | 0.5637 | 0.2859 | 0.2902 |
+| settle_vrep_us | 0.3274 | 0.4006 | 0.4497 | 0.2544 | 0.2487 |
+| settle_levels_us | 0.2854 | 0.3724 | 0.4215 | 0.2357 | 0.2239 |
+| settle_us | 0.3665 | 0.4784 | 0.5637 | 0.2859 | 0.2902 |
+| div_clamp_ratio | 1.2 | 1.2 | 1.2 | 1 | 1.2 |
 | drift_losses | 0 | 0 | 0 | 0 | 0 |
-| drift_pe_max_ns | 3.918 | 6.822 | 6.667 | 2.874 | 3.036 |
-| drift_steps | 2 | 3 | 3 | 1 | 1 |
-| drift_steps_n16_cold | 0 | 1 | 1 | 0 | 0 |
+| drift_pe_max_ns | 3.918 | 6.822 | 6.667 | 2.874 | 0.209 |
+| drift_steps | 2 | 1 | 1 | 1 | 0 |
+| drift_steps_n16_cold | 0 | 0 | 0 | 0 | 0 |
 | drift_steps_n16_hot | 0 | 0 | 0 | 0 | 0 |
-| drift_steps_n17_cold | 1 | 1 | 1 | 0 | 0 |
+| drift_steps_n17_cold | 1 | 0 | 0 | 0 | 0 |
 | drift_steps_n17_hot | 0 | 0 | 0 | 0 | 0 |
 | drift_steps_n18_cold | 1 | 0 | 0 | 0 | 0 |
 | drift_steps_n18_hot | 0 | 0 | 0 | 0 | 0 |
-| drift_steps_n19_cold | 0 | 0 | 0 | 1 | 1 |
+| drift_steps_n19_cold | 0 | 0 | 0 | 1 | 0 |
 | drift_steps_n19_hot | 0 | 0 | 0 | 0 | 0 |
 | drift_steps_n20_cold | 0 | 1 | 1 | 0 | 0 |
 | drift_steps_n20_hot | 0 | 0 | 0 | 0 | 0 |
-| lock_time_n16_us | 6.861 | 6.861 | 6.861 | 7.501 | 6.861 |
-| lock_time_n17_us | 7.501 | 7.501 | 6.861 | 7.501 | 6.861 |
-| lock_time_n18_us | 6.861 | 6.861 | 7.501 | 7.501 | 7.501 |
-| lock_time_n19_us | 7.501 | 6.861 | 6.861 | 7.501 | 6.861 |
-| lock_time_n20_us | 6.861 | 7.501 | 6.861 | 6.861 | 6.861 |
+| lock_time_n16_us | 6.861 | 6.861 | 6.861 | 7.501 | 7.501 |
+| lock_time_n17_us | 7.501 | 6.861 | 7.501 | 7.501 | 7.501 |
+| lock_time_n18_us | 7.501 | 6.861 | 6.861 | 6.861 | 7.501 |
+| lock_time_n19_us | 7.501 | 7.501 | 6.861 | 7.501 | 7.501 |
+| lock_time_n20_us | 7.501 | 6.861 | 6.861 | 6.861 | 6.861 |
 | lock_time_phases_us | 7.501 | 7.501 | 7.501 | 7.501 | 7.501 |
 | lock_time_us | 7.501 | 7.501 | 7.501 | 7.501 | 7.501 |
 | logic_assertions_failed | 0 | 0 | 0 | 0 | 0 |
@@ -396,8 +424,8 @@ States (STATUS[7:5]): 0 idle, 1 start wait, 2 search, 3 range check, 4 acquire, 
 6 locked, 7 search failed. Outputs to the loop: en, band[4:0] (code 0 fastest), icp[3:0] (from
 the table rtl/icp_table.mem by band, or the manual code), p[3:0] = N - 16, hold[1:0] (00 off,
 01 vmid, 10 vfast, 11 vslow; vmid while the reference is lost). The start wait is 50 reference
-cycles (1 us), above the slowest measured settling (0.554 us, ss_cold, bench model's start-up
-run, sign-off run at bd3357e).
+cycles (1 us), above the slowest measured settling (0.564 us, ss_cold, bench model's start-up
+run, sign-off run at 0af7851).
 <!-- registers:end -->
 
 Sequence (rtl/jolt_ctrl.sv): reset; wait for bias and regulator (1 us, above the slowest measured settling of
@@ -522,7 +550,33 @@ cells and the level shifter on the corner's supply, no replica and no regulator;
 1.0 GHz and N = 20; current all that the divider draws from VDD):
 
 <!-- port:begin -->
+Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit 0af7851 (verdict SIGNOFF OPEN). From: model (loop model or behavioural bench), schematic (transistors, schematics with wire loads), extracted (drawn cells). Original: typed in from its published tables.
+
+| way | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | spread or ratio |
+|---|---|---|---|---|---|---|---|
+| replica rail | delay (ps) | 155.6 | 189.8 | 180.4 | 122.9 | 132.1 | -21.0% to +21.9% of tt |
+| replica rail | current (uA) | 155.8 | 151.7 | 146.6 | 160.8 | 167.6 | max/min 1.143 |
+| replica rail | cells (uA) | 40.42 | 41.79 | 42.19 | 39.47 | 39.24 | |
+| replica rail | overhead (uA) | 115.4 | 109.9 | 104.4 | 121.3 | 128.4 | |
+| replica rail | vrep (V) | 1.12 | 1.111 | 1.236 | 1.151 | 1.022 | |
+| replica rail | dropout (mV) | 31.26 | 34.72 | 31.2 | 33.75 | 30.44 | |
+| replica rail | headroom (mV) | 649.2 | 564.2 | 442.8 | 705.3 | 838 | |
+| direct supply | delay (ps) | 91.2 | 120.2 | 109.7 | 69.7 | 78.2 | -23.6% to +31.8% of tt |
+| direct supply | current (uA) | 163.4 | 159.1 | 149.7 | 167.4 | 181.3 | max/min 1.211 |
+| original, replica rail (1.2 V) | delay (ps); current (mA) | min 305, typ 345, max 400; 1.2 to 1.5 | | | | | -11% to +19% as published; max/min 1.25 |
+| original, direct supply (1.2 V) | delay (ps); current (mA) | min 145, typ 235, max 360; 1.5 to 2.51 | | | | | -39% to +50% as published; max/min 1.67 |
 <!-- port:end -->
+
+Both ways from the run above: the replica rail narrows the delay's spread over the corners from
+-23.6% to +31.8% of tt on the direct supply to -21.0% to +21.9% (goal divider_delay_spread_pct,
+25%: met), and the current's max/min from 1.21 to 1.14 (goal divider_current_ratio, 1.6: met),
+while drawing 3 to 14 uA less at every corner (155.8 against 163.4 uA at tt). The cells on the
+rail draw 39 to 42 uA over the corners; the overhead of 104 to 128 uA is mostly cell 1's
+flip-flops on vdd (their current rises with the fast corners), with the ring's 10.5 uA and the
+regulator's 10 uA. The rail costs speed: 155.6 ps at tt against 91.2 ps direct (1.7 times; the
+original's 345 against 235 ps, 1.5 times). The original's spread, -11% to +19%, is narrower than
+this port's: here cell 1's flip-flops and the shifter run from vdd and do not follow the rail, and
+the ring's bias current is a 1/R copy that spreads with the resistor (bias block).
 
 What changed from the original, and why:
 
@@ -581,6 +635,12 @@ The drawn cells (div_head, replica) carry the area of their drawn boundary from 
 runs; their DRC, LVS and rows stand with them:
 
 <!-- drawn:begin -->
+Generated by doc/results.py from `signoff run signoff/CELL.toml` for div_head and replica at commit 0af7851; figures on the extracted layout.
+
+| cell | drc | lvs | area (um^2) | wiring (fF) | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | state |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| div_head | pass | pass | 512.0 | 96.6 | head_margin | >= 1.2 | 1.55 | 1.35 | 1.6 | 1.1 | 1.55 | not met, pending |
+| replica | pass | pass | 526.7 | 85.9 | ring_vrep | >= 0.94 and <= 1.27 | 1.119 | 1.111 | 1.236 | 1.151 | 1.022 | met |
 <!-- drawn:end -->
 
 The other blocks are estimated, not drawn. Device areas are summed from the schematics under spice/ as

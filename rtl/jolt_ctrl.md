@@ -50,7 +50,7 @@ State codes: 0 idle, 1 start wait, 2 search, 3 range check, 4 acquire, 5 lock wa
 
 | step | rule | reference cycles |
 |---|---|---|
-| start wait | after enable, hold vmid while bias and regulator settle (slowest measured 0.554 us, ss_cold, bench model's start-up run, sign-off run at bd3357e) | 1 + 50 (1.02 us) |
+| start wait | after enable, hold vmid while bias and regulator settle (slowest measured 0.564 us, ss_cold, bench model's start-up run, sign-off run at 0af7851) | 1 + 50 (1.02 us) |
 | band search | binary over 5 bits from code 16, vctrl held at vmid; each trial: wait, then count fb edges in 32 cycles; the bit stays set when the count is 32 or more (not slow) or under 4 (divider stopped: too fast) | 16 + 32, then 4 x (4 + 32) |
 | sixth count | at the final code c; if c < 31 the search also holds the count of c + 1 (the last trial cleared), and moves to c + 1 when count(c) + count(c+1) > 64, the nearer of the two | 4 + 32 |
 | range check | final code 0 and slow at vmid: hold vfast, count; 30 or fewer sets search_fail. Final code 31 and fast: hold vslow, count; 34 or more (or divider stopped) sets search_fail. On failure the loop stays open at that band and level | 16 + 32 |
