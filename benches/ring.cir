@@ -1,4 +1,6 @@
-* ring: the drawn replica rail at its fixed bias current
+* ---------------------------------------------------------------------------------------------
+* ring.cir: the drawn replica's rail at its fixed current
+* ---------------------------------------------------------------------------------------------
 .param tsettle=200n twin=100n vcross=0.55
 * ---- bias block (schematic) sinks irep from the replica's diode
 .include $ROOT/spice/bias.spice
