@@ -1,0 +1,3 @@
+* garbled case: a cell cut short
+.subckt bias en irefcp ivco
+Gcp irefcp vss en
