@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 
 CONFIGS := div_head replica jolt
 
-.PHONY: loop test pytest sim plots tuning layout
+.PHONY: loop test pytest sim plots tuning layout crossings crossings-table
 
 # drawn cells: build/gds/*.gds
 layout:
@@ -42,3 +42,22 @@ signoff-%:
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# crossing corners x1 and x2: each block's shortest bench, outside CI (doc/crossings.md)
+CROSSINGS ?= crossings:bias crossings:blocks crossings:pump crossings:hold crossings:divider_direct \
+	crossings_replica:ring crossings:divider crossings:vco crossings_div_head:head
+
+crossings: layout
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@git describe --always --dirty > build/crossings/commit.txt
+	@for run in $(CROSSINGS); do conf=$${run%%:*}; bench=$${run##*:}; \
+	  for corner in x1 x2; do \
+	    JOLT_JOBS=2 signoff sim signoff/$$conf.toml $$bench --corner $$corner -j 2 \
+	      --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	    echo "$$bench $$corner: exit $$? (build/crossings/$$bench.$$corner.log)"; \
+	  done; done
+	$(MAKE) crossings-table
+
+# doc/crossings.md's table from build/crossings
+crossings-table:
+	python3 doc/crossings.py build/crossings
