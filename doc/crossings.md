@@ -17,7 +17,9 @@ them, and signoff/pending keeps no row for what misses here.
 
 ## 2 Configuration and command
 
-- signoff/crossings.corners.toml: the two corners, as sign-off corners are written.
+- signoff/crossings.corners.toml: the two corners, as sign-off corners are written. It is no
+  configuration of its own (`signoff validate` on it alone says "kind must be one of block, cells,
+  analog, models"); it is only included.
 - signoff/crossings.toml, signoff/crossings_replica.toml, signoff/crossings_div_head.toml: each
   includes one sign-off configuration (jolt, replica, div_head) and the two corners. `signoff
   validate` accepts all three; the locked limits and the sign-off configurations are not touched,
