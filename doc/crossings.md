@@ -13,7 +13,7 @@ low supply (ss, res and cap high, 1.71 V) and fast devices with fast passives an
 
 They hold the three crossings the plan names: ss cold at 1.71 V (X1), ff hot at 1.71 V (X2), and
 passives against transistors (both). They gate nothing: no row of the specification is judged at
-them, and signoff/pending keeps no row for what misses here.
+them. What misses here (section 4.2) stands on signoff/pending, a row each under keys crossing_*.
 
 ## 2 Configuration and command
 
