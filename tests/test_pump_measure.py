@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# test_pump_measure.py: known answers of the pump bench's measurements
+# test_pump_measure.py: known answers of the pump post script's measures
 # ---------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import pump  # noqa: E402
+import pump_post as pump  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -105,25 +105,6 @@ def test_clamp_time_not_rising_raises():
         pump.clamp_figures([0, 30e-9, 25e-9, 40e-9], [0.75, 0.45, 0.39, 0.38], 0.40)
 
 
-# ---- polarity
-def test_polarity_right():
-    assert pump.polarity(0.750, 0.740, 0.750, 0.760) == 1
-
-
-@pytest.mark.parametrize("vals", [
-    (0.750, 0.760, 0.750, 0.740),                 # swapped: UP raises vctrl
-    (0.750, 0.740, 0.750, 0.745),                 # DN lowers too
-    (0.750, 0.749, 0.750, 0.760),                 # UP moves less than the step
-])
-def test_polarity_wrong(vals):
-    assert pump.polarity(*vals) == 0
-
-
-def test_polarity_garbled_raises():
-    with pytest.raises(pump.BadInput):
-        pump.polarity(0.75, None, 0.75, 0.76)
-
-
 # ---- codes of the band table
 def test_table_codes_known_answer():
     assert pump.table_codes(CASES / "pump_table_ok.mem") == [5, 6, 7, 8, 9, 10, 11]
@@ -161,21 +142,21 @@ def test_dip_inside_bad_input_raises(t, v):
         pump.dip_inside(t, v)
 
 
-# ---- pump currents at the operating point
-def test_op_currents_known_answer():
-    # UP sinks through vcu (-5.026 uA); DN's copy source vcd: both signs kept as printed
-    i = pump.op_currents(CASES / "pump_op_print.txt", ("vcu", "vcd"))
-    assert i["vcu"] == pytest.approx(-5.025957511e-06, rel=1e-9)
-    assert i["vcd"] == pytest.approx(-5.030381277e-06, rel=1e-9)
+# ---- DC sweep files of the window
+def test_window_currents_known_answer():
+    i = pump.window_currents(CASES / "pump_sweep_up.txt", -1)
+    assert len(i) == 15
+    # UP sinks: the file's -29.362 uA at 0.40 V reads +29.362 uA
+    assert i[0] == pytest.approx(29.362e-6, rel=1e-6)
+    assert i[-1] == pytest.approx(30.542e-6, rel=1e-6)
 
 
-def test_op_currents_not_node_voltages():
-    assert pump.op_currents(CASES / "pump_op_print.txt", ("ecd",))["ecd"] > 0
+def test_window_currents_sign_kept():
+    assert pump.window_currents(CASES / "pump_sweep_up.txt", 1)[0] < 0
+
+
+@pytest.mark.parametrize("name", ["pump_sweep_short.txt", "pump_sweep_garbled.txt",
+                                  "pump_sweep_absent.txt"])
+def test_window_currents_bad_input_raises(name):
     with pytest.raises(pump.BadInput):
-        pump.op_currents(CASES / "pump_op_print.txt", ("vx",))     # a node, not a source
-
-
-@pytest.mark.parametrize("name", ["pump_op_garbled.txt", "pump_op_absent.txt"])
-def test_op_currents_bad_input_raises(name):
-    with pytest.raises(pump.BadInput):
-        pump.op_currents(CASES / name, ("vcu", "vcd"))
+        pump.window_currents(CASES / name, -1)
