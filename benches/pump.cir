@@ -4,12 +4,14 @@
 * 50 MHz reference, 100 ps edges; ref rises 10 ns into each cycle
 .param tper=20n tedge=100p thigh=9.9n tref=10n
 * the plan's filter: R 12.5 kOhm to C1 65 pF, C2 1.6 pF, both to vdd
-.param rfil=12.5k c1fil=65p c2fil=1.6p vstart=0.75
+.param rfil=12.5k c1fil=65p c2fil=1.6p
+* mid-window: filter start, DC point
+.param vstart=0.75
 * loaded PFD: outputs as the pump's switch gates
 .param cgate=15f
 * pump code (Icp = code x 5 uA): 8, the band table's middle
 .param b0=0 b1=0 b2=0 b3=1
-* fb schedule start; 1 s holds fb low
+* fb schedule start; 1 s: fb stays low
 .param tsched=0
 * DC points: pin and input hold, 1 mOhm; open (1 TOhm) in transients
 .param rpin=1e12 rhold=1e12
@@ -158,7 +160,7 @@ foreach code 01 02 04 15
   let idn = i(Vsense) * 1e6
   echo "icp_dn_ua_c$code = $&idn"
 end
-* the band table's codes (rtl/icp_table.mem): over the window
+* the band table's codes (rtl/icp_table.mem): over the window, 0.40 to 1.10 V
 foreach code 06 07 08 09 10 11
   let c = $code
   alter Vc0 dc = vddc * (c - 2 * floor(c / 2))
