@@ -23,7 +23,7 @@ FROM_NETLIST = {"schematic": "schematic", "layout": "extracted", "configured": "
 # per-band and per-code lists
 PER_ITEM = re.compile(r"_(b|c)\d\d$")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|inf)$")
-MEAS = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+([-+0-9.eE]+)$")      # a deck's .meas line
+MEAS = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+([-+0-9.eE]+)(\s+(from|at|targ|trig)=.*)?$")  # a deck's .meas line
 
 
 class RunError(RuntimeError):
@@ -197,12 +197,12 @@ def figures_of(run, bench, deck):
     figs = {}
     for c in CORNERS:
         folder = run / "spec" / bench / c
-        logs = ("run.log",) if deck else ("command.log", "post.log")
-        for log in (folder / name for name in logs):
+        logs = (("run.log", MEAS), ("post.log", FIGURE)) if deck else (("command.log", FIGURE), ("post.log", FIGURE))
+        for log, pattern in ((folder / name, p) for name, p in logs):
             if not log.is_file():
                 continue
             for line in log.read_text(errors="replace").splitlines():
-                m = (MEAS if deck else FIGURE).match(line.strip())
+                m = pattern.match(line.strip())
                 if m and not PER_ITEM.search(m.group(1)):
                     figs.setdefault(m.group(1), {})[c] = float(m.group(2))
     return figs

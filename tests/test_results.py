@@ -151,3 +151,18 @@ def test_loop_table_known_answer():
 def test_loop_table_needs_every_figure():
     with pytest.raises(results.RunError, match="bench loop at ff_hot: spur_dbc not printed"):
         results.loop_table(CASES / "loop" / "short")
+
+
+def test_deck_figures_with_post(tmp_path):
+    """A deck's .meas lines (with their from= tails) and its post script's figures, per corner."""
+    for corner, v in (("tt", "1.5e-04"), ("ff_hot", "2.5e-04")):
+        folder = tmp_path / "spec" / "pump" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"iavg                =  {v} from=  4.0e-08 to=  8.0e-08\n"
+                                        "tclk0               =  2.5e-11\nnot a figure = x\n")
+        (folder / "post.log").write_text(f"clamp_v = {0.3 if corner == 'tt' else 0.29}\n")
+    figs = results.figures_of(tmp_path, "pump", True)
+    assert figs["iavg"] == {"tt": 1.5e-4, "ff_hot": 2.5e-4}
+    assert figs["tclk0"]["tt"] == 2.5e-11
+    assert figs["clamp_v"] == {"tt": 0.3, "ff_hot": 0.29}
+    assert "not" not in figs
