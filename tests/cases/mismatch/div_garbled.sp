@@ -1,0 +1,4 @@
+* divider stand-in: garbled source line
+Vrep vrep 0 1.10
+Vdiv vdiv 0 1.12
+Vout out 0 pulse(0 1.12 5.15n 50p 50p 9.95n
