@@ -147,15 +147,24 @@ module jolt_ctrl #(
 
   logic [7:0] diff;                                // fb edges in the window now closing
   logic       win_end, fast, good, off1, off2;
-  logic [8:0] pair;
+  logic       pair_far;                            // final and next slower band past 2 x WIN
 
-  assign diff    = fbc - snap;
+  // ---- window count on the falling edge: the same value half a cycle sooner ----
+  // snap and rej_cnt change on rising edges only; the subtraction fits 10 ns at the slow corner
+  always_ff @(negedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      diff     <= '0;
+      pair_far <= 1'b0;
+    end else begin
+      diff     <= gray2bin(g1) - snap;
+      pair_far <= {1'b0, 8'(gray2bin(g1) - snap)} + {1'b0, rej_cnt} > 9'(2 * WIN);
+    end
+
   assign win_end = counting && tcnt == 8'(WIN - 1);
   assign fast    = diff >= 8'(WIN) || diff < 8'(STUCK);   // not slow, or divider stopped
   assign good    = diff == 8'(WIN) && !cmp_seen && !below_s && !above_s;
   assign off2    = diff >= 8'(WIN + 2) || diff <= 8'(WIN - 2);
   assign off1    = diff == 8'(WIN + 1) || diff == 8'(WIN - 1);
-  assign pair    = {1'b0, diff} + {1'b0, rej_cnt};        // final and next slower band
 
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -275,7 +284,7 @@ module jolt_ctrl #(
                 hold_q     <= HOLD_SLOW;
                 first      <= 1'b1;
               end else begin
-                if (band_q != 5'd31 && have_rej && (diff < 8'(STUCK) || pair > 9'(2 * WIN)))
+                if (band_q != 5'd31 && have_rej && (diff < 8'(STUCK) || pair_far))
                   band_q <= band_q + 5'd1;                  // next slower band is nearer
                 state    <= S_ACQ;
                 hold_q   <= HOLD_OFF;
