@@ -9,12 +9,16 @@ PYTHON_EXE ?= python3
 
 CONFIGS := div_head replica jolt
 
-.PHONY: loop test pytest sim plots tuning layout crossings crossings-table
+.PHONY: loop test pytest sim plots tuning layout flow crossings crossings-table
 
 # drawn cells: build/gds/*.gds
 layout:
 	$(PYTHON_EXE) layout/div_head.py
 	$(PYTHON_EXE) layout/replica.py
+
+# control logic through OpenROAD, Magic and Netgen: build/flow
+flow:
+	python3 flow/flow.py
 
 # transistor loop, typical
 loop:
