@@ -29,6 +29,9 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN     = 2
 export PLACE_DENSITY   = 0.55
 
+# ---- clock tree: small buffers for a 22-sink-per-leaf tree of 163 flip-flops ----
+export CTS_BUF_LIST    = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+
 # ---- repair: both corners, after the tree ----
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1

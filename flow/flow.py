@@ -106,19 +106,14 @@ def parse_magic_drc(text):
 
 def parse_netgen(text):
     """Mismatches of the top cell: 0 only when its circuits match uniquely."""
-    finals = re.findall(r"^Final result:\s*(.*)$", text, re.M)
-    if len(finals) != 1:
+    finals = re.findall(r"^Final result:[ \t]*(.*)$", text, re.M)
+    if len(finals) != 1 or not finals[0].strip():
         raise ReportError("Netgen's final result missing")
-    verdict = finals[0].strip()
-    problems = re.findall(r"(\*\*Mismatch\*\*|Property errors|do not match|no matching|"
-                          r"not equivalent)", text)
-    if verdict == "Circuits match uniquely." and not problems:
+    problems = re.findall(r"\*\*Mismatch|\(no matching|\(no pin|do not match|failed pin matching|"
+                          r"Property errors", text)
+    if finals[0].strip() == "Circuits match uniquely." and not problems:
         return 0
-    if verdict in ("Circuits match uniquely.", "Netlists do not match.", "Circuits do not match.",
-                   "Netlists match with property errors.") \
-            or verdict.startswith("Circuits match uniquely"):
-        return max(1, len(problems))
-    raise ReportError(f"Netgen's final result '{verdict}' not understood")
+    return max(1, len(problems))
 
 
 # ---- tools ----
