@@ -29,7 +29,7 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN     = 2
 export PLACE_DENSITY   = 0.55
 
-# ---- clock tree: small buffers for a 22-sink-per-leaf tree of 163 flip-flops ----
+# ---- clock tree: small buffers, 172 flip-flops at 50 and 167 MHz ----
 export CTS_BUF_LIST    = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 
 # ---- repair: both corners, after the tree ----

@@ -6,7 +6,7 @@ current_design jolt_ctrl
 # ---- clocks ----
 # buffered reference, 50 MHz
 create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
-# divider output: 1.2 x 133 MHz (2.13 GHz / 16), design review F7
+# divider output, above 1.2 x 133 MHz (code 0 at 2.13 GHz, N = 16): design review F7
 create_clock -name fb -period 6.0 [get_ports fb]
 
 # ---- derates ----
