@@ -57,6 +57,11 @@ module jolt_ctrl #(
   jolt_rstsync u_rst_ref (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
   jolt_rstsync u_rst_fb  (.clk(fb),      .rst_n(rst_n), .rst_sync_n(rst_fb_n));
 
+  // ---- window count: snapshot at the start (rising edge), count at the end (falling edge) ----
+  logic [7:0] snap, rej_cnt;                       // fb count at the start, count of the cleared trial
+  logic [7:0] diff;                                // fb edges in the window now closing
+  logic       pair_far;                            // final and next slower band past 2 x WIN
+
   // ---- fb domain ----
   logic [3:0] ref_bin, ref_gray;                   // reference edges, for the watchdog
   logic [7:0] fb_gray;
@@ -83,9 +88,14 @@ module jolt_ctrl #(
     if (!rst_ref_n) begin
       g1 <= '0;
       g2 <= '0;
+      diff     <= '0;
+      pair_far <= 1'b0;
     end else begin
       g1 <= fb_gray;
       g2 <= g1;
+      // the count half a cycle before the sequencer's edge: 10 ns for the subtraction alone
+      diff     <= gray2bin(g1) - snap;
+      pair_far <= {1'b0, 8'(gray2bin(g1) - snap)} + {1'b0, rej_cnt} > 9'(2 * WIN);
     end
 
   function automatic logic [7:0] gray2bin(input logic [7:0] g);
@@ -138,27 +148,14 @@ module jolt_ctrl #(
   state_t     state;
   logic [4:0] band_q;
   logic [1:0] hold_q, retries;
-  logic [7:0] tcnt, tout, snap, rej_cnt;
+  logic [7:0] tcnt, tout;
   logic [2:0] bitpos;
   logic       counting, first, sixth, have_rej, range_fast, cmp_seen, off1_prev;
   logic       locked_q, lock_lost, search_fail, ref_lost;
   logic [5:0] run_lo, run_hi;
   logic [8:0] guard;
 
-  logic [7:0] diff;                                // fb edges in the window now closing
   logic       win_end, fast, good, off1, off2;
-  logic       pair_far;                            // final and next slower band past 2 x WIN
-
-  // ---- window count on the falling edge: the same value half a cycle sooner ----
-  // snap and rej_cnt change on rising edges only; the subtraction fits 10 ns at the slow corner
-  always_ff @(negedge ref_clk or negedge rst_ref_n)
-    if (!rst_ref_n) begin
-      diff     <= '0;
-      pair_far <= 1'b0;
-    end else begin
-      diff     <= gray2bin(g1) - snap;
-      pair_far <= {1'b0, 8'(gray2bin(g1) - snap)} + {1'b0, rej_cnt} > 9'(2 * WIN);
-    end
 
   assign win_end = counting && tcnt == 8'(WIN - 1);
   assign fast    = diff >= 8'(WIN) || diff < 8'(STUCK);   // not slow, or divider stopped
