@@ -8,6 +8,8 @@ export PLATFORM        = sky130hd
 export VERILOG_FILES   = $(JOLT_ROOT)/rtl/jolt_ctrl.sv $(JOLT_ROOT)/rtl/jolt_fb_domain.sv \
                          $(JOLT_ROOT)/rtl/jolt_sync.sv $(JOLT_ROOT)/rtl/jolt_rstsync.sv
 export SYNTH_HDL_FRONTEND = slang
+# adders from ABC, not ripple chains of fa cells: the window count's subtraction shares 10 ns
+export ADDER_MAP_FILE  :=
 export SDC_FILE        = $(JOLT_ROOT)/flow/jolt_ctrl.sdc
 export JOLT_SDC        = $(JOLT_ROOT)/flow/jolt_ctrl.sdc
 
