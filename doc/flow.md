@@ -12,6 +12,7 @@ signoff/jolt.toml. Work folder build/flow/ (emptied at every run, not committed)
 | item | setting | file |
 |---|---|---|
 | synthesis | Yosys with read_slang, flat, sky130_fd_sc_hd at tt 25 C 1.80 V | flow/config.mk |
+| adders | from ABC, not the platform's ripple chains of fa cells (ADDER_MAP_FILE empty): with the chains the band-pair test missed its 10 ns half cycle by 0.15 ns at the slow corner | flow/config.mk |
 | corners of the flow's repair | CORNERS = slow fast | flow/config.mk |
 | slow Liberty | sky130_fd_sc_hd__ss_n40C_1v60: ss, 1.60 V (under 1.71 V), -40 C (slower than 100 C at 1.60 V: the dfrtp_1 clock to output 0.594 ns against 0.572 ns, smallest load and slew) | flow/config.mk |
 | fast Liberty | sky130_fd_sc_hd__ff_n40C_1v95: ff, 1.95 V (over 1.89 V), -40 C (fastest flip-flop: dfrtp_1 0.176 ns against 0.188 ns at 100 C) | flow/config.mk |
@@ -35,30 +36,30 @@ signoff/jolt.toml. Work folder build/flow/ (emptied at every run, not committed)
 
 ## 3 Figures
 
-Run: `make flow` at commit ede9286, beside other work on the machine. `signoff sim signoff/jolt.toml
+Run: `make flow` at commit 70a9144, beside other work on the machine. `signoff sim signoff/jolt.toml
 flow --corner tt` at the same commit printed the same six figures and judged flow_setup_slack,
-flow_hold_slack, flow_drc, flow_route and flow_lvs met (7 min 46 s).
+flow_hold_slack, flow_drc, flow_route and flow_lvs met (4 min 36 s).
 
 | figure | value | limit (signoff/jolt.limits.toml) | how |
 |---|---|---|---|
-| setup_slack_ns | 0.6041 | >= 0 | OpenSTA on 6_final.odb and 6_final.spef, slow Liberty alone, then fast alone; worst of both |
-| hold_slack_ns | 0.1695 | >= 0 | as above |
+| setup_slack_ns | 2.6751 | >= 0 | OpenSTA on 6_final.odb and 6_final.spef, slow Liberty alone, then fast alone; worst of both |
+| hold_slack_ns | 0.1368 | >= 0 | as above |
 | drc_violations | 0 | <= 0 | Magic, kit deck sky130A, style drc(full), on 6_final.gds |
 | route_violations | 0 (router 0, antennas 0) | <= 0 | detailed router's last count plus check_antennas (nets and pins) |
 | lvs_errors | 0 (Circuits match uniquely) | <= 0 | Magic extracts 6_final.gds; Netgen (sky130A_setup.tcl) against the final netlist with power pins and the kit's cell SPICE |
-| power_mw | 1.4292 | (stretch) | report_power at tt 25 C 1.80 V, ref_clk 50 MHz, fb 167 MHz, OpenSTA's default activity |
+| power_mw | 1.5728 | (stretch) | report_power at tt 25 C 1.80 V, ref_clk 50 MHz, fb 167 MHz, OpenSTA's default activity |
 
-Slack by corner: slow, setup 0.6041 ns and hold 0.2360 ns; fast, setup 4.7002 ns and hold 0.1695 ns.
+Slack by corner: slow, setup 2.6751 ns and hold 0.1926 ns; fast, setup 5.0430 ns and hold 0.1368 ns.
 
-Power by group (tt): sequential 0.617 mW, combinational 0.437 mW, clock tree 0.375 mW, leakage 5 nW.
+Power by group (tt): sequential 0.636 mW, combinational 0.513 mW, clock tree 0.424 mW, leakage 5 nW.
 
 | layout | value |
 |---|---|
-| die | 167.2 x 167.2 um (0.028 mm^2) |
-| cells | 968 logic cells (25 clock buffers, 2 hold buffers among them); 2,853 fill and tap cells |
+| die | 165.7 x 165.7 um (0.027 mm^2) |
+| cells | 1,060 logic cells (23 clock buffers and 41 hold delay cells among them); 2,827 fill and tap cells |
 | flip-flops | 172 (16 on ref_clk's falling edge before the window count, 25 with it) |
-| cell area | 10,733 um^2, 41% of the core |
-| flow time | 7 min 50 s (6 min 55 s in an earlier run of the same settings), two threads, the machine shared |
+| cell area | 10,603 um^2, 41% of the core |
+| flow time | 4 min 45 s (3 min 59 s in an earlier run of the same settings), two threads, the machine shared |
 
 ![Final layout, li1 and met1 to met5](plots/flow_layout.png)
 
@@ -66,14 +67,15 @@ Drawn by `$PYTHON_EXE flow/plot_layout.py` on build/flow/results/sky130hd/jolt_c
 
 ## 4 Against the plan
 
-- Power: 1.43 mW against the plan's 0.2 mW for the logic (shared architecture, "Budgets"). The
-  flip-flops (0.62 mW, nearly all internal power) and the clock tree (0.38 mW) make 70% of it;
+- Power: 1.57 mW against the plan's 0.2 mW for the logic (shared architecture, "Budgets"). The
+  flip-flops (0.64 mW, nearly all internal power) and the clock tree (0.42 mW) make 67% of it;
   the RTL gates no clock.
-  With the loop's 6.118 mW (bench loop, tt, sign-off run at 0af7851) the total is 7.55 mW against
+  With the loop's 6.118 mW (bench loop, tt, sign-off run at 0af7851) the total is 7.69 mW against
   the goal's 14 mW.
 - RTL: the window count (fb edges in a window, and the test of the final band against the next
   slower one) is registered on ref_clk's falling edge, the edge its Gray count is already sampled
   on. The subtraction from the Gray count and the sequencer's decision then no longer share one
   10 ns half cycle: before, that path was 3.6 ns short at the slow corner. The values reach the
-  sequencer at the same rising edge as before; `python3 tb/logic.py` prints failures = 0,
-  lock_time_us = 7.501.
+  sequencer at the same rising edge as before: `python3 tb/logic.py` prints every scenario's line
+  as it does on the RTL of 192d5d6 (failures = 0, lock_time_us = 7.501), and with the fault
+  tests/faults/logic_rising_window.patch applied it prints failures = 1 (phase_step loses lock).
