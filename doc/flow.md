@@ -14,7 +14,7 @@ signoff/jolt.toml. Work folder build/flow/ (emptied at every run, not committed)
 | synthesis | Yosys with read_slang, flat, sky130_fd_sc_hd at tt 25 C 1.80 V | flow/config.mk |
 | adders | from ABC, not the platform's ripple chains of fa cells (ADDER_MAP_FILE empty): with the chains the band-pair test missed its 10 ns half cycle by 0.15 ns at the slow corner | flow/config.mk |
 | corners of the flow's repair | CORNERS = slow fast | flow/config.mk |
-| slow Liberty | sky130_fd_sc_hd__ss_n40C_1v60: ss, 1.60 V (under 1.71 V), -40 C (slower than 100 C at 1.60 V: the dfrtp_1 clock to output 0.594 ns against 0.572 ns, smallest load and slew) | flow/config.mk |
+| slow Liberty | sky130_fd_sc_hd__ss_n40C_1v60: ss, 1.60 V (under 1.71 V), -40 C (slower than 100 C at 1.60 V: the dfrtp_1 clock to output 0.594 ns against 0.572 ns at 100 C, smallest load and slew) | flow/config.mk |
 | fast Liberty | sky130_fd_sc_hd__ff_n40C_1v95: ff, 1.95 V (over 1.89 V), -40 C (fastest flip-flop: dfrtp_1 0.176 ns against 0.188 ns at 100 C) | flow/config.mk |
 | floorplan | core utilisation 35%, aspect 1, 2 um margin, placement density 0.55 | flow/config.mk |
 | clock tree | clkbuf_2, clkbuf_4, clkbuf_8; timing repaired after the tree with the port budgets of the built tree | flow/config.mk, flow/post_cts.tcl |
@@ -26,7 +26,7 @@ signoff/jolt.toml. Work folder build/flow/ (emptied at every run, not committed)
 | item | value | reason |
 |---|---|---|
 | ref_clk | 20.0 ns (50 MHz) | buffered reference |
-| fb | 6.0 ns (167 MHz) | 1.2 x 133 MHz, the oscillator on code 0 at 2.13 GHz over N = 16 (design review F7) |
+| fb | 6.0 ns (167 MHz) | above 1.2 x 133 MHz (160 MHz), the oscillator on code 0 at 2.13 GHz over N = 16 (design review F7) |
 | derate | 0.95 early, 1.05 late, cells and nets | |
 | register port | addr, wdata, we in; all outputs out: 4.0 ns max, 0.5 ns (in) and 0.0 ns (out) min, from the registers' mean clock arrival (/opt/signoff/sdc.tcl) | ref_clk's buffer also clocks the port's other side |
 | drive, load | buf_4 on every input and both clocks; 10 fF on every output | |
@@ -75,7 +75,8 @@ Drawn by `$PYTHON_EXE flow/plot_layout.py` on build/flow/results/sky130hd/jolt_c
 - RTL: the window count (fb edges in a window, and the test of the final band against the next
   slower one) is registered on ref_clk's falling edge, the edge its Gray count is already sampled
   on. The subtraction from the Gray count and the sequencer's decision then no longer share one
-  10 ns half cycle: before, that path was 3.6 ns short at the slow corner. The values reach the
+  10 ns half cycle: before, that path was 3.6 ns short at the slow corner (with ripple adders). The values reach the
   sequencer at the same rising edge as before: `python3 tb/logic.py` prints every scenario's line
   as it does on the RTL of 192d5d6 (failures = 0, lock_time_us = 7.501), and with the fault
-  tests/faults/logic_rising_window.patch applied it prints failures = 1 (phase_step loses lock).
+  tests/faults/logic_rising_window.patch applied (a patched copy of dab8f0c) it prints failures = 1
+  (phase_step loses lock).
