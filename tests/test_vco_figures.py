@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-import vco  # noqa: E402
+import vco_post as vco  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -100,66 +100,84 @@ def test_band_not_tuning_raises():
         vco.overlaps(t)
 
 
-# ---- time step of a band: 50 steps a cycle at its fastest level
-def test_step_known():
-    assert vco.step_for(1.0) == pytest.approx(20.0e-12, abs=1e-16)
-    assert vco.step_for(2.5) == pytest.approx(8.0e-12, abs=1e-16)
-    assert vco.step_for(0.5429) == pytest.approx(36.8e-12, abs=1e-16)   # floored to 0.1 ps
+# ---- band nearest 1 GHz at vmid, in both orders
+def _vmid_table(fs):
+    return {b: {vco.key(vco.VMID): f} for b, f in enumerate(fs)}
 
 
-def test_step_bad_input_raises():
-    for bad in (0.0, -1.0, float("nan"), float("inf")):
-        with pytest.raises(ValueError):
-            vco.step_for(bad)
+def test_nearest_1ghz_both_orders():
+    assert vco.nearest_1ghz(_vmid_table([1.04, 0.97, 0.85])) == 1
+    assert vco.nearest_1ghz(_vmid_table([0.97, 1.04, 0.85])) == 0
+    assert vco.nearest_1ghz(_vmid_table([1.20, 1.10, 1.02])) == 2
 
 
-def test_check_steps_edge():
-    vco.check_steps(3, 20e-12, {0.38: 1.0, 1.10: 0.7})          # exactly 50 a cycle
-    vco.check_steps(3, 20e-12, {1.10: 0.7, 0.38: 1.0})
-    with pytest.raises(vco.spice.SimError):
-        vco.check_steps(3, 20e-12, {0.38: 1.01, 1.10: 0.7})      # 49.5 a cycle
-    with pytest.raises(vco.spice.SimError):
-        vco.check_steps(3, 20e-12, {1.10: 0.7, 0.38: 1.01})
+# ---- the deck's files: band, vctrl (V), f (Hz); band, duty (%), power (mW)
+def test_read_levels_known():
+    rows = vco.read_levels(CASES / "vco_deck_tuning.dat")
+    assert len(rows) == 24
+    assert rows[0] == ("0", "1.100", "1.06000")
+    assert ("1", "0.750", "1.00000") in rows          # Hz to GHz
+    t = vco.check_table(rows)
+    assert vco.kvco(t, 0, vco.VMID) == pytest.approx(-0.40, abs=1e-9)
+    assert vco.kvco(t, 1, vco.VHI) == pytest.approx(-0.30, abs=1e-9)
 
 
-def _fake_bands(monkeypatch, fmax):
-    """run_bands on a table of fastest levels, with no simulator: returns (out, steps run)."""
-    ran = []
-
-    def run(corner, name, body, **kw):
-        step = float(body.split(".tran ")[1].split()[0])
-        ran.append((int(name[4:]), step))
-        return {"code": int(name[4:])}
-
-    def analyse(corner, code, vals):
-        return {vco.VSLOW: fmax[code] * 0.7, vco.VCLAMP: fmax[code]}, {}
-
-    class Corner:
-        vdd = 1.8
-    monkeypatch.setattr(vco.spice, "run", run)
-    monkeypatch.setattr(vco, "analyse", analyse)
-    monkeypatch.setattr(vco, "NBANDS", len(fmax))
-    return vco.run_bands(Corner()), ran
+def test_read_vmid_known():
+    ex = vco.read_vmid(CASES / "vco_deck_vmid.dat", 2)
+    assert ex == {0: pytest.approx((50.34, 4.094)), 1: pytest.approx((49.8, 3.95))}
 
 
-def test_run_bands_lagged_steps(monkeypatch):
-    fmax = [1.6, 1.5, 1.2, 1.0, 0.8, 0.5]
-    out, ran = _fake_bands(monkeypatch, fmax)
-    steps = dict(ran)
-    assert sorted(out) == list(range(6)) and len(ran) == 6
-    assert steps[0] == pytest.approx(8e-12) and steps[1] == pytest.approx(8e-12)
-    for k in range(2, 6):
-        assert steps[k] == pytest.approx(1e-9 / (50 * fmax[k - 2]), abs=1e-13)
+@pytest.mark.parametrize("name", ["vco_deck_tuning_garbled.dat", "vco_deck_tuning_level.dat",
+                                  "vco_deck_tuning_two_columns.dat"])
+def test_read_levels_bad_raises(name):
+    with pytest.raises(ValueError):
+        vco.read_levels(CASES / name)
 
 
-def test_run_bands_faster_band_runs_again(monkeypatch):
-    fmax = [1.6, 1.5, 1.2, 1.0, 1.3, 0.8]      # band 4 faster than band 2
-    out, ran = _fake_bands(monkeypatch, fmax)
-    codes = [k for k, _ in ran]
-    assert codes.count(4) == 2 and all(codes.count(k) == 1 for k in (0, 1, 2, 3, 5))
-    last = {}
-    for k, s in ran:
-        last[k] = s
-    assert last[4] == pytest.approx(vco.step_for(1.02 * 1.3))
-    for k in range(6):
-        assert last[k] * 50 * fmax[k] * 1e9 <= 1 + 1e-9
+def test_read_vmid_short_raises():
+    with pytest.raises(ValueError):
+        vco.read_vmid(CASES / "vco_deck_vmid_short.dat", 2)
+    with pytest.raises(ValueError):
+        vco.read_vmid(CASES / "vco_deck_tuning.dat", 2)     # a band per level: twice
+
+
+def test_deck_file_missing_raises():
+    with pytest.raises(OSError):
+        vco.read_levels(CASES / "vco_no_such_file.dat")
+    with pytest.raises(OSError):
+        vco.read_vmid(CASES / "vco_no_such_file.dat", 2)
+
+
+# ---- whole post: 32 bands, each linear in vctrl
+def _write_bands(run, nbands=32):
+    rows, vmid = [], []
+    for b in range(nbands):
+        f0, k = 1.5 - 0.03 * b, 0.5 - 0.01 * b              # GHz at vmid, GHz/V
+        for v in vco.LEVELS:
+            rows.append(f" {b:.10e}  {v:.10e}  {(f0 - k * (v - vco.VMID)) * 1e9:.10e}\n")
+        vmid.append(f" {b:.10e}  {50 + b / 100:.10e}  {4 - b / 100:.10e}\n")
+    (run / "vco_tuning.dat").write_text("".join(rows))
+    (run / "vco_vmid.dat").write_text("".join(vmid))
+
+
+def test_main_known(tmp_path, capsys):
+    _write_bands(tmp_path)
+    vco.main(tmp_path)
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert len(out) == 3 + 32 * 4 + 5 + 2
+    assert float(out["f_vmid_b00"]) == pytest.approx(1.5, abs=1e-9)
+    assert float(out["kvco_vhi_b00"]) == pytest.approx(-0.5, abs=1e-9)
+    assert float(out["vmid_min_ghz"]) == pytest.approx(1.5 - 0.93, abs=1e-9)
+    assert float(out["fclamp_ghz"]) == pytest.approx(1.5 + 0.5 * 0.37, abs=1e-9)
+    # band 17 sits at 0.99 GHz, nearest 1 GHz
+    assert float(out["duty_pct"]) == pytest.approx(50.17, abs=1e-9)
+    assert float(out["power_mw"]) == pytest.approx(3.83, abs=1e-9)
+    with open(tmp_path / "tuning.csv") as fh:
+        assert fh.readline().strip() == "band,vctrl,f_ghz"
+        assert fh.readline().strip() == "0,1.100,1.32500"
+
+
+def test_main_missing_band_raises(tmp_path):
+    _write_bands(tmp_path, nbands=31)
+    with pytest.raises(ValueError):
+        vco.main(tmp_path)
