@@ -79,20 +79,20 @@ while code < nband
   else
     let kst = floor(1 / (nsteps * fmax[code - lag]) / 1e-13)
   end
-  * ---- fresh circuit, then the code's bits
-  *      by alter: 1.71 reads as a literal does ({vdd*b} reads 1 ulp off)
-  reset
-  let bit = 0
-  let div = 1
-  while bit < 5
-    let vb = vdd * (floor(code / div) - 2 * floor(code / (2 * div)))
-    alter vb$&bit = $&vb
-    let bit = bit + 1
-    let div = 2 * div
-  end
   let again = 1
   let tries = 0
   while again > 0
+    * ---- fresh circuit, then the code's bits
+    *      by alter: 1.71 reads as a literal does ({vdd*b} reads 1 ulp off)
+    reset
+    let bit = 0
+    let div = 1
+    while bit < 5
+      let vb = vdd * (floor(code / div) - 2 * floor(code / (2 * div)))
+      alter vb$&bit = $&vb
+      let bit = bit + 1
+      let div = 2 * div
+    end
     * step as four digits and an exponent (8.000e-12 as 8000e-15): one spelling, one double
     if kst < 100
       let kdig = 100 * kst
