@@ -112,6 +112,7 @@ while code < nband
     * stop: 8 crossings down to 0.29 GHz after the last window
     tran $tstep 2.7000e-07 0 $tstep
     * ---- frequency a level: whole periods from the first rise in the window
+    *      (working measures print to /dev/null: the post script prints the figures)
     let lv = vector(nlev)
     let fr = vector(nlev)
     let i = 0
