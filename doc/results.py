@@ -289,6 +289,35 @@ def loop_table(run):
     return out
 
 
+# section 9: (block, plan mW, bench, figure, to mW at tt's 1.8 V)
+POWER = [("vco", 4.0, "vco", "power_mw", 1.0),
+         ("outbuf", 1.2, "blocks", "power_mw", 1.0),
+         ("divider with replica and ldo", 0.8, "divider", "current_ua", 1.8e-3),
+         ("pfd and cp with its clamp", 0.6, "pump", "cp_power_uw", 1e-3),
+         ("refbuf", 0.1, "blocks", "refbuf_power_mw", 1.0),
+         ("bias", 0.25, "bias", "power_mw", 1.0),
+         ("vwin", 0.05, "blocks", "vwin_power_mw", 1.0),
+         ("logic (flow, tt Liberty)", 0.2, "flow", "power_mw", 1.0)]
+
+
+def power(run):
+    """Datasheet section 9: each block's power at tt from its own bench, and their sum."""
+    out = ["| block | plan (mW) | at tt (mW) | bench, figure |", "|---|---|---|---|"]
+    total = plan = 0.0
+    decks = dict(benches())
+    for block, budget, bench, name, scale in POWER:
+        if bench not in decks:
+            raise RunError(f"bench {bench} is not in signoff/jolt.toml")
+        per = figures_of(run, bench, decks[bench]).get(name, {})
+        if "tt" not in per:
+            raise RunError(f"bench {bench}: {name} not printed at tt")
+        mw = per["tt"] * scale
+        total, plan = total + mw, plan + budget
+        out.append(f"| {block} | {budget:g} | {mw:.3f} | {bench}, {name} |")
+    out.append(f"| sum of the block benches | {plan:g} | {total:.3f} | - |")
+    return out
+
+
 def drawn(run, commit):
     """The drawn cells' runs beside the loop's: DRC, LVS, area, wiring and their rows."""
     out = ["| cell | drc | lvs | area (um^2) | wiring (fF) | row | limit | "
@@ -354,6 +383,7 @@ def main(argv):
     replace_between(sheet, "port", [named + " Original: typed in from its published tables.", ""]
                     + port(run))
     replace_between(sheet, "electrical", [named, ""] + electrical(summary))
+    replace_between(sheet, "power", [named, ""] + power(run))
     replace_between(sheet, "figures", [named + " Per-band and per-code lists are in the run's logs.", ""]
                     + bench_figures(run))
     return 0

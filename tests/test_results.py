@@ -166,3 +166,30 @@ def test_deck_figures_with_post(tmp_path):
     assert figs["tclk0"]["tt"] == 2.5e-11
     assert figs["clamp_v"] == {"tt": 0.3, "ff_hot": 0.29}
     assert "not" not in figs
+
+
+def _power_run(tmp_path, drop=None):
+    """A run folder with each power figure at tt: 1, 2, ... mW after scaling."""
+    decks = dict(results.benches())
+    for k, (_, _, bench, name, scale) in enumerate(results.POWER, 1):
+        if name == drop:
+            continue
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True, exist_ok=True)
+        log = folder / ("run.log" if decks[bench] else "command.log")
+        with log.open("a") as fh:
+            fh.write(f"{name} = {k / scale}\n")
+    return tmp_path
+
+
+def test_power_table(tmp_path):
+    out = results.power(_power_run(tmp_path))
+    n = len(results.POWER)
+    assert out[2].split("|")[3].strip() == "1.000"
+    assert out[-1].split("|")[3].strip() == f"{n * (n + 1) / 2:.3f}"
+    assert out[-1].split("|")[2].strip() == "7.2"
+
+
+def test_power_table_missing_figure(tmp_path):
+    with pytest.raises(results.RunError):
+        results.power(_power_run(tmp_path, drop="cp_power_uw"))

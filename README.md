@@ -123,9 +123,11 @@ extracted; transient core-minutes as the sign-off's machine gave them):
 <!-- loop:end -->
 
 Locked needs a ref-to-fb spread under 50 ps and a frequency within 100 ppm over the judged window.
-The static phase error (stretch row, 100 ps) is over its limit at ss_hot and ss_cold: fb leads,
-and the pump's mismatch and the PFD's reset overlap are not yet split (signoff/pending). The pump
-table (rtl/icp_table.mem, section 6 of doc/datasheet.md) sets Icp by band.
+The static phase error (stretch row, 100 ps) is over its limit at ss_hot and ss_cold, fb leading.
+The PFD and pump alone give 65.7 ps of it at tt at the loop's 0.886 V (bench phase_offset, design
+run at 70ffd0c), most of it charge while both UP and DN are on; the rest is not yet split
+(signoff/pending). The pump table (rtl/icp_table.mem, section 6 of doc/datasheet.md) sets Icp by
+band.
 
 ![VCO tuning curves, every band, tt](doc/plots/tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_tt.png)
@@ -141,7 +143,10 @@ make test     # the measurement tests (pytest), the drawn cells (make layout), t
               # signoff run on signoff/div_head.toml, signoff/replica.toml and signoff/jolt.toml
 ```
 
-`make sim BENCH=vco CORNER=tt` runs one bench at one corner while designing; `make tuning` redraws
+`make sim BENCH=vco CORNER=tt` runs one bench at one corner while designing; `make flow` takes
+the control logic through OpenROAD's flow on sky130hd, then Magic's DRC and Netgen's LVS
+(build/flow, doc/flow.md); `make crossings` runs each block's shortest bench at the two crossing
+corners (outside CI; doc/crossings.md); `make tuning` redraws
 doc/plots/tuning_tt.png. CI (.ci/run) installs what the project uses (apt packages, then
 requirements.txt, pinned), checks the tools that come with the machine, prints signoff/pending and
 tests/misses, runs `make test`, prints each configuration's log (build/logs/), passes only when
@@ -162,21 +167,23 @@ skipped test counts as a failure: a test that cannot run never passes.
 
 Tools the project needs, as installed on the chip machines: `signoff` (the project's sign-off
 command: it judges every row of the specification; only its last line SIGNOFF PASS is signed off),
-ngspice 45, Icarus Verilog 13, Verilator 5.046, Yosys, the sky130A kit under $PDK_ROOT, python3 with
-numpy, scipy, matplotlib and pytest (requirements.txt), make.
+ngspice 45, Icarus Verilog 13, Verilator 5.046, Yosys, OpenROAD and its flow scripts under
+$FLOW_HOME, Magic, Netgen, KLayout (its Python module under $PYTHON_EXE), the sky130A kit under
+$PDK_ROOT, python3 with numpy, scipy, matplotlib and pytest (requirements.txt), make.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | spice/ | one leaf block a file (refbuf, pfd, cp, lpf, vco, outbuf, div_head, div_tail, replica, ldo, lvlup, bias, vwin), and the parents divider.spice and jolt_pll.spice |
-| benches/ | command benches (vco, divider, pump, hold, bias, blocks, head), plain decks (divider_direct.cir, ring.cir), the start-up deck and its settling rule (startup.py, run by bench model), the behavioural loop deck loop_behav.cir |
+| benches/ | plain ngspice decks, one a bench (vco, pump, bias, hold, blocks, divider_direct, ring, pump_match, phase_offset, div_delay_mc, loop_behav), post scripts where the analysis needs numpy (vco_post.py, pump_post.py, loop_behav.py); divider.py, the start-up deck and its settling rule (startup.py, run by bench model) |
+| flow/ | the control logic's OpenROAD configuration (config.mk, jolt_ctrl.sdc, post_cts.tcl) and flow.py (flow, timing one corner at a time, power, Magic DRC, Netgen LVS) |
 | model/ | jolt.py (benches model and loop), model_bench.py, blocks.py (block measurements), loopmodel.py (the loop's equations), noise.py (noise budget), icp_table.py (the pump table's generator), loop_bench.py (the whole transistor loop from a preset), lock.py (lock figures), spice.py (runs the decks), plots |
 | rtl/ | jolt_ctrl.sv and its parts (sequencer, band search, drift tracking, lock and reference-loss detection, registers), icp_table.mem (pump code by band), jolt_ctrl.md (the logic's datasheet) |
 | tb/ | the logic bench: jolt_tb.sv around real-number models of the PFD, pump, filter, oscillator and divider; logic.py (bench logic and the model's cold-start and drift runs); misses (failing scenarios kept in) |
 | layout/ | div_head.py and replica.py: one klayout.db script a drawn cell, writing build/gds/CELL.gds |
-| signoff/ | jolt.toml (cells, benches, the project's own rows), div_head.toml and replica.toml (the drawn cells' DRC, LVS and rows), the locked limits (*.limits.toml, exact copies), pending (open items) |
-| doc/ | datasheet.md, design_review.rst (each finding, the test of its fix and its state), failures.md (design failures met), plots/, results.py (this README's table) |
+| signoff/ | jolt.toml (cells, benches, the project's own rows), div_head.toml and replica.toml (the drawn cells' DRC, LVS and rows), the locked limits (*.limits.toml, exact copies), pending (open items); crossings*.toml (the crossing corners beside each configuration, for `make crossings` only) |
+| doc/ | datasheet.md, design_review.rst (each finding, the test of its fix and its state), failures.md (design failures met), attempts/ (records of the open rows' attempts), flow.md, crossings.md (and crossings.py, its table's generator), plots/, results.py (this README's table) |
 | tests/ | pytest tests of the measurement code, cases/ (their inputs), misses (failing cases kept in) |
 
 ## Status

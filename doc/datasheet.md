@@ -99,7 +99,7 @@ Unmet in this edition (sign-off run at 0af7851; section 4.1 has the figures):
 | lvlup | spice/lvlup.spice | cross-coupled level shifter, vdiv swing to 1.8 V | - |
 | bias | spice/bias.spice | I = Vgs/R core (res_high_po, zero-TC diode), cascoded sinks; levels as Vgs times a resistor ratio | with vwin 0.3 mW |
 | vwin | spice/vwin.spice | two comparators with a few mV of hysteresis (4.4 to 5.4 mV, bench blocks) | 0.05 mW |
-| jolt_ctrl | rtl/ | control logic (section 5) | 0.2 mW |
+| jolt_ctrl | rtl/, flow/ | control logic (section 5), placed and routed on sky130hd by OpenROAD's flow (section 5.1) | 0.2 mW |
 
 ## 3 Frequency plan and loop
 
@@ -435,7 +435,7 @@ of lock or a write of N starts again from search; acquire and lock wait time out
 and after two retries search_fail is set. fb is counted by a Gray counter in its own domain and read
 into ref_clk through two flip-flops. A reference-loss watchdog in the fb domain clears locked, holds
 vctrl at vmid and sets ref_lost. Drift tracking steps one band after 64 cycles beyond vlo or vhi,
-then waits 256 cycles. Timing: ref_clk 50 MHz, fb 167 MHz (6.0 ns) in the flow.
+then waits 256 cycles. Timing: ref_clk 50 MHz, fb 167 MHz (6.0 ns) in the flow (section 5.1).
 
 Logic bench (model (RTL) around real-number block models, hand-written typical parameters,
 `signoff sim signoff/jolt.toml logic --corner tt` at commit 48adcde): 19 scenarios, 0 failures,
@@ -447,6 +447,31 @@ margin); with the table of afae59b (30 uA on the fast bands) it holds lock, peak
 from the table file): 19 scenarios, 0 failures, no listed miss. The RTL at each corner's measured
 parameters (bench model, design runs at afae59b): cold lock 7.50 us and no loss on the drift ramp
 at every N from both temperature ends, five corners (section 6).
+
+### 5.1 Implementation: OpenROAD flow on sky130hd
+
+`make flow` (flow/flow.py; bench flow of signoff/jolt.toml, rows flow_* and logic_power) takes
+rtl/ through the stock OpenROAD flow with CORNERS = slow fast (ss -40 C 1.60 V and ff -40 C 1.95 V
+Liberty, bracketing 1.71 to 1.89 V), ref_clk at 20 ns and fb at 6.0 ns (design review F7), a 5%
+derate, the crossings between the two clocks bounded by set_max_delay; then OpenSTA on the final
+layout with one corner's Liberty loaded at a time, report_power at tt, Magic's DRC (kit deck, full
+style) on the GDS and Netgen's LVS against the final netlist. Settings, constraints and the layout
+plot: doc/flow.md.
+
+| figure | value | limit | from |
+|---|---|---|---|
+| setup slack, worst of slow and fast | 2.675 ns (slow 2.675, fast 5.043) | >= 0 | flow (gates) |
+| hold slack, worst of slow and fast | 0.137 ns (slow 0.193, fast 0.137) | >= 0 | flow (gates) |
+| DRC violations (Magic, sky130A) | 0 | 0 | flow (gates) |
+| router and antenna violations | 0 | 0 | flow (gates) |
+| LVS (Netgen) | circuits match uniquely, 0 errors | 0 | flow (gates) |
+| power at tt, 50 / 167 MHz | 1.573 mW (sequential 0.636, combinational 0.513, clock tree 0.424) | stretch | flow (gates) |
+| die, cells | 165.7 x 165.7 um; 1,060 logic cells, 172 flip-flops, cell area 10,603 um^2 | - | flow (gates) |
+
+Run: `make flow` and `signoff sim signoff/jolt.toml flow --corner tt` at commit 70a9144 (the same
+six figures); the sign-off run behind section 4 made them again. The logic draws 1.57 mW against the
+plan's 0.2 mW: flip-flops and clock tree make 67% of it and no clock is gated; total power with the
+loop stays under the 14 mW goal (section 9).
 
 ## 6 Loop equations
 
@@ -608,26 +633,17 @@ Area: section 10 (the drawn cells' areas from their sign-off runs).
 
 ## 9 Power by block
 
-Typical corner, schematic, design runs. The whole loop locked at 1.0 GHz into 200 fF (row power,
-bench loop at tt, 8732130 with the divider head and oscillator changes then uncommitted) draws
-6.02 mW against 14 mW. By block, from each block's own bench:
+Each block's power at tt from its own bench in the sign-off run (each at its own operating point,
+not the locked loop's; the logic from the flow's tt Liberty), against the plan's budgets (shared
+architecture, "Budgets": 7.2 mW in all):
 
-| block | plan (mW) | measured at tt (mW) | bench, commit |
-|---|---|---|---|
-| vco | 4.0 | 3.96 | vco, ad8a0be (before the feed filter) |
-| outbuf | 1.2 | 1.22 | blocks, f115336 |
-| divider with replica and ldo | 0.8 | 0.23 (126.4 uA x 1.8 V) | divider, 61bf6cb |
-| pfd, cp, refbuf | 0.7 | 0.76 (pfd and cp with its clamp; refbuf not counted) | pump, 4dfaae9 |
-| bias and vwin | 0.3 | 0.08 (bias; vwin 0.014 at dac697e) | bias, 4dfaae9 |
-| logic | 0.2 | not run yet | flow |
-| sum of block benches | 7.2 | 6.25 without refbuf, vwin and logic | - |
-| whole loop (row power) | - | 6.02 | loop |
+<!-- power:begin -->
+<!-- power:end -->
 
-The PFD and pump are over their share of the plan: 0.76 mW against 0.6 mW (0.26 mW at dac697e,
-before the clamp's redesign). The block benches run at their own operating points, not the locked
-loop's; their sum is 0.23 mW above the loop's own figure. The
-loop's power at the other corners: 4.67 mW ss_cold, 7.96 mW ff_hot, 5.00 mW ss_hot (not locked);
-ff_cold not run yet.
+The whole loop locked at 1.0 GHz into 200 fF is the row power (bench loop, section 4.1); the
+goal total_power_mw adds the logic's power from the flow to it (section 4.1, goals), against 14 mW.
+Over their plan: the PFD and pump with the clamp (the clamp's two paths), and the logic (1.57 mW
+against 0.2 mW: flip-flops and clock tree, no clock gating; section 5.1).
 
 ## 10 Area
 
@@ -661,7 +677,7 @@ W (L + 0.6 um) of every MOS and 5 um^2 a device for contacts and wells.
 | div_head (drawn: see above), div_tail | 0 | 0 | 82 | 12 | 64 | 510 |
 | refbuf, lvlup | 0 | 0 | 15 | 2 | 16 | 120 |
 | analog total | 41476 | 1434 | 3278 | 2075 | 728 | about 68000 (0.07 mm^2) |
-| control logic | - | - | - | - | - | not built yet (flow) |
+| control logic (placed and routed, section 5.1) | - | - | - | - | - | 27460 (die 165.7 x 165.7 um) |
 
 ## 11 Plots
 
@@ -705,3 +721,54 @@ on vdd at the left, its output driver and cell 2 in the nwell on vdiv at the rig
 Drawn replica ring (layout/replica.py; `python3 layout/replica.py --png
 doc/plots/replica_layout.png`): the three stacked stages at the lower left, the mirror's 21
 units in a row across, the filter resistor above them, all under the two MIM capacitors.
+
+## 12 Mismatch
+
+Device mismatch with fixed seeds at tt, one short deck a row (signoff/jolt.toml, section
+"Mismatch"); the row's figure in section 4.1 is its statistic over the samples. Samples and
+statistics:
+
+| row | bench | samples | statistic | limit | what the deck measures |
+|---|---|---|---|---|---|
+| mm_pump_mismatch | pump_match | 30 | every sample | <= 5% | UP and DN currents at every code of the band table (6 to 11) at vctrl 0.40, 0.75 and 1.10 V; worst 200 x abs(Iup - Idn) / (Iup + Idn) |
+| mm_phase_offset | phase_offset | 30 | 3 sigma about the mean | -100 to 100 ps (stretch, as phase_error) | PFD and pump at code 9, vctrl held at vmid; fb's lead at zero net charge a cycle, from two offsets and a secant step |
+| mm_div_delay | div_delay_mc | 25 | sigma / mean | recorded (stretch) | the four cells and the shifter on the replica rail and regulator, 1.0 GHz, N = 20; clock-to-output delay |
+
+Design runs at commit 70ffd0c (`signoff sim signoff/jolt.toml BENCH --corner tt --samples N`):
+
+- Pump: 21 of 30 samples over 5% (2.48 to 200%, nominal 2.44%); in 8 the UP current reverses at
+  0.40 V: the clamp's onset follows vfast, which spreads with sigma 17.9 mV (mean 0.4075 V), so
+  the clamp conducts inside the window. At 0.75 and 1.10 V alone: 1.44 to 6.72% (mean 3.90, sigma
+  1.70), 10 samples over 5%. Not met (signoff/pending).
+- PFD and pump: 9.0 to 93.5 ps, mean 52.4, sigma 18.7; 3 sigma reaches 108.5 ps against 100
+  (stretch). Nominal 45.2 ps at vmid and 65.7 ps at the loop's 0.886 V, about 72% of the loop's
+  91.6 ps at tt: net charge -2.26 fC a cycle, nearly all while UP and DN are both on.
+- Divider delay: 141.5 to 165.8 ps, mean 153.6, sigma 5.88 ps (sigma / mean 0.038; nominal
+  154.7 ps); vrep's sigma 20.1 mV. It moves clk_out against the reference, not the phase error at
+  the PFD; the specification bounds no output-to-reference skew.
+
+## 13 Crossing corners
+
+Outside the sign-off, `make crossings` runs each block's shortest bench at X1 (ss, -40 C, 1.71 V,
+res and cap low) and X2 (ff, 100 C, 1.71 V, res and cap high): doc/crossings.md holds the table
+(make crossings at commit 209a4a9) and the causes. Held at both: the oscillator's coverage,
+overlap and Kvco rows, the divider's delay, headroom and dropout, the direct divider's count, the
+bias block. Missed (each on signoff/pending as crossing_*): the divider on its rail and the drawn
+head stop counting near 2.0 GHz at X1; vrep 1.308 V at X1 and 0.936 V at X2 against 0.94 to
+1.27 V; hold settling 17.6 mV at X1; the clamp at X2 (0.262 V, 16.4 ns); the pump and blocks benches
+give no figure at X1 (the clamp conducts at 0.40 V; the window comparators' ramp stops below vhi).
+The bias levels follow Vgs over R, so at the crossings the devices and resistors no longer cancel:
+every level 4% over the sign-off range at X1 and 7% under at X2.
+
+## 14 Planted faults
+
+Each is a patch the sign-off applies to a copy (tests/faults/; its first lines say it is a
+deliberate test bug) and must turn a passing item into a failing one.
+
+| fault | slip | caught by | configuration |
+|---|---|---|---|
+| circuit_c2_tenfold | loop filter C2 ten times too large | row jitter (bench model with the patch, design run at 6a8e2ef: 14.6 ps, peaking 4.7 dB at tt) | jolt |
+| circuit_hold_levels_crossed | the hold mux's fast and slow levels crossed | row r5_hold_settle (bench hold with the patch, design runs at bdf65b9: 703 mV at tt, 713 mV at ff_hot) | jolt |
+| logic_rising_window | the fb count sampled on ref_clk's rising edge (R3) | row logic_failures (bench logic) | jolt |
+| layout_replica_open_head | the filter resistor's vr head without its contact | LVS of the drawn ring | replica |
+
