@@ -74,8 +74,10 @@ First review of the plan (R1 to R10)
        on the rising edge) is its planted bug. Scenario ``drift``: built, met at logic 48adcde
        (0 losses); ``drift_f11`` holds lock with the table of afae59b (F11).
        ``drift_no_loss``, ``drift_steps``: built, met in design runs (bench model, afae59b, every
-       N from both temperature ends, five corners: 0 losses, 1 to 3 steps). ``crossings``: not
-       built yet
+       N from both temperature ends, five corners: 0 losses, 1 to 3 steps). ``crossings``: the
+       fb Gray count and the other crossings between fb and ref_clk are bounded by set_max_delay
+       6.0 ns in flow/jolt_ctrl.sdc and timed by bench flow (setup 2.675 ns, hold 0.137 ns, worst
+       of slow and fast; make flow at 70a9144)
    * - R4
      - search judges range at vmid while coverage is promised at the window edges; code 0 never
        measured
@@ -212,7 +214,11 @@ Review of the first transistor loop (F1 to F16)
    * - F7
      - the fb clock planned for the flow (100 MHz) is slower than fb can run (133 MHz at N = 16)
      - row ``flow_setup_slack`` at the slow corner with fb at 6.0 ns (167 MHz)
-     - not built yet (bench flow); the logic's fb domain is written for 167 MHz (rtl/jolt_ctrl.md)
+     - built, met: bench flow (flow/flow.py) with fb at 6.0 ns: setup slack 2.675 ns at the slow
+       corner (ss -40 C 1.60 V), 5.043 ns at the fast one; hold 0.137 ns (make flow and signoff sim
+       at 70a9144). The first flow run missed setup by 3.57 ns at the slow corner (the window
+       count's subtraction in ref_clk's 10 ns falling half cycle); mended in the RTL (window count
+       registered on the falling edge) and with ABC's adders (doc/flow.md)
    * - F8
      - the project's measurement code has no tests
      - ``tests/test_lock.py`` (edges, pairing, spur, duty, lock rule), ``tests/test_vco_figures.py``
@@ -240,7 +246,10 @@ Review of the first transistor loop (F1 to F16)
        ``fault_circuit_model`` left it when their test and ``[[fault]]`` entries landed;
        ``divider_direct``, ``datasheet_port``, ``datasheet_area``, ``fault_layout`` (the
        replica's open contact, caught by LVS in CI at 2ffe894), ``div_head_drawn`` and
-       ``replica_drawn`` left it with the drawn cells). CI prints the list first (.ci/run)
+       ``replica_drawn`` left it with the drawn cells; ``flow`` with bench flow,
+       ``fault_circuit_short`` with circuit_hold_levels_crossed, ``crossings`` with make crossings
+       (its misses are rows crossing_*); ``mismatch`` stays for the window comparators, the pump,
+       PFD and divider having rows mm_*). CI prints the list first (.ci/run)
    * - F11
      - band steps are 4 to 7% at the fast codes, so a drift step moves vctrl by up to 0.25 V
      - model rows ``drift_no_loss`` and ``drift_steps`` at every corner, the RTL on the drift ramp
