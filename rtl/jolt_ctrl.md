@@ -133,6 +133,7 @@ copy of commit 48adcde.
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/*.sv; synth -top jolt_ctrl"` (Yosys 0.69): no latch, no error, 0
-problems from `check`; 930 generic cells, 163 flip-flops (16 on ref_clk's falling edge). The
-OpenROAD flow on sky130hd (ref_clk 20 ns, fb 6.0 ns) is not run yet. Run at f78fadd.
+OpenROAD's flow on sky130hd (`make flow`, ref_clk 20 ns, fb 6.0 ns; doc/flow.md): 1,060 logic
+cells, 172 flip-flops (25 on ref_clk's falling edge: the Gray count's sampling and the window
+count), setup slack 2.675 ns and hold slack 0.137 ns, worst of the slow and fast corners, DRC,
+routing and LVS clean, 1.57 mW at tt (make flow at 70a9144).
