@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))   # startup, divider
+sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))   # startup
 import blocks  # noqa: E402
 import loopmodel  # noqa: E402
 import spice  # noqa: E402
@@ -159,8 +159,8 @@ def startup_run(corner):
 def rail_at_load(corner, vrep):
     """The regulator at the start-up run's vrep, swept in load: the rail's rest point against
     the cells' current (bench divider's load per GHz), so a count deck starts settled."""
-    import divider
-    circuit = "\n".join([divider.bias_lines(), "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
+    import divider_count
+    circuit = "\n".join([divider_count.bias_lines(), "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
                          f"Vrep vrep 0 {vrep:.6g}", "xldo vrep en ibias vdiv vdd 0 ldo",
                          "Iload vdiv 0 10u"])
     spice.run_sweep(corner, "ldo_op", circuit, "\n".join([".dc Iload 10u 400u 5u", ".control",
@@ -169,7 +169,7 @@ def rail_at_load(corner, vrep):
     iload, vdiv, g = np.array(cols[0]), np.array(cols[1]), np.array(cols[3])
 
     def ic(f):
-        i = divider.UA_PER_GHZ * f / 1e9
+        i = divider_count.UA_PER_GHZ * f / 1e9
         return {"vrep": vrep, "vdiv": float(np.interp(i, iload, vdiv)),
                 "g": float(np.interp(i, iload, g))}
     return ic
@@ -177,11 +177,11 @@ def rail_at_load(corner, vrep):
 
 def divider_counts(corner, f, ic):
     """Does the divider (bench divider's deck, its bias block and rail) count N = 20 at f?"""
-    import divider
-    decks = divider.count_decks(corner, [f], ic)
+    import divider_count
+    decks = divider_count.count_decks(corner, [f], ic)
     name, body, kw = decks[0]
     spice.run(corner, name, body, **kw)
-    ok, ns = divider.count_ok(corner, name, f, 30e-9 + 10.0 / f)
+    ok, ns = divider_count.count_ok(corner, name, f, 30e-9 + 10.0 / f)
     log(f"divider at {f / 1e9:.3f} GHz: {'counts' if ok else 'FAILS'} {ns}")
     return ok
 

@@ -12,10 +12,11 @@ sys.path.insert(0, str(ROOT / "model"))
 import spice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+DIVIDER = ROOT / "benches" / "divider.cir"
 HEAD = ROOT / "benches" / "head.cir"
 FO = 1.5e9                         # stand-in oscillator at the clamp
 
-# settled rail; every N counts up to 2.9 GHz
+# settled rail, 52 mV dropout, 150 uA besides the pass device, 180 ps delay
 BASE = dict(fo=FO, vrstub=1.12, vrslope=0, drop=0.052, rload=12e3, dly=180e-12,
             fedge17=2.9e9, fedge19=2.9e9, fedge20=2.9e9)
 
@@ -38,6 +39,37 @@ def run_case(tmp_path, deck, stub="divider_stub.sp", **case):
     netlist.write_text((CASES / stub).read_text())
     corner = SimpleNamespace(header=header, netlist=netlist, dir=tmp_path, name="case")
     return spice.run(corner, deck.stem, deck_body(deck))
+
+
+# ---- divider deck ----
+
+def test_divider_known_answer(tmp_path):
+    v = run_case(tmp_path, DIVIDER)
+    assert v["fclamp_ghz"] == pytest.approx(1.5, rel=1e-4)
+    assert v["delay_ps"] == pytest.approx(180.0, abs=0.5)
+    assert v["current_ua"] == pytest.approx(152.5, rel=1e-3)
+    assert abs(v["cells_ua"]) == pytest.approx(2.5, rel=1e-3)
+    assert v["vrep_v"] == pytest.approx(1.12, abs=1e-4)
+    assert v["vdiv_v"] == pytest.approx(1.12, abs=1e-4)
+    assert v["dropout_mv"] == pytest.approx(52.0, abs=0.01)
+    assert v["headroom_mv"] == pytest.approx(628.0, abs=0.01)
+    assert v["count_ok"] == 1
+    assert v["clamp_count_ok"] == 1
+    # grid 1.6, 2.4 count, 3.2 misses; 2.8 counts, 3.0 misses
+    assert v["fmax_ghz"] == pytest.approx(2.8, rel=1e-6)
+
+
+def test_divider_one_clamp_miss_and_low_fmax(tmp_path):
+    # N = 19 and 20 miss at 1.2 x fclamp (1.8 GHz); 1.6 misses, so from 1.0: 1.3, 1.45 count
+    v = run_case(tmp_path, DIVIDER, fedge19=1.7e9, fedge20=1.5e9)
+    assert (v["clamp_count_n17"], v["clamp_count_n19"], v["clamp_count_n20"]) == (1, 0, 0)
+    assert v["clamp_count_ok"] == 0
+    assert v["fmax_ghz"] == pytest.approx(1.45, rel=1e-6)
+
+
+def test_divider_rail_still_settling_fails(tmp_path):
+    with pytest.raises(spice.SimError):
+        run_case(tmp_path, DIVIDER, vrslope=0.1e6)
 
 
 # ---- head deck ----
@@ -74,4 +106,4 @@ def test_garbled_stub_fails(tmp_path):
 
 def test_missing_stub_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        run_case(tmp_path, HEAD, stub="divider_no_such_stub.sp")
+        run_case(tmp_path, DIVIDER, stub="divider_no_such_stub.sp")

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# test_divider_delay.py: known answers of the divider bench's measurements
+# test_divider_count.py: known answers of the model bench's count deck
 # ---------------------------------------------------------------------------------------------
 import math
 import sys
@@ -8,13 +8,11 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
-import divider  # noqa: E402
+import divider_count as divider  # noqa: E402
 import spice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-PERIOD = 1e-9                      # case clock: 1 GHz, 50% at k ns + 25 ps
 
 
 # ---- edges ----
@@ -36,46 +34,6 @@ def test_rise_after():
 def test_rise_sampled_level():
     assert divider.rises([0.0, 1.0], [0.0, 1.0], [0.0, 1.0]) == []
     assert divider.rises([0.0, 1.0], [0.0, 1.0], [0.25, 0.25]) == [pytest.approx(0.25)]
-
-
-# ---- delay from the case waveform (fb, out, half, clk) ----
-
-def case_delay(path):
-    cols = spice.read_wrdata(path)
-    t = cols[0]
-    out = divider.rises(t, cols[3], cols[5], 2.5e-9)
-    clk = divider.rises(t, cols[7], 0.9, 0.0)
-    return divider.delay_from_edges(clk, out[0], PERIOD)
-
-
-def test_delay_known_answer():
-    assert case_delay(CASES / "divider_main_wave.txt") == pytest.approx(180e-12, abs=0.5e-12)
-
-
-def test_delay_uses_rising_output_edge():
-    cols = spice.read_wrdata(CASES / "divider_main_wave.txt")
-    inv = [cols[5][i] * 2 - v for i, v in enumerate(cols[3])]          # out upside down
-    out = divider.rises(cols[0], inv, cols[5], 2.5e-9)
-    clk = divider.rises(cols[0], cols[7], 0.9, 0.0)
-    d = divider.delay_from_edges(clk, out[0], PERIOD)
-    assert abs(d - 180e-12) > 100e-12                                    # the falling edge is not it
-
-
-def test_delay_picks_last_clock_edge():
-    clk = [0.025e-9, 1.025e-9, 2.025e-9, 3.025e-9]
-    assert divider.delay_from_edges(clk, 3.205e-9, PERIOD) == pytest.approx(180e-12)
-    assert divider.delay_from_edges(clk[::-1], 3.205e-9, PERIOD) == pytest.approx(180e-12)
-
-
-def test_delay_swapped_edges_raise():
-    clk = [3.205e-9]
-    with pytest.raises(ValueError):
-        divider.delay_from_edges(clk, 3.025e-9, PERIOD)                  # output before clock
-
-
-def test_delay_over_a_period_raises():
-    with pytest.raises(ValueError):
-        divider.delay_from_edges([0.025e-9], 1.5e-9, PERIOD)
 
 
 # ---- counting ----
