@@ -358,6 +358,8 @@ alterparam vreg=$&vrep_v
 alterparam iload=$&iclamp
 reset
 let vstop = vrep_v + 0.02
+* no earlier result stands in for a failed one
+destroy all
 dc Vdd $&vsup $&vstop -0.005
 let e = abs(v(vdiv) - v(vdiv)[0])
 let vd = v(vdd) - v(vdiv)
