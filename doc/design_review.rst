@@ -222,7 +222,7 @@ Review of the first transistor loop (F1 to F16)
    * - F8
      - the project's measurement code has no tests
      - ``tests/test_lock.py`` (edges, pairing, spur, duty, lock rule), ``tests/test_vco_figures.py``
-       (coverage, overlap, Kvco), ``tests/test_divider_delay.py``, ``tests/test_loopmodel.py``;
+       (coverage, overlap, Kvco), ``tests/test_divider_count.py``, ``tests/test_loopmodel.py``;
        ``make test`` runs them before the sign-off, and CI runs ``make test``
      - built, met: ``make pytest`` on a clean clone at c4e0710 with an empty HOME, 162 passed, no
        listed misses (``tests/test_lock.py``, ``test_vco_figures.py``, ``test_divider_delay.py``,
