@@ -189,20 +189,27 @@ $PDK_ROOT, python3 with numpy, scipy, matplotlib and pytest (requirements.txt), 
 ## Status
 
 This release is the whole loop on transistors with junction areas on every MOS, its control logic
-(SystemVerilog, with its bench around real-number block models) and the loop model with its noise
-budget, with the divider head (2/3 cells 1 and 2) and the replica ring drawn by a klayout.db script
-each (layout/), DRC clean in KLayout's deck and Magic's, LVS matched, and simulated from their
-extracted capacitance in every bench that holds them. The loop bench starts the transistor loop
-from a preset (the band the search picks from the measured bands, the filter at the band's lock
-voltage, a 0.5 ns reference-leading step) and runs 1.8 us; the model bench measures the blocks at
-each corner, judges bandwidth, peaking and jitter, and runs the real RTL for cold lock and the
-drift ramps (every N, from either temperature end). The divider is judged both ways over the five
-corners: on its replica rail (bench divider) and on the direct supply (bench divider_direct), side
-by side in doc/datasheet.md section 8.
+(SystemVerilog, with its bench around real-number block models) placed and routed on sky130hd by
+OpenROAD's flow (timing at the slow and fast corners, Magic's DRC and Netgen's LVS clean), and the
+loop model with its noise budget, with the divider head (2/3 cells 1 and 2) and the replica ring
+drawn by a klayout.db script each (layout/), DRC clean in KLayout's deck and Magic's, LVS matched,
+and simulated from their extracted capacitance in every bench that holds them. Every block bench
+is a plain ngspice deck (benches/*.cir), with a post script where the analysis needs numpy. The
+loop bench starts the transistor loop from a preset (the band the search picks from the measured
+bands, the filter at the band's lock voltage, a 0.5 ns reference-leading step) and runs 1.8 us;
+the model bench measures the blocks at each corner with its own decks, judges bandwidth, peaking
+and jitter, and runs the real RTL for cold lock and the drift ramps (every N, from either
+temperature end). The divider is judged both ways over the five corners: on its replica rail
+(bench divider) and on the direct supply (bench divider_direct), side by side in doc/datasheet.md
+section 8. Mismatch rows run 25 to 30 fixed-seed samples at tt (datasheet section 12); the
+crossing corners are run outside CI by `make crossings` (doc/crossings.md). Four planted faults
+(two circuit, one logic, one layout) must each be caught.
 
 Open, and listed on signoff/pending with figures: the drawn head's speed margin at ff_cold (1.10
 against 1.2, with r6_clamp_count there), drift tracking's band step at ff_hot, the pump clamp's
-dip under a sustained UP and its response time, supply-induced jitter (stretch), the oscillator's
-phase noise against the plan's -95 dBc/Hz, the logic bench's hand-written F11 drift case (a listed
-miss), the OpenROAD flow, the mismatch and crossing runs, and one planted circuit fault.
+dip under a sustained UP and its response time, the pump's UP/DN match under device mismatch, the
+static phase error (stretch) and its mismatch spread, supply-induced jitter (stretch), the
+oscillator's phase noise against the plan's -95 dBc/Hz, the misses at the crossing corners, and
+the window comparators' mismatch run (not built). The model bench's block decks are its own, not
+the block benches': those figures are computed twice.
 The sign-off run behind the table above is named in its first line.
