@@ -147,6 +147,9 @@ def design(lib):
 
 def orfs():
     env = dict(os.environ, JOLT_ROOT=str(ROOT), TMPDIR="/tmp")
+    # serial, outside a parent make's -j and -k
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        env.pop(name, None)
     run(["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
          f"WORK_HOME={WORK}", f"NUM_CORES={THREADS}"], WORK / "orfs.log", cwd=ROOT, env=env)
 
