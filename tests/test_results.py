@@ -193,3 +193,31 @@ def test_power_table(tmp_path):
 def test_power_table_missing_figure(tmp_path):
     with pytest.raises(results.RunError):
         results.power(_power_run(tmp_path, drop="cp_power_uw"))
+
+
+def test_values_of_samples_and_statistics(tmp_path):
+    values = results.read_values(run_with(tmp_path, "values_samples.csv"))
+    mm = {"name": "mm_pump_mismatch", "figure": "pump_match.mismatch_pct", "max": 5, "samples": 30}
+    assert results.worst(mm, values["mm_pump_mismatch"]["tt"]) == 5.05885
+    assert results.worst(mm, list(reversed(values["mm_pump_mismatch"]["tt"]))) == 5.05885
+    assert values["mm_phase_offset"]["tt"] == [(108.45, "schematic")]
+    assert results.limit_text(mm) == "<= 5 (every sample of 30 samples)"
+
+
+def test_goals_table():
+    report = {"checks": {"goals": {"items": [
+        {"name": "total_power_mw", "status": "pass", "text": "7.69 (at most 14)"}],
+        "figures": {"total_power_mw": {"value": 7.69}, "direct_current_ratio": {"value": 1.21}}}}}
+    out = results.goals(report)
+    assert out[2] == "| total_power_mw | 7.69 | pass: 7.69 (at most 14) |"
+    assert out[3] == "| direct_current_ratio | 1.21 | recorded (no bound) |"
+
+
+def test_goals_without_figure_fails():
+    report = {"checks": {"goals": {"items": [
+        {"name": "total_power_mw", "status": "error", "text": "no figure spec.logic_power"}],
+        "figures": {}}}}
+    with pytest.raises(results.RunError):
+        results.goals(report)
+    with pytest.raises(results.RunError):
+        results.goals({"checks": {}})
