@@ -17,8 +17,9 @@ Ven en   0 {vdd}
 XB en vdd vdd vdd vdd vmid vfast vslow vlo vhi vdd 0 bias
 Vdw vddw 0 {vdd}
 XW vctrl vlo vhi below above vddw 0 vwin
-* hi pass 0.95, 1.06, 0.95 V; lo pass 0.55, 0.44, 0.55 V; 4 mV/us on the slow parts
-Vc vctrl 0 pwl(0 0.8 2u 0.95 29.5u 1.06 57u 0.95 59u 0.8 61u 0.55 88.5u 0.44 116u 0.55 118u 0.8)
+* hi pass 0.95, 1.13, 0.95 V; lo pass 0.55, 0.37, 0.55 V; 4 mV/us on the slow parts
+* 1.13 and 0.37 V: past vhi and vlo where the bias levels run 6% high or 8% low
+Vc vctrl 0 pwl(0 0.8 2u 0.95 47u 1.13 92u 0.95 94u 0.8 96u 0.55 141u 0.37 186u 0.55 188u 0.8)
 Cb below 0 {cwin}
 Ca above 0 {cwin}
 
@@ -95,14 +96,14 @@ let refbuf_power_mw = -ibr * vsup * 1e3
 print refbuf_vth_rise_v refbuf_vth_fall_v refbuf_delay_ps refbuf_power_mw
 
 * ---- vwin: trip points, both ways through each level
-tran 10n 118u 0 10n
+tran 10n 188u 0 10n
 meas tran vhr find v(vctrl) when v(above)=$&v50 rise=1
 meas tran vhf find v(vctrl) when v(above)=$&v50 fall=1
 meas tran vlf find v(vctrl) when v(below)=$&v50 rise=1
 meas tran vlr find v(vctrl) when v(below)=$&v50 fall=1
-meas tran vhilev avg v(vhi) from=2u to=57u
-meas tran vlolev avg v(vlo) from=61u to=116u
-meas tran iddw avg i(Vdw) from=2u to=118u
+meas tran vhilev avg v(vhi) from=2u to=92u
+meas tran vlolev avg v(vlo) from=96u to=186u
+meas tran iddw avg i(Vdw) from=2u to=188u
 let vwin_lo_trip_v = vlf
 let vwin_hi_trip_v = vhr
 let vwin_hyst_hi_mv = (vhr - vhf) * 1e3
