@@ -198,7 +198,7 @@ block itself works (bias_power met); the misses below follow these two movements
 | hold driver | X1 | limit missed | r5_hold_settle 17.6 mV (hold_err_slow: vctrl 1.1888 V at +320 ns against vslow 1.1711 V) | vslow at X1 is 1.171 V, 47 mV over its sign-off top and nearer VDD; vctrl is still falling toward it at +320 ns (not split further) |
 | pump clamp | X2 | limits missed (both already pending) | r6_clamp_level 0.262 V (sign-off 0.287 to 0.322), settled 0.346 V; r6_clamp_response 16.4 ns (sign-off 3.7 to 10.1) | the clamp's levels follow vfast, 0.369 V at X2 |
 | pump and PFD | X1 | no figure | the bench stops on its first check: at vctrl 0.40 V, codes 6 to 11, up -230 to -199 uA and dn 307 to 339 uA | the clamp's catch, tied to vfast (0.426 V at X1), acts at 0.40 V, the window's lower edge; from 0.45 to 1.10 V up and dn agree within 2.0% (code 6 at 0.45 V), read from the bench's printed sweep |
-| window comparators, output buffer | X1 | no figure | vwin's deck: .meas vhr and vhf failed (v(above) never rose) | the deck's ramp tops at 1.06 V and vhi is 1.065 V at X1; the outbuf rows go with it, as the bench stops on the first failed deck |
+| window comparators, output buffer | X1 | no figure (mended in the bench) | vwin's deck: .meas vhr and vhf failed (v(above) never rose) | the deck's ramp topped at 1.06 V and vhi is 1.065 V at X1; the outbuf rows went with it. Mended: the ramps run to 1.13 and 0.37 V at the same 4 mV/us (commit c3d66a1); `signoff sim signoff/crossings.toml blocks --corner x1` then gives trips 1.0655 V rising (vhi 1.0647 V) and 0.5319 V (vlo 0.5323 V), hysteresis 4.76 mV, outbuf duty 50.46% and edges 87.2 ps, both rows met (design run at c3d66a1) |
 
 Held at both crossings: the oscillator's coverage, overlap, Kvco flatness and mid-window reach
 (bench vco), the divider's count at 1 GHz, its delay (159 and 154 ps, inside the sign-off's 123
@@ -234,6 +234,6 @@ run each, fb's rises counted from the written wave.
   rise at X1.
 - Pump clamp: the pending clamp rows (signoff/pending) at X2 too; at X1 the catch's onset set
   against the window's lower edge rather than against vfast.
-- Benches: the blocks bench's ramp above vhi at every corner (1.12 V reaches it at X1); the pump
+- Benches: the blocks bench's ramp above vhi at every corner (done at c3d66a1: 1.13 V); the pump
   bench's mismatch sweep kept to where the clamp is off, with the clamp's action at the window's
   edge reported as its own figure.
