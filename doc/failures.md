@@ -452,3 +452,34 @@ may supersede it. A commit named here that is not on main's history was folded i
   figures: Kvco spread at tt 3.84% in a design run and 5.47% in the sign-off run at bd3357e
   (4.15% with fixed windows). Fix: fixed windows again (the bench of 0550449); a bench's figures
   must not depend on the order its decks finish in.
+
+## control logic flow and benches as decks
+
+- Flow, first run (stock flow, fb 6.0 ns): setup missed by 3.57 ns at the slow corner (ss -40 C
+  1.60 V). The window count's Gray-to-binary conversion and subtraction, and the sequencer's
+  decision on it, shared ref_clk's 10 ns falling half cycle. Fix: the window count and the band
+  pair test registered on the falling edge (the values reach the sequencer at the same rising edge;
+  the logic bench's output unchanged), and ABC's adders in place of the platform's ripple chains
+  (-0.15 ns with the chains, +2.68 ns with ABC's). doc/flow.md.
+- Flow, DRC: 66 licon.8a errors in Magic's full deck, two an instance of the kit's
+  clkdlybuf4s15_1 (a2111oi_0, buf_16 and clkdlybuf4s18_1 the same). Fix: those cells left out of
+  the flow (DONT_USE_CELLS).
+- Flow under `make test`: the stock flow's make inherited the -j3 and -k of `make test` through
+  the sign-off and its floorplan step raced (no rule for 2_1_floorplan.sdc); CI at f8ecada had no
+  flow figures. Fix: flow/flow.py drops MAKEFLAGS before calling it; `make -k -j3 flow` gives the
+  same six figures.
+- Decks with .if: any .if in a deck stops ngspice with this kit's combined models ("Undefined
+  parameter" for the unused parasitic models mcp1f, mcl*, mcm*, mrrdl and others, which a deck
+  with .if keeps and evaluates). Fix: benches/kit_unused.spice gives those parameters values; no
+  cell uses the models.
+- Decks: .options set in one circuit of a deck stay set after alterparam and reset (gminsteps=0
+  leaked into the divider's runs at ss_cold); the divider and head decks set one .options for all.
+- Planted fault: ref and fb crossed at the PFD's ports made the pump deck's clamp run (its UP held
+  by one ref edge through the PFD) unable to measure, so the bench stopped, which is no catch. The
+  circuit fault moved to the hold bench (the hold mux's fast and slow levels crossed).
+- Mismatch: under device mismatch a PFD latch can power up set (7 of 30 samples without .ic),
+  draining the pump's dummy-buffer node for over 100 ns (bench phase_offset starts the PFD reset).
+  The loop's start-up under mismatch is not run.
+- Mismatch, open: the pump's UP/DN match misses 5% in 21 of 30 samples; the clamp's onset follows
+  vfast (sigma 17.9 mV), so it conducts inside the window at 0.40 V in some samples, and at 0.75 and
+  1.10 V alone a third of the samples still exceed 5% (row mm_pump_mismatch, signoff/pending).
