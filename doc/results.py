@@ -244,8 +244,9 @@ def spread(per):
 
 def port(run):
     """Datasheet section 8: both ways over the corners, beside the original's figures."""
-    ways = {"replica rail": figures_of(run, "divider", False),
-            "direct supply": figures_of(run, "divider_direct", True)}
+    decks = dict(benches())
+    ways = {"replica rail": figures_of(run, "divider", decks["divider"]),
+            "direct supply": figures_of(run, "divider_direct", decks["divider_direct"])}
     out = ["| way | figure | " + " | ".join(CORNERS) + " | spread or ratio |",
            "|---|---|" + "---|" * len(CORNERS) + "---|"]
     for way, figs in ways.items():

@@ -38,7 +38,8 @@ signoff/jolt.toml. Work folder build/flow/ (emptied at every run, not committed)
 
 Run: `make flow` at commit 70a9144, beside other work on the machine. `signoff sim signoff/jolt.toml
 flow --corner tt` at the same commit printed the same six figures and judged flow_setup_slack,
-flow_hold_slack, flow_drc, flow_route and flow_lvs met (4 min 36 s).
+flow_hold_slack, flow_drc, flow_route and flow_lvs met (4 min 36 s). The sign-off run at
+33786a4 (`.ci/run` on a clean clone, bench flow inside `make test`) printed the same six figures.
 
 | figure | value | limit (signoff/jolt.limits.toml) | how |
 |---|---|---|---|
