@@ -61,7 +61,7 @@ if gain > 1e-6
   echo "secant_step_ps = $&secant_step_ps"
   echo "phase_offset_ps = $&phase_offset_ps"
 else
-  * no figure: a lead that adds no DN charge
+  * no figure: an offset that adds no DN charge
   echo "phase_offset: net charge falls or stays with fb's lead"
 end
 quit
