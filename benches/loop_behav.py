@@ -9,8 +9,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import lock  # noqa: E402
+import runlog  # noqa: E402
 import spice  # noqa: E402
 
+runlog.require()
 data = Path(os.environ["SIGNOFF_DIR"]) / "behav.dat"
 d = np.loadtxt(data)
 t, vref, vfb, vctrl, vvco = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import runlog  # noqa: E402
 import spice  # noqa: E402
 
 TABLE = Path(__file__).resolve().parent.parent / "rtl" / "icp_table.mem"
@@ -133,6 +134,7 @@ def window_currents(path, sign):
 
 
 def main():
+    runlog.require()
     run = Path(os.environ["SIGNOFF_DIR"])
     # currents: UP sinks from vctrl (Vsense reads it negative), DN sources into it
     rows = []

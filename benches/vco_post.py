@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import runlog  # noqa: E402
+
 # ---- levels of benches/vco.cir (its Vctrl steps)
 NBANDS = 32
 DV = 0.025                        # local Kvco: central difference over +-25 mV
@@ -170,6 +173,7 @@ def _columns(path, n):
 
 def main(run):
     """Tuning table and figures from the deck's files in the folder run."""
+    runlog.require(run)
     rows = read_levels(run / "vco_tuning.dat")
     with open(run / "tuning.csv", "w", newline="") as fh:
         w = csv.writer(fh)

@@ -10,6 +10,8 @@ import sys
 import time
 from pathlib import Path
 
+import runlog
+
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = {"divider": ROOT / "spice" / "divider.spice", "pll": ROOT / "spice" / "jolt_pll.spice"}
 SCHEMATICS = ROOT / "spice"              # leaf schematics, spice/CELL.spice
@@ -98,6 +100,10 @@ def run(corner, name, body, parents=(), want=(), may_fail=(), schematics=()):
     (work / f"{name}.log").write_text(log)
     if proc.returncode != 0:
         raise SimError(f"{name}: ngspice exit {proc.returncode}; see {work / (name + '.log')}")
+    try:                                                     # stepping and timestep failures
+        runlog.check_text(log, str(work / f"{name}.log"))
+    except runlog.RunLogError as e:
+        raise SimError(f"{name}: {e}") from None
     for bad in ("Error:", "Error on line", "fatal", "singular matrix", "Timestep too small",
                 "could not find a valid modelname", "unknown subckt", "Unable to find definition"):
         if bad.lower() in log.lower():
