@@ -158,6 +158,8 @@ def _write_bands(run, nbands=32):
         vmid.append(f" {b:.10e}  {50 + b / 100:.10e}  {4 - b / 100:.10e}\n")
     (run / "vco_tuning.dat").write_text("".join(rows))
     (run / "vco_vmid.dat").write_text("".join(vmid))
+    # the deck's log: a clean run (main checks it first)
+    (run / "run.log").write_text((CASES / "runlog" / "held.log").read_text())
 
 
 def test_main_known(tmp_path, capsys):

@@ -483,3 +483,23 @@ may supersede it. A commit named here that is not on main's history was folded i
 - Mismatch, open: the pump's UP/DN match misses 5% in 21 of 30 samples; the clamp's onset follows
   vfast (sigma 17.9 mV), so it conducts inside the window at 0.40 V in some samples, and at 0.75 and
   1.10 V alone a third of the samples still exceed 5% (row mm_pump_mismatch, signoff/pending).
+
+## run logs and the window comparators under mismatch
+
+- Sweeps that did not converge (finding G9): with gmin stepping off, a sweep point whose source
+  stepping fails goes on through ngspice's transient operating point and prints a value; at a
+  corner outside the sign-off set the pump deck's log held 36 such failures and the bench read
+  12.46% where a converged sweep gives 1.8% (design review).
+  Fix: model/runlog.py fails a run whose log reports gmin stepping that ends failed, source
+  stepping failed, the transient operating point, a timestep too small or an aborted analysis;
+  model/spice.py and every post call it (tests/test_runlog.py). A dynamic gmin failure that true
+  gmin then completes is ngspice's own chain, not a failure (32 of them in the oscillator bench
+  at tt).
+- Window comparators' mismatch bench, first ramps: a fixed 50 mV either side of 0.50 and 1.00 V
+  missed the trip points in 9 of 30 samples, as the bias block's levels spread by tens of mV
+  under mismatch; a vctrl that followed the live vhi and vlo instead read hysteresis 3.7 mV
+  against 5.1, as it followed the comparator's own kick on its reference. Fix: each sample's
+  levels from its operating point first, the ramps centred on them (bench vwin_mc).
+- Mismatch, open: the trip points sit up to 70.1 mV from the plan's 1.00 and 0.50 V (vhi sigma
+  44.7 mV): the bias block's levels move together with its core, while the comparators alone
+  stay within 12.2 mV (row mm_vwin_offset, signoff/pending).
