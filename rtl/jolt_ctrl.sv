@@ -28,6 +28,7 @@ module jolt_ctrl #(
 
   // ---- timing, in reference cycles ----
   localparam int WIN        = 32;                  // count window; 32 fb edges at lock
+  localparam int WIN_FINE   = 64;                  // final search counts: 1.6% a count
   localparam int WAIT_FIRST = 16;                  // hold settles from VDD
   localparam int WAIT_NEXT  = 4;                   // one band step
   localparam int TIMEOUT    = 128;                 // acquire, lock wait
@@ -35,6 +36,7 @@ module jolt_ctrl #(
   localparam int TRACK_RUN  = 64;                  // comparator held before a step
   localparam int TRACK_WAIT = 256;                 // after a step
   localparam int STUCK      = 4;                   // fewer edges: divider stopped, too fast
+  localparam int END_RUN    = 64;                  // comparator held at a band end: loss
 
   // ---- states (STATUS[7:5]) ----
   typedef enum logic [2:0] {
@@ -58,14 +60,14 @@ module jolt_ctrl #(
   jolt_rstsync u_rst_fb  (.clk(fb),      .rst_n(rst_n), .rst_sync_n(rst_fb_n));
 
   // ---- window count: snapshot at the start (rising edge), count at the end (falling edge) ----
-  logic [7:0] snap, rej_cnt;                       // fb count at the start, count of the cleared trial
+  logic [7:0] snap;                                // fb count at the start
   logic [7:0] diff;                                // fb edges in the window now closing
-  logic       pair_far;                            // final and next slower band past 2 x WIN
 
   // ---- fb domain ----
   logic [3:0] ref_bin, ref_gray;                   // reference edges, for the watchdog
   logic [7:0] fb_gray;
   logic       rl_fb, rl_s;                         // reference lost: fb domain, synchronised
+  logic       rl_prev, rl_clr;                     // its rising edge; clear back to the fb domain
 
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -77,7 +79,7 @@ module jolt_ctrl #(
     end
 
   jolt_fb_domain u_fb (
-    .fb(fb), .rst_n(rst_fb_n), .ref_gray(ref_gray), .ack(rl_s),
+    .fb(fb), .rst_n(rst_fb_n), .ref_gray(ref_gray), .clr(rl_clr),
     .fb_gray(fb_gray), .ref_lost(rl_fb)
   );
   jolt_sync #(.W(1)) u_rl_s (.clk(ref_clk), .rst_n(rst_ref_n), .d(rl_fb), .q(rl_s));
@@ -86,16 +88,14 @@ module jolt_ctrl #(
   logic [7:0] g1, g2, fbc;
   always_ff @(negedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      g1 <= '0;
-      g2 <= '0;
-      diff     <= '0;
-      pair_far <= 1'b0;
+      g1   <= '0;
+      g2   <= '0;
+      diff <= '0;
     end else begin
-      g1 <= fb_gray;
-      g2 <= g1;
+      g1   <= fb_gray;
+      g2   <= g1;
       // the count half a cycle before the sequencer's edge: 10 ns for the subtraction alone
-      diff     <= gray2bin(g1) - snap;
-      pair_far <= {1'b0, 8'(gray2bin(g1) - snap)} + {1'b0, rej_cnt} > 9'(2 * WIN);
+      diff <= gray2bin(g1) - snap;
     end
 
   function automatic logic [7:0] gray2bin(input logic [7:0] g);
@@ -150,18 +150,42 @@ module jolt_ctrl #(
   logic [1:0] hold_q, retries;
   logic [7:0] tcnt, tout;
   logic [2:0] bitpos;
-  logic       counting, first, sixth, have_rej, range_fast, cmp_seen, off1_prev;
+  logic [1:0] fin;                                 // 0 binary, 1 final code, 2 its neighbour
+  logic [7:0] cnt1;                                // final code's count
+  logic       counting, first, up_pair, range_fast;
   logic       locked_q, lock_lost, search_fail, ref_lost;
-  logic [5:0] run_lo, run_hi;
+  logic [5:0] run_lo, run_hi, end_run;
   logic [8:0] guard;
+  logic signed [2:0] esum;                         // count error since lock, -1..1 between windows
 
-  logic       win_end, fast, good, off1, off2;
+  logic       win_end, fast, good, off2, rl_rise, at_end, lost;
+  logic [7:0] cnt_m;
+  logic [8:0] pair_sum;
+  logic       pick_cur, slower;
+  logic [4:0] pick_band;
+  logic [7:0] pick_cnt;
+  logic signed [2:0] esum_nx;
 
-  assign win_end = counting && tcnt == 8'(WIN - 1);
-  assign fast    = diff >= 8'(WIN) || diff < 8'(STUCK);   // not slow, or divider stopped
-  assign good    = diff == 8'(WIN) && !cmp_seen && !below_s && !above_s;
-  assign off2    = diff >= 8'(WIN + 2) || diff <= 8'(WIN - 2);
-  assign off1    = diff == 8'(WIN + 1) || diff == 8'(WIN - 1);
+  assign win_end  = counting && tcnt == ((state == S_SEARCH && fin != 2'd0) ? 8'(WIN_FINE - 1)
+                                                                            : 8'(WIN - 1));
+  assign fast     = diff >= 8'(WIN) || diff < 8'(STUCK);   // not slow, or divider stopped
+  assign good     = diff == 8'(WIN);                       // the count alone (finding G18)
+  assign off2     = diff >= 8'(WIN + 2) || diff <= 8'(WIN - 2);
+  assign rl_rise  = rl_s && !rl_prev;
+
+  // ---- final pair: a stopped divider reads as far too fast ----
+  assign cnt_m     = diff < 8'(STUCK) ? 8'hff : diff;
+  assign pair_sum  = {1'b0, cnt1} + {1'b0, cnt_m};
+  assign slower    = pair_sum >= 9'(2 * WIN_FINE);         // slower code nearer, or a tie
+  assign pick_cur  = up_pair ? slower : !slower;           // the code now counted
+  assign pick_band = pick_cur ? band_q : (up_pair ? band_q - 5'd1 : band_q + 5'd1);
+  assign pick_cnt  = pick_cur ? cnt_m : cnt1;
+
+  // ---- lock: signed sum of the count's error since lock, band ends ----
+  assign esum_nx = esum + (diff == 8'(WIN + 1) ? 3'sd1 : diff == 8'(WIN - 1) ? -3'sd1 : 3'sd0);
+  assign at_end  = (band == 5'd0 && below_s) || (band == 5'd31 && above_s);
+  assign lost    = (win_end && (off2 || esum_nx == 3'sd2 || esum_nx == -3'sd2))
+                   || (at_end && end_run == 6'(END_RUN - 1));
 
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -172,26 +196,29 @@ module jolt_ctrl #(
       tcnt        <= '0;
       tout        <= '0;
       snap        <= '0;
-      rej_cnt     <= '0;
       bitpos      <= 3'd4;
+      fin         <= '0;
+      cnt1        <= '0;
       counting    <= 1'b0;
       first       <= 1'b1;
-      sixth       <= 1'b0;
-      have_rej    <= 1'b0;
+      up_pair     <= 1'b0;
       range_fast  <= 1'b0;
-      cmp_seen    <= 1'b0;
-      off1_prev   <= 1'b0;
       locked_q    <= 1'b0;
       lock_lost   <= 1'b0;
       search_fail <= 1'b0;
       ref_lost    <= 1'b0;
       run_lo      <= '0;
       run_hi      <= '0;
+      end_run     <= '0;
       guard       <= '0;
+      esum        <= '0;
+      rl_prev     <= 1'b0;
+      rl_clr      <= 1'b0;
     end else begin
-      tcnt     <= tcnt + 8'd1;
-      tout     <= tout + 8'd1;
-      cmp_seen <= cmp_seen || below_s || above_s;
+      tcnt    <= tcnt + 8'd1;
+      tout    <= tout + 8'd1;
+      rl_prev <= rl_s;
+      rl_clr  <= rl_s;                                      // reference back: clear the fb flag
       if (clear_w) begin
         lock_lost <= 1'b0;
         ref_lost  <= 1'b0;
@@ -204,10 +231,12 @@ module jolt_ctrl #(
         hold_q   <= HOLD_OFF;
         locked_q <= 1'b0;
         counting <= 1'b0;
-      end else if (state == S_IDLE) begin
-        // ---- enabled: wait for bias and regulator ----
+      end else if (state == S_IDLE || rl_rise) begin
+        // ---- enabled, or the reference back: wait for bias and regulator ----
         state       <= S_START;
         hold_q      <= HOLD_MID;
+        locked_q    <= 1'b0;
+        counting    <= 1'b0;
         tcnt        <= '0;
         retries     <= '0;
         search_fail <= 1'b0;
@@ -216,29 +245,27 @@ module jolt_ctrl #(
           state    <= S_SEARCH;
           band_q   <= 5'b10000;
           bitpos   <= 3'd4;
+          fin      <= '0;
           first    <= 1'b1;
-          sixth    <= 1'b0;
-          have_rej <= 1'b0;
           counting <= 1'b0;
           tcnt     <= '0;
         end
-      end else if (rl_s || n_write || restart_w || ovr_w) begin
-        // ---- reference lost (held here until it returns), new N, restart, override ----
+      end else if (n_write || restart_w || ovr_w) begin
+        // ---- new N, restart, override ----
         state       <= S_SEARCH;
         hold_q      <= HOLD_MID;
         locked_q    <= 1'b0;
         band_q      <= 5'b10000;
         bitpos      <= 3'd4;
+        fin         <= '0;
         first       <= 1'b1;
-        sixth       <= 1'b0;
-        have_rej    <= 1'b0;
         counting    <= 1'b0;
         tcnt        <= '0;
         retries     <= '0;
         search_fail <= 1'b0;
       end else begin
         case (state)
-          // ---- binary search at vmid, then a sixth count at the final code ----
+          // ---- binary search of bits 4..1 at vmid, then a code and its neighbour over 64 cycles ----
           S_SEARCH: begin
             hold_q <= HOLD_MID;
             if (override) begin
@@ -248,7 +275,6 @@ module jolt_ctrl #(
               snap     <= fbc;
               tcnt     <= '0;
               tout     <= '0;
-              cmp_seen <= 1'b0;
             end else if (!counting) begin
               if (tcnt == 8'((first ? WAIT_FIRST : WAIT_NEXT) - 1)) begin
                 counting <= 1'b1;
@@ -259,36 +285,61 @@ module jolt_ctrl #(
             end else if (win_end) begin
               counting <= 1'b0;
               tcnt     <= '0;
-              if (!sixth) begin
-                if (!fast) begin                            // slow: clear the bit
-                  band_q[bitpos] <= 1'b0;
-                  rej_cnt        <= diff;
-                  have_rej       <= 1'b1;
-                end
-                if (bitpos == 3'd0) sixth <= 1'b1;
+              if (fin == 2'd0) begin
+                if (!fast) band_q[bitpos] <= 1'b0;          // slow: clear the bit
+                if (bitpos == 3'd1) fin <= 2'd1;            // bit 0 left to the final pair
                 else begin
                   bitpos             <= bitpos - 3'd1;
                   band_q[bitpos - 1] <= 1'b1;
                 end
-              end else if (band_q == 5'd0 && diff < 8'(WIN) && diff >= 8'(STUCK)) begin
-                state      <= S_RANGE;                      // slow on code 0: check at vfast
-                range_fast <= 1'b1;
-                hold_q     <= HOLD_FAST;
-                first      <= 1'b1;
-              end else if (band_q == 5'd31 && fast && diff != 8'(WIN)) begin
-                state      <= S_RANGE;                      // fast on code 31: check at vslow
-                range_fast <= 1'b0;
-                hold_q     <= HOLD_SLOW;
-                first      <= 1'b1;
+              end else if (fin == 2'd1) begin
+                // final code: pair it with the neighbour on the target's side
+                cnt1 <= cnt_m;
+                if (cnt_m >= 8'(WIN_FINE) && band_q != 5'd31) begin
+                  band_q  <= band_q + 5'd1;
+                  up_pair <= 1'b1;
+                  fin     <= 2'd2;
+                end else if (cnt_m < 8'(WIN_FINE) && band_q != 5'd0) begin
+                  band_q  <= band_q - 5'd1;
+                  up_pair <= 1'b0;
+                  fin     <= 2'd2;
+                end else if (band_q == 5'd0 && cnt_m < 8'(WIN_FINE)) begin
+                  state      <= S_RANGE;                    // slow on code 0: check at vfast
+                  range_fast <= 1'b1;
+                  hold_q     <= HOLD_FAST;
+                  first      <= 1'b1;
+                end else if (band_q == 5'd31 && cnt_m > 8'(WIN_FINE)) begin
+                  state      <= S_RANGE;                    // fast on code 31: check at vslow
+                  range_fast <= 1'b0;
+                  hold_q     <= HOLD_SLOW;
+                  first      <= 1'b1;
+                end else begin
+                  state    <= S_ACQ;
+                  hold_q   <= HOLD_OFF;
+                  counting <= 1'b1;
+                  snap     <= fbc;
+                  tout     <= '0;
+                end
               end else begin
-                if (band_q != 5'd31 && have_rej && (diff < 8'(STUCK) || pair_far))
-                  band_q <= band_q + 5'd1;                  // next slower band is nearer
-                state    <= S_ACQ;
-                hold_q   <= HOLD_OFF;
-                counting <= 1'b1;
-                snap     <= fbc;
-                tout     <= '0;
-                cmp_seen <= 1'b0;
+                // neighbour: the nearer of the pair, a tie to the slower code
+                band_q <= pick_band;
+                if (pick_band == 5'd0 && pick_cnt < 8'(WIN_FINE)) begin
+                  state      <= S_RANGE;
+                  range_fast <= 1'b1;
+                  hold_q     <= HOLD_FAST;
+                  first      <= 1'b1;
+                end else if (pick_band == 5'd31 && pick_cnt > 8'(WIN_FINE)) begin
+                  state      <= S_RANGE;
+                  range_fast <= 1'b0;
+                  hold_q     <= HOLD_SLOW;
+                  first      <= 1'b1;
+                end else begin
+                  state    <= S_ACQ;
+                  hold_q   <= HOLD_OFF;
+                  counting <= 1'b1;
+                  snap     <= fbc;
+                  tout     <= '0;
+                end
               end
             end
           end
@@ -313,27 +364,26 @@ module jolt_ctrl #(
                 snap     <= fbc;
                 tcnt     <= '0;
                 tout     <= '0;
-                cmp_seen <= 1'b0;
               end
             end
           end
 
-          // ---- acquire, lock wait: one clean window each ----
+          // ---- acquire, lock wait: one window of exactly 32 each ----
           S_ACQ, S_LWAIT: begin
             if (win_end) begin
-              snap     <= fbc;
-              tcnt     <= '0;
-              cmp_seen <= 1'b0;
+              snap <= fbc;
+              tcnt <= '0;
             end
             if (win_end && good) begin
               if (state == S_ACQ) state <= S_LWAIT;
               else state <= S_LOCKED;
-              locked_q  <= state == S_LWAIT;
-              tout      <= '0;
-              off1_prev <= 1'b0;
-              run_lo    <= '0;
-              run_hi    <= '0;
-              guard     <= '0;
+              locked_q <= state == S_LWAIT;
+              tout     <= '0;
+              esum     <= '0;
+              run_lo   <= '0;
+              run_hi   <= '0;
+              end_run  <= '0;
+              guard    <= '0;
             end else if (tout == 8'(TIMEOUT - 1)) begin
               if (retries == 2'(RETRIES)) begin
                 state       <= S_FAIL;                      // loop left open at vmid
@@ -346,9 +396,8 @@ module jolt_ctrl #(
                 hold_q   <= HOLD_MID;
                 band_q   <= 5'b10000;
                 bitpos   <= 3'd4;
+                fin      <= '0;
                 first    <= 1'b1;
-                sixth    <= 1'b0;
-                have_rej <= 1'b0;
                 counting <= 1'b0;
                 tcnt     <= '0;
               end
@@ -358,11 +407,12 @@ module jolt_ctrl #(
           // ---- locked: loss detection and drift tracking ----
           S_LOCKED: begin
             if (win_end) begin
-              snap      <= fbc;
-              tcnt      <= '0;
-              off1_prev <= off1;
+              snap <= fbc;
+              tcnt <= '0;
+              esum <= esum_nx;
             end
-            if (win_end && (off2 || (off1 && off1_prev))) begin
+            end_run <= at_end ? end_run + 6'd1 : '0;
+            if (lost) begin
               state     <= S_SEARCH;
               lock_lost <= 1'b1;
               locked_q  <= 1'b0;
@@ -370,10 +420,10 @@ module jolt_ctrl #(
               retries   <= '0;
               band_q    <= 5'b10000;
               bitpos    <= 3'd4;
+              fin       <= '0;
               first     <= 1'b1;
-              sixth     <= 1'b0;
-              have_rej  <= 1'b0;
               counting  <= 1'b0;
+              tcnt      <= '0;
             end else if (guard != '0) begin
               guard  <= guard - 9'd1;
               run_lo <= '0;

@@ -111,8 +111,75 @@ module jolt_tb;
     lock_rises++;
     check(absr(fb_period - tref_ps) < 0.02 * tref_ps, "lock declared with fb off frequency");
     check(absr(pe_ps) < 10000.0, "lock declared with phase error over 10 ns");
-    check(vctrl >= u_win.vlo - 0.01 && vctrl <= u_win.vhi + 0.01,
+    // the count alone decides lock (finding G18); outside the window only at a band end,
+    // where the band-end loss follows
+    check((vctrl >= u_win.vlo - 0.01 && vctrl <= u_win.vhi + 0.01)
+          || (band == 5'd0 && below) || (band == 5'd31 && above),
           "lock declared with vctrl outside vlo..vhi");
+  end
+
+  // while locked, at every fb edge: ref edges less fb edges within one, phase under 10 ns;
+  // a scenario with a planted loop fault (slip_ok) allows slips but not two past the loss rule
+  real  ref_t [0:255];
+  int   nref, nfb, j0, d_now, d_worst, slip_ok, end_cyc;
+  bit   armed, told_d, told_pe;
+  real  pe_u, pe_u_worst;
+
+  always @(posedge locked_st) begin
+    armed    = ref_on;
+    nref     = 1;                              // the reference edge that closed the last window
+    nfb      = 0;
+    j0       = -1;
+    ref_t[0] = t_ref;
+    told_d   = 0;
+    told_pe  = 0;
+  end
+  always @(negedge locked_st) armed = 0;
+  always @(negedge ref_on) armed = 0;
+  always @(posedge ref_clk)
+    if (armed) begin
+      ref_t[nref % 256] = $realtime;
+      nref++;
+    end
+
+  always @(posedge fb)
+    if (armed) begin
+      real tf, tr;
+      int  k;
+      tf = $realtime;
+      if (j0 < 0) j0 = (tf - ref_t[(nref - 1) % 256] <= tref_ps / 2.0) ? nref - 1 : nref;
+      k = nfb + j0;                            // this fb edge's reference edge
+      if (nref - k > 200) tr = 0.0;
+      else if (k < nref) tr = ref_t[k % 256];
+      else tr = ref_t[(nref - 1) % 256] + (k - nref + 1) * tref_ps;
+      pe_u  = tf - tr;
+      nfb++;
+      d_now = nref - nfb;
+      if (d_now > d_worst) d_worst = d_now;
+      if (-d_now > d_worst) d_worst = -d_now;
+      if (absr(pe_u) > pe_u_worst) pe_u_worst = absr(pe_u);
+      if (slip_ok == 0) begin
+        if (!told_d && (d_now > 1 || d_now < -1)) begin
+          told_d = 1;
+          check(0, $sformatf("locked with ref edges less fb edges at %0d", d_now));
+        end
+        if (!told_pe && absr(pe_u) >= 10000.0) begin
+          told_pe = 1;
+          check(0, $sformatf("locked with phase error %0.2f ns", pe_u / 1000.0));
+        end
+      end else if (!told_d && (d_now > 2 || d_now < -2)) begin
+        told_d = 1;
+        check(0, $sformatf("locked through %0d slips: loss not flagged", d_now));
+      end
+    end
+
+  // locked at a band end with the comparator on: a loss within 64 cycles (and two to sync)
+  always @(posedge ref_clk) begin
+    if (locked_st && !dut.override && ((band == 5'd0 && below) || (band == 5'd31 && above)))
+      end_cyc++;
+    else
+      end_cyc = 0;
+    if (end_cyc == 70) check(0, "locked 70 cycles at a band end with vctrl outside the window");
   end
 
   // nearest band at vmid for the target, from the oscillator's own table
@@ -156,9 +223,14 @@ module jolt_tb;
               "drift steps closer than 64 + 256 cycles");
         t_last_step = $realtime;
       end else if (dut.state == 3'd2) begin
-        // search: restart at 16, or one binary step
-        check(band == 5'd16 || x == (x & -x) || (x == 3 * (x & -x) && (band_prev & x) > (band & x)),
+        // search: restart at 16, one binary step, or one code to the final pair's neighbour
+        check(band == 5'd16 || x == (x & -x) || (x == 3 * (x & -x) && (band_prev & x) > (band & x))
+              || (dut.fin != 2'd0 && (band == band_prev + 1 || band == band_prev - 1)),
               $sformatf("search move %0d -> %0d is not a binary step", band_prev, band));
+      end else if (dut.state == 3'd3 && state_prev == 3'd2) begin
+        // range check at a band end after the final pair
+        check((band == 5'd0 && hold == 2'b10) || (band == 5'd31 && hold == 2'b11),
+              $sformatf("range check at band %0d, hold %b", band, hold));
       end else if (dut.state == 3'd4 && state_prev == 3'd2) begin
         // hand-over from search: nearest band at vmid or one of its neighbours
         check(band + 1 >= ideal_band() && band <= ideal_band() + 1,
@@ -374,7 +446,8 @@ module jolt_tb;
     fmax_hz = 1.15 * ftarget;                  // above the clamp of the lock band, below code 16
     power_up(16, temp0_c);
     wait_lock(40.0, t);
-    check(t > 0.0 && t <= 10.0, "no lock in 10 us with the divider stopping above 1.15 x target");
+    check(t > 0.0 && t * 1e6 / tref_ps <= 500.0,          // 10 us at the 50 MHz reference
+          "no lock in 500 cycles with the divider stopping above 1.15 x target");
     check(stuck_wins > 0, "no search window met the stopped divider");
     b0 = band;
     wait_us(2.0);
@@ -503,12 +576,179 @@ module jolt_tb;
     rd(3'd0, d); check(d == 8'h00 && en == 1'b0 && hold == 2'b00, "disable");
   endtask
 
+  // pump current zero (finding G4): vctrl floats at vmid, fb off by the band's error
+  task automatic dead_pump();
+    slip_ok    = 1;
+    icp_step_a = 0.0;
+    power_up(18, temp0_c);
+    wait_us(40.0);
+    check(lock_rises == 0 || dut.lock_lost, "dead pump: locked, no loss flagged");
+    $display("FIG dead_pump_locks = %0d", lock_rises);
+    $display("FIG dead_pump_losses = %0d", loss_events);
+    $display("FIG dead_pump_slips_max = %0d", d_worst);
+  endtask
+
+  // locked on code 0 low in the window, heated to 75 C: vctrl at the clamp (finding G4)
+  task automatic band_end_hot();
+    real t;
+    slip_ok = 1;
+    set_ref(61e6);
+    power_up(20, temp0_c);
+    wait_lock(40.0, t);
+    check(t > 0.0 && band == 5'd0, "no lock on code 0 before heating");
+    loss_events = 0;
+    while (temp_c < 75.0) begin
+      #(10000.0);
+      temp_c = temp_c + 0.01;                  // 1 C/us
+    end
+    wait_us(20.0);
+    check(dut.lock_lost && loss_events > 0, "code 0 out of reach at 75 C: no loss flagged");
+    $display("FIG band_end_losses = %0d", loss_events);
+    $display("FIG band_end_slips_max = %0d", d_worst);
+  endtask
+
+  // stuck divider set-up, locked on band 27, reference stopped 2 us (finding G6)
+  task automatic ref_lost_stuck();
+    real t;
+    logic [7:0] st;
+    set_ref(40e6);
+    fmax_hz = 1.15 * 16 * 40e6;                // 736 MHz: band 16 at vmid stops the divider
+    power_up(16, temp0_c);
+    wait_lock(40.0, t);
+    check(t > 0.0 && band == 5'd27, $sformatf("no lock on band 27 (band %0d)", band));
+    wait_us(2.0);
+    @(negedge ref_clk);
+    ref_on = 1'b0;
+    wait_us(2.0);
+    check(dut.rl_fb && hold == 2'b01, "reference loss not seen");
+    ref_on = 1'b1;
+    t_en   = $realtime;
+    wait_lock(40.0, t);
+    check(t > 0.0 && t * 1e6 / tref_ps <= 500.0,
+          $sformatf("no relock within 500 cycles of the reference's return (%0.2f us)", t));
+    check(!dut.rl_fb, "fb-domain loss flag still set");
+    rd(3'd2, st);
+    check(st[0] && !st[2], "not locked after the reference returned");
+    $display("FIG ref_back_relock_us = %0.3f", t > 0.0 ? t : 40.0);
+    wr(3'd0, 8'h00);                           // disable, enable
+    wr(3'd0, 8'h01);
+    wait_lock(40.0, t);
+    check(t > 0.0 && t * 1e6 / tref_ps <= 500.0, "no lock after disable and enable");
+  endtask
+
+  // reset in mid-search: every output at its reset value, then a cold lock
+  task automatic reset_search();
+    real t;
+    logic [7:0] st;
+    power_up(18, temp0_c);
+    while (!(dut.state == 3'd2 && dut.counting && dut.bitpos == 3'd2)) @(posedge ref_clk);
+    #(3000.0);
+    rst_n = 1'b0;
+    #(1000.0);
+    check(en == 1'b0 && hold == 2'b00 && band == 5'd16 && p == 4'd0 && icp == icp_file[16],
+          "outputs in reset");
+    rd(3'd2, st);
+    check(st == 8'h00, $sformatf("STATUS in reset %h", st));
+    repeat (3) @(posedge ref_clk);
+    rst_n = 1'b1;
+    repeat (4) @(posedge ref_clk);
+    check(dut.state == 3'd0 && !locked_st, "not idle after reset");
+    wr(3'd1, 8'd18);
+    wr(3'd0, 8'h01);
+    wait_lock(40.0, t);
+    check(t > 0.0 && t <= 10.0, $sformatf("lock %0.2f us after reset and enable", t));
+    $display("FIG reset_relock_us = %0.3f", t > 0.0 ? t : 40.0);
+  endtask
+
+  // N written while locked: search again and lock at each new N
+  task automatic n_locked();
+    real t, worst;
+    int  ns [4] = '{20, 16, 19, 17};
+    power_up(18, temp0_c);
+    wait_lock(40.0, t);
+    check(t > 0.0, "no lock at N = 18");
+    worst = 0.0;
+    foreach (ns[i]) begin
+      wait_us(2.0);
+      wr(3'd1, 8'(ns[i]));
+      t_en = $realtime;
+      wait_lock(40.0, t);
+      check(t > 0.0 && t <= 10.0, $sformatf("N = %0d written in lock: lock after %0.2f us", ns[i], t));
+      check(p == 4'(ns[i] - 16) && absr(fb_period - tref_ps) < 0.02 * tref_ps,
+            $sformatf("N = %0d: fb off frequency", ns[i]));
+      worst = (t < 0.0 || worst < 0.0) ? -1.0 : (t > worst ? t : worst);
+    end
+    $display("FIG n_write_relock_us = %0.3f", worst < 0.0 ? 40.0 : worst);
+  endtask
+
+  // slow heating ramp: steps one way only, no step back, no loss
+  task automatic slow_ramp();
+    real t;
+    power_up(20, temp0_c);
+    wait_lock(40.0, t);
+    check(t > 0.0, "no lock before the ramp");
+    drift_steps = 0;
+    drift_up    = 0;
+    drift_dn    = 0;
+    loss_events = 0;
+    while (temp_c < 100.0) begin
+      #(10000.0);
+      temp_c = temp_c + 0.002;                 // 0.2 C/us
+    end
+    wait_us(40.0);
+    check(loss_events == 0 && locked_st, $sformatf("slow ramp: %0d losses", loss_events));
+    check(drift_dn > 0 && drift_up == 0,
+          $sformatf("slow ramp: %0d steps faster, %0d slower", drift_dn, drift_up));
+    check(drift_steps <= 4, $sformatf("slow ramp: %0d steps for 8.8%%", drift_steps));
+    $display("FIG ramp_steps = %0d", drift_steps);
+  endtask
+
+  // targets across every band of a table with 1.5 to 2.7% steps (finding G18)
+  task automatic g18_targets(input int b0, input int b1);
+    real t, ft, f0, f1, worst;
+    int  n, cnt, fails;
+    logic started;
+    started = 0;
+    worst   = 0.0;
+    cnt     = 0;
+    fails   = 0;
+    for (int b = b0; b <= b1; b++)
+      for (int k = 1; k <= 3; k++) begin
+        // 0.2, 0.5 and 0.8 of the way to the next slower code (below code 31 past the end)
+        f0 = u_vco.f_of(b, vmid_v, temp_c);
+        f1 = b < 31 ? u_vco.f_of(b + 1, vmid_v, temp_c) : f0 * f0 / u_vco.f_of(30, vmid_v, temp_c);
+        ft = f0 * (f1 / f0) ** (0.3 * k - 0.1);
+        n = int'(ft / 50e6);
+        n = n < 16 ? 16 : (n > 20 ? 20 : n);
+        set_ref(ft / n);
+        if (!started) begin
+          power_up(n, temp0_c);
+          started = 1;
+        end else begin
+          wr(3'd1, 8'(n));
+          t_en = $realtime;
+        end
+        wait_lock(40.0, t);
+        cnt++;
+        if (!(t > 0.0 && ($realtime - t_en) / tref_ps <= 500.0 && !dut.search_fail)) begin
+          fails++;
+          check(0, $sformatf("band %0d, target %0.4f GHz: no lock within 500 cycles", b, ft / 1e9));
+        end
+        if ((($realtime - t_en) / tref_ps) > worst) worst = ($realtime - t_en) / tref_ps;
+        wait_us(1.0);
+      end
+    $display("FIG g18_targets = %0d", cnt);
+    $display("FIG g18_failed = %0d", fails);
+    $display("FIG g18_lock_cycles_max = %0.0f", worst);
+  endtask
+
   // ---- run one scenario ----
   initial begin
     real tl, dt0;
     int  dn;
     errs = 0; lock_rises = 0; loss_events = 0; drift_steps = 0; drift_up = 0; drift_dn = 0;
     search_starts = 0; stuck_wins = 0; t_last_step = 0.0; t_below = 0.0; t_above = 0.0;
+    armed = 0; slip_ok = 0; d_worst = 0; pe_u_worst = 0.0; end_cyc = 0; nref = 0; nfb = 0;
     t_ref = 0.0; t_fb = 0.0; fb_period = 0.0; pe_ps = 0.0; t_en = 0.0; pe_max_locked = 0.0;
     ref_on = 1'b0; rst_n = 1'b0; ready = 1'b0; reversed = 1'b0; we = 1'b0;
     addr = 3'd0; wdata = 8'd0; fb_delay_ps = 0.0; band_prev = 5'd16; state_prev = 3'd0;
@@ -556,6 +796,14 @@ module jolt_tb;
     else if (scen == "no_lock") no_lock();
     else if (scen == "n_refused") n_refused();
     else if (scen == "registers") registers();
+    else if (scen == "dead_pump") dead_pump();
+    else if (scen == "band_end_hot") band_end_hot();
+    else if (scen == "ref_lost_stuck") ref_lost_stuck();
+    else if (scen == "reset_search") reset_search();
+    else if (scen == "n_locked") n_locked();
+    else if (scen == "slow_ramp") slow_ramp();
+    else if (scen == "g18_bands_lo") g18_targets(0, 15);
+    else if (scen == "g18_bands_hi") g18_targets(16, 31);
     else $fatal(1, "unknown scenario %s", scen);
     $display("DONE %s errors = %0d", scen, errs);
     $finish;

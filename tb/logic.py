@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "logic_params_tt.txt"
 CASE_F11 = ROOT / "tests" / "cases" / "logic_params_f11.txt"   # 7 to 9% steps, slow cold
+CASE_G18 = ROOT / "tests" / "cases" / "logic_params_g18.txt"   # 1.5 to 2.7% steps
 
 SCALARS = ["fref_hz", "vdd_v", "temp_c", "icp_step_a", "icp_mismatch", "r_ohm", "c1_f", "c2_f",
            "vmid_v", "vfast_v", "vslow_v", "vclamp_v", "settle_us", "div_fmax_hz"]
@@ -22,8 +23,10 @@ TEMPS = (-40.0, 27.0, 100.0)                    # tables every file must hold
 COLD = [f"cold_n{n}" for n in range(16, 21)]
 ALL = COLD + ["cold_phases", "range_30mhz", "range_70mhz", "range_end_61mhz", "range_end_35mhz", "drift",
               "drift_f11", "phase_step", "ref_lost", "stuck_div", "stuck_latch", "no_lock",
-              "n_refused", "registers"]
-OWN_CASE = {"drift_f11": CASE_F11}              # scenarios on their own corner file
+              "n_refused", "registers", "dead_pump", "band_end_hot", "ref_lost_stuck", "reset_search",
+              "n_locked", "slow_ramp", "g18_bands_lo", "g18_bands_hi"]
+OWN_CASE = {"drift_f11": CASE_F11,              # scenarios on their own corner file
+            "g18_bands_lo": CASE_G18, "g18_bands_hi": CASE_G18}
 MODEL = COLD + ["cold_phases"]
 DRIFT = [(n, t0) for n in range(16, 21) for t0 in (-40.0, 100.0)]   # every N, from either end
 NO_LOCK_US = 40.0                               # cold start limit in jolt_tb.sv
