@@ -122,7 +122,7 @@ module jolt_tb;
   // a scenario with a planted loop fault (slip_ok) allows slips but not two past the loss rule
   real  ref_t [0:255];
   int   nref, nfb, j0, d_now, d_worst, slip_ok, end_cyc;
-  bit   armed, told_d, told_pe;
+  bit   armed, told_d, told_pe, told_w, w_gap;   // w_gap: an fb edge missing in this window
   real  pe_u, pe_u_worst;
 
   always @(posedge locked_st) begin
@@ -133,6 +133,8 @@ module jolt_tb;
     ref_t[0] = t_ref;
     told_d   = 0;
     told_pe  = 0;
+    told_w   = 0;
+    w_gap    = 0;
   end
   always @(negedge locked_st) armed = 0;
   always @(negedge ref_on) armed = 0;
@@ -172,6 +174,24 @@ module jolt_tb;
         check(0, $sformatf("locked through %0d slips: loss not flagged", d_now));
       end
     end
+
+  // locked with the phase under 10 ns: every window counts exactly 32 (finding R3)
+  always @(posedge ref_clk)
+    if (armed) begin
+      if ($realtime - t_fb > tref_ps + 10000.0) w_gap = 1;
+      if (slip_ok == 0 && !told_w && !w_gap && dut.state == 3'd6 && dut.win_end
+          && dut.diff != 8'd32) begin
+        told_w = 1;
+        check(0, $sformatf("locked window counted %0d, not 32", dut.diff));
+      end
+      if (dut.win_end) w_gap = 0;
+    end
+
+  // fb jitter about its mean delay: edges that straddle the aligned reference edge
+  real jitter_ps;
+  int  seed;
+  always @(posedge fb)
+    if (jitter_ps > 0.0) fb_delay_ps = jitter_ps * (($random(seed) & 1023) / 1023.0);
 
   // locked at a band end with the comparator on: a loss within 64 cycles (and two to sync)
   always @(posedge ref_clk) begin
@@ -742,13 +762,26 @@ module jolt_tb;
     $display("FIG g18_lock_cycles_max = %0.0f", worst);
   endtask
 
+  // fb jitter of 400 ps about the aligned edge (finding R3): lock, and no loss in 20 us
+  task automatic fb_jitter();
+    real t;
+    jitter_ps = 400.0;
+    power_up(18, temp0_c);
+    wait_lock(40.0, t);
+    check(t > 0.0 && t <= 10.0, $sformatf("jittered fb: lock after %0.2f us", t));
+    loss_events = 0;
+    wait_us(20.0);
+    check(loss_events == 0 && locked_st, "jittered fb: lock lost");
+    $display("FIG jitter_lock_us = %0.3f", t > 0.0 ? t : 40.0);
+  endtask
+
   // ---- run one scenario ----
   initial begin
     real tl, dt0;
     int  dn;
     errs = 0; lock_rises = 0; loss_events = 0; drift_steps = 0; drift_up = 0; drift_dn = 0;
     search_starts = 0; stuck_wins = 0; t_last_step = 0.0; t_below = 0.0; t_above = 0.0;
-    armed = 0; slip_ok = 0; d_worst = 0; pe_u_worst = 0.0; end_cyc = 0; nref = 0; nfb = 0;
+    armed = 0; slip_ok = 0; jitter_ps = 0.0; seed = 11; d_worst = 0; pe_u_worst = 0.0; end_cyc = 0; nref = 0; nfb = 0;
     t_ref = 0.0; t_fb = 0.0; fb_period = 0.0; pe_ps = 0.0; t_en = 0.0; pe_max_locked = 0.0;
     ref_on = 1'b0; rst_n = 1'b0; ready = 1'b0; reversed = 1'b0; we = 1'b0;
     addr = 3'd0; wdata = 8'd0; fb_delay_ps = 0.0; band_prev = 5'd16; state_prev = 3'd0;
@@ -797,6 +830,7 @@ module jolt_tb;
     else if (scen == "n_refused") n_refused();
     else if (scen == "registers") registers();
     else if (scen == "dead_pump") dead_pump();
+    else if (scen == "fb_jitter") fb_jitter();
     else if (scen == "band_end_hot") band_end_hot();
     else if (scen == "ref_lost_stuck") ref_lost_stuck();
     else if (scen == "reset_search") reset_search();

@@ -24,7 +24,7 @@ COLD = [f"cold_n{n}" for n in range(16, 21)]
 ALL = COLD + ["cold_phases", "range_30mhz", "range_70mhz", "range_end_61mhz", "range_end_35mhz", "drift",
               "drift_f11", "phase_step", "ref_lost", "stuck_div", "stuck_latch", "no_lock",
               "n_refused", "registers", "dead_pump", "band_end_hot", "ref_lost_stuck", "reset_search",
-              "n_locked", "slow_ramp", "g18_bands_lo", "g18_bands_hi"]
+              "n_locked", "slow_ramp", "g18_bands_lo", "g18_bands_hi", "fb_jitter"]
 OWN_CASE = {"drift_f11": CASE_F11,              # scenarios on their own corner file
             "g18_bands_lo": CASE_G18, "g18_bands_hi": CASE_G18}
 MODEL = COLD + ["cold_phases"]
