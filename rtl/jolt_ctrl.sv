@@ -3,7 +3,7 @@
 // =============================================================================================
 module jolt_ctrl #(
   parameter string ICP_FILE     = "rtl/icp_table.mem",
-  parameter int    START_CYCLES = 50               // 1 us: above the slowest settling, 0.43 us
+  parameter int    START_CYCLES = 50               // 1 us: slowest settling 0.564 us (ss_cold)
 ) (
   input  logic       ref_clk,
   input  logic       fb,

@@ -104,6 +104,8 @@ module jolt_tb;
   always @(posedge below) t_below = $realtime;
   always @(posedge above) t_above = $realtime;
   always @(posedge dut.lock_lost) loss_events++;
+  int lock_falls, near_hits, handovers;
+  always @(negedge locked_st) if (ref_on && lock_rises > 0) lock_falls++;
   always @(dut.state) if (dut.state == 3'd2) search_starts++;
 
   // lock: frequency, phase and vctrl at the moment the logic says so
@@ -265,9 +267,12 @@ module jolt_tb;
   // search hand-over with no band move
   always @(dut.state) begin
     #1;
-    if (dut.state == 3'd4 && state_prev == 3'd2 && !dut.override)
+    if (dut.state == 3'd4 && state_prev == 3'd2 && !dut.override) begin
       check(band + 1 >= ideal_band() && band <= ideal_band() + 1,
             $sformatf("search ended at %0d, nearest band %0d", band, ideal_band()));
+      handovers++;
+      if (band == ideal_band()) near_hits++;
+    end
   end
 
   // divider stopped in a search window
@@ -604,7 +609,7 @@ module jolt_tb;
     wait_us(40.0);
     check(lock_rises == 0 || dut.lock_lost, "dead pump: locked, no loss flagged");
     $display("FIG dead_pump_locks = %0d", lock_rises);
-    $display("FIG dead_pump_losses = %0d", loss_events);
+    $display("FIG dead_pump_losses = %0d", lock_falls);
     $display("FIG dead_pump_slips_max = %0d", d_worst);
   endtask
 
@@ -617,13 +622,14 @@ module jolt_tb;
     wait_lock(40.0, t);
     check(t > 0.0 && band == 5'd0, "no lock on code 0 before heating");
     loss_events = 0;
+    lock_falls  = 0;
     while (temp_c < 75.0) begin
       #(10000.0);
       temp_c = temp_c + 0.01;                  // 1 C/us
     end
     wait_us(20.0);
     check(dut.lock_lost && loss_events > 0, "code 0 out of reach at 75 C: no loss flagged");
-    $display("FIG band_end_losses = %0d", loss_events);
+    $display("FIG band_end_losses = %0d", lock_falls);
     $display("FIG band_end_slips_max = %0d", d_worst);
   endtask
 
@@ -760,6 +766,8 @@ module jolt_tb;
     $display("FIG g18_targets = %0d", cnt);
     $display("FIG g18_failed = %0d", fails);
     $display("FIG g18_lock_cycles_max = %0.0f", worst);
+    $display("FIG g18_nearest = %0d", near_hits);
+    $display("FIG g18_handovers = %0d", handovers);
   endtask
 
   // fb jitter of 400 ps about the aligned edge (finding R3): lock, and no loss in 20 us
@@ -781,6 +789,7 @@ module jolt_tb;
     int  dn;
     errs = 0; lock_rises = 0; loss_events = 0; drift_steps = 0; drift_up = 0; drift_dn = 0;
     search_starts = 0; stuck_wins = 0; t_last_step = 0.0; t_below = 0.0; t_above = 0.0;
+    lock_falls = 0; near_hits = 0; handovers = 0;
     armed = 0; slip_ok = 0; jitter_ps = 0.0; seed = 11; d_worst = 0; pe_u_worst = 0.0; end_cyc = 0; nref = 0; nfb = 0;
     t_ref = 0.0; t_fb = 0.0; fb_period = 0.0; pe_ps = 0.0; t_en = 0.0; pe_max_locked = 0.0;
     ref_on = 1'b0; rst_n = 1'b0; ready = 1'b0; reversed = 1'b0; we = 1'b0;
