@@ -93,3 +93,19 @@ def test_worst_lock_both_orders():
     assert logic.worst_lock({"cold_n20": 7.5, "cold_n16": 6.86}) == 7.5
     with pytest.raises(logic.BenchError):
         logic.worst_lock({})
+
+
+def test_g18_case_known_answers():
+    scal, _, bands = logic.read_params(logic.CASE_G18)
+    mid = [bands[27.0][c][2] for c in range(32)]
+    assert mid[0] == pytest.approx(1.22e9, rel=1e-3)
+    assert mid[0] / mid[1] - 1 == pytest.approx(0.027, abs=0.001)     # fast end
+    assert mid[30] / mid[31] - 1 == pytest.approx(0.015, abs=0.001)   # slow end
+    kvco = (bands[27.0][16][1] - bands[27.0][16][3]) / mid[16] / 0.5  # 0.50 to 1.00 V
+    assert kvco == pytest.approx(0.18, abs=0.005)
+    assert scal["r_ohm"] == 22000 and scal["c1_f"] == pytest.approx(37e-12)
+
+
+def test_g18_scenarios_on_their_table():
+    assert {"g18_bands_lo", "g18_bands_hi"} <= set(logic.ALL)
+    assert logic.OWN_CASE["g18_bands_lo"] == logic.OWN_CASE["g18_bands_hi"] == logic.CASE_G18

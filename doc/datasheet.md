@@ -493,7 +493,7 @@ no figures in this run (see its log)
 ## 5 Control logic and registers
 
 <!-- registers:begin -->
-Read from rtl/jolt_ctrl.sv at commit b52bf83 (8-bit registers, 3-bit address, write enable,
+Read from rtl/jolt_ctrl.sv at commit 17b09ba (8-bit registers, 3-bit address, write enable,
 read data; clocked by ref_clk, reset by rst_n). Ports, hold codes, timing rules and the logic
 bench's scenarios are in rtl/jolt_ctrl.md. An accepted N starts the search again.
 
@@ -511,29 +511,36 @@ States (STATUS[7:5]): 0 idle, 1 start wait, 2 search, 3 range check, 4 acquire, 
 6 locked, 7 search failed. Outputs to the loop: en, band[4:0] (code 0 fastest), icp[3:0] (from
 the table rtl/icp_table.mem by band, or the manual code), p[3:0] = N - 16, hold[1:0] (00 off,
 01 vmid, 10 vfast, 11 vslow; vmid while the reference is lost). The start wait is 50 reference
-cycles (1 us), above the slowest measured settling (0.564 us, ss_cold, bench model's start-up
-run, sign-off run at 0af7851).
+cycles (1 us), after enable and again when the reference returns after a loss, above the slowest
+measured settling (0.564 us, ss_cold, bench model's start-up run, sign-off run at 33786a4).
 <!-- registers:end -->
 
-Sequence (rtl/jolt_ctrl.sv): reset; wait for bias and regulator (1 us, above the slowest measured settling of
-0.558 us at ss_cold); binary band search over 5 bits with vctrl held at vmid (16-cycle first wait,
-4-cycle waits, 32-cycle counts, a sixth count at the final code); acquire; lock wait; locked. A loss
-of lock or a write of N starts again from search; acquire and lock wait time out after 128 cycles,
-and after two retries search_fail is set. fb is counted by a Gray counter in its own domain and read
-into ref_clk through two flip-flops. A reference-loss watchdog in the fb domain clears locked, holds
-vctrl at vmid and sets ref_lost. Drift tracking steps one band after 64 cycles beyond vlo or vhi,
-then waits 256 cycles. Timing: ref_clk 50 MHz, fb 167 MHz (6.0 ns) in the flow (section 5.1).
+Sequence (rtl/jolt_ctrl.sv): reset; wait for bias and regulator (1 us); band search with vctrl
+held at vmid: bits 4 to 1 by binary search (16-cycle first wait, 4-cycle waits, 32-cycle counts),
+then bit 0 from two 64-cycle counts, the code left and its neighbour on the target's side, the
+nearer of the pair taken and a tie going to the slower code (finding G18); acquire; lock wait;
+locked. Acquire and lock wait want one window of exactly 32 each, the count alone; the window
+comparators serve drift tracking only. Locked, a window off by two, a signed sum of (count - 32)
+since lock reaching 2 in magnitude, or 64 cycles of below on code 0 (above on code 31) is a loss
+(finding G4): lock_lost is set and the search starts again. A write of N or the restart bit
+starts again from search; acquire and lock wait time out after 128 cycles, and after two retries
+search_fail is set. fb is counted by a Gray counter in its own domain and read into ref_clk
+through two flip-flops on the falling edge. A reference-loss watchdog in the fb domain clears
+locked, holds vctrl at vmid and sets ref_lost; when the reference returns, the flag's rising edge
+restarts the sequence through the start wait and the ref_clk side clears the fb-domain flag, even
+with the divider stopped (finding G6). Drift tracking steps one band after 64 cycles beyond vlo
+or vhi, then waits 256 cycles. Cold lock 407 cycles (8.14 us), 8.78 us when the first acquire
+window reads 31 or 33. Timing: ref_clk 50 MHz, fb 167 MHz (6.0 ns) in the flow (section 5.1).
 
 Logic bench (model (RTL) around real-number block models, hand-written typical parameters,
-`signoff sim signoff/jolt.toml logic --corner tt` at commit 48adcde): 19 scenarios, 0 failures,
-out-of-range reference flagged; cold lock at N = 16 to 20 in 6.86 to 7.50 us; drift ramp with no
-loss. Scenario drift_f11 (a hand-written slow cold table with 7.5 to 9% band steps) lost lock
-once with the 25 to 55 uA table of 8a7755b (peak phase error 9.99 ns against the 10 ns count
-margin); with the table of afae59b (30 uA on the fast bands) it holds lock, peak 9.37 ns
-(`signoff sim signoff/jolt.toml logic --corner tt`, cb2711a with the bench's ICP reset check read
-from the table file): 19 scenarios, 0 failures, no listed miss. The RTL at each corner's measured
-parameters (bench model, design runs at afae59b): cold lock 7.50 us and no loss on the drift ramp
-at every N from both temperature ends, five corners (section 6).
+`signoff sim signoff/jolt.toml logic --corner tt` at commit 17b09ba): 28 scenarios, 0 failures, no
+listed miss, out-of-range reference flagged; cold lock at N = 16 to 20 in 8.14 to 8.78 us. While
+locked the bench checks at every fb edge that reference edges less fb edges stay within one and
+the phase error under 10 ns (finding G5). A dead pump and a band end heated out of reach each
+have their loss flagged by the second slip; the reference lost and restored with the divider
+stopped relocks in 440 cycles; targets across every band of a table with 1.5 to 2.7% steps lock
+within 436 cycles, 86 of 95 hand-overs at the nearest band and the rest at a neighbour. Scenarios,
+checks and the two planted logic faults: rtl/jolt_ctrl.md.
 
 ### 5.1 Implementation: OpenROAD flow on sky130hd
 
@@ -547,18 +554,19 @@ plot: doc/flow.md.
 
 | figure | value | limit | from |
 |---|---|---|---|
-| setup slack, worst of slow and fast | 2.675 ns (slow 2.675, fast 5.043) | >= 0 | flow (gates) |
-| hold slack, worst of slow and fast | 0.137 ns (slow 0.193, fast 0.137) | >= 0 | flow (gates) |
+| setup slack, worst of slow and fast | 1.123 ns (slow 1.123, fast 5.066) | >= 0 | flow (gates) |
+| hold slack, worst of slow and fast | 0.123 ns (slow 0.147, fast 0.123) | >= 0 | flow (gates) |
 | DRC violations (Magic, sky130A) | 0 | 0 | flow (gates) |
 | router and antenna violations | 0 | 0 | flow (gates) |
 | LVS (Netgen) | circuits match uniquely, 0 errors | 0 | flow (gates) |
-| power at tt, 50 / 167 MHz | 1.573 mW (sequential 0.636, combinational 0.513, clock tree 0.424) | stretch | flow (gates) |
-| die, cells | 165.7 x 165.7 um; 1,060 logic cells, 172 flip-flops, cell area 10,603 um^2 | - | flow (gates) |
+| power at tt, 50 / 167 MHz | 1.676 mW (sequential 0.657, combinational 0.634, clock tree 0.385) | stretch | flow (gates) |
+| die, cells | 171.3 x 171.3 um; 1,160 cells before fill, 177 flip-flops, design area 11,232 um^2 | - | flow (gates) |
 
-Run: `make flow` and `signoff sim signoff/jolt.toml flow --corner tt` at commit 70a9144 (the same
-six figures); the sign-off run behind section 4 made them again. The logic draws 1.57 mW against the
-plan's 0.2 mW: flip-flops and clock tree make 67% of it and no clock is gated; total power with the
-loop stays under the 14 mW goal (section 9).
+Run: `signoff sim signoff/jolt.toml flow --corner tt` at commit 17b09ba (5 min 25 s, two threads);
+the rows of section 4 are from the sign-off run at 33786a4, on the logic before the changes of
+findings G4, G6 and G18. The logic draws 1.68 mW against the plan's 0.2 mW: flip-flops and clock
+tree make 62% of it and no clock is gated (signoff/pending, logic_power_plan); total power with
+the loop stays under the 14 mW goal (section 9).
 
 ## 6 Loop equations
 
@@ -876,6 +884,7 @@ deliberate test bug) and must turn a passing item into a failing one.
 |---|---|---|---|
 | circuit_c2_tenfold | loop filter C2 ten times too large | row jitter (bench model with the patch, design run at 6a8e2ef: 14.6 ps, peaking 4.7 dB at tt) | jolt |
 | circuit_hold_levels_crossed | the hold mux's fast and slow levels crossed | row r5_hold_settle (bench hold with the patch, design runs at bdf65b9: 703 mV at tt, 713 mV at ff_hot) | jolt |
-| logic_rising_window | the fb count sampled on ref_clk's rising edge (R3) | row logic_failures (bench logic) | jolt |
+| logic_rising_window | the fb count sampled on ref_clk's rising edge (R3) | row logic_failures (bench logic: a locked window counts 31 or 33, 26 failures, on a copy of 895b499) | jolt |
+| logic_sum_per_window | the lock's error sum restarts at every window (G4) | row logic_failures (bench logic: dead_pump locked through three slips, 2 failures, on a copy of 895b499) | jolt |
 | layout_replica_open_head | the filter resistor's vr head without its contact | LVS of the drawn ring | replica |
 

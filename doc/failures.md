@@ -188,6 +188,27 @@ may supersede it. A commit named here that is not on main's history was folded i
 - The pump model drew UP current before the bias settled (no fb, ref edges only), dragging vctrl
   from VDD towards 1.1 V before the hold driver was on. Fix: pump idle until the bias settles.
 - Icarus 13 gave $isunknown true for a concatenation of known wires. Fix: one $isunknown a signal.
+- Lock flag blind to slow slips (finding G4; bench logic, dead_pump and band_end_hot on the RTL
+  of b4b319a): a loss wanted a window two off or two windows one off in a row, and a window reads
+  32 unless a slip falls inside it, so a dead pump stayed locked through 23 slips and code 0 heated
+  out of reach through 16. Fix: a signed sum of (count - 32) since lock, a loss at 2; 64 cycles of
+  below on code 0 (above on code 31) a loss too.
+- Hang after the reference returned with the divider stopped (finding G6; ref_lost_stuck, same
+  RTL): the search restarted at band 16 every cycle while the synchronised loss flag was high,
+  band 16 at vmid stopped the divider, and the fb-domain flag cleared only on an fb edge; still
+  searching 40 us later, disable and enable no way out. Fix: restart on the flag's rising edge
+  (through the start wait); the ref_clk side clears the fb-domain flag asynchronously.
+- Search two bands off on fine bands (finding G18; g18_bands_hi, same RTL: ended at 28, nearest
+  26): a 32-cycle count resolves 3.1%, coarser than 1.5 to 2.7% steps, and lock wanted neither
+  comparator firing. Fix: bit 0 from two 64-cycle counts (the code and its neighbour, a tie to the
+  slower), lock on the count alone.
+- Cold lock 8.86 to 9.50 us with a five-bit binary search followed by the two 64-cycle counts;
+  stuck_div at 40 MHz took 10.2 us. Fix: the pair decides bit 0 (8.14 to 8.78 us); stuck_div's
+  bound is 500 reference cycles, 10 us at the 50 MHz reference.
+- Planted fault logic_rising_window no longer caught once the error sum replaced the old rule: a
+  count sampled on the aligned edge reads 31/33 pairs, which sum to zero. Fix in the bench: a
+  locked window whose fb edges all came must count exactly 32 (R3's contract), and fb_jitter (400 ps
+  about the aligned edge); the fault gives 26 failures.
 
 ## 6 Noise budget
 
