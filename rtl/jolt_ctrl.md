@@ -152,7 +152,11 @@ Model mode: `python3 tb/logic.py --params FILE --model` runs the five cold start
 temperature, the same at five divider start phases, and the drift ramp (N = 20, starting cold at
 -40 C), and prints lock_time_us (worst of all cold starts, N = 16 to 20), lock_time_n16_us ..
 lock_time_n20_us, lock_time_phases_us, drift_losses, drift_steps, drift_pe_max_ns and
-logic_assertions_failed. A start that does not lock prints the 40 us limit. About 46 s.
+logic_assertions_failed. A start that does not lock prints the 40 us limit. About 46 s. On the
+typical corner's measured parameters (`signoff sim signoff/jolt.toml model --corner tt`, started
+at 895b499, whose RTL differs from 17b09ba's in one comment): lock_time_us 8.781 (cold_lock met,
+limit 10 us), N = 16 to 20 in 8.14 to 8.78 us, drift_losses 0, drift_steps 2, drift peak phase
+error 3.92 ns.
 
 ![Cold start at N = 20](../tb/plots/logic_cold_n20.png)
 ![Drift ramp](../tb/plots/logic_drift.png)
@@ -161,7 +165,8 @@ Reset: tests/test_rtl_reset.py runs Icarus on tests/cases/logic_reset_tb.sv: no 
 output at any address, in reset with and without a clock, and after it with fb idle and running.
 
 Faults, each checked with `signoff sim signoff/jolt.toml logic --corner tt` on a copy of commit
-895b499 with the patch applied (the clean copy: failures 0):
+895b499 with the patch applied, and again on a copy of 3e1b64d with the same figures (the clean
+copies: failures 0):
 
 | fault | slip | caught by |
 |---|---|---|
