@@ -78,7 +78,8 @@ Every state has a way out within the time-outs. Idle: enable. Start wait: 51 cyc
 final pair: 292 cycles. Range check: 48. Acquire and lock wait: 128 each, then search again, and
 the third time search_fail. Failed: a write of N, the restart bit, disable and enable, or the
 reference lost and returned. Reset returns every state to idle, and a reference that stops in
-any state holds vmid with locked clear until its return restarts the sequence. From any of these
+any state (with fb running, which the watchdog counts on) holds vmid with locked clear until its
+return restarts the sequence. From any of these
 events the logic is locked or has set search_fail within 51 + 3 x (292 + 48 + 256) = 1839 cycles
 (36.8 us). A loop that keeps slipping after each lock (dead pump, a band end out of reach) is
 locked and lost again, each loss flagged (lock_lost), and never held locked through two slips.
