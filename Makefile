@@ -21,11 +21,11 @@ flow:
 	python3 flow/flow.py
 
 # transistor loop, typical
-loop:
+loop: layout
 	signoff sim $(CONFIG) loop --corner tt
 	python3 model/plot_lock.py $(SIM).loop/spec/loop/tt doc/plots/lock_tt.png
 
-tuning:
+tuning: layout
 	signoff sim $(CONFIG) vco --corner tt
 	python3 benches/plot_tuning.py $(SIM).vco/spec/vco/tt/tuning.csv doc/plots/tuning_tt.png
 
@@ -44,7 +44,7 @@ signoff-%:
 	JOLT_JOBS=2 signoff run signoff/$*.toml > build/logs/$*.log 2>&1; rc=$$?; \
 	  echo "signoff/$*.toml: $$(grep -E '^SIGNOFF ' build/logs/$*.log | tail -n 1) (exit $$rc)"; exit $$rc
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # crossing corners x1 and x2: each block's shortest bench, outside CI (doc/crossings.md)
