@@ -98,6 +98,33 @@ def test_off_frequency_output_is_not_locked():
     assert m["locked"] == 0
 
 
+# the lock rule on both sides of each bound: spread under 50 ps pp, frequency within 100 ppm
+def fb_alternating(spread):
+    """ref and fb, fb later by 0 and `spread` on alternate cycles: a known pp spread."""
+    t, ref, _, vc, out = pair(0.0)
+    tf = 1e-9 + np.arange(45) / FREF + spread * (np.arange(45) % 2)
+    return t, ref, edges_to_wave(t, tf), vc, out
+
+
+@pytest.mark.parametrize("spread_ps, locked", [(40.0, 1), (60.0, 0)])
+def test_lock_rule_spread_bound(spread_ps, locked):
+    m = lock.measure(*fb_alternating(spread_ps * 1e-12), VDD, N, FREF)
+    assert m["ref_fb_spread_ps"] == pytest.approx(spread_ps, abs=0.5)
+    assert abs(m["freq_error_ppm"]) < 1.0
+    assert m["locked"] == locked
+
+
+@pytest.mark.parametrize("ppm, locked", [(50.0, 1), (150.0, 0), (-50.0, 1), (-150.0, 0)])
+def test_lock_rule_frequency_bound(ppm, locked):
+    t = np.arange(0, 44 / FREF, DT)
+    out = square(t, 1 / (N * FREF * (1 + ppm * 1e-6)), 0.2e-9)
+    _, ref, fb, vc, _ = pair(0.0)
+    m = lock.measure(t, ref, fb, vc, out, VDD, N, FREF)
+    assert m["freq_error_ppm"] == pytest.approx(ppm, abs=3.0)
+    assert m["ref_fb_spread_ps"] < 1.0
+    assert m["locked"] == locked
+
+
 @pytest.mark.parametrize("beta", [0.01, 0.1])
 def test_spur_of_known_phase_modulation(beta):
     """Edge train phase-modulated at fref with index beta: sideband beta/2."""
