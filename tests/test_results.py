@@ -221,3 +221,54 @@ def test_goals_without_figure_fails():
         results.goals(report)
     with pytest.raises(results.RunError):
         results.goals({"checks": {}})
+
+
+# a row's state: signoff's verdict for specification rows, the limits for stretch rows
+PE = {"name": "phase_error", "figure": "loop.phase_error_ps", "max": 100, "stretch": True}
+
+
+@pytest.mark.parametrize("cells", [{"tt": 91.6, "ss_hot": 120.4}, {"ss_hot": 120.4, "tt": 91.6}])
+def test_stretch_row_over_at_one_corner(cells):
+    assert results.row_state(PE, cells, {}) == "not met (stretch)"
+
+
+def test_stretch_row_states():
+    assert results.row_state(PE, {"tt": 91.6, "ff_cold": 58.8}, {}) == "met (stretch)"
+    assert results.row_state(PE, {"tt": 100.0}, {}) == "met (stretch)"          # on the bound
+    assert results.row_state(PE, {}, {}) == "no figure (stretch)"
+    low = {"name": "cover_high", "figure": "vco.cover_max_ghz", "min": 1.0, "stretch": True}
+    assert results.row_state(low, {"tt": 1.67, "ss_cold": 0.99}, {}) == "not met (stretch)"
+    rec = {"name": "div_delay_tt", "figure": "divider.delay_ps", "stretch": True}
+    assert results.row_state(rec, {"tt": 155.6}, {}) == "recorded (stretch)"
+
+
+def test_row_states_from_the_report():
+    cells = {"tt": 2.0, "ss_hot": 0.0}
+    assert results.row_state(BW, cells, {"bandwidth": ("pass", None)}) == "met"
+    assert results.row_state(BW, cells, {"bandwidth": ("fail", None)}) == "not met"
+    assert results.row_state(BW, cells, {"bandwidth": ("fail", "no step at ff_hot")}) == "not met, pending"
+    assert results.row_state(BW, cells, {"bandwidth": ("error", None)}) == "not run (error)"
+    assert results.row_state(BW, {}, {"bandwidth": ("error", "x")}) == "not run (error), pending"
+    assert results.row_state(BW, {}, {"bandwidth": ("fail", None)}) == "no figure"
+
+
+def test_row_state_needs_the_report_item():
+    with pytest.raises(results.RunError, match="no item"):
+        results.row_state(BW, {"tt": 2.0}, {"peaking": ("pass", None)})
+    with pytest.raises(KeyError):
+        results.row_state(BW, {"tt": 2.0}, {"bandwidth": ("garbled", None)})
+
+
+def test_table_states_by_row(monkeypatch, tmp_path):
+    """A row over its limit at one corner, a pending row and an error, through the table."""
+    stretch = dict(PE, unit="ps")
+    monkeypatch.setattr(results, "rows", lambda config="jolt": [(BW, "spec"), (VREP, "own"), (stretch, "spec")])
+    values = {"bandwidth": {"tt": [(2.26, "schematic")], "ff_hot": [(3.2, "schematic")]},
+              "r7_vrep": {"tt": [(1.12, "schematic")]},
+              "phase_error": {"tt": [(91.6, "schematic")], "ss_hot": [(120.4, "schematic")]}}
+    states = {"bandwidth": ("fail", "over at ff_hot"), "r7_vrep": ("error", None)}
+    lines, summary = results.table(tmp_path, values, states)
+    state = {l.split("|")[1].strip(): l.split("|")[-2].strip() for l in lines[2:]}
+    assert state == {"bandwidth": "not met, pending", "r7_vrep (own)": "not run (error)",
+                     "phase_error": "not met (stretch)"}
+    assert [s for *_, s in summary] == ["not met, pending", "not run (error)", "not met (stretch)"]
