@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
@@ -17,17 +18,33 @@ LOGS = WORK / "logs" / "sky130hd" / TOP / "base"
 CHECKS = WORK / "checks"
 
 # ---- kit and corners (as in flow/config.mk) ----
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-LIB = PDK / "libs.ref" / "sky130_fd_sc_hd" / "lib"
-SLOW = LIB / "sky130_fd_sc_hd__ss_n40C_1v60.lib"
-FAST = LIB / "sky130_fd_sc_hd__ff_n40C_1v95.lib"
-TYPICAL = LIB / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-LEFS = [FLOW_HOME / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef",
-        FLOW_HOME / "platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef"]
-CELLS_SPICE = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-MAGICRC = PDK / "libs.tech" / "magic" / "sky130A.magicrc"
-NETGEN_SETUP = PDK / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+KIT = None                                           # set by main from the environment
+
+
+def kit(environ):
+    """The kit's files under $PDK_ROOT and the flow's under $FLOW_HOME."""
+    unset = [name for name in ("PDK_ROOT", "FLOW_HOME") if not environ.get(name)]
+    if unset:
+        raise ReportError(" and ".join(f"${name}" for name in unset) + " not set: the kit and the flow "
+                          "are read from there")
+    pdk = Path(environ["PDK_ROOT"]) / "sky130A"
+    home = Path(environ["FLOW_HOME"])
+    for name, path in (("PDK_ROOT", pdk), ("FLOW_HOME", home / "Makefile")):
+        if not path.exists():
+            raise ReportError(f"${name} is {environ[name]}, which holds no {path.name}")
+    lib = pdk / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    return SimpleNamespace(
+        flow_home=home,
+        slow=lib / "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+        fast=lib / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+        typical=lib / "sky130_fd_sc_hd__tt_025C_1v80.lib",
+        lefs=[home / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef",
+              home / "platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef"],
+        cells_spice=pdk / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice",
+        magicrc=pdk / "libs.tech" / "magic" / "sky130A.magicrc",
+        netgen_setup=pdk / "libs.tech" / "netgen" / "sky130A_setup.tcl")
+
+
 THREADS = 2
 
 FIGURES = ["setup_slack_ns", "hold_slack_ns", "drc_violations", "route_violations", "lvs_errors",
@@ -138,7 +155,7 @@ def openroad(name, script):
 
 def design(lib):
     """Final layout and its parasitics, timed with one Liberty."""
-    lefs = "".join(f"read_lef {lef}\n" for lef in LEFS)
+    lefs = "".join(f"read_lef {lef}\n" for lef in KIT.lefs)
     return (f"{lefs}read_liberty {lib}\nread_db {RESULTS / '6_final.odb'}\n"
             f"read_spef {RESULTS / '6_final.spef'}\nset ::clock_tree_built 1\n"
             f"source {ROOT / 'flow' / 'jolt_ctrl.sdc'}\n"
@@ -150,7 +167,7 @@ def orfs():
     # serial, outside a parent make's -j and -k
     for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
         env.pop(name, None)
-    run(["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
+    run(["make", "-f", str(KIT.flow_home / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
          f"WORK_HOME={WORK}", f"NUM_CORES={THREADS}"], WORK / "orfs.log", cwd=ROOT, env=env)
 
 
@@ -165,7 +182,7 @@ report_worst_slack -min -digits 4
 
 
 def power_and_netlist():
-    text = openroad("power_tt", design(TYPICAL) + f"""
+    text = openroad("power_tt", design(KIT.typical) + f"""
 report_power -digits 6
 check_antennas -report_file {CHECKS}/antennas.rpt
 write_verilog -include_pwr_gnd {CHECKS}/{TOP}_pwr.v
@@ -178,7 +195,7 @@ def magic(name, body):
     path.write_text(f"gds read {RESULTS / '6_final.gds'}\nload {TOP}\nselect top cell\n{body}quit -noprompt\n")
     cells = CHECKS / "cells"
     cells.mkdir(exist_ok=True)
-    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(path)],
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(KIT.magicrc), str(path)],
                CHECKS / f"{name}.log", cwd=cells)
 
 
@@ -200,9 +217,9 @@ ext2spice -o {CHECKS / (TOP + '.spice')}
 """)
     script = CHECKS / "lvs.tcl"
     script.write_text(f"""set layout [readnet spice {CHECKS / (TOP + '.spice')}]
-set source [readnet spice {CELLS_SPICE}]
+set source [readnet spice {KIT.cells_spice}]
 readnet verilog {CHECKS / (TOP + '_pwr.v')} $source
-lvs "$layout {TOP}" "$source {TOP}" {NETGEN_SETUP} {CHECKS / 'lvs.rpt'}
+lvs "$layout {TOP}" "$source {TOP}" {KIT.netgen_setup} {CHECKS / 'lvs.rpt'}
 """)
     run(["netgen", "-batch", "source", str(script)], CHECKS / "netgen.log", cwd=CHECKS)
     report = CHECKS / "lvs.rpt"
@@ -212,6 +229,12 @@ lvs "$layout {TOP}" "$source {TOP}" {NETGEN_SETUP} {CHECKS / 'lvs.rpt'}
 
 
 def main():
+    global KIT
+    try:
+        KIT = kit(os.environ)
+    except ReportError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
     shutil.rmtree(WORK, ignore_errors=True)          # every run from the sources
     CHECKS.mkdir(parents=True, exist_ok=True)
     figures, failed = {}, []
@@ -228,7 +251,7 @@ def main():
         print(f"flow: {failed[0]}", file=sys.stderr)
         return 1
     corners = {}
-    for corner, lib in (("slow", SLOW), ("fast", FAST)):
+    for corner, lib in (("slow", KIT.slow), ("fast", KIT.fast)):
         slack = step(f"timing {corner}", lambda: timing(corner, lib))
         if slack is not None:
             corners[corner] = slack

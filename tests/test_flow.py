@@ -161,3 +161,37 @@ def test_lvs_empty_verdict_fails():
     text = case("lvs_match.rpt").replace("Final result: Circuits match uniquely.", "Final result:")
     with pytest.raises(flow.ReportError):
         flow.parse_netgen(text)
+
+
+# ---- kit and flow from the environment ----
+
+def test_kit_unset_fails_clearly(monkeypatch, capsys):
+    with pytest.raises(flow.ReportError, match=r"\$PDK_ROOT and \$FLOW_HOME not set"):
+        flow.kit({})
+    with pytest.raises(flow.ReportError, match=r"^\$FLOW_HOME not set"):
+        flow.kit({"PDK_ROOT": "/x", "FLOW_HOME": ""})
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert flow.main() == 1
+    assert "PDK_ROOT" in capsys.readouterr().err
+
+
+def test_kit_without_its_files_fails(tmp_path):
+    (tmp_path / "flow").mkdir()
+    (tmp_path / "flow" / "Makefile").write_text("")
+    with pytest.raises(flow.ReportError, match="holds no sky130A"):
+        flow.kit({"PDK_ROOT": str(tmp_path / "nokit"), "FLOW_HOME": str(tmp_path / "flow")})
+    (tmp_path / "pdk" / "sky130A").mkdir(parents=True)
+    with pytest.raises(flow.ReportError, match="holds no Makefile"):
+        flow.kit({"PDK_ROOT": str(tmp_path / "pdk"), "FLOW_HOME": str(tmp_path / "pdk")})
+
+
+def test_kit_paths_under_the_environment(tmp_path):
+    (tmp_path / "pdk" / "sky130A").mkdir(parents=True)
+    (tmp_path / "flow").mkdir()
+    (tmp_path / "flow" / "Makefile").write_text("")
+    k = flow.kit({"PDK_ROOT": str(tmp_path / "pdk"), "FLOW_HOME": str(tmp_path / "flow")})
+    assert k.slow == tmp_path / "pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib"
+    assert k.fast.name == "sky130_fd_sc_hd__ff_n40C_1v95.lib"
+    assert k.flow_home == tmp_path / "flow"
+    assert all(str(p).startswith(str(tmp_path / "flow")) for p in k.lefs)
+    assert k.magicrc.is_relative_to(tmp_path / "pdk")
