@@ -222,6 +222,7 @@ def bench_figures(run):
         if not figs:
             out += ["no figures in this run (see its log)", ""]
             continue
+        out += [f"Bench {bench}'s figures as it printed them at each corner.", ""]
         out.append("| figure | " + " | ".join(CORNERS) + " |")
         out.append("|---|" + "---|" * len(CORNERS))
         for name, per in figs.items():

@@ -272,3 +272,13 @@ def test_table_states_by_row(monkeypatch, tmp_path):
     assert state == {"bandwidth": "not met, pending", "r7_vrep (own)": "not run (error)",
                      "phase_error": "not met (stretch)"}
     assert [s for *_, s in summary] == ["not met, pending", "not run (error)", "not met (stretch)"]
+
+
+def test_bench_tables_have_a_lead_sentence(tmp_path):
+    """Each bench's table in the datasheet follows a sentence, as the house style asks."""
+    out = results.bench_figures(_power_run(tmp_path))
+    tables = [i for i, l in enumerate(out) if l.startswith("| figure |")]
+    assert tables
+    for i in tables:
+        lead = out[i - 2]
+        assert out[i - 1] == "" and lead.endswith(".") and not lead.startswith(("#", "|")), out[i - 3:i + 1]
