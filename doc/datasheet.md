@@ -14,47 +14,11 @@ Circuits* (Kathiah and Aniruddhan, 2014), section "Proposed Implementation", por
 - Replica-biased divider rail: replica ring, two-stage Miller regulator, no off-chip capacitor.
 - Control logic in SystemVerilog: sequencer, band search, drift tracking, lock detect, registers.
 
-State of this edition. Every block is a hand-written schematic, and every MOS carries its junction
-areas (since commit 3010e1c); the divider head (2/3 cells 1 and 2) and the replica ring are drawn
-(layout/), and every bench that holds them simulates their extracted capacitance; the other blocks
-keep their wire loads. The control logic is placed and routed on sky130hd by OpenROAD's flow
-(section 5.1). Every block bench is a plain ngspice deck. Sections 4.1, 4.2, 8, 9 and 10 are the
-sign-off run at commit 33786a4 (`.ci/run` on a clean clone: `signoff run` on signoff/jolt.toml,
-signoff/div_head.toml and signoff/replica.toml; verdicts SIGNOFF OPEN, OPEN and PASS: all that fails is on signoff/pending; faults 4 of 4 caught (three in jolt, one in replica)). Other figures are design
-runs (`signoff sim` of one bench at one corner, or the block's own script), each named by its
-bench, corner and commit; they are not sign-off figures. A figure marked "not run yet" has no run
-behind it. Each figure is marked by what it comes from: **model** (the loop model or a
-behavioural bench), **schematic** (transistors, schematic netlists with wire loads; "div_head and
-replica extracted" where a bench holds the drawn cells), **extracted** (the drawn cells alone) or
-**flow (gates)** (the logic's placed and routed netlist).
-
-Runs named by a commit that is not on main's history (for example 3010e1c, 61bf6cb, ad8a0be,
-f2e49b6, afae59b, 4dfaae9, cb2711a, 3697593) were made on the work that commits 48685e2 to
-0550449 hold: those commits were not kept apart. Such a figure records its run; the sign-off runs
-at bd3357e, 0af7851 and 33786a4 made every row's figure again (section 4), and where it differs the
-table of section 4 stands.
-
-Unmet in this edition (sign-off run at 33786a4; section 4.1 has the figures; each is on
-signoff/pending with its reason):
-
-- Drawn head's speed margin, head_margin: 1.10 at ff_cold against 1.2 (1.35 to 1.60 elsewhere),
-  and r6_clamp_count at ff_cold with it (doc/attempts/head_margin.md).
-- Drift tracking, drift_steps: no band step at ff_hot in any ramp (1 to 2 elsewhere).
-- Clamp level, r6_clamp_level: vctrl dips to 0.287 to 0.322 V under a sustained UP (limit 0.38 V),
-  and clamp response, r6_clamp_response: 3.67 to 10.09 ns against the own 5 ns, met at ff_cold
-  only (doc/attempts/r6_clamp.md).
-- Pump match under device mismatch, mm_pump_mismatch: 21 of 30 samples over 5% (section 12).
-- Static phase error (stretch): 120.4 ps at ss_hot and 105.7 ps at ss_cold against 100; its
-  spread under mismatch (stretch) reaches 108.5 ps at 3 sigma.
-- Supply-induced jitter (stretch): 117 to 171 ps pp over the corners, against 20.
-- Oscillator phase noise: -91.7 dBc/Hz at 1 MHz against the plan's -95 (bench model, tt); the
-  total jitter, 8.67 ps, meets its 12 ps.
-- Oscillator bench settling: the local Kvco spread reads up to about 1.8 points low (vco_settle).
-- At the crossing corners (section 13): the divider near 2.0 GHz and the head at X1, vrep at X1
-  and X2, hold settling at X1, the pump at X1, the clamp at X2.
-- Logic power: 1.57 mW against the plan's 0.2 mW (no limit in the specification; total power
-  within its goal).
-- The window comparators' mismatch run is not built.
+Every block is a hand-written schematic on the kit's devices, with junction areas on every MOS.
+The divider head (2/3 cells 1 and 2) and the replica ring are drawn (layout/), and every bench
+that holds them simulates their extracted capacitance; the other blocks keep their wire loads until
+drawn. The control logic is SystemVerilog, placed and routed on sky130hd by OpenROAD's flow
+(section 5.1). Section 4 gives the figures, the runs behind them and what this edition misses.
 
 ## 2 Block diagram
 
@@ -76,6 +40,8 @@ signoff/pending with its reason):
 
 ### 2.1 Pins (jolt_pll)
 
+The pins of the top level, spice/jolt_pll.spice:
+
 | pin | dir | what |
 |---|---|---|
 | ref_in | in | reference, 50 MHz, 0 to 1.8 V; the bench drives it through 50 Ohm with 1 pF |
@@ -91,6 +57,8 @@ signoff/pending with its reason):
 | vdd, vss | supply | 1.8 V nominal |
 
 ### 2.2 Blocks
+
+Each block is one subcircuit file, with the power the plan gives it:
 
 | block | file | what it is | budget (plan) |
 |---|---|---|---|
@@ -110,29 +78,63 @@ signoff/pending with its reason):
 
 ## 3 Frequency plan and loop
 
-Measured figures are design runs (bench, commit); dac697e was the sign-off run before the junction areas, bd3357e the one before the drawn cells, 0af7851 the latest (section 4).
+The plan against the sign-off run's figures (section 4: the range over the five corners, by bench;
+schematic unless marked model):
 
-| item | plan | measured (bench, run; schematic unless marked model) |
+| item | plan | measured (bench) |
 |---|---|---|
-| reference | 50 MHz, 0 to 1.8 V, 500 ps edges, behind 50 Ohm and 1 pF | refbuf thresholds 1.184 / 0.704 V, delay 362 ps at tt, 453 ps at ss_cold (blocks, f115336) |
-| divide ratio | N = 16 + p, p = 0..4 (four 2/3 cells, Vaucher chain); N > 20 refused by the registers | counts N = 17, 19 and 20 at 1.2 times code 0 at the clamp, every corner (divider, 61bf6cb) |
-| output | 0.8 to 1.0 GHz | covered at every corner: lowest 0.26 to 0.62 GHz, highest 1.26 to 2.13 GHz (vco, ad8a0be) |
-| bands | 5 bits, binary MIM on each ring node, code 0 fastest | least overlap of adjacent bands 71.5 to 77.3% (vco, ad8a0be) |
-| control window | vctrl 0.40 to 1.10 V; clamp just below (0.38 to 0.39 V) | clamp settles at 0.374 to 0.387 V, dips to 0.287 to 0.322 V first (pump, 4dfaae9): not met |
-| drift thresholds | vlo 0.50 V, vhi 1.00 V | trips 0.496 to 0.510 V and 0.995 to 1.022 V, hysteresis 4.4 to 5.4 mV (blocks, dac697e) |
-| hold levels | vmid 0.75 V, vfast 0.40 V, vslow 1.10 V | 0.745 to 0.766, 0.398 to 0.409, 1.093 to 1.124 V (bias, dac697e); settled within 5.90 mV (hold, 4dfaae9) |
-| VCO gain | Kvco about -0.35 GHz/V at 1 GHz, within 15% over vlo..vhi | local Kvco spread 4.97 to 13.55% (vco, ad8a0be); with the feed filter 3.98% tt, 6.77% ss_cold, 11.29% ff_hot (vco, f2e49b6); at vhi at least 0.206 GHz/V (vco, dac697e) |
-| pump | 4-bit code x 5 uA, table by band in rtl/icp_table.mem (plan 45 to 50 uA) | table at afae59b: codes 6 to 11 (30 to 55 uA) by band (section 6); mismatch 2.50 to 4.84% over codes 5 to 11 (pump, 4dfaae9) |
-| filter | R 12.5 kOhm, C1 65 pF, C2 1.6 pF, returned to VDD | R 10.4 to 14.8 kOhm, C1 57.5 to 73.0 pF, C2 1.42 to 1.81 pF (blocks, dac697e) |
-| bandwidth | 2.0 MHz nominal (1.5 to 2.7 MHz worst) | 1.578 to 2.536 MHz over every band in use, five corners (model, afae59b) |
-| peaking | 0.8 dB nominal, at most 1.5 dB | 0.785 to 1.196 dB, worst of each corner (model, afae59b) |
-| cold lock | start 1 us, search 4.4 us, acquire 1.5 us, one window 0.64 us: 7.5 us | start-up settles in 0.280 to 0.558 us (startup, 61bf6cb; 0.554 us at ss_cold with the 1 us run of 3c0b271); cold lock 7.50 us at every corner (model, afae59b) |
+| reference | 50 MHz, 0 to 1.8 V, 500 ps edges, behind 50 Ohm and 1 pF | refbuf thresholds 1.135 to 1.248 V rising and 0.548 to 0.816 V falling, delay 308 to 453 ps (362 ps at tt) (blocks) |
+| divide ratio | N = 16 + p, p = 0..4 (four 2/3 cells, Vaucher chain); N > 20 refused by the registers | counts N = 17, 19 and 20 at 1.2 times code 0 at the clamp at four corners; N = 20 misses at ff_cold (divider; pending) |
+| output | 0.8 to 1.0 GHz | covered at every corner: lowest 0.26 to 0.62 GHz, highest 1.27 to 2.13 GHz (vco) |
+| bands | 5 bits, binary MIM on each ring node, code 0 fastest | least overlap of adjacent bands 71.7 to 77.7% (vco) |
+| control window | vctrl 0.40 to 1.10 V; clamp just below (0.38 to 0.39 V) | clamp settles at 0.374 to 0.387 V, dips to 0.287 to 0.322 V first (pump): not met |
+| drift thresholds | vlo 0.50 V, vhi 1.00 V | trips 0.496 to 0.510 V and 0.995 to 1.022 V, hysteresis 4.6 to 5.6 mV (blocks) |
+| hold levels | vmid 0.75 V, vfast 0.40 V, vslow 1.10 V | 0.745 to 0.766, 0.398 to 0.409, 1.093 to 1.124 V (bias); settled within 5.90 mV (hold) |
+| VCO gain | Kvco about -0.35 GHz/V at 1 GHz, within 15% over vlo..vhi | local Kvco spread 4.15 to 11.31% (vco, with the feed filter); at vhi at least 0.213 GHz/V (vco) |
+| pump | 4-bit code x 5 uA, table by band in rtl/icp_table.mem (plan 45 to 50 uA) | codes 6 to 11 (30 to 55 uA) by band (section 6); mismatch 2.44 to 4.40% (pump) |
+| filter | R 12.5 kOhm, C1 65 pF, C2 1.6 pF, returned to VDD | R 10.4 to 14.8 kOhm, C1 57.5 to 73.0 pF, C2 1.42 to 1.81 pF (blocks) |
+| bandwidth | 2.0 MHz nominal (1.5 to 2.7 MHz worst) | 1.578 to 2.536 MHz over every band in use (model) |
+| peaking | 0.8 dB nominal, at most 1.5 dB | 0.785 to 1.196 dB, worst of each corner (model) |
+| cold lock | start 1 us, search 4.4 us, acquire 1.5 us, one window 0.64 us: 7.5 us | start-up settles in 0.286 to 0.564 us (model's start-up run); cold lock 7.50 us at every corner (model) |
 
 ## 4 Electrical characteristics
 
 Conditions: corners tt (1.8 V, 27 C), ss_hot and ss_cold (ss, 1.71 V, 100 and -40 C, res and cap
 high), ff_cold and ff_hot (ff, 1.89 V, -40 and 100 C, res and cap low). Figures stand by corner;
 tt is typical. Rows marked own are the project's tests of its plan and review.
+
+Runs. Sections 4.1, 4.2, 8, 9 and 10 are generated by doc/results.py from one sign-off run, at
+commit 33786a4 (`.ci/run` on a clean clone: `signoff run` on signoff/jolt.toml,
+signoff/div_head.toml and signoff/replica.toml; verdicts SIGNOFF OPEN, OPEN and PASS: all that
+fails is on signoff/pending; faults 4 of 4 caught, three in jolt and one in replica). Figures
+elsewhere in this datasheet are from that run unless a design run is named beside them: one bench
+at one corner (`signoff sim`, or the block's own script), named by its bench, corner and commit,
+and not a sign-off figure. A figure marked "not run yet" has no run behind it. Each figure is
+marked by what it comes from: **model** (the loop model or a behavioural bench), **schematic**
+(transistors, schematic netlists with wire loads; "div_head and replica extracted" where a bench
+holds the drawn cells), **extracted** (the drawn cells alone) or **flow (gates)** (the logic's
+placed and routed netlist).
+
+Unmet in this edition (section 4.1 has the figures; each is on signoff/pending with its reason):
+
+- Drawn head's speed margin, head_margin: 1.10 at ff_cold against 1.2 (1.35 to 1.60 elsewhere),
+  and r6_clamp_count at ff_cold with it (doc/attempts/head_margin.md).
+- Drift tracking, drift_steps: no band step at ff_hot in any ramp (1 to 2 elsewhere).
+- Clamp level, r6_clamp_level: vctrl dips to 0.287 to 0.322 V under a sustained UP (limit 0.38 V),
+  and clamp response, r6_clamp_response: 3.67 to 10.09 ns against the own 5 ns, met at ff_cold
+  only (doc/attempts/r6_clamp.md).
+- Pump match under device mismatch, mm_pump_mismatch: 21 of 30 samples over 5% (section 12).
+- Static phase error (stretch): 120.4 ps at ss_hot and 105.7 ps at ss_cold against 100; its
+  spread under mismatch (stretch) reaches 108.5 ps at 3 sigma.
+- Supply-induced jitter (stretch): 117 to 171 ps pp over the corners, against 20.
+- Oscillator phase noise: -91.7 dBc/Hz at 1 MHz against the plan's -95 (bench model, tt); the
+  total jitter, 8.67 ps, meets its 12 ps.
+- Oscillator bench settling: the local Kvco spread reads up to about 1.8 points low (vco_settle).
+- At the crossing corners (section 13): the divider near 2.0 GHz and the head at X1, vrep at X1
+  and X2, hold settling at X1, the pump at X1, the clamp at X2.
+- Logic power: 1.57 mW against the plan's 0.2 mW (no limit in the specification; total power
+  within its goal).
+- The window comparators' mismatch run is not built.
 
 ### 4.1 Rows of the specification and the project
 
@@ -213,12 +215,14 @@ Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit 33786
 
 ### 4.2 Figures by bench and corner
 
-Each bench's figures as it printed them at each corner in the sign-off run at 0af7851.
+Each bench's figures as it printed them at each corner in the sign-off run (section 4).
 
 <!-- figures:begin -->
 Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit 33786a4 (verdict SIGNOFF OPEN). From: model (loop model or behavioural bench), schematic (transistors, schematics with wire loads), extracted (drawn cells). Per-band and per-code lists are in the run's logs.
 
 #### bench vco (schematic)
+
+Bench vco's figures as it printed them at each corner.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -234,6 +238,8 @@ Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit 33786
 | duty_pct | 50.2 | 51.07 | 50.28 | 49.17 | 49.81 |
 
 #### bench divider (schematic)
+
+Bench divider's figures as it printed them at each corner.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -263,6 +269,8 @@ Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit 33786
 
 #### bench divider_direct (schematic)
 
+Bench divider_direct's figures as it printed them at each corner.
+
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | tout | 4.312e-08 | 4.315e-08 | 4.313e-08 | 4.309e-08 | 4.31e-08 |
@@ -278,6 +286,8 @@ Generated by doc/results.py from `signoff run signoff/jolt.toml` at commit 33786
 | count_ok | 1 | 1 | 1 | 1 | 1 |
 
 #### bench pump (schematic)
+
+Bench pump's figures as it printed them at each corner.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -314,6 +324,8 @@ no figures in this run (see its log)
 
 #### bench bias (schematic)
 
+Bench bias's figures as it printed them at each corner.
+
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | icp | 1.007e-05 | 8.538e-06 | 9.155e-06 | 1.2e-05 | 1.144e-05 |
@@ -336,6 +348,8 @@ no figures in this run (see its log)
 | off_ua | 0.0002036 | 0.001111 | 4.911e-05 | 5.862e-05 | 0.0014 |
 
 #### bench blocks (schematic)
+
+Bench blocks's figures as it printed them at each corner.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -371,6 +385,8 @@ no figures in this run (see its log)
 
 #### bench hold (schematic)
 
+Bench hold's figures as it printed them at each corner.
+
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | vstart_mid | 1.799 | 1.709 | 1.71 | 1.888 | 1.883 |
@@ -389,6 +405,8 @@ no figures in this run (see its log)
 
 #### bench behav (model)
 
+Bench behav's figures as it printed them at each corner.
+
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | 1 |
@@ -398,6 +416,8 @@ no figures in this run (see its log)
 | freq_error_ppm | 7.427 | 26.45 | 17.77 | -2.694 | -10.28 |
 
 #### bench loop (schematic)
+
+Bench loop's figures as it printed them at each corner.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -424,6 +444,8 @@ no figures in this run (see its log)
 | run_minutes | 9.205 | 8.556 | 9.424 | 9.476 | 8.481 |
 
 #### bench model (model)
+
+Bench model's figures as it printed them at each corner.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -468,6 +490,8 @@ no figures in this run (see its log)
 
 #### bench logic (model (RTL))
 
+Bench logic's figures as it printed them at each corner.
+
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | failures | 0 | - | - | - | - |
@@ -477,6 +501,8 @@ no figures in this run (see its log)
 | lock_time_us | 7.501 | - | - | - | - |
 
 #### bench flow (flow (gates))
+
+Bench flow's figures as it printed them at each corner.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -573,6 +599,8 @@ fz    = 1 / (2 pi R C1)                                                 zero
 fp    = (C1 + C2) / (2 pi R C1 C2)                                      pole
 K     = Icp R Kvco / N                                                  loop gain, held within 25%
 ```
+
+The loop's quantities against the plan:
 
 | quantity | plan (typ, N = 18, mid band) | model run (bench model, design runs) |
 |---|---|---|
