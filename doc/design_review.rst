@@ -2,10 +2,10 @@
 design_review.rst: each finding and the test of its fix
 ===========================================================
 
-Three reviews of Jolt-Replica, each finding with the test or run that shows its fix and where that
+Four reviews of Jolt-Replica, each finding with the test or run that shows its fix and where that
 stands. R1 to R10 are the review of the plan (shared design review), F1 to F16 the review of the
-first transistor loop, cases 1 to 4 the second review of the plan. No limit was eased for any of
-them.
+first transistor loop, cases 1 to 4 the second review of the plan, G1 to G20 the review of the
+built design. No limit was eased for any of them.
 
 Tests are named as they stand in the project: a row of ``signoff/jolt.toml`` (the project's own
 ``[[spec]]`` rows, beside the locked rows of ``signoff/jolt.limits.toml``), a figure that a bench
@@ -17,6 +17,7 @@ bench (``logic``). States read:
   ``signoff/pending``);
 - **built, not run yet**: the test exists and has not run on the present design;
 - **not built yet**: the test does not exist yet (on ``signoff/pending`` with its reason).
+- **open**: the fix and its test are being built; the test is named when it lands.
 
 Runs. *dac697e* is ``signoff run signoff/jolt.toml`` on a clean clone at commit dac697e (five
 corners, schematics with wire loads, before the junction areas of F16). *logic 48adcde* is
@@ -368,3 +369,124 @@ Second review of the plan (cases 1 to 4)
      - built: the model bench measures the drift tables at -40, 27 and 100 C (four bands over the
        reach, the rest by the capacitor law). Design runs (f9aca32, five corners, every N from
        both ends): 0 losses, 1 to 5 steps
+
+Review of the built design (G1 to G20)
+======================================
+
+The review of the design as built (shared design review, "Review of the built design"): every
+block on transistors with junction areas, the logic, the model and noise budget, the drawn cells
+and the flow. G1, G2, G3, G8, G10, G14, G16, G19 and G20 wait for the oscillator and divider
+redesigns; the others are being built. An open row names its test when its fix lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 37 30
+
+   * - id
+     - finding
+     - test or run that shows the fix
+     - state
+   * - G1
+     - the oscillator's range is about twice the plan's at the fast corners (code 0 at the clamp
+       2.25 GHz at ff_cold), so cell 1's flip-flops run from vdd and the replica saves 3 to
+       14 uA
+     - bench vco: code 0's frequency at the clamp and its spread over the corners;
+       ``head_margin`` and ``r6_clamp_count`` at every corner with cell 1 on vdiv; the divider's
+       overhead at most a quarter of its cells' current
+     - not built yet (oscillator and divider redesigns; ``head_margin`` and ``r6_clamp_count`` on
+       ``signoff/pending``)
+   * - G2
+     - the ring's supply sensitivity (155 MHz/V at tt, 342 at ss_cold) comes from its current
+       sources, with no headroom to cascode them
+     - bench vco: supply sensitivity (MHz/V) at every corner as an own row; ``supply_jitter`` at
+       every corner
+     - not built yet (``stretch_supply_jitter`` on ``signoff/pending``)
+   * - G3
+     - the oscillator's flicker noise sets the jitter (-91.7 dBc/Hz at 1 MHz; 8.56 of 8.67 ps)
+     - phase noise at 1 MHz at tt as an own row (plan: at most -95 dBc/Hz); the budget's lines
+       by source
+     - not built yet (``vco_phase_noise`` on ``signoff/pending``)
+   * - G4
+     - the lock flag cannot see a frequency error under about 1.6% (dead pump, heated band end)
+     - TBD
+     - open
+   * - G5
+     - the logic bench checks lock only when the flag rises
+     - TBD
+     - open
+   * - G6
+     - the sequencer hangs when the reference returns while the divider is stopped
+     - TBD
+     - open
+   * - G7
+     - the static phase error is the pump's charge during the reset pulse (-3.08 fC a cycle at
+       tt, 68 ps of the loop's 91.6)
+     - TBD
+     - open
+   * - G8
+     - the clamp's onset follows vfast, which moves with skew and mismatch
+     - ``r6_clamp_level``, ``r6_clamp_response``, ``pump_mismatch`` and ``mm_pump_mismatch`` at
+       their corners and samples
+     - not built yet (``r6_clamp_level``, ``r6_clamp_response`` and ``mm_pump_mismatch`` on
+       ``signoff/pending``)
+   * - G9
+     - the pump deck accepts sweeps that did not converge (gminsteps=0)
+     - TBD
+     - open
+   * - G10
+     - the regulator rejects nothing at 10 MHz and dips 10% on a load step
+     - a regulator bench at every corner: phase margin at 20 and 150 uA, vdiv over vdd at
+       10 MHz, the load-step dip, as own rows
+     - not built yet
+   * - G11
+     - ``model_match`` cannot see a wrong sign, a wrong step or a loop gain 1.4 times off
+     - TBD
+     - open
+   * - G12
+     - the filter fit leaves out everything else on vctrl (C2 2.42 pF, not 1.61, at tt)
+     - TBD
+     - open
+   * - G13
+     - noise lines claim more than they compute
+     - TBD
+     - open
+   * - G14
+     - drift tracking never steps at some corners (``drift_steps`` 0 at ff_hot)
+     - ``drift_steps`` and ``drift_no_loss`` at every corner, with a ramp from each temperature
+       end at every N
+     - not built yet (narrower bands of G1; ``jolt:spec:drift_steps`` on ``signoff/pending``)
+   * - G15
+     - records cite runs that are not in the history, and some tests cannot fail; a machine
+       path in the flow; the filter fault's hunk 4 lines off
+     - ``tests/test_lock.py``: ``test_lock_rule_spread_bound`` and
+       ``test_lock_rule_frequency_bound`` (both sides of 50 ps and 100 ppm);
+       ``tests/test_results.py``: ``test_stretch_row_over_at_one_corner``,
+       ``test_row_states_from_the_report``, ``test_table_states_by_row``;
+       ``tests/test_flow.py``: ``test_kit_unset_fails_clearly``;
+       ``tests/test_fault_patches.py``; ``git cat-file -e HASH^{commit}`` on every cited commit
+     - open (figures of the generated tables are cited again from the final sign-off run)
+   * - G16
+     - narrower bands halve Kvco; the pump and filter were sized for the old gain
+     - bandwidth and peaking at five corners; the loop bench's run time at each corner
+     - not built yet
+   * - G17
+     - ``model_match`` still passes a loop gain 1.4 times the model's once the step is the
+       applied one
+     - TBD
+     - open
+   * - G18
+     - with 1.5 to 2.7% band steps the 32-cycle count cannot resolve a band, and lock detect
+       refuses a loop that settles outside vlo..vhi
+     - TBD
+     - open
+   * - G19
+     - a switched-capacitor ring current puts a 50 MHz ripple on the oscillator, and one pole
+       cannot meet both the spur and the start wait
+     - ``ref_spur`` in the loop run with that current in place; a start-up and reference-loss
+       run
+     - not built yet
+   * - G20
+     - the whole loop netlist does not start at every divide ratio
+     - a short deck: the loop netlist's operating point and first nanoseconds at every N from 16
+       to 20 at every corner, as an own row
+     - not built yet
