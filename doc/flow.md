@@ -28,7 +28,7 @@ signoff/jolt.toml. Work folder build/flow/ (emptied at every run, not committed)
 | ref_clk | 20.0 ns (50 MHz) | buffered reference |
 | fb | 6.0 ns (167 MHz) | above 1.2 x 133 MHz (160 MHz), the oscillator on code 0 at 2.13 GHz over N = 16 (design review F7) |
 | derate | 0.95 early, 1.05 late, cells and nets | |
-| register port | addr, wdata, we in; all outputs out: 4.0 ns max, 0.5 ns (in) and 0.0 ns (out) min, from the registers' mean clock arrival (/opt/signoff/sdc.tcl) | ref_clk's buffer also clocks the port's other side |
+| register port | addr, wdata, we in; all outputs out: 4.0 ns max, 0.5 ns (in) and 0.0 ns (out) min, from the registers' mean clock arrival (as signoff's own timing constraints set them) | ref_clk's buffer also clocks the port's other side |
 | drive, load | buf_4 on every input and both clocks; 10 fF on every output | |
 | crossings fb to ref_clk, ref_clk to fb | set_max_delay 6.0 ns, clock latency ignored; no hold check | Gray count, reference Gray count, loss flag and its acknowledge, each on two flip-flops |
 | loss flag to the outputs | set_max_delay 10.0 ns, port budget included | hold and STATUS show the reference loss at once |
