@@ -22,9 +22,9 @@ xdiv vco_out p0 p1 p2 p3 en irefrep irefldo fb vdiv vrep vdd vss divider
 xbias en irefcp ivco irefrep irefldo vmid vfast vslow vlo vhi vdd vss bias
 * window comparators for drift tracking
 xwin vctrl vlo vhi below above vdd vss vwin
-* wire loads until drawn: the oscillator output runs to the divider and the output buffer
-* (about 150 um), vctrl from the pump across the filter to the oscillator (about 200 um), and the
-* two clocks into the PFD (about 60 um each)
+* wire loads until drawn
+* vco_out 150 um, vctrl 200 um
+* ref_clk and fb 60 um each
 Cw_vco vco_out vss 15f
 Cw_vctrl vctrl vss 20f
 Cw_ref ref_clk vss 6f

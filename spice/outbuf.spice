@@ -3,9 +3,9 @@
 * ----------------------------------------------------------------------------------------------
 .subckt outbuf in out vdd vss
 
-* ---- four inverters, taper about 3: 0.6 -> 1.8 -> 5 -> 13 um of NMOS
-*      even count: the two polarities' rise/fall asymmetries cancel (duty 49.5 to 51%)
-*      PMOS 2.7 to 3.2x NMOS: each trip point near vdd/2
+* ---- four inverters, taper about 3
+*      even count: duty asymmetries cancel
+*      PMOS 2.7 to 3.2x: trip at vdd/2
 XP1 n1  in vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 4 fF input: light on the restorer
 XN1 n1  in vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XP2 n2  n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18

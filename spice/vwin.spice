@@ -4,7 +4,7 @@
 .subckt vwin vctrl vlo vhi below above vdd vss
 
 * ---- bias: I = (vdd - Vgs) / R, about 1.7 uA
-*      follows vdd and R (+-25%): moves speed, never the trip points
+*      spread moves speed only
 XRB1 vdd rb1 vss sky130_fd_pr__res_high_po w=0.35 l=160
 XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=160
 XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=160
@@ -14,8 +14,8 @@ XNPB pb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 XPB  pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; PMOS gate line pb, 0.25 uA per square
 
 * ---- "above" = 1 when vctrl > vhi: NMOS pair (vhi 1.00 V is above a PMOS pair's range)
-*      pair, mirror load, common-source stage tripping at the pair's balance, inverter;
-*      gates only on vctrl and vhi; hysteresis: 1/25 of the tail into a1 while above
+*      pair, mirror, trip stage, inverter
+*      hysteresis: 1/25 of the tail
 XAT  ta nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tail 1.7 uA
 XA1  a1 vctrl ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input (weak inversion: gm/I high)
 XA2  a2 vhi   ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; reference side
@@ -31,9 +31,8 @@ XAO1 above ab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XAO2 above ab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- "below" = 1 when vctrl < vlo: PMOS pair (vlo 0.50 V is under an NMOS pair's Vgs)
-*      bulk on its own tail: no body effect on |Vth|; hysteresis 4.5 to 7.5 mV at every corner
-XBT  tb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tail 1.7 uA, weak inversion: works
-*                                                                down to 0.1 V across it (ss_cold)
+*      bulk on its tail: no body effect
+XBT  tb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tail 1.7 uA; weak inversion: 0.1 V headroom
 XB1  b1 vctrl tb tb sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; input, bulk at the tail node
 XB2  b2 vlo   tb tb sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; reference side
 XB3  b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; diode load
