@@ -885,13 +885,13 @@ Design runs at commit 70ffd0c (`signoff sim signoff/jolt.toml BENCH --corner tt 
 
 Outside the sign-off, `make crossings` runs each block's shortest bench at X1 (ss, -40 C, 1.71 V,
 res and cap low) and X2 (ff, 100 C, 1.71 V, res and cap high): doc/crossings.md holds the table
-(make crossings at commit 209a4a9) and the causes. Held at both: the oscillator's coverage,
+(make crossings at commit 0dd1d17) and the causes. Held at both: the oscillator's coverage,
 overlap and Kvco rows, the divider's delay, headroom and dropout, the direct divider's count, the
 bias block. Missed (each on signoff/pending as crossing_*): the divider on its rail and the drawn
 head stop counting near 2.0 GHz at X1; vrep 1.308 V at X1 and 0.936 V at X2 against 0.94 to
-1.27 V; hold settling 17.6 mV at X1; the clamp at X2 (0.262 V, 16.4 ns); the pump and blocks benches
-gave no figure at X1 (the clamp conducts at 0.40 V; the window comparators' ramp stopped below
-vhi, since mended in the bench: both rows met at X1 in a design run at c3d66a1).
+1.27 V; hold settling 17.6 mV at X1; the clamp at X2 (0.262 V, 16.4 ns); the pump bench gave no
+figure at X1 (the clamp conducts at 0.40 V). The window comparators and the output buffer work
+at both.
 The bias levels follow Vgs over R, so at the crossings the devices and resistors no longer cancel:
 every level 4% over the sign-off range at X1 and 7% under at X2.
 
