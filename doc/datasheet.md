@@ -903,7 +903,7 @@ deliberate test bug) and must turn a passing item into a failing one.
 | fault | slip | caught by | configuration |
 |---|---|---|---|
 | circuit_c2_tenfold | loop filter C2 ten times too large | row jitter (bench model with the patch, design run at 6a8e2ef: 14.6 ps, peaking 4.7 dB at tt) | jolt |
-| circuit_hold_levels_crossed | the hold mux's fast and slow levels crossed | row r5_hold_settle (bench hold with the patch, design runs at bdf65b9: 703 mV at tt, 713 mV at ff_hot) | jolt |
+| circuit_hold_levels_crossed | the hold mux's fast and slow levels crossed | row r5_hold_settle (bench hold with the patch, design runs at c2c9d50: 696 to 713 mV at the five corners) | jolt |
 | logic_rising_window | the fb count sampled on ref_clk's rising edge (R3) | row logic_failures (bench logic) | jolt |
 | layout_replica_open_head | the filter resistor's vr head without its contact | LVS of the drawn ring | replica |
 
