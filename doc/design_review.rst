@@ -20,17 +20,19 @@ bench (``logic``). States read:
 - **open**: the fix and its test are being built; the test is named when it lands.
 
 Runs. *dac697e* is ``signoff run signoff/jolt.toml`` on a clean clone at commit dac697e (five
-corners, schematics with wire loads, before the junction areas of F16). *logic 48adcde* is
-``signoff sim signoff/jolt.toml logic --corner tt`` at commit 48adcde (the logic bench around
+corners, schematics with wire loads, before the junction areas of F16). *logic 62e60eb* is
+``signoff sim signoff/jolt.toml logic --corner tt`` at commit 62e60eb (the logic bench around
 real-number block models on hand-written typical parameters; its scenarios are listed in
-rtl/jolt_ctrl.md). Commit 3010e1c added the junction areas to every MOS. A *design run* is one
+rtl/jolt_ctrl.md): failures 0, 19 scenarios, ``range_fail_flagged`` 1, lock 7.501 us. The
+junction areas on every MOS came after dac697e (F16). A *design run* is one
 bench at one corner after the areas (``signoff sim``, or a block's own script), named by bench,
 corner and commit; it is not a sign-off figure, and "met" after it says only that this run met the
 limit. *bd3357e* is the sign-off run (``.ci/run`` on a clean clone) at commit bd3357e: SIGNOFF
-OPEN, every row's figure at its corners, faults caught. Runs named by a commit that is not on
-main's history (0701922, 3010e1c, 61bf6cb, ad8a0be, afae59b, 4dfaae9, 3697593 and others) were
-made on the work that commits 48685e2 to 0550449 hold; those commits were not kept apart, so such
-a figure records its run, and where the run at bd3357e differs, it stands.
+OPEN, every row's figure at its corners, faults caught; *33786a4* is the latest such run (the
+README's tables). Some design runs below name a commit that is not on main's history: they were
+made on the work that commits 48685e2 to 0550449 hold, and those commits were not kept apart.
+Such a figure records its run; the sign-off runs made every row's figure again, and where the
+latest differs, it stands.
 
 First review of the plan (R1 to R10)
 ====================================
@@ -56,8 +58,8 @@ First review of the plan (R1 to R10)
        1.578 to 2.536 MHz and at most 1.196 dB over every band in use at five corners. Planted
        fault ``circuit_c2_tenfold``: jitter 14.57 ps and peaking 4.73 dB at tt (bench model,
        6a8e2ef with the patch); the sign-off's fault run judges the jitter row.
-       ``tests/test_loopmodel.py``: built, met (``make pytest`` on a clean clone at c4e0710:
-       162 passed)
+       ``tests/test_loopmodel.py``: built, met (``make pytest`` on a clean clone at 62e60eb:
+       368 passed)
    * - R2
      - window fixed against ground while the tuning PMOS works against VDD: Kvco near 0 at vhi,
        ss_cold
@@ -71,14 +73,16 @@ First review of the plan (R1 to R10)
      - logic bench scenario: 3 ns fb phase excursion with no loss; model rows ``drift_no_loss`` and
        ``drift_steps`` (the RTL on the drift ramp); ``crossings`` (fb Gray counter into ref_clk)
      - logic scenario ``phase_step`` (fb 3 ns late for 1 us at N = 18): built, met at logic
-       48adcde (no loss, phase peak 3.18 ns); the fault ``logic_rising_window`` (windows closed
-       on the rising edge) is its planted bug. Scenario ``drift``: built, met at logic 48adcde
-       (0 losses); ``drift_f11`` holds lock with the table of afae59b (F11).
+       62e60eb (no loss, phase peak 3.18 ns); the fault ``logic_rising_window`` (windows closed
+       on the rising edge) is its planted bug (logic 62e60eb with the patch: failures 1,
+       ``phase_step`` loses lock). Scenario ``drift``: built, met at logic 62e60eb
+       (0 losses, peak 2.88 ns); ``drift_f11`` holds lock with the pump table in
+       rtl/icp_table.mem (F11).
        ``drift_no_loss``, ``drift_steps``: built, met in design runs (bench model, afae59b, every
        N from both temperature ends, five corners: 0 losses, 1 to 3 steps). ``crossings``: the
        fb Gray count and the other crossings between fb and ref_clk are bounded by set_max_delay
        6.0 ns in flow/jolt_ctrl.sdc and timed by bench flow (setup 2.675 ns, hold 0.137 ns, worst
-       of slow and fast; make flow at 70a9144)
+       of slow and fast; make flow at FLOWRUN)
    * - R4
      - search judges range at vmid while coverage is promised at the window edges; code 0 never
        measured
@@ -88,7 +92,7 @@ First review of the plan (R1 to R10)
      - ``r4_vmid_low``, ``r4_vmid_high``: built, met in design runs (bench vco, ad8a0be, five
        corners): 0.304 to 0.688 GHz; 1.104 GHz ss_cold to 1.963 GHz ff_hot. Logic scenarios
        ``range_30mhz``, ``range_70mhz`` (flag) and ``range_end_61mhz``, ``range_end_35mhz`` (pass
-       at vfast, vslow): built, met at logic 48adcde (``range_fail_flagged`` = 1)
+       at vfast, vslow): built, met at logic 62e60eb (``range_fail_flagged`` = 1)
    * - R5
      - hold cannot settle the filter from VDD before the first count
      - row ``r5_hold_settle`` (bench hold: vctrl within 10 mV of vmid, vfast and vslow after 16
@@ -106,7 +110,7 @@ First review of the plan (R1 to R10)
        2.15 GHz, fmax at N = 20 1.8 to 2.6 GHz). ``r6_clamp_level``: built, not met (bench pump, 4dfaae9: dips to 0.287 to
        0.322 V; F5). ``r6_clamp_response``: built, not met (3.68 to 10.09 ns against 5 ns).
        Logic scenarios ``ref_lost``, ``stuck_div``, ``stuck_latch``, ``no_lock``: built, met at
-       logic 48adcde
+       logic 62e60eb
    * - R7
      - at a fixed replica current the divider delay goes as vrep; 10 mV of regulator headroom
      - rows ``r7_vrep`` (0.94 to 1.27 V) and ``r7_headroom`` (at least 150 mV), bench divider at
@@ -137,7 +141,7 @@ First review of the plan (R1 to R10)
      - ``spice/jolt_pll.spice`` has ref_clk and fb as ports; the loop bench probes them; the logic
        bench uses them
      - parent netlist: built. Logic bench: built; its testbench (tb/jolt_tb.sv) clocks jolt_ctrl
-       from ref_clk and fb, met at logic 48adcde
+       from ref_clk and fb, met at logic 62e60eb
 
 Review of the first transistor loop (F1 to F16)
 ===============================================
@@ -155,9 +159,9 @@ Review of the first transistor loop (F1 to F16)
      - the loop bench's run time at each corner, printed in its log, under 25 minutes a corner
        after a timed pilot; CI's whole time on a clean clone (``.ci/run`` prints it in seconds and
        minutes)
-     - preset start: built at f8ed41f (band by the binary search on measured bands, filter at the
+     - preset start: built (band by the binary search on measured bands, filter at the
        band's interpolated lock voltage, a settling run with the pump off, then the 0.5 ns step;
-       run time printed; bench limit 60 minutes since eade91d). Design runs at 1.6 us (bench
+       run time printed; bench limit 60 minutes). Design runs at 1.6 us (bench
        loop, eede634; ff_cold at 75edc51): the loop transient cost 18.6 to 20.9 core-minutes a
        corner on a loaded machine (``.options klu``; checked at tt, vctrl within 0.003 uV),
        under the 25-minute limit at every corner; at 1.8 us, tt took 26.6 (24f9f24). The short
@@ -171,7 +175,7 @@ Review of the first transistor loop (F1 to F16)
      - acquisition from vmid, not a phase error, is what the loop run spends its time on
      - loop row ``model_match`` at every corner, from the preset run (band, filter nodes at the
        band's lock voltage, 0.5 ns phase step)
-     - built at f8ed41f (the phase step against the model from the same preset). Design runs
+     - built (the phase step against the model from the same preset). Design runs
        (bench loop at eede634; ff_cold at 75edc51), model error against 20%: 8.8% tt, 9.2%
        ss_hot, 8.1% ss_cold, 6.7% ff_cold, 10.9% ff_hot: met; every corner locked (ref-to-fb
        spread 21.6 to 34.1 ps over the last 40 cycles). The sign-off run: the README's table
@@ -190,7 +194,7 @@ Review of the first transistor loop (F1 to F16)
      - the band choice of the loop bench ran on ideal elements (a held vctrl source, an ideal rail)
      - read of every deck behind a loop figure; the loop bench's log names the band's source (the
        model's block measurement or a search on the real hold driver and divider)
-     - built at f8ed41f: the band comes from the binary search on the measured bands and the
+     - built: the band comes from the binary search on the measured bands and the
        filter starts at the band's lock voltage from its measured tuning curve, trimmed by the
        loop's own fb rate with the pump off; the log names the source. Read of the decks: not done
        by a reviewer yet
@@ -217,7 +221,7 @@ Review of the first transistor loop (F1 to F16)
      - row ``flow_setup_slack`` at the slow corner with fb at 6.0 ns (167 MHz)
      - built, met: bench flow (flow/flow.py) with fb at 6.0 ns: setup slack 2.675 ns at the slow
        corner (ss -40 C 1.60 V), 5.043 ns at the fast one; hold 0.137 ns (make flow and signoff sim
-       at 70a9144). The first flow run missed setup by 3.57 ns at the slow corner (the window
+       at FLOWRUN). The first flow run missed setup by 3.57 ns at the slow corner (the window
        count's subtraction in ref_clk's 10 ns falling half cycle); mended in the RTL (window count
        registered on the falling edge) and with ABC's adders (doc/flow.md)
    * - F8
@@ -225,7 +229,7 @@ Review of the first transistor loop (F1 to F16)
      - ``tests/test_lock.py`` (edges, pairing, spur, duty, lock rule), ``tests/test_vco_figures.py``
        (coverage, overlap, Kvco), ``tests/test_divider_count.py``, ``tests/test_loopmodel.py``;
        ``make test`` runs them before the sign-off, and CI runs ``make test``
-     - built, met: ``make pytest`` on a clean clone at c4e0710 with an empty HOME, 162 passed, no
+     - built, met: ``make pytest`` on a clean clone at 62e60eb with an empty HOME, 368 passed, no
        listed misses (``tests/test_lock.py``, ``test_vco_figures.py``, ``test_divider_delay.py``,
        ``test_loopmodel.py``, ``test_pump_measure.py``, ``test_noise.py``, the logic bench's and
        the model bench's readers, ``test_rtl_reset.py``, ``test_results.py``). CI's ``make test``
@@ -234,7 +238,7 @@ Review of the first transistor loop (F1 to F16)
      - files spoke of how they were made and opened with summaries
      - read of the files: one ruled banner a file, reasons beside the devices, labels for the rest;
        ``git grep -nIiE`` for the words that name how a file was made
-     - built, met by reading at db61f46: the ``git grep`` finds no file that names how it was
+     - built, met by reading at 79d48dd: the ``git grep`` finds no file that names how it was
        made; documents, Makefile, CI, tests' plumbing, the deck runner and the leaf netlists open
        with one banner
    * - F10
@@ -261,13 +265,13 @@ Review of the first transistor loop (F1 to F16)
        from -40 C, datasheet section 6). The hand-written F11 case (logic scenario
        ``drift_f11``, slow-cold table with 7.5 to 9% steps at codes 0 to 2) lost lock once at the
        25 uA fast-band current of 8a7755b (peak 9.99 ns against the 10 ns count margin); with
-       the table of afae59b (30 uA) it holds lock, peak 9.37 ns (bench logic at cb2711a), and left
+       the present table (30 uA) it holds lock, peak 9.37 ns (logic 62e60eb: 1 step, 0 losses), and left
        tb/misses. The margin is 0.6 ns: moving vctrl with the band on a drift step stays open
    * - F12
      - the drawn head was to be judged at a fixed 1.5 GHz; the divider bench tested N = 20 only
      - row ``r6_clamp_count`` at N = 17, 19 and 20; locked row ``head_margin`` on the drawn head
        (``signoff/div_head.limits.toml``), every corner
-     - ``r6_clamp_count`` at N = 17, 19 and 20 at vctrl 0.38 V: built at 78b936b, where it
+     - ``r6_clamp_count`` at N = 17, 19 and 20 at vctrl 0.38 V: built; it first
        missed at four corners. Met at five corners with cell 1's flip-flops on vdd (design runs,
        bench divider, 61bf6cb; at bd3357e, from the rail at the cells' measured load, fmax at
        N = 20 1.8 GHz ss_cold to 2.6 GHz ff). ``head_margin`` on the drawn head
@@ -281,7 +285,7 @@ Review of the first transistor loop (F1 to F16)
      - one run gives both the step response and the static phase error, and each spoils the other
      - loop rows ``model_match`` (step response about its settled value) and ``phase_error``
        printed with the model's predicted tail removed, the tail beside it, every corner
-     - built at f8ed41f and 5f0bd77 (model/lock.py: signed phase, step compared about its settled
+     - built (model/lock.py: signed phase, step compared about its settled
        value, tests/test_lock.py). Design runs (bench loop, as F2): phase error 91.8 ps tt,
        119.3 ps ss_hot and 104.3 ps ss_cold (over the stretch 100 ps), 59.2 ps ff_cold, 70.6 ps
        ff_hot, each with the model's tail of -21.8 to -35.3 ps beside it; model error 6.7 to
@@ -294,7 +298,7 @@ Review of the first transistor loop (F1 to F16)
      - rail met in design runs (bench divider, 61bf6cb, five corners): ``r7_vrep`` 1.022 to
        1.237 V, ``r7_headroom`` at least 336.5 mV, ``r7_dropout`` at most 136.2 mV (ss_cold).
        Before the repair, with the areas in (circuits of 3010e1c): vrep 1.2754 V and headroom
-       146.5 mV at ss_cold, both missed. Ring re-centred and pass device resized at 78b936b.
+       146.5 mV at ss_cold, both missed. Ring re-centred and pass device resized since.
        ``ring_vrep`` on the drawn ring (layout/replica.py, DRC clean in KLayout and Magic, LVS
        17 devices; extracted, fed by the bias block's schematic): 1.119 V tt, 1.111 ss_hot, 1.236
        ss_cold, 1.151 ff_cold, 1.022 ff_hot, met at five corners (``signoff run
@@ -305,7 +309,7 @@ Review of the first transistor loop (F1 to F16)
      - the replica bias costs as much current as the four cells (overhead 75 uA)
      - the divider bench prints the cells' current and the overhead apart at every corner; the
        datasheet's section on the port from 1.2 V (``datasheet_port``, with ``divider_direct``)
-     - cells and overhead apart: built at 78b936b (ring of two-device stacks at 8 uA from a
+     - cells and overhead apart: built (ring of two-device stacks at 8 uA from a
        2.5 uA diode, regulator at 10 uA); the rail alone drew 93 to 96 uA with 17.6 to 25.4 uA of
        overhead. Since 61bf6cb the overhead includes cell 1's flip-flops on vdd (about 60 uA the
        rail does not track): design runs at five corners, cells 30.3 to 33.3 uA, overhead 85.5 to
@@ -317,12 +321,11 @@ Review of the first transistor loop (F1 to F16)
    * - F16
      - the schematics were simulated with no junction capacitance (ad, as, pd, ps at 0)
      - every bench at five corners with the areas in; a read of spice/ shows no MOS without them
-     - areas: built at 3010e1c; 37 devices had them behind an inline ``$`` comment, which
-       ngspice strips (moved ahead in cp and pfd at c36f7ea, refbuf at f115336). A read of spice/
-       at 0701922, comments stripped, finds all four on every one of the 445 MOS and none behind
-       a comment. Design runs with the areas this round: vco, divider, pump, hold, bias, startup
+     - areas: built; 37 devices had them behind an inline ``$`` comment, which ngspice strips
+       (moved ahead of the comments in cp, pfd and refbuf). A read of spice/ at c2c9d50, comments
+       stripped, finds all four on every one of the 447 MOS and none behind a comment. Design runs with the areas this round: vco, divider, pump, hold, bias, startup
        and model at five corners; blocks at tt and ss_cold; loop at three corners locked. Every
-       bench at five corners in a sign-off run: 0701922, in progress
+       bench at five corners in a sign-off run: 33786a4 (the README's tables)
 
 Second review of the plan (cases 1 to 4)
 ========================================
@@ -344,7 +347,7 @@ Second review of the plan (cases 1 to 4)
      - ``c1_startup``: built, met in design runs (bench startup, five corners): 0.280 us ff_cold
        to 0.558 us ss_cold (ss_cold with cell 1 on vdd, 61bf6cb). Sequencer's wait: built, 50
        reference cycles (1 us) in rtl/jolt_ctrl.sv; cold starts at N = 16 to 20 lock in 6.86 to
-       7.50 us at logic 48adcde. ``cold_lock``: built, met in design runs (bench model, five
+       7.50 us at logic 62e60eb. ``cold_lock``: built, met in design runs (bench model, five
        corners): 7.50 us
    * - 2
      - the divider's spread was benched with an ideal replica current

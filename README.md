@@ -140,7 +140,7 @@ extracted; transient core-minutes as the sign-off's machine gave them):
 Locked needs a ref-to-fb spread under 50 ps and a frequency within 100 ppm over the judged window.
 The static phase error (stretch row, 100 ps) is over its limit at ss_hot and ss_cold, fb leading.
 The PFD and pump alone give 65.7 ps of it at tt at the loop's 0.886 V (bench phase_offset, design
-run at 70ffd0c), most of it charge while both UP and DN are on; the rest is not yet split
+run at 62e60eb), most of it charge while both UP and DN are on; the rest is not yet split
 (signoff/pending). The pump table (rtl/icp_table.mem, section 6 of doc/datasheet.md) sets Icp by
 band.
 

@@ -868,15 +868,18 @@ statistics:
 | mm_phase_offset | phase_offset | 30 | 3 sigma about the mean | -100 to 100 ps (stretch, as phase_error) | PFD and pump at code 9, vctrl held at vmid; fb's lead at zero net charge a cycle, from two offsets and a secant step |
 | mm_div_delay | div_delay_mc | 25 | sigma / mean | recorded (stretch) | the four cells and the shifter on the replica rail and regulator, 1.0 GHz, N = 20; clock-to-output delay |
 
-Design runs at commit 70ffd0c (`signoff sim signoff/jolt.toml BENCH --corner tt --samples N`):
+Design runs at commit 62e60eb (`signoff sim signoff/jolt.toml BENCH --corner tt`, the bench's
+samples; nominal figures with `--samples 0`):
 
 - Pump: 21 of 30 samples over 5% (2.48 to 200%, nominal 2.44%); in 8 the UP current reverses at
-  0.40 V: the clamp's onset follows vfast, which spreads with sigma 17.9 mV (mean 0.4075 V), so
-  the clamp conducts inside the window. At 0.75 and 1.10 V alone: 1.44 to 6.72% (mean 3.90, sigma
+  0.40 V: the clamp's onset follows vfast, which spreads with sigma 17.8 mV about 0.404 V (30
+  samples of the bias block alone, an operating-point deck beside the project), so the clamp
+  conducts inside the window. At 0.75 and 1.10 V alone: 1.44 to 6.72% (mean 3.90, sigma
   1.70), 10 samples over 5%. Not met (signoff/pending).
 - PFD and pump: 9.0 to 93.5 ps, mean 52.4, sigma 18.7; 3 sigma reaches 108.5 ps against 100
   (stretch). Nominal 45.2 ps at vmid and 65.7 ps at the loop's 0.886 V, about 72% of the loop's
-  91.6 ps at tt: net charge -2.26 fC a cycle, nearly all while UP and DN are both on.
+  91.6 ps at tt: net charge at zero offset -2.26 fC a cycle at vmid and -3.30 fC at 0.886 V,
+  nearly all while UP and DN are both on.
 - Divider delay: 141.5 to 165.8 ps, mean 153.6, sigma 5.88 ps (sigma / mean 0.038; nominal
   154.7 ps); vrep's sigma 20.1 mV. It moves clk_out against the reference, not the phase error at
   the PFD; the specification bounds no output-to-reference skew.

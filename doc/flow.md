@@ -79,5 +79,5 @@ Drawn by `$PYTHON_EXE flow/plot_layout.py` on build/flow/results/sky130hd/jolt_c
   10 ns half cycle: before, that path was 3.6 ns short at the slow corner (with ripple adders). The values reach the
   sequencer at the same rising edge as before: `python3 tb/logic.py` prints every scenario's line
   as it does on the RTL of 192d5d6 (failures = 0, lock_time_us = 7.501), and with the fault
-  tests/faults/logic_rising_window.patch applied (a patched copy of dab8f0c) it prints failures = 1
-  (phase_step loses lock).
+  tests/faults/logic_rising_window.patch applied (`signoff sim signoff/jolt.toml logic --corner tt`
+  on a patched copy of 62e60eb) it prints failures = 1 (phase_step loses lock).
