@@ -82,7 +82,7 @@ First review of the plan (R1 to R10)
        N from both temperature ends, five corners: 0 losses, 1 to 3 steps). ``crossings``: the
        fb Gray count and the other crossings between fb and ref_clk are bounded by set_max_delay
        6.0 ns in flow/jolt_ctrl.sdc and timed by bench flow (setup 2.675 ns, hold 0.137 ns, worst
-       of slow and fast; make flow at FLOWRUN)
+       of slow and fast; make flow at 62e60eb)
    * - R4
      - search judges range at vmid while coverage is promised at the window edges; code 0 never
        measured
@@ -221,7 +221,7 @@ Review of the first transistor loop (F1 to F16)
      - row ``flow_setup_slack`` at the slow corner with fb at 6.0 ns (167 MHz)
      - built, met: bench flow (flow/flow.py) with fb at 6.0 ns: setup slack 2.675 ns at the slow
        corner (ss -40 C 1.60 V), 5.043 ns at the fast one; hold 0.137 ns (make flow and signoff sim
-       at FLOWRUN). The first flow run missed setup by 3.57 ns at the slow corner (the window
+       at 62e60eb). The first flow run missed setup by 3.57 ns at the slow corner (the window
        count's subtraction in ref_clk's 10 ns falling half cycle); mended in the RTL (window count
        registered on the falling edge) and with ABC's adders (doc/flow.md)
    * - F8

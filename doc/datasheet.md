@@ -581,8 +581,8 @@ plot: doc/flow.md.
 | power at tt, 50 / 167 MHz | 1.573 mW (sequential 0.636, combinational 0.513, clock tree 0.424) | stretch | flow (gates) |
 | die, cells | 165.7 x 165.7 um; 1,060 logic cells, 172 flip-flops, cell area 10,603 um^2 | - | flow (gates) |
 
-Run: `make flow` and `signoff sim signoff/jolt.toml flow --corner tt` at commit 70a9144 (the same
-six figures); the sign-off run behind section 4 made them again. The logic draws 1.57 mW against the
+Run: `make flow` at commit 62e60eb (doc/flow.md); the sign-off run behind section 4 made the same
+six figures. The logic draws 1.57 mW against the
 plan's 0.2 mW: flip-flops and clock tree make 67% of it and no clock is gated; total power with the
 loop stays under the 14 mW goal (section 9).
 
@@ -842,7 +842,7 @@ L(1 MHz) -91.7 dBc/Hz against the plan's -95.
 ![Control logic, placed and routed](plots/flow_layout.png)
 
 The control logic on sky130hd after OpenROAD's flow (`$PYTHON_EXE flow/plot_layout.py`, make flow
-at 70a9144; doc/flow.md).
+at 62e60eb; doc/flow.md).
 
 ![Drawn divider head](plots/div_head_layout.png)
 

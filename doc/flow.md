@@ -36,10 +36,10 @@ signoff/jolt.toml. Work folder build/flow/ (emptied at every run, not committed)
 
 ## 3 Figures
 
-Run: `make flow` at commit 70a9144, beside other work on the machine. `signoff sim signoff/jolt.toml
-flow --corner tt` at the same commit printed the same six figures and judged flow_setup_slack,
-flow_hold_slack, flow_drc, flow_route and flow_lvs met (4 min 36 s). The sign-off run at
-33786a4 (`.ci/run` on a clean clone, bench flow inside `make test`) printed the same six figures.
+Run: `make flow` at commit 62e60eb on a clean clone, beside other work on the machine (4 min 7 s).
+The sign-off run at 33786a4 (`.ci/run` on a clean clone, bench flow inside `make test`) printed
+the same six figures and judged flow_setup_slack, flow_hold_slack, flow_drc, flow_route and
+flow_lvs met.
 
 | figure | value | limit (signoff/jolt.limits.toml) | how |
 |---|---|---|---|
@@ -60,11 +60,12 @@ Power by group (tt): sequential 0.636 mW, combinational 0.513 mW, clock tree 0.4
 | cells | 1,060 logic cells (23 clock buffers and 41 hold delay cells among them); 2,827 fill and tap cells |
 | flip-flops | 172 (16 on ref_clk's falling edge before the window count, 25 with it) |
 | cell area | 10,603 um^2, 41% of the core |
-| flow time | 4 min 45 s (3 min 59 s in an earlier run of the same settings), two threads, the machine shared |
+| flow time | 4 min 7 s, two threads, the machine shared |
 
 ![Final layout, li1 and met1 to met5](plots/flow_layout.png)
 
-Drawn by `$PYTHON_EXE flow/plot_layout.py` on build/flow/results/sky130hd/jolt_ctrl/base/6_final.gds.
+Drawn by `$PYTHON_EXE flow/plot_layout.py` on build/flow/results/sky130hd/jolt_ctrl/base/6_final.gds
+of the run above.
 
 ## 4 Against the plan
 
