@@ -323,9 +323,10 @@ Review of the first transistor loop (F1 to F16)
      - every bench at five corners with the areas in; a read of spice/ shows no MOS without them
      - areas: built; 37 devices had them behind an inline ``$`` comment, which ngspice strips
        (moved ahead of the comments in cp, pfd and refbuf). A read of spice/ at c2c9d50, comments
-       stripped, finds all four on every one of the 447 MOS and none behind a comment. Design runs with the areas this round: vco, divider, pump, hold, bias, startup
-       and model at five corners; blocks at tt and ss_cold; loop at three corners locked. Every
-       bench at five corners in a sign-off run: 33786a4 (the README's tables)
+       stripped, finds all four on every one of the 447 MOS and none behind a comment. Design
+       runs with the areas this round: vco, divider, pump, hold, bias, startup and model at five
+       corners; blocks at tt and ss_cold; loop at three corners locked. Every bench at five
+       corners in a sign-off run: 33786a4 (the README's tables)
 
 Second review of the plan (cases 1 to 4)
 ========================================
