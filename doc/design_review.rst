@@ -205,8 +205,8 @@ Review of the first transistor loop (F1 to F16)
        (ff_hot) to 0.322 V (ss_cold); the slow path settles at 0.374 to 0.387 V (0.374 V at
        ss_hot is itself under 0.38 V). Row ``r6_clamp_response`` (own, 5 ns): 3.68 ns ff_cold to
        10.09 ns ss_hot, met at ff_cold only. History: 0.143 to 0.190 V at dac697e; three fast
-       stages at 81de8f6 settled at 0.352 V (tt); the slow amplifier of 79a6522 sets the level and
-       the fast catch acts under it. Open: a clamp reference with less spread than vfast's 11 mV
+       stages alone settled at 0.352 V (tt; attempt 4 of doc/attempts/r6_clamp.md); the slow
+       amplifier sets the level and the fast catch acts under it. Open: a clamp reference with less spread than vfast's 11 mV
        (doc/failures.md, section 2.1)
    * - F6
      - the clamp starts inside the window (vfast 0.409 V at ff_hot)
