@@ -9,7 +9,8 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/flow/results/sky130hd/jolt_ctrl/base/6_final.gds"
-FLOW_HOME = os.environ.get("FLOW_HOME") or sys.exit("plot_layout.py: $FLOW_HOME not set: the layer colours are read from there")
+FLOW_HOME = os.environ.get("FLOW_HOME") or sys.exit("plot_layout.py: $FLOW_HOME not set: the layer "
+                                                     "colours are read from there")
 LYP = Path(FLOW_HOME) / "platforms/sky130hd/sky130hd.lyp"
 PIXELS = 640
 METALS = {(67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)}   # li1, met1 to met5
