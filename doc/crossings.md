@@ -244,7 +244,7 @@ block itself works (bias_power met); the misses below follow these two movements
 | replica rail | X1, X2 | limit missed | vrep 1.308 V at X1, 0.936 V at X2 (0.94 to 1.27) | irep goes as 1/R: at X1 more current into slow devices, at X2 less into fast ones, both pushing vrep the same way |
 | hold driver | X1 | limit missed | r5_hold_settle 17.6 mV (hold_err_slow: vctrl 1.1888 V at +320 ns against vslow 1.1711 V) | vslow at X1 is 1.171 V, 47 mV over its sign-off top and nearer VDD; vctrl is still falling toward it at +320 ns (not split further) |
 | pump clamp | X2 | limits missed (both already pending) | r6_clamp_level 0.262 V (sign-off 0.287 to 0.322), settled 0.346 V; r6_clamp_response 16.4 ns (sign-off 3.7 to 10.1) | the clamp's levels follow vfast, 0.369 V at X2 |
-| pump and PFD | X1 | no figure | the bench stops on its first check: at vctrl 0.40 V, codes 6 to 11, up -230 to -199 uA and dn 307 to 339 uA | the clamp's catch, tied to vfast (0.426 V at X1), acts at 0.40 V, the window's lower edge; from 0.45 to 1.10 V up and dn agree within 2.0% (code 6 at 0.45 V), read from the bench's printed sweep |
+| pump and PFD | X1 | no figure | the bench stops on its first check: at vctrl 0.40 V, codes 6 to 11, up -230 to -199 uA and dn 307 to 339 uA | the clamp's catch, tied to vfast (0.426 V at X1), acts at 0.40 V, the window's lower edge; from 0.45 to 1.10 V up and dn differ by 2.01% at most (code 6 at 0.45 V), read from the bench's printed sweep |
 
 Held at both crossings: the oscillator's coverage, overlap, Kvco flatness and mid-window reach
 (bench vco), the divider's count at 1 GHz, its delay (159 and 154 ps, inside the sign-off's 123
