@@ -51,11 +51,10 @@ First review of the plan (R1 to R10)
      - row ``r1_kvco_flat`` (bench vco: local Kvco at vlo, vmid, vhi of every band in use within
        15%); model rows ``bandwidth`` and ``peaking`` judged at vlo and vhi of every band in use
        (``tests/test_loopmodel.py`` checks the loop model's known answers)
-     - ``r1_kvco_flat``: built, met in design runs (bench vco, ad8a0be, five corners): 4.97%
-       ss_hot to 13.55% ss_cold; with the feed filter of f2e49b6, 3.98% tt, 6.77% ss_cold,
-       11.29% ff_hot (5.9 to 12.5% at dac697e). ``bandwidth``, ``peaking``: built (bench model,
-       b274788); met in design runs (bench model, afae59b, the pump table of that commit):
-       1.578 to 2.536 MHz and at most 1.196 dB over every band in use at five corners. Planted
+     - ``r1_kvco_flat``: built, met at 33786a4: 4.15% tt to 11.31% ff_hot, with the
+       oscillator's feed filter (5.9 to 12.5% at dac697e). ``bandwidth``, ``peaking``: built, met
+       at 33786a4: 1.578 to 2.536 MHz and at most 1.196 dB over every band in use at five
+       corners. Planted
        fault ``circuit_c2_tenfold``: jitter 14.57 ps and peaking 4.73 dB at tt (bench model,
        6a8e2ef with the patch); the sign-off's fault run judges the jitter row.
        ``tests/test_loopmodel.py``: built, met (``make pytest`` on a clean clone at 62e60eb:
@@ -78,8 +77,9 @@ First review of the plan (R1 to R10)
        ``phase_step`` loses lock). Scenario ``drift``: built, met at logic 62e60eb
        (0 losses, peak 2.88 ns); ``drift_f11`` holds lock with the pump table in
        rtl/icp_table.mem (F11).
-       ``drift_no_loss``, ``drift_steps``: built, met in design runs (bench model, afae59b, every
-       N from both temperature ends, five corners: 0 losses, 1 to 3 steps). ``crossings``: the
+       ``drift_no_loss``: built, met at 33786a4 (every N from both temperature ends, 0 losses
+       at five corners); ``drift_steps``: built, not met at 33786a4 (0 steps at ff_hot, 1 to 2
+       elsewhere; on ``signoff/pending``). ``crossings``: the
        fb Gray count and the other crossings between fb and ref_clk are bounded by set_max_delay
        6.0 ns in flow/jolt_ctrl.sdc and timed by bench flow (setup 2.675 ns, hold 0.137 ns, worst
        of slow and fast; make flow at 62e60eb)
@@ -89,16 +89,15 @@ First review of the plan (R1 to R10)
      - rows ``r4_vmid_low`` (slowest band at vmid at most 0.76 GHz) and ``r4_vmid_high`` (fastest
        at least 1.05 GHz); logic bench: references at both range ends pass, out-of-range ones
        flag (``search_flags_range``)
-     - ``r4_vmid_low``, ``r4_vmid_high``: built, met in design runs (bench vco, ad8a0be, five
-       corners): 0.304 to 0.688 GHz; 1.104 GHz ss_cold to 1.963 GHz ff_hot. Logic scenarios
+     - ``r4_vmid_low``, ``r4_vmid_high``: built, met at 33786a4: 0.303 to 0.684 GHz; 1.104 GHz
+       ss_cold to 1.952 GHz ff_hot. Logic scenarios
        ``range_30mhz``, ``range_70mhz`` (flag) and ``range_end_61mhz``, ``range_end_35mhz`` (pass
        at vfast, vslow): built, met at logic 62e60eb (``range_fail_flagged`` = 1)
    * - R5
      - hold cannot settle the filter from VDD before the first count
      - row ``r5_hold_settle`` (bench hold: vctrl within 10 mV of vmid, vfast and vslow after 16
        reference cycles, from VDD, every corner)
-     - built, met in design runs (bench hold, 4dfaae9, five corners): at most 5.90 mV
-       (ss_cold)
+     - built, met at 33786a4: at most 5.90 mV (ss_cold)
    * - R6
      - no way out when the loop or reference misbehaves (divider past its fmax, no lock, lost
        reference)
@@ -107,7 +106,7 @@ First review of the plan (R1 to R10)
        bench scenarios: lost reference, stuck divider, no lock within the 128-cycle timeout
      - ``r6_clamp_count``: built, met at N = 17, 19 and 20 at five corners (bench divider,
        sign-off run at bd3357e, the rail started at the cells' measured load; fclamp 1.30 to
-       2.15 GHz, fmax at N = 20 1.8 to 2.6 GHz). ``r6_clamp_level``: built, not met (bench pump, 4dfaae9: dips to 0.287 to
+       2.15 GHz, fmax at N = 20 1.8 to 2.6 GHz). ``r6_clamp_level``: built, not met at 33786a4 (dips to 0.287 to
        0.322 V; F5). ``r6_clamp_response``: built, not met (3.68 to 10.09 ns against 5 ns).
        Logic scenarios ``ref_lost``, ``stuck_div``, ``stuck_latch``, ``no_lock``: built, met at
        logic 62e60eb
@@ -115,27 +114,25 @@ First review of the plan (R1 to R10)
      - at a fixed replica current the divider delay goes as vrep; 10 mV of regulator headroom
      - rows ``r7_vrep`` (0.94 to 1.27 V) and ``r7_headroom`` (at least 150 mV), bench divider at
        every corner
-     - built, met in design runs (bench divider, 61bf6cb, five corners): ``r7_vrep`` 1.022 to
-       1.237 V, ``r7_headroom`` at least 336.5 mV (ss_cold), ``r7_dropout`` 114.5 to 136.2 mV.
+     - built, met at 33786a4: ``r7_vrep`` 1.022 to 1.236 V, ``r7_headroom`` at least 442.8 mV
+       (ss_cold), ``r7_dropout`` 30.4 to 34.7 mV.
        At dac697e ``r7_vrep`` was not met (1.275 V at ss_cold; F14)
    * - R8
      - the jitter budget's VCO line does not follow from its own phase noise
      - model row ``jitter``; the model bench prints the noise budget by source (ISF transient and
        .noise) at each corner
-     - noise budget by source (model/noise.py, tests/test_noise.py): built. Design runs at tt
-       (band 7, vctrl 0.756 V): 33.8 ps rms before the oscillator's feed filter (79a6522), 7.8 ps
-       after it (f2e49b6) against 12: met at tt. The oscillator's phase noise, -90.3 dBc/Hz at
-       1 MHz, still misses the plan's -95 (signoff/pending ``vco_phase_noise``). ``jitter`` and
-       ``supply_jitter``: printed by the model bench; supply jitter 129 ps pp at tt and 159 at
-       ss_cold against the stretch 20: not met. In a sign-off run: not run yet
+     - noise budget by source (model/noise.py, tests/test_noise.py): built. ``jitter``: met at
+       33786a4, 8.67 ps at tt against 12 (33.8 ps rms before the oscillator's feed filter,
+       doc/attempts/jitter_vco_feed.md). The oscillator's phase noise, -91.7 dBc/Hz at 1 MHz,
+       still misses the plan's -95 (signoff/pending ``vco_phase_noise``). ``supply_jitter``: not
+       met at 33786a4, 117 to 171 ps pp against the stretch 20
    * - R9
      - a buffer cannot correct the duty cycle it is given
      - row ``r9_duty`` (bench loop: clk_out duty 45 to 55%, locked); bench vco prints the
        restorer's ``duty_pct``; row ``outbuf_duty`` (bench blocks)
-     - ``r9_duty``: built, met in the locked design runs (bench loop): 50.2% tt, 50.2% ss_cold,
-       50.0% ff_hot; ss_hot not locked (50.5%), ff_cold not run yet. ``outbuf_duty``: built, met
-       in design runs (bench blocks, f115336): 50.38% tt, 50.46% ss_cold (49.8 to 51.2% at
-       dac697e); restorer 49.5 to 51.3% at dac697e
+     - ``r9_duty``: built, met at 33786a4: 49.96 to 50.54% at five corners, locked.
+       ``outbuf_duty``: built, met at 33786a4: 49.73 to 51.22% (49.8 to 51.2% at dac697e);
+       restorer 49.17 to 51.07% (bench vco at 33786a4)
    * - R10
      - the logic is clocked by the buffered reference, but the top had no such port
      - ``spice/jolt_pll.spice`` has ref_clk and fb as ports; the loop bench probes them; the logic
@@ -161,35 +158,31 @@ Review of the first transistor loop (F1 to F16)
        minutes)
      - preset start: built (band by the binary search on measured bands, filter at the
        band's interpolated lock voltage, a settling run with the pump off, then the 0.5 ns step;
-       run time printed; bench limit 60 minutes). Design runs at 1.6 us (bench
-       loop, eede634; ff_cold at 75edc51): the loop transient cost 18.6 to 20.9 core-minutes a
-       corner on a loaded machine (``.options klu``; checked at tt, vctrl within 0.003 uV),
-       under the 25-minute limit at every corner; at 1.8 us, tt took 26.6 (24f9f24). The short
-       benches' ngspice run at a lower CPU priority than the loop's (acd0cb1), and the vco,
-       startup, divider, pump and model benches cost 1.4 to 4 times less a corner (5db37b3,
-       3c0b271, d482d9c, cb2711a). CI's whole time on a clean clone at 3697593 (``.ci/run``,
-       SIGNOFF OPEN): 66.4 minutes on 8 cores against 60, not met: spec 50.8 minutes, faults
-       15.4 (the fault run takes four corners at a time, so its fifth ran alone on two ngspice);
-       loop benches 23 to 29 minutes a corner, transient 17.6 to 22.3 core-minutes
+       run time printed; bench limit 60 minutes). At 33786a4 (sign-off run, 1.8 us): the loop
+       transient cost 8.5 to 9.5 core-minutes a corner (the README's loop table), under the
+       25-minute limit at every corner (``.options klu``; checked at tt, vctrl within
+       0.003 uV). The short benches' ngspice run at a lower CPU priority than the loop's, and
+       the vco, startup, divider, pump and model benches cost 1.4 to 4 times less a corner than
+       before. CI's whole time on a clean clone: 66.4 minutes on 8 cores against 60 in an
+       earlier run (doc/failures.md); the time of the final run is named at the
+       merge
    * - F2
      - acquisition from vmid, not a phase error, is what the loop run spends its time on
      - loop row ``model_match`` at every corner, from the preset run (band, filter nodes at the
        band's lock voltage, 0.5 ns phase step)
-     - built (the phase step against the model from the same preset). Design runs
-       (bench loop at eede634; ff_cold at 75edc51), model error against 20%: 8.8% tt, 9.2%
-       ss_hot, 8.1% ss_cold, 6.7% ff_cold, 10.9% ff_hot: met; every corner locked (ref-to-fb
-       spread 21.6 to 34.1 ps over the last 40 cycles). The sign-off run: the README's table
+     - built (the phase step against the model from the same preset). At 33786a4, model error
+       against 20%: 8.8% tt, 9.0% ss_hot, 7.9% ss_cold, 6.5% ff_cold, 8.6% ff_hot: met; every
+       corner locked (ref-to-fb spread 22.1 to 32.2 ps over the last 40 cycles)
    * - F3
      - Icp code 8 (40 uA) leaves ff_hot at vlo at 1.27 MHz, under the 1.3 MHz floor
      - model rows ``bandwidth`` and ``peaking`` at vlo and vhi of every band in use, every corner;
        one Icp table by band (``rtl/icp_table.mem``) read by the RTL and the model
      - table: built (rtl/icp_table.mem, read by rtl/jolt_ctrl.sv with $readmemh and by the model
-       bench); generated again at afae59b by model/icp_table.py from bench model's runs at five
-       corners at 24f9f24, after the oscillator's feed filter lowered Kvco 7 to 19% (the table of
-       8a7755b then left ss_hot at 1.209 MHz): codes 6 to 11, 30 uA on the fastest band to 55 uA
-       on the slowest. Rows ``bandwidth``, ``peaking``: built (bench model, b274788), met in
-       design runs at five corners (afae59b): 1.578 to 2.536 MHz, peaking at most 1.196 dB.
-       In a sign-off run: see the README's table
+       bench); generated by model/icp_table.py from bench model's runs at five corners (named in
+       the file's header), after the oscillator's feed filter lowered Kvco 7 to 19% (the table
+       before it left ss_hot at 1.209 MHz): codes 6 to 11, 30 uA on the fastest band to 55 uA
+       on the slowest. Rows ``bandwidth``, ``peaking``: built, met at 33786a4: 1.578 to
+       2.536 MHz, peaking at most 1.196 dB
    * - F4
      - the band choice of the loop bench ran on ideal elements (a held vctrl source, an ideal rail)
      - read of every deck behind a loop figure; the loop bench's log names the band's source (the
@@ -201,21 +194,20 @@ Review of the first transistor loop (F1 to F16)
    * - F5
      - the clamp is too slow: vctrl dips to 0.14 to 0.19 V for 20 to 30 ns under a sustained UP
      - row ``r6_clamp_level`` (at least 0.38 V) at every corner, bench pump
-     - built, not met. Design runs (bench pump, 4dfaae9, five corners): vctrl dips to 0.287 V
-       (ff_hot) to 0.322 V (ss_cold); the slow path settles at 0.374 to 0.387 V (0.374 V at
-       ss_hot is itself under 0.38 V). Row ``r6_clamp_response`` (own, 5 ns): 3.68 ns ff_cold to
-       10.09 ns ss_hot, met at ff_cold only. History: 0.143 to 0.190 V at dac697e; three fast
+     - built, not met at 33786a4: vctrl dips to 0.287 V (ff_hot) to 0.322 V (ss_cold); the
+       slow path settles at 0.374 to 0.387 V (0.374 V at ss_hot is itself under 0.38 V). Row
+       ``r6_clamp_response`` (own, 5 ns): 3.67 ns ff_cold to 10.09 ns ss_hot, met at ff_cold
+       only. History: 0.143 to 0.190 V at dac697e; three fast
        stages alone settled at 0.352 V (tt; attempt 4 of doc/attempts/r6_clamp.md); the slow
        amplifier sets the level and the fast catch acts under it. Open: a clamp reference with less spread than vfast's 11 mV
        (doc/failures.md, section 2.1)
    * - F6
      - the clamp starts inside the window (vfast 0.409 V at ff_hot)
      - row ``pump_mismatch`` (at most 5% over 0.40 to 1.10 V) and ``r6_clamp_count``, every corner
-     - ``pump_mismatch``: built, met in design runs at every code of the band table (bench pump,
-       4dfaae9, codes 5 to 11, five corners): 2.50% tt to 4.84% ff_hot (5.24% at ff_hot at
-       dac697e). The catch's onset sits 30 mV under vfast, so it leaks nothing at 0.40 V. The
-       clamp's level: not met (F5: 0.287 to 0.322 V). ``r6_clamp_count``: built, met in design
-       runs at five corners (bench divider, 61bf6cb). The sign-off run: not run yet
+     - ``pump_mismatch``: built, met at 33786a4 at every code of the band table: 2.44% tt to
+       4.40% ff_hot (5.24% at ff_hot at dac697e). The catch's onset sits 30 mV under vfast, so it leaks nothing at 0.40 V. The
+       clamp's level: not met (F5: 0.287 to 0.322 V). ``r6_clamp_count``: built; at 33786a4 met at
+       four corners and missed at ff_cold with the drawn head (F12, on ``signoff/pending``)
    * - F7
      - the fb clock planned for the flow (100 MHz) is slower than fb can run (133 MHz at N = 16)
      - row ``flow_setup_slack`` at the slow corner with fb at 6.0 ns (167 MHz)
@@ -259,12 +251,12 @@ Review of the first transistor loop (F1 to F16)
      - band steps are 4 to 7% at the fast codes, so a drift step moves vctrl by up to 0.25 V
      - model rows ``drift_no_loss`` and ``drift_steps`` at every corner, the RTL on the drift ramp
        from the measured band tables
-     - ``drift_no_loss``, ``drift_steps``: built, met in design runs (bench model, f9aca32): the
-       drift ramp at every N from both temperature ends on the five measured corner tables, 0
-       losses and 1 to 3 steps (afae59b; at ff_cold and ff_hot the one step is the N = 19 ramp
-       from -40 C, datasheet section 6). The hand-written F11 case (logic scenario
+     - ``drift_no_loss``, ``drift_steps``: built; at 33786a4 the drift ramp at every N from
+       both temperature ends on the five measured corner tables loses lock nowhere, and steps 2
+       times at tt, once at ss_hot, ss_cold and ff_cold, never at ff_hot (``drift_steps`` on
+       ``signoff/pending``). The hand-written F11 case (logic scenario
        ``drift_f11``, slow-cold table with 7.5 to 9% steps at codes 0 to 2) lost lock once at the
-       25 uA fast-band current of 8a7755b (peak 9.99 ns against the 10 ns count margin); with
+       earlier 25 uA fast-band current (peak 9.99 ns against the 10 ns count margin); with
        the present table (30 uA) it holds lock, peak 9.37 ns (logic 62e60eb: 1 step, 0 losses), and left
        tb/misses. The margin is 0.6 ns: moving vctrl with the band on a drift step stays open
    * - F12
@@ -272,8 +264,8 @@ Review of the first transistor loop (F1 to F16)
      - row ``r6_clamp_count`` at N = 17, 19 and 20; locked row ``head_margin`` on the drawn head
        (``signoff/div_head.limits.toml``), every corner
      - ``r6_clamp_count`` at N = 17, 19 and 20 at vctrl 0.38 V: built; it first
-       missed at four corners. Met at five corners with cell 1's flip-flops on vdd (design runs,
-       bench divider, 61bf6cb; at bd3357e, from the rail at the cells' measured load, fmax at
+       missed at four corners. Met at five corners with cell 1's flip-flops on vdd (at bd3357e,
+       from the rail at the cells' measured load, fmax at
        N = 20 1.8 GHz ss_cold to 2.6 GHz ff). ``head_margin`` on the drawn head
        (layout/div_head.py, DRC clean in KLayout and Magic, LVS 72 devices, extracted; CI at
        2ffe894): 1.55 tt, 1.35 ss_hot, 1.60 ss_cold, 1.10 ff_cold, 1.55 ff_hot, unmet at ff_cold
@@ -286,18 +278,17 @@ Review of the first transistor loop (F1 to F16)
      - loop rows ``model_match`` (step response about its settled value) and ``phase_error``
        printed with the model's predicted tail removed, the tail beside it, every corner
      - built (model/lock.py: signed phase, step compared about its settled
-       value, tests/test_lock.py). Design runs (bench loop, as F2): phase error 91.8 ps tt,
-       119.3 ps ss_hot and 104.3 ps ss_cold (over the stretch 100 ps), 59.2 ps ff_cold, 70.6 ps
-       ff_hot, each with the model's tail of -21.8 to -35.3 ps beside it; model error 6.7 to
-       10.9%. The sign-off run: the README's table
+       value, tests/test_lock.py). At 33786a4: phase error 91.6 ps tt, 120.4 ps ss_hot and
+       105.7 ps ss_cold (over the stretch 100 ps), 58.8 ps ff_cold, 75.1 ps ff_hot, each with the
+       model's tail of -22.0 to -32.8 ps beside it; model error 6.5 to 9.0%
    * - F14
      - the replica rail and the regulator's dropout are at their edges (1.275 V, 0.27 V at
        ss_cold)
      - rows ``r7_vrep`` and ``r7_headroom`` and a printed dropout at every corner (bench divider);
        locked row ``ring_vrep`` on the drawn ring (``signoff/replica.limits.toml``)
-     - rail met in design runs (bench divider, 61bf6cb, five corners): ``r7_vrep`` 1.022 to
-       1.237 V, ``r7_headroom`` at least 336.5 mV, ``r7_dropout`` at most 136.2 mV (ss_cold).
-       Before the repair, with the areas in (circuits of 3010e1c): vrep 1.2754 V and headroom
+     - rail met at 33786a4: ``r7_vrep`` 1.022 to 1.236 V, ``r7_headroom`` at least 442.8 mV
+       (ss_cold), ``r7_dropout`` at most 34.7 mV. Before the repair, with the areas in: vrep
+       1.2754 V and headroom
        146.5 mV at ss_cold, both missed. Ring re-centred and pass device resized since.
        ``ring_vrep`` on the drawn ring (layout/replica.py, DRC clean in KLayout and Magic, LVS
        17 devices; extracted, fed by the bias block's schematic): 1.119 V tt, 1.111 ss_hot, 1.236
@@ -311,9 +302,8 @@ Review of the first transistor loop (F1 to F16)
        datasheet's section on the port from 1.2 V (``datasheet_port``, with ``divider_direct``)
      - cells and overhead apart: built (ring of two-device stacks at 8 uA from a
        2.5 uA diode, regulator at 10 uA); the rail alone drew 93 to 96 uA with 17.6 to 25.4 uA of
-       overhead. Since 61bf6cb the overhead includes cell 1's flip-flops on vdd (about 60 uA the
-       rail does not track): design runs at five corners, cells 30.3 to 33.3 uA, overhead 85.5 to
-       107.1 uA, total 118.9 to 137.4 uA (max/min 1.16 against 1.6). Both ways in CI at 0af7851
+       overhead. Since cell 1's flip-flops moved to vdd the overhead includes them (about 60 uA the
+       rail does not track). Both ways in CI at 0af7851
        (datasheet section 8), drawn cells extracted: on the rail cells 39 to 42 uA, overhead 104
        to 128 uA, total 146.6 to 167.6 uA (max/min 1.14), delay -21.0% to +21.9% of tt; the same
        cells on the direct supply (bench ``divider_direct``) 149.7 to 181.3 uA (max/min 1.21),
@@ -345,34 +335,34 @@ Second review of the plan (cases 1 to 4)
        benches/startup.py: bias levels, vrep and vdiv within 1% in at most 1 us, every corner; a
        bench of its own ran the same deck until the two were one run); the sequencer's wait and the model's ``cold_lock`` count at least the slowest
        measured settle time
-     - ``c1_startup``: built, met in design runs (bench startup, five corners): 0.280 us ff_cold
-       to 0.558 us ss_cold (ss_cold with cell 1 on vdd, 61bf6cb). Sequencer's wait: built, 50
+     - ``c1_startup``: built, met at 33786a4: 0.286 us ff_cold to 0.564 us ss_cold (bench
+       model's start-up run). Sequencer's wait: built, 50
        reference cycles (1 us) in rtl/jolt_ctrl.sv; cold starts at N = 16 to 20 lock in 6.86 to
-       7.50 us at logic 62e60eb. ``cold_lock``: built, met in design runs (bench model, five
-       corners): 7.50 us
+       7.50 us at logic 62e60eb. ``cold_lock``: built, met at 33786a4: 7.50 us at five
+       corners
    * - 2
      - the divider's spread was benched with an ideal replica current
      - bench divider feeds irep and the regulator's bias from the bias block at every corner; rows
        ``div_delay_*`` and ``div_current_*``, goals ``divider_delay_spread_pct`` and
        ``divider_current_ratio``
-     - built, met in design runs (bench divider, 61bf6cb, five corners): delay 105.1 to
-       149.9 ps, spread 18.0% of tt (ff_cold) against 25%; current 118.9 to 137.4 uA, max/min 1.16
-       against 1.6 (at dac697e: 17.0% and 1.25)
+     - built, met at 33786a4 (drawn cells extracted): delay 122.8 to 189.7 ps, spread 21.9% of
+       tt against 25%; current 146.7 to 167.6 uA, max/min 1.14 against 1.6 (at dac697e: 17.0%
+       and 1.25)
    * - 3
      - the real logic never runs with corner parameters
      - the model bench runs the RTL with each corner's measured parameters for ``cold_lock``,
        ``drift_no_loss`` and ``drift_steps``, and reads the Icp table from ``rtl/icp_table.mem``
      - logic bench's parameter reader and model mode (``tb/logic.py --params FILE --model``):
-       built. The model bench writes each corner's file and runs the RTL on it: built; design
-       runs at five corners give ``cold_lock`` 7.50 us and ``drift_no_loss`` 0 (F11)
+       built. The model bench writes each corner's file and runs the RTL on it: built; at
+       33786a4 ``cold_lock`` 7.50 us and ``drift_no_loss`` 0 at five corners (F11)
    * - 4
      - the drift ramp had no measured temperature dependence
      - the model bench measures the band table, Kvco, vlo and vhi at -40, 27 and 100 C at the
        corner's process and supply and interpolates along the ramp; rows ``drift_no_loss`` and
        ``drift_steps``
      - built: the model bench measures the drift tables at -40, 27 and 100 C (four bands over the
-       reach, the rest by the capacitor law). Design runs (f9aca32, five corners, every N from
-       both ends): 0 losses, 1 to 5 steps
+       reach, the rest by the capacitor law). At 33786a4 (every N from both ends): 0 losses at
+       five corners; 0 steps at ff_hot, 1 or 2 elsewhere (``drift_steps`` pending)
 
 Review of the built design (G1 to G20)
 ======================================
