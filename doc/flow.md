@@ -28,7 +28,7 @@ signoff/jolt.toml. Work folder build/flow/ (emptied at every run, not committed)
 | ref_clk | 20.0 ns (50 MHz) | buffered reference |
 | fb | 6.0 ns (167 MHz) | above 1.2 x 133 MHz (160 MHz), the oscillator on code 0 at 2.13 GHz over N = 16 (design review F7) |
 | derate | 0.95 early, 1.05 late, cells and nets | |
-| register port | addr, wdata, we in; all outputs out: 4.0 ns max, 0.5 ns (in) and 0.0 ns (out) min, from the registers' mean clock arrival (/opt/signoff/sdc.tcl) | ref_clk's buffer also clocks the port's other side |
+| register port | addr, wdata, we in; all outputs out: 4.0 ns max, 0.5 ns (in) and 0.0 ns (out) min, from the registers' mean clock arrival (as signoff's own timing constraints set them) | ref_clk's buffer also clocks the port's other side |
 | drive, load | buf_4 on every input and both clocks; 10 fF on every output | |
 | crossings fb to ref_clk, ref_clk to fb | set_max_delay 6.0 ns, clock latency ignored; no hold check | Gray count, reference Gray count, loss flag and its acknowledge, each on two flip-flops |
 | loss flag to the outputs | set_max_delay 10.0 ns, port budget included | hold and STATUS show the reference loss at once |
@@ -36,10 +36,10 @@ signoff/jolt.toml. Work folder build/flow/ (emptied at every run, not committed)
 
 ## 3 Figures
 
-Run: `make flow` at commit 70a9144, beside other work on the machine. `signoff sim signoff/jolt.toml
-flow --corner tt` at the same commit printed the same six figures and judged flow_setup_slack,
-flow_hold_slack, flow_drc, flow_route and flow_lvs met (4 min 36 s). The sign-off run at
-33786a4 (`.ci/run` on a clean clone, bench flow inside `make test`) printed the same six figures.
+Run: `make flow` at commit 62e60eb on a clean clone, beside other work on the machine (4 min 7 s).
+The sign-off run at 33786a4 (`.ci/run` on a clean clone, bench flow inside `make test`) printed
+the same six figures and judged flow_setup_slack, flow_hold_slack, flow_drc, flow_route and
+flow_lvs met.
 
 | figure | value | limit (signoff/jolt.limits.toml) | how |
 |---|---|---|---|
@@ -60,11 +60,12 @@ Power by group (tt): sequential 0.636 mW, combinational 0.513 mW, clock tree 0.4
 | cells | 1,060 logic cells (23 clock buffers and 41 hold delay cells among them); 2,827 fill and tap cells |
 | flip-flops | 172 (16 on ref_clk's falling edge before the window count, 25 with it) |
 | cell area | 10,603 um^2, 41% of the core |
-| flow time | 4 min 45 s (3 min 59 s in an earlier run of the same settings), two threads, the machine shared |
+| flow time | 4 min 7 s, two threads, the machine shared |
 
 ![Final layout, li1 and met1 to met5](plots/flow_layout.png)
 
-Drawn by `$PYTHON_EXE flow/plot_layout.py` on build/flow/results/sky130hd/jolt_ctrl/base/6_final.gds.
+Drawn by `$PYTHON_EXE flow/plot_layout.py` on build/flow/results/sky130hd/jolt_ctrl/base/6_final.gds
+of the run above.
 
 ## 4 Against the plan
 
@@ -79,5 +80,5 @@ Drawn by `$PYTHON_EXE flow/plot_layout.py` on build/flow/results/sky130hd/jolt_c
   10 ns half cycle: before, that path was 3.6 ns short at the slow corner (with ripple adders). The values reach the
   sequencer at the same rising edge as before: `python3 tb/logic.py` prints every scenario's line
   as it does on the RTL of 192d5d6 (failures = 0, lock_time_us = 7.501), and with the fault
-  tests/faults/logic_rising_window.patch applied (a patched copy of dab8f0c) it prints failures = 1
-  (phase_step loses lock).
+  tests/faults/logic_rising_window.patch applied (`signoff sim signoff/jolt.toml logic --corner tt`
+  on a patched copy of 62e60eb) it prints failures = 1 (phase_step loses lock).
