@@ -136,12 +136,37 @@ tran 1n 3u
 wrdata clamp_long.txt v(vctrl)
 wrdata clamp_vfast.txt v(vfast)
 
+* ---- net charge at zero offset: code 9, vctrl pinned, cycle 1 (edges at 30 ns)
+* levels 0.50, 0.75, 1.00 V; figure: the largest magnitude, into vctrl positive
+alterparam tref=10n
+alterparam thigh=9.9n
+alterparam tper=20n
+alterparam tsched=0
+alterparam b0=1
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+alterparam rpin=1m
+* each tran makes a new plot: the worst kept in a variable
+set qworst = 0
+foreach lvl 0.50 0.75 1.00
+  alterparam vstart=$lvl
+  reset
+  tran 10p 42n
+  meas tran qz integ i(Vsense) from=22n to=42n
+  let qfc = qz * 1e15
+  echo "net charge at $lvl V: $&qfc fC"
+  if abs(qfc) > abs($qworst)
+    set qworst = "$&qfc"
+  end
+end
+echo "net_charge_fc = $qworst"
+
 * ---- DC points: each code with UP held, then DN held
+alterparam vstart=0.75
 alterparam rpin=1m
 alterparam rhold=1m
 reset
-* source stepping: gmin stepping took 1.8 times as long
-option gminsteps=0
 * codes off the band table: at vstart only
 foreach code 01 02 04 15
   let c = $code
