@@ -134,6 +134,7 @@ def window_currents(path, sign):
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
+    # LOG CHECK: the shared check of the deck's log (run.log) for stepping failures, one call here
     # currents: UP sinks from vctrl (Vsense reads it negative), DN sources into it
     rows = []
     for code in table_codes(TABLE):

@@ -5,7 +5,7 @@
 *            sb = NAND(clk, arm), q = NAND(sb, qb), qb = NAND(q, rstb)
 * reset: self-timed, rstb = NAND(uq, dq); q high about 250 ps
 * output cut: q passes while gd = NAND(uq, dq), delayed, is high
-* pump pulses at zero phase: about 100 ps (ff_cold) to 175 ps (ss_cold)
+* pump pulses at zero phase: 100 ps (ff_cold) to 180 ps (ss_cold)
 * power-up: q latch skewed, both outputs low
 .subckt pfd ref fb up upb dn dnb vdd vss
 
@@ -99,7 +99,7 @@ Xou3n uo2 vdd uqg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 Xou3p uo2 vss uqg vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xou4p upb uo2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xou4n upb uo2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xod0p dqn dqg vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ DN side inverted: equal rise, fall
+Xod0p dqn dqg vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46   $ DN side inverted: equal rise, fall
 Xod0n dqn dqg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xod1p do1 dqn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xod1n do1 dqn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
