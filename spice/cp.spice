@@ -2,13 +2,13 @@
 * cp: charge pump, fast vctrl clamp and hold driver
 * ---------------------------------------------------------------------------------------------
 * polarity: UP sinks from vctrl, DN sources; Icp = code x 5 uA
-* units: PMOS w=6 l=6, NMOS w=4 l=6, 5 uA each
+* units: PMOS w=6 l=4, NMOS w=4 l=4, 5 uA each
 .subckt cp up upb dn dnb icp0 icp1 icp2 icp3 hold0 hold1 vmid vfast vslow ibias vctrl vdd vss
 
 * ---- reference: 10 uA into ibias ----
-Xpd   ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ diode; l=6 for matching
-Xpc   vn    ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 10 uA to the NMOS side
-Xnd   vn    vn    vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS diode, 2 units
+Xpd   ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ diode; l=4 for matching
+Xpc   vn    ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 10 uA to the NMOS side
+Xnd   vn    vn    vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS diode, 2 units
 
 * code inverters
 Xi0p icp0b icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -21,10 +21,10 @@ Xi3p icp3b icp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 Xi3n icp3b icp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DN segments: gate to ibias when on, to vdd when off
-Xsp0 np gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 m=1 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 5 uA
-Xsp1 np gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 10 uA
-Xsp2 np gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 20 uA
-Xsp3 np gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 m=8 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 40 uA
+Xsp0 np gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 m=1 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 5 uA
+Xsp1 np gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 10 uA
+Xsp2 np gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 20 uA
+Xsp3 np gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 m=8 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 40 uA
 Xgp0 ibias icp0 gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xgp1 ibias icp1 gp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xgp2 ibias icp2 gp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -35,10 +35,10 @@ Xgu2 gp2 icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 Xgu3 gp3 icp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * UP segments: gate to vn when on, to vss when off
-Xsn0 nn gn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsn1 nn gn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsn2 nn gn2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsn3 nn gn3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsn0 nn gn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsn1 nn gn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsn2 nn gn2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsn3 nn gn3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xgn0 vn icp0 gn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xgn1 vn icp1 gn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xgn2 vn icp2 gn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -60,12 +60,12 @@ Xdmdn vctrl dn vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 * ---- vbuf follows vctrl: NMOS pair high, PMOS pair low ----
 Xa1n1 a1   vctrl ta1n vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xa1n2 vbuf vbuf  ta1n vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xa1tn ta1n vn    vss  vss sky130_fd_pr__nfet_01v8 w=4 l=6 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA tail
+Xa1tn ta1n vn    vss  vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA tail
 Xa1l1 a1   a1    vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ long: gain, 3x less offset
 Xa1l2 vbuf a1    vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xa1p1 b1   vctrl ta1p vdd sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ long: gain, low Vsg
 Xa1p2 vbuf vbuf  ta1p vdd sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58
-Xa1tp ta1p ibias vdd  vdd sky130_fd_pr__pfet_01v8 w=6 l=6 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 10 uA tail
+Xa1tp ta1p ibias vdd  vdd sky130_fd_pr__pfet_01v8 w=6 l=4 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 10 uA tail
 Xa1m1 b1   b1    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xa1m2 vbuf b1    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcbuf vbuf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32              $ 2 pF: holds vbuf
@@ -77,7 +77,7 @@ XCcf vfr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                               
 * level: OTA, Miller-compensated
 Xo1  o1 vfr ot vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=23.06 ps=23.06   $ 1.4 x Xo2: off at 0.40 V
 Xo2  o2 vctrl ot vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xot  ot ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58         $ 10 uA tail
+Xot  ot ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58         $ 10 uA tail
 Xo3  o1 o1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xo4  o2 o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xo5  o5 o1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ current gain 2
@@ -88,26 +88,26 @@ Xol  vctrl og vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.5
 Xocc og vctrl sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                  $ 0.2 pF Miller
 * catch: three stages steer a standing current
 * stage 1: vctrl against vfr
-Xct  tc ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 m=12 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 60 uA tail
+Xct  tc ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 m=12 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 60 uA tail
 Xc1  c1 vfr tc vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 m=6 ad=5.51 as=5.51 pd=38.58 ps=38.58   $ 3.8 x Xc2: onset 30 mV under
 Xc2  c2 vctrl tc vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ short: small load
 XRc1 c1 vss vss sky130_fd_pr__res_high_po w=1 l=20                                             $ 7 kOhm: no slewing
 XRc2 c2 vss vss sky130_fd_pr__res_high_po w=1 l=20
 * stage 2
-Xdt  td ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 m=12 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 60 uA tail
+Xdt  td ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 m=12 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 60 uA tail
 Xd1  d1 c2 td vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xd2  d2 c1 td vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRd1 d1 vss vss sky130_fd_pr__res_high_po w=1 l=20
 XRd2 d2 vss vss sky130_fd_pr__res_high_po w=1 l=20
 * stage 3
-Xet  te ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 m=12 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 60 uA tail
+Xet  te ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 m=12 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 60 uA tail
 Xe1  e1 d2 te vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xe2  e2 d1 te vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRe1 e1 ecm vss sky130_fd_pr__res_high_po w=1 l=20
 XRe2 e2 ecm vss sky130_fd_pr__res_high_po w=1 l=20
 XRem ecm vss vss sky130_fd_pr__res_high_po w=1 l=22                                             $ lifts e1, e2 0.3 V
 * steering: always flowing
-Xcs  sp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 m=20 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 100 uA standing
+Xcs  sp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 m=20 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 100 uA standing
 Xk1  vctrl e1 sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ into vctrl
 Xk2  vss e2 sp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58         $ dump
 
@@ -161,18 +161,18 @@ Xhb4 hbp hen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * first stage, NMOS half
 Xhn1 ha1 vctrl htn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xhn2 hx  lvl   htn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xhtn htn hbn   vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 10 uA
+Xhtn htn hbn   vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 10 uA
 Xhl1 ha1 ha1   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ diode near vdd - 1 V
 Xhl2 hx  ha1   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * first stage, PMOS half
 Xhp1 hb1 vctrl htp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xhp2 hx  lvl   htp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xhtp htp hbp   vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ 10 uA
+Xhtp htp hbp   vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ 10 uA
 Xhm1 hb1 hb1   vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.3 ad=0.1943 as=0.1943 pd=1.92 ps=1.92   $ Xho's density
 Xhm2 hx  hb1   vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.3 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
 Xhxd hx  henb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Xho off when idle
 * second stage: class A
-Xhqn hq  hbn   vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 10 uA
+Xhqn hq  hbn   vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 10 uA
 Xhqd hq  hq    vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xhqu hq  hen   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: gate to vdd
 Xhq  vctrl hq  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=70 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.7 mA source
