@@ -89,8 +89,9 @@ Xda5p dqg dqn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 Xda5n dqg dqn0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------- outputs ----------------
-* each pump side conducts from its idle switch's turn-off to its main switch's turn-off:
-* UP from upb to up, DN from dn to dnb; so up and dn take the inverter pair, upb and dnb the TG
+* pump window: idle off to main off
+* UP: upb to up; DN: dn to dnb
+* up, dn: inverter pair; upb, dnb: TG
 Xou1p uo1 uqg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xou1n uo1 uqg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xou2p up uo1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

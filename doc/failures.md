@@ -97,6 +97,27 @@ may supersede it. A commit named here that is not on main's history was folded i
   its leak at 0.40 V (about 0.4 uA at ff_hot) gave 5.82% at code 5 and 5.22% at code 6 (bench
   pump's DC decks, ff_hot, commit 79a6522). Fix: onset 30 mV under vfast; the bench measures every
   code of the table: 4.84% worst at ff_hot (code 5, 0.40 V).
+- Static phase error from the pump (review G7): at zero offset UP passed 3.3 fC more than DN a
+  cycle (tt, 0.886 V), 68 ps of the loop's 91.6 ps. Cause: each steering pair conducts from its idle
+  switch's turn-off to its main switch's turn-off; UP's window ran from upb (the PFD's TG path) to up
+  (inverter pair), DN's from dn (inverter pair) to dnb (TG path), and the TG path led, so UP gained
+  what DN lost. Fix: the DN outputs come from the inverted flip-flop output, so both windows run
+  over the same kinds of edges; its first inverter sized for even rise and fall (1.44 um). Net
+  charge 1.24 to 2.05 fC at 0.50 V over four corners, 2.80 at ff_hot (bench pump at 7f911b1); the
+  loop's static offset -31.8 ps at tt (bench loop at 7f911b1).
+- Cutting the PFD's outputs with rstb alone made it worse (-4.6 fC at tt, trial deck): the DN
+  window shrank faster than UP's. With an own NAND of both flip-flops through two inverters at
+  L = 0.15 um the outputs did not pulse at all at tt and ss_cold (a dead zone); the first inverter
+  at L = 0.25 um gives 100 to 180 ps pulses at zero phase (bench pump, pfd_reset_ps, 7f911b1).
+- Dummy switches on a held vctrl cannot change the net charge a cycle (each kick is undone when the
+  gate returns); they stay for the kicks on the filter.
+- The clamp's catch leaks 142 nA into vctrl at 0.50 V at ff_hot with the pump idle (62 nA at
+  0.75 V): 2.8 fC a cycle, pump_net_charge's miss at ff_hot. Open with the clamp's redesign.
+- Pump DC deck with gmin stepping allowed (review G9): each .dc point that fails Newton goes through
+  dynamic gmin stepping, and where that fails ("Warning: Dynamic gmin stepping failed") true gmin
+  stepping completes; the log at 7f911b1 holds no source-stepping failure at any of the five
+  corners (bench pump). The currents agree to five digits with the same points reached by spice3
+  gmin and source stepping (trial of the bench's tt deck at c91c006, codes 1 and 9).
 
 ## 3 Oscillator
 

@@ -1,0 +1,15 @@
+# phase_error: the loop's static phase error (stretch)
+
+Row phase_error (specification, stretch; bench loop): the untrimmed static phase error at lock,
+limit 100 ps. Before: 91.6 ps at tt, 120.4 at ss_hot, 105.7 at ss_cold, 58.8 at ff_cold, 75.1 at
+ff_hot, fb leading (sign-off runs at 0af7851 and f8ecada); about 68 ps of tt's was the pump's net
+charge while UP and DN were both on (review G7; doc/attempts/pump_net_charge.md).
+
+| attempt | change | figure (bench loop) | outcome |
+|---|---|---|---|
+| 1 | PFD outputs cut (pump pulses 100 to 180 ps), DN outputs from the inverted flip-flop, dummy switches, mirror units at L = 4 um (c91c006) | tt: -23.7 ps | met at tt |
+| 2 | DN side's first inverter 1.44 um, the net charge centred over the corners (7f911b1) | tt: -31.8 ps; ss_cold: SSCOLD | met at the corners run |
+
+At tt the pump's own share at the lock point (0.886 V) is about -0.7 fC, -16 ps (bench pump at
+7f911b1, between its 0.75 and 1.00 V figures); the rest, about -16 ps, is not the pump and is not
+split. Attempt 2 traded 8 ps at tt for a net charge within 2.25 fC at ss_cold and ff_cold.
