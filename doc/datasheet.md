@@ -43,9 +43,13 @@ signoff/pending with its reason):
 - Clamp level, r6_clamp_level: vctrl dips to 0.287 to 0.322 V under a sustained UP (limit 0.38 V),
   and clamp response, r6_clamp_response: 3.67 to 10.09 ns against the own 5 ns, met at ff_cold
   only (doc/attempts/r6_clamp.md).
-- Pump match under device mismatch, mm_pump_mismatch: 21 of 30 samples over 5% (section 12).
-- Static phase error (stretch): 120.4 ps at ss_hot and 105.7 ps at ss_cold against 100; its
-  spread under mismatch (stretch) reaches 108.5 ps at 3 sigma.
+- Pump match under device mismatch, mm_pump_mismatch: 13 of 30 samples over 5%, all at 0.40 V where
+  the clamp conducts; none at 0.75 and 1.10 V (design run at 7f911b1, section 12).
+- Pump net charge at zero offset, pump_net_charge (own): 2.80 fC at ff_hot at 0.50 V against
+  2.25, nearly all the clamp's leak (design run at 7f911b1, section 12.1).
+- Static phase error (stretch): 120.4 ps at ss_hot and 105.7 ps at ss_cold against 100 in that
+  run; after the pump's fix -31.8 ps at tt, -25.1 at ss_cold, -53.2 at ss_hot (bench loop, design
+  runs at 7f911b1 and 6dbad0f); its spread under mismatch is met (3 sigma -36.0 to 46.2 ps).
 - Supply-induced jitter (stretch): 117 to 171 ps pp over the corners, against 20.
 - Oscillator phase noise: -91.7 dBc/Hz at 1 MHz against the plan's -95 (bench model, tt); the
   total jitter, 8.67 ps, meets its 12 ps.
@@ -122,7 +126,7 @@ Measured figures are design runs (bench, commit); dac697e was the sign-off run b
 | drift thresholds | vlo 0.50 V, vhi 1.00 V | trips 0.496 to 0.510 V and 0.995 to 1.022 V, hysteresis 4.4 to 5.4 mV (blocks, dac697e) |
 | hold levels | vmid 0.75 V, vfast 0.40 V, vslow 1.10 V | 0.745 to 0.766, 0.398 to 0.409, 1.093 to 1.124 V (bias, dac697e); settled within 5.90 mV (hold, 4dfaae9) |
 | VCO gain | Kvco about -0.35 GHz/V at 1 GHz, within 15% over vlo..vhi | local Kvco spread 4.97 to 13.55% (vco, ad8a0be); with the feed filter 3.98% tt, 6.77% ss_cold, 11.29% ff_hot (vco, f2e49b6); at vhi at least 0.206 GHz/V (vco, dac697e) |
-| pump | 4-bit code x 5 uA, table by band in rtl/icp_table.mem (plan 45 to 50 uA) | table at afae59b: codes 6 to 11 (30 to 55 uA) by band (section 6); mismatch 2.50 to 4.84% over codes 5 to 11 (pump, 4dfaae9) |
+| pump | 4-bit code x 5 uA, table by band in rtl/icp_table.mem (plan 45 to 50 uA) | table at afae59b: codes 6 to 11 (30 to 55 uA) by band (section 6); mismatch 1.68 to 4.02% over codes 6 to 11 (pump, 7f911b1) |
 | filter | R 12.5 kOhm, C1 65 pF, C2 1.6 pF, returned to VDD | R 10.4 to 14.8 kOhm, C1 57.5 to 73.0 pF, C2 1.42 to 1.81 pF (blocks, dac697e) |
 | bandwidth | 2.0 MHz nominal (1.5 to 2.7 MHz worst) | 1.578 to 2.536 MHz over every band in use, five corners (model, afae59b) |
 | peaking | 0.8 dB nominal, at most 1.5 dB | 0.785 to 1.196 dB, worst of each corner (model, afae59b) |
