@@ -48,8 +48,9 @@ signoff/pending with its reason):
 - Pump net charge at zero offset, pump_net_charge (own): 2.80 fC at ff_hot at 0.50 V against
   2.25, nearly all the clamp's leak (design run at 7f911b1, section 12.1).
 - Static phase error (stretch): 120.4 ps at ss_hot and 105.7 ps at ss_cold against 100 in that
-  run; after the pump's fix -31.8 ps at tt, -25.1 at ss_cold, -53.2 at ss_hot (bench loop, design
-  runs at 7f911b1 and 6dbad0f); its spread under mismatch is met (3 sigma -36.0 to 46.2 ps).
+  run; after the pump's fix -31.8 ps at tt, -25.1 ss_cold, -53.2 ss_hot, -6.5 ff_cold, -17.0
+  ff_hot, all met (bench loop, design runs, doc/attempts/phase_error.md); its spread under
+  mismatch is met too (3 sigma -36.0 to 46.2 ps).
 - Supply-induced jitter (stretch): 117 to 171 ps pp over the corners, against 20.
 - Oscillator phase noise: -91.7 dBc/Hz at 1 MHz against the plan's -95 (bench model, tt); the
   total jitter, 8.67 ps, meets its 12 ps.
@@ -872,7 +873,8 @@ into vctrl positive:
 
 At ff_hot 0.50 V, 2.84 fC of it is the clamp's catch leaking 142 nA with the pump idle; the row is
 pending there (doc/attempts/pump_net_charge.md). In the loop (bench loop, tt, 7f911b1) the static
-offset is -31.8 ps, fb leading, against -91.6 ps before.
+offset is -31.8 ps, fb leading, against -91.6 ps before; -25.1 ps at ss_cold (7f911b1), -53.2 at
+ss_hot (6dbad0f), -6.5 at ff_cold (cbd6c06), -17.0 at ff_hot (0af0912), the same circuit.
 
 ## 13 Crossing corners
 
