@@ -113,6 +113,9 @@ may supersede it. A commit named here that is not on main's history was folded i
   gate returns); they stay for the kicks on the filter.
 - The clamp's catch leaks 142 nA into vctrl at 0.50 V at ff_hot with the pump idle (62 nA at
   0.75 V): 2.8 fC a cycle, pump_net_charge's miss at ff_hot. Open with the clamp's redesign.
+- Pump match under mismatch: with units at l=2 the mirrors alone put 10 of 30 samples over 5% at
+  0.75 and 1.10 V. Fix: units at l=4 (every copy of ibias and vn with them): 0.75 to 3.52% there,
+  none over 5%; 13 of 30 still miss at 0.40 V, where the clamp conducts (pump_match, tt, 7f911b1).
 - Pump DC deck with gmin stepping allowed (review G9): each .dc point that fails Newton goes through
   dynamic gmin stepping, and where that fails ("Warning: Dynamic gmin stepping failed") true gmin
   stepping completes; the log at 7f911b1 holds no source-stepping failure at any of the five
