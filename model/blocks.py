@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------------------------
 # blocks.py: oscillator, bias, pump and filter block measurements
 # ---------------------------------------------------------------------------------------------
+import math
 import re
 import sys
 from pathlib import Path
@@ -237,3 +238,90 @@ def fit_filter(f_hz, z_ohm):
     if worst > FIT_MAX:
         raise spice.SimError(f"filter: R, C1, C2 fit off by {100 * worst:.1f}% at some frequency")
     return sol.x[0] * 1e4, sol.x[1] * 1e-11, sol.x[2] * 1e-12, worst
+
+
+# ---- everything on vctrl: the filter as the loop sees it --------------------------------------
+
+VCTRL_F = (10, None, 10e6, 5)      # AC sweep: from, to, points a decade (above 10 MHz the
+                                   # vctrl load turns resistive (a series RC); the loop ends below)
+VCTRL_FIT_MAX = 0.02               # worst relative gap of the fitted admittance
+L_HOLD = 1e12                      # holds vctrl at its DC level, open to AC above 1 Hz
+
+
+def vctrl_deck(code, icp, v):
+    """Every block on vctrl at the lock voltage v, as in jolt_pll: the pump idle on its code, the
+    oscillator on its band, the window comparators, bias, the filter and the wire; an AC current in."""
+    body = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}",
+            "xbias en irefcp ivco irefrep irefldo vmid vfast vslow vlo vhi vdd 0 bias",
+            "* divider's bias outputs sink into the supply (1 kOhm: 10 mV at their 2.3 uA)",
+            "rrep vdd irefrep 1k", "rldo vdd irefldo 1k"]
+    body += [f"vi{k} icp{k} 0 {'{vdd}' if b else 0}" for k, b in enumerate(bits(icp, 4))]
+    body += [f"vb{k} b{k} 0 {'{vdd}' if b else 0}" for k, b in enumerate(bits(code, 5))]
+    body += ["* pump idle: UP and DN off, hold off",
+             "xcp 0 vdd 0 vdd icp0 icp1 icp2 icp3 0 0 vmid vfast vslow irefcp vctrl vdd 0 cp",
+             "xlpf vctrl vdd 0 lpf",
+             "xvco vctrl ivco b0 b1 b2 b3 b4 en vco_out vdd 0 vco",
+             "cdiv vco_out 0 31f                   $ divider input and wire, as in osc_lines",
+             "xwin vctrl vlo vhi below above vdd 0 vwin",
+             "cw_vctrl vctrl 0 20f                 $ wire load as in jolt_pll",
+             f"vhold vh 0 {v:.5f}", f"lhold vh vctrl {L_HOLD:.0e}",
+             "iac 0 vctrl dc 0 ac 1",
+             spice.STEPPING + "                $ the pump's logic: source stepping, checked below",
+             f".ac dec {VCTRL_F[3]} {VCTRL_F[0]:g} {VCTRL_F[2]:g}",
+             ".control", "run", "wrdata vctrl.txt v(vctrl)", "quit", ".endc"]
+    return "\n".join(body)
+
+
+def fit_vctrl(f_hz, z_ohm):
+    """R, C1, C2 and a shunt conductance G fitted to Y = j w C2 + G + 1 / (R + 1 / (j w C1));
+    (r, c1, c2, g, worst relative gap)."""
+    w = 2 * np.pi * np.asarray(f_hz, dtype=float)
+    z = np.asarray(z_ohm, dtype=complex)
+    if (w.ndim != 1 or w.shape != z.shape or len(w) < 8 or not np.all(np.isfinite(w))
+            or not np.all(np.isfinite(z)) or np.any(z == 0) or np.any(np.diff(w) <= 0)):
+        raise spice.SimError("vctrl: impedance points missing, unordered or not finite")
+    y = 1 / z
+
+    def model(x):
+        r, c1, c2, g = np.exp(x[0]) * 1e4, np.exp(x[1]) * 1e-11, np.exp(x[2]) * 1e-12, x[3] * 1e-8
+        return 1j * w * c2 + g + 1 / (r + 1 / (1j * w * c1))
+
+    def resid(x):
+        d = (model(x) - y) / np.abs(y)
+        return np.concatenate([d.real, d.imag])
+    # start: C1 + C2 from the lowest points' susceptance, C2 from the highest, R from the middle
+    ct = float(np.median(y.imag[:3] / w[:3]))
+    c2 = float(y.imag[-1] / w[-1])
+    if not (ct > 0 and c2 > 0):
+        raise spice.SimError("vctrl: admittance is not capacitive at the sweep's ends")
+    best = None
+    for r0 in (3e3, 1e4, 3e4, 1e5):
+        x0 = [math.log(r0 / 1e4), math.log(max(ct - c2, 0.1 * ct) / 1e-11), math.log(c2 / 1e-12),
+              max(float(y.real[0]), 0.0) / 1e-8]
+        sol = least_squares(resid, x0, bounds=([-10, -10, -10, 0], [10, 10, 10, np.inf]))
+        if best is None or sol.cost < best.cost:
+            best = sol
+    x = best.x
+    worst = float(np.max(np.abs(model(x) - y) / np.abs(y)))
+    if worst > VCTRL_FIT_MAX:
+        raise spice.SimError(f"vctrl: R, C1, C2, G fit off by {100 * worst:.1f}% at some frequency")
+    return np.exp(x[0]) * 1e4, np.exp(x[1]) * 1e-11, np.exp(x[2]) * 1e-12, x[3] * 1e-8, worst
+
+
+def vctrl_filter(corner, code, icp, v, name=None):
+    """The filter as the loop sees it at the lock voltage v: (r, c1, c2, g, worst)."""
+    name = name or f"vctrl_b{code:02d}_{round(v * 1e3):04d}mv"
+    spice.run(corner, name, vctrl_deck(code, icp, v))
+    log = (corner.dir / name / f"{name}.log").read_text()
+    if re.search(r"stepping failed|not converge|timestep too small", log, re.I):
+        raise spice.SimError(f"{name}: the operating point did not converge; see its log")
+    rows = np.loadtxt(corner.dir / name / "vctrl.txt", ndmin=2)
+    if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] < 20:
+        raise spice.SimError(f"{name}: vctrl.txt short or garbled")
+    fit = fit_vctrl(rows[:, 0], rows[:, 1] + 1j * rows[:, 2])
+    r, c1, c2, g, worst = fit
+    print(f"{name}: band {code}, pump code {icp}, vctrl {v:.4f} V: R {r / 1e3:.3f} kOhm, C1 "
+          f"{c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, shunt "
+          f"{(1 / g / 1e6 if g > 0 else math.inf):.1f} MOhm (fit within {100 * worst:.2f}%)",
+          file=sys.stderr)
+    return fit

@@ -121,27 +121,6 @@ def pump_current(corner, icp, v):
     return (abs(r["iu"]) + abs(r["idn"])) / 2
 
 
-FILTER_F = (1e3, 1e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8)   # impedance points, Hz
-
-
-def filter_values(corner):
-    """R, C1, C2 of the filter at the corner, fitted to its impedance."""
-    body = ["vdd vdd 0 {vdd}", "xlpf vctrl vdd 0 lpf",
-            "vb vb 0 0.75", "rb vb vctrl 1e12                  $ bias only", "iac 0 vctrl dc 0 ac 1",
-            ".control"]
-    for k, f in enumerate(FILTER_F):
-        body += [f"ac lin 1 {f:.4g} {f:.4g}", f"let zr{k} = real(v(vctrl))",
-                 f"let zi{k} = imag(v(vctrl))", f"print zr{k} zi{k}"]
-    body += ["quit", ".endc"]
-    names = [f"z{c}{k}" for k in range(len(FILTER_F)) for c in "ri"]
-    v = spice.run(corner, "filter", "\n".join(body), want=names)
-    z = [v[f"zr{k}"] + 1j * v[f"zi{k}"] for k in range(len(FILTER_F))]
-    r, c1, c2, worst = blocks.fit_filter(FILTER_F, z)
-    print(f"preset: filter R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF "
-          f"(fit within {100 * worst:.2f}%)", file=sys.stderr)
-    return r, c1, c2
-
-
 def pll_deck(code, icp, v0, t_ref, t_stop, record, state=None, t_save=0.0):
     """Deck body: jolt_pll from the preset; t_ref None holds the reference low.
 
@@ -341,14 +320,9 @@ def loop_run(corner, code, icp, v0, t_ref, state):
 
 
 def model_step(p, seq, drift):
-    """Model from the same preset: the step, rerun at its size about the offset, and the
-    preset's free-running fb drift (s a cycle)."""
-    s = seq[0]
-    for _ in range(2):
-        unit = np.asarray(loopmodel.step_response(p, s, len(seq)), dtype=float) / s
-        cmp = lock.compare_step(seq, unit, WINDOW, lock.drift_response(unit, drift))
-        s = cmp["step"]
-    return cmp
+    """The transistor sequence against the model for the step as applied (STEP, reference
+    leading), with the preset's free-running fb drift (s a cycle); one loop-gain factor fitted."""
+    return loopmodel.compare_applied(seq, p, STEP, WINDOW, drift)
 
 
 def read_wave(corner):
@@ -363,11 +337,20 @@ def figures(corner, wave, p, drift, commit):
     seq = lock.step_sequence(wave["t"], wave["ref"], wave["fb"], corner.vdd)
     print(f"step: measured at the PFD inputs {seq[0] * 1e12:.1f} ps (ref leading)", file=sys.stderr)
     cmp = model_step(p, seq, drift)
-    print(f"step: static offset {cmp['offset'] * 1e12:.2f} ps, step about it "
-          f"{cmp['step'] * 1e12:.1f} ps, model tail in the window {cmp['tail'] * 1e12:.2f} ps, "
-          f"largest gap at cycle {cmp['worst_cycle']}", file=sys.stderr)
-    for k, (a, b) in enumerate(zip(cmp["meas"], cmp["model"])):
-        print(f"step: cycle {k:3d} fb {a * 1e12:9.2f} ps  model {b * 1e12:9.2f} ps", file=sys.stderr)
+    cmp["bw_hz"] = loopmodel.bandwidth_hz(p)
+    cmp["fit_bw_hz"] = loopmodel.bandwidth_hz(loopmodel.scaled(p, cmp["gain"]))
+    print(f"step: applied {cmp['applied'] * 1e12:.1f} ps (reference leading); static offset "
+          f"{cmp['offset'] * 1e12:.2f} ps, step about it {cmp['step'] * 1e12:.1f} ps, model tail "
+          f"in the window {cmp['tail'] * 1e12:.2f} ps; largest gap {cmp['gap_pct']:.2f}% of the "
+          f"applied step at cycle {cmp['worst_cycle']}", file=sys.stderr)
+    print(f"step: loop-gain factor fitted to the sequence k = {cmp['gain']:.4f}"
+          f"{' (at the search bound)' if cmp['at_bound'] else ''} (gap of the fitted loop "
+          f"{cmp['fit_gap_pct']:.2f}%): bandwidth {cmp['fit_bw_hz'] / 1e6:.3f} MHz against the "
+          f"model's {cmp['bw_hz'] / 1e6:.3f} MHz; model_error_pct = max(gap, 100 |k - 1|) = "
+          f"{cmp['error_pct']:.2f}", file=sys.stderr)
+    for k, (a, b, c) in enumerate(zip(cmp["meas"], cmp["model"], cmp["fitted"])):
+        print(f"step: cycle {k:3d} fb {a * 1e12:9.2f} ps  model {b * 1e12:9.2f} ps  "
+              f"fitted {c * 1e12:9.2f} ps", file=sys.stderr)
     grid = np.arange(0, wave["t"][-1], 1e-9)
     np.savetxt(corner.dir / "lock_vctrl.csv",
                np.column_stack([grid, np.interp(grid, wave["t"], wave["vctrl"])]),
@@ -378,7 +361,8 @@ def figures(corner, wave, p, drift, commit):
     (corner.dir / "lock_run.json").write_text(json.dumps({
         "corner": corner.name, "commit": commit, "window_from_s": wave["t"][-1] - WINDOW / FREF,
         "step_ps": cmp["step"] * 1e12, "offset_ps": cmp["offset"] * 1e12,
-        "model_error_pct": cmp["error_pct"]}))
+        "model_error_pct": cmp["error_pct"], "gap_pct": cmp["gap_pct"], "gain": cmp["gain"],
+        "model_bw_mhz": cmp["bw_hz"] / 1e6, "fit_bw_mhz": cmp["fit_bw_hz"] / 1e6}))
     return m, seq, cmp
 
 
@@ -401,8 +385,10 @@ def main():
     print(f"preset: pump code {icp} ({icp * ICP_UNIT * 1e6:.0f} uA nominal) from "
           f"rtl/{ICP_TABLE.name}", file=sys.stderr)
     icp_a = pump_current(corner, icp, v0)
-    r, c1, c2 = filter_values(corner)
-    p = dict(icp_a=icp_a, r_ohm=r, c1_f=c1, c2_f=c2, kvco_hz_per_v=kvco, n=N, fref_hz=FREF)
+    # the filter as the loop sees it: everything on vctrl at the lock voltage (as bench model)
+    r, c1, c2, g, _ = blocks.vctrl_filter(corner, code, icp, v0)
+    p = dict(icp_a=icp_a, r_ohm=r, c1_f=c1, c2_f=c2, g_shunt_s=g, kvco_hz_per_v=kvco, n=N,
+             fref_hz=FREF)
     d_ref = ref_delay(corner)
     state, t_fb1, drift, ppm0 = settle(corner, code, v0)
     print(f"preset: filter {v0:.5f} V from blocks.tuning gives {ppm0:.0f} ppm in the loop's own "
@@ -442,5 +428,10 @@ def main():
     spice.figure("phase_error_ps", abs(cmp["offset"]) * 1e12)
     spice.figure("phase_tail_ps", cmp["tail"] * 1e12)
     spice.figure("model_error_pct", cmp["error_pct"])
+    spice.figure("model_gap_pct", cmp["gap_pct"])
+    spice.figure("fit_gain", cmp["gain"])
+    spice.figure("model_bw_mhz", cmp["bw_hz"] / 1e6)
+    spice.figure("fit_bw_mhz", cmp["fit_bw_hz"] / 1e6)
+    spice.figure("c2_pf", c2 * 1e12)
     spice.figure("run_minutes", cpu)
     return 0

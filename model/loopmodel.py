@@ -3,36 +3,42 @@
 # ---------------------------------------------------------------------------------------------
 """Loop of Jolt-Replica in the architecture's symbols.
 
-p: dict with icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v (magnitude), n, fref_hz.
+p: dict with icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v (magnitude), n, fref_hz; optional g_shunt_s,
+the conductance that everything else on vctrl puts in parallel (0 if absent).
 
-    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
+    Y(s) = s C2 + G + 1 / (R + 1 / (s C1)),   Z = 1 / Y
+           (G = 0: Z = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))))
     A(s) = Icp / (2 pi) * Z(s) * Kvco_rad / s / N,   Kvco_rad = 2 pi Kvco
     H(s) = N A / (1 + A)          reference phase to output phase
 """
 import math
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.linalg import expm
+from scipy.optimize import brentq, minimize_scalar
 
 KEYS = ("icp_a", "r_ohm", "c1_f", "c2_f", "kvco_hz_per_v", "n", "fref_hz")
 
 
 def check(p):
-    """Every key present, every value a positive finite number (c2 may be 0)."""
+    """Every key present, every value a positive finite number (c2 and the shunt may be 0)."""
     missing = [k for k in KEYS if k not in p]
     if missing:
         raise ValueError(f"loop parameters missing: {missing}")
-    for k in KEYS:
+    for k in KEYS + (("g_shunt_s",) if "g_shunt_s" in p else ()):
         v = float(p[k])
-        if not math.isfinite(v) or v < 0 or (v == 0 and k != "c2_f"):
+        if not math.isfinite(v) or v < 0 or (v == 0 and k not in ("c2_f", "g_shunt_s")):
             raise ValueError(f"loop parameter {k} = {p[k]!r} is not a positive number")
 
 
+def shunt(p):
+    return float(p.get("g_shunt_s", 0.0))
+
+
 def z_filter(p, s):
-    """Filter impedance Z(s), Ohm."""
+    """Filter impedance Z(s) at vctrl, Ohm."""
     r, c1, c2 = p["r_ohm"], p["c1_f"], p["c2_f"]
-    ct = c1 + c2
-    return (1 + s * r * c1) / (s * ct * (1 + s * r * c1 * c2 / ct))
+    return 1 / (s * c2 + shunt(p) + 1 / (r + 1 / (s * c1)))
 
 
 def loop_gain(p, f_hz):
@@ -79,6 +85,16 @@ def unity_gain_hz(p):
     return brentq(lambda x: abs(loop_gain(p, x)) - 1, f[i], f[i + 1], xtol=1e-3)
 
 
+def phase_margin_deg(p):
+    """180 degrees plus the open-loop phase at the unity-gain frequency."""
+    return 180.0 + math.degrees(float(np.angle(loop_gain(p, unity_gain_hz(p)))))
+
+
+def scaled(p, k):
+    """The same loop with its gain Icp R Kvco / N times k (the pump current scaled)."""
+    return dict(p, icp_a=k * p["icp_a"])
+
+
 # ---- sampled model: tristate PFD, pump pulses, filter and oscillator, solved exactly ----------
 # pump current i into vctrl's node (sign: up raises frequency); w = C2 v + C1 z the filter's charge,
 # u = v - z the voltage across R, th the fb advance (s): the fb edge k falls at k T - th.
@@ -91,6 +107,8 @@ class _Loop:
         r, self.c1, self.c2 = p["r_ohm"], p["c1_f"], p["c2_f"]
         if self.c2 <= 0:
             raise ValueError("the sampled model needs C2 > 0")
+        if shunt(p) != 0:
+            raise ValueError("_Loop has no shunt: use _ShuntLoop")
         self.ct = self.c1 + self.c2
         self.tau = r * self.c1 * self.c2 / self.ct
         self.g = p["kvco_hz_per_v"] / (p["n"] * p["fref_hz"])
@@ -122,13 +140,39 @@ class _Loop:
         raise ValueError("fb edge did not converge")
 
 
+class _ShuntLoop(_Loop):
+    """The same loop with a shunt G on vctrl: state x = (v2, v1, th), v2 = vctrl on C2, v1 on C1.
+
+        C2 dv2/dt = i - G v2 - (v2 - v1) / R,   C1 dv1/dt = (v2 - v1) / R,   dth/dt = g v2
+    solved exactly at a constant i by the matrix exponential of the state with i appended."""
+
+    def __init__(self, p):
+        r, c1, c2, gs = p["r_ohm"], p["c1_f"], p["c2_f"], shunt(p)
+        if c2 <= 0:
+            raise ValueError("the sampled model needs C2 > 0")
+        self.g = p["kvco_hz_per_v"] / (p["n"] * p["fref_hz"])
+        self.m = np.array([[-(gs + 1 / r) / c2, 1 / (r * c2), 0.0, 1 / c2],
+                           [1 / (r * c1), -1 / (r * c1), 0.0, 0.0],
+                           [self.g, 0.0, 0.0, 0.0],
+                           [0.0, 0.0, 0.0, 0.0]])
+
+    def advance(self, x, i, dt):
+        if dt <= 0:
+            return x
+        y = expm(self.m * dt) @ np.array([x[0], x[1], x[2], i])
+        return (y[0], y[1], y[2])
+
+    def vctrl(self, x):
+        return x[0]
+
+
 def step_response(p, step_s, cycles):
     """fb phase error (s, positive = reference leading) at each reference edge after a
     reference phase step of step_s (positive: the reference edges move earlier)."""
     check(p)
     if cycles < 1:
         raise ValueError("cycles must be at least 1")
-    loop = _Loop(p)
+    loop = _ShuntLoop(p) if shunt(p) else _Loop(p)
     tref = 1 / p["fref_hz"]
     icp = p["icp_a"]
     x = (0.0, 0.0, 0.0)
@@ -167,3 +211,79 @@ def step_response_continuous(p, step_s, cycles):
     tgrid = np.arange(cycles) / p["fref_hz"]
     _, y = signal.step(sys_e, T=tgrid)
     return step_s * y
+
+
+# ---- the transistor loop's step against the model ---------------------------------------------
+# The transistor loop starts with fb `step` behind the reference (the applied step, its size and
+# sign as applied) and settles to a static offset o of its own (charge while UP and DN are both on,
+# which the model does not hold). The model answers the step about that offset, plus the preset's
+# free-running fb drift (a reference step of `drift` every cycle):
+#     model_k[j] = o + e_k(step - o)[j] + drift sum_{i=1..j} u_k[j - i]
+# e_k the sampled step response of the loop with its gain times k, u_k its unit response; o makes
+# the window means equal. k is fitted to the whole sequence by least squares.
+
+GAIN_RANGE = (0.2, 5.0)        # loop-gain factors searched
+
+
+def drift_response(unit, drift):
+    """Answer to a reference step of `drift` at every edge from the second."""
+    unit = np.asarray(unit, dtype=float)
+    return drift * np.concatenate([[0.0], np.cumsum(unit)[:-1]])
+
+
+def _window_mean(x, window):
+    return float(np.mean(np.asarray(x)[-window:]))
+
+
+def model_sequence(p, step, cycles, window, meas_mean_w, drift=0.0):
+    """(model, offset, tail) of the loop p for an applied step: the offset o makes the model's
+    window mean equal meas_mean_w (the transistor loop's)."""
+    o = meas_mean_w
+    for _ in range(4):
+        s = step - o
+        if abs(s) < 1e-13:
+            s = step
+        resp = np.asarray(step_response(p, s, cycles), dtype=float)
+        unit = resp / s
+        moved = resp * (step - o) / s + drift_response(unit, drift)
+        o_new = meas_mean_w - _window_mean(moved, window)
+        if abs(o_new - o) < 1e-15:
+            o = o_new
+            break
+        o = o_new
+    return o + moved, o, _window_mean(moved, window)
+
+
+def compare_applied(meas, p, step, window, drift=0.0):
+    """The transistor sequence (fb minus ref at every reference edge from the step's, s) against
+    the model p for the applied step (s, positive: reference leading).
+
+    gap_pct: largest |meas - model| as a share of |step|; gain: the loop-gain factor k fitted to
+    the sequence; error_pct: the larger of gap_pct and 100 |k - 1|."""
+    meas = np.asarray(meas, dtype=float)
+    check(p)
+    if meas.ndim != 1 or len(meas) < 2 * window or window < 1:
+        raise ValueError(f"too few cycles for the comparison: {meas.size}, want {2 * window}")
+    if not np.all(np.isfinite(meas)):
+        raise ValueError("sequence holds a value that is not finite")
+    if not (math.isfinite(step) and step != 0):
+        raise ValueError(f"applied step {step!r} is not a non-zero number")
+    if not math.isfinite(drift):
+        raise ValueError(f"drift {drift!r} is not a number")
+    n, mw = len(meas), _window_mean(meas, window)
+
+    def cost(logk):
+        model, _, _ = model_sequence(scaled(p, math.exp(logk)), step, n, window, mw, drift)
+        return float(np.sum((meas - model) ** 2))
+    lo, hi = (math.log(g) for g in GAIN_RANGE)
+    fit = minimize_scalar(cost, bounds=(lo, hi), method="bounded", options={"xatol": 1e-4})
+    k = math.exp(fit.x)
+    model, offset, tail = model_sequence(p, step, n, window, mw, drift)
+    gap = np.abs(meas - model)
+    gap_pct = 100 * float(gap.max()) / abs(step)
+    fitted, _, _ = model_sequence(scaled(p, k), step, n, window, mw, drift)
+    return {"meas": meas - offset, "model": model - offset, "fitted": fitted - offset,
+            "applied": step, "step": step - offset, "offset": offset, "tail": tail,
+            "gap_pct": gap_pct, "gain": k, "at_bound": bool(min(abs(fit.x - lo), abs(fit.x - hi)) < 1e-3),
+            "error_pct": max(gap_pct, 100 * abs(k - 1)), "worst_cycle": int(np.argmax(gap)),
+            "fit_gap_pct": 100 * float(np.max(np.abs(meas - fitted))) / abs(step)}

@@ -278,9 +278,8 @@ def measure(corner):
     lv = first["levels"]
     m["levels"] = lv
     r, c1, c2, fit_err = first["filter"]
-    m["filter"] = (r, c1, c2)
-    log(f"filter: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF "
-        f"(fit within {100 * fit_err:.2f}%)")
+    log(f"filter lpf alone (not used by the loop): R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, "
+        f"C2 {c2 * 1e12:.3f} pF (fit within {100 * fit_err:.2f}%)")
 
     # candidates: the capacitor law through the two probes at vmid, the window about +-8%
     pts = {c: first[("probe", c)][0][1] for c in PROBES}
@@ -344,6 +343,12 @@ def measure(corner):
             for c in spread:
                 calls[("drift", t, c)] = (tune, (corner, c, list(TABLE_V), t, None, blocks.WINDOW,
                                                  curves[c][0.75] if c in curves else guess[c]))
+    # the filter as the loop sees it: everything on vctrl at vlo and vhi of every band in use
+    table = read_icp_table()
+    for band in used:
+        for tag in ("lo", "hi"):
+            calls[("vctrl", band, tag)] = (blocks.vctrl_filter, (corner, band, table[band],
+                                                                 lv[f"v{tag}"]))
     calls["clamp0"] = (blocks.tuning, (corner, 0, [m["vclamp"]], None, "tune_clamp0",
                                        blocks.TSTEP, blocks.WINDOW,
                                        tail_for(guess[0] / TAIL_MARGIN, blocks.WINDOW)))
@@ -352,6 +357,7 @@ def measure(corner):
     for t in TEMPS:
         if t != own:
             m["measured_t"][t] = {c: dict(res[("drift", t, c)]) for c in spread}
+    m["vctrl_fit"] = {(band, tag): res[("vctrl", band, tag)] for band in used for tag in ("lo", "hi")}
     fclamp0 = res["clamp0"][0][1]
     m["fclamp0"] = fclamp0
     log(f"oscillator on code 0 at the clamp ({m['vclamp']:.3f} V): {fclamp0 / 1e9:.3f} GHz")
@@ -383,7 +389,6 @@ def icp_at(m, code, tag):
 
 def loop_points(m, table):
     """Loop parameters at vlo and vhi of every band in use, for each N it locks inside the window."""
-    r, c1, c2 = m["filter"]
     lv = m["levels"]
     pts = []
     for band, ns in sorted(m["used"].items()):
@@ -392,10 +397,11 @@ def loop_points(m, table):
             raise ValueError(f"pump code {code} of band {band} not measured")
         for tag, centre, vmeas in (("lo", 0.50, lv["vlo"]), ("hi", 1.00, lv["vhi"])):
             kv = local_kvco(m["curves"][band], centre)
+            r, c1, c2, g, _ = m["vctrl_fit"][(band, tag)]
             for n in ns:
                 pts.append({"band": band, "n": n, "point": tag, "vctrl_v": vmeas,
                             "icp_a": icp_at(m, code, tag), "r_ohm": r, "c1_f": c1, "c2_f": c2,
-                            "kvco_hz_per_v": kv, "fref_hz": FREF,
+                            "g_shunt_s": g, "kvco_hz_per_v": kv, "fref_hz": FREF,
                             "f_hz": interp(m["curves"][band], vmeas)})
     return pts
 
@@ -405,6 +411,7 @@ def judge(pts):
     for p in pts:
         p["bw_hz"] = loopmodel.bandwidth_hz(p)
         p["peak_db"] = loopmodel.peaking_db(p)
+        p["pm_deg"] = loopmodel.phase_margin_deg(p)
     lo = min(pts, key=lambda p: p["bw_hz"])
     hi = max(pts, key=lambda p: p["bw_hz"])
     pk = max(pts, key=lambda p: p["peak_db"])
@@ -417,18 +424,18 @@ def judge(pts):
 
 def write_csv(corner, m):
     """Per-corner measurements for model/icp_table.py."""
-    r, c1, c2 = m["filter"]
     with open(corner.dir / "model_bands.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["corner", "band", "n_list", "point", "vctrl_v", "f_hz", "kvco_hz_per_v",
-                    "r_ohm", "c1_f", "c2_f"])
+                    "r_ohm", "c1_f", "c2_f", "g_shunt_s"])
         lv = m["levels"]
         for band, ns in sorted(m["used"].items()):
             for tag, centre, vmeas in (("lo", 0.50, lv["vlo"]), ("hi", 1.00, lv["vhi"])):
+                r, c1, c2, g, _ = m["vctrl_fit"][(band, tag)]
                 w.writerow([corner.name, band, " ".join(map(str, ns)), tag, f"{vmeas:.5f}",
                             f"{interp(m['curves'][band], vmeas):.6e}",
                             f"{local_kvco(m['curves'][band], centre):.6e}",
-                            f"{r:.6e}", f"{c1:.6e}", f"{c2:.6e}"])
+                            f"{r:.6e}", f"{c1:.6e}", f"{c2:.6e}", f"{g:.6e}"])
     with open(corner.dir / "model_pump.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["corner", "code", "point", "iup_a", "idn_a"])
@@ -438,9 +445,10 @@ def write_csv(corner, m):
                 w.writerow([corner.name, code, tag, f"{abs(iu):.6e}", f"{abs(idn):.6e}"])
 
 
-def write_params(corner, m, table):
-    """The corner's parameter file for the logic's bench."""
-    r, c1, c2 = m["filter"]
+def write_params(corner, m, table, at):
+    """The corner's parameter file for the logic's bench; the filter as fitted on vctrl at the
+    loop point `at` (band, tag)."""
+    r, c1, c2, _, _ = m["vctrl_fit"][at]
     lv = m["levels"]
     codes = sorted(set(table[b] for b in m["used"]))
     step = np.mean([icp_at(m, c, "mid") / c for c in codes])
@@ -525,17 +533,20 @@ def main():
     worst, lo, hi, pk = judge(pts)
     for p in pts:
         log(f"loop band {p['band']:2d} N {p['n']} at v{p['point']}: Icp {p['icp_a'] * 1e6:.2f} uA, "
-            f"Kvco {p['kvco_hz_per_v'] / 1e9:.4f} GHz/V: {p['bw_hz'] / 1e6:.3f} MHz, "
-            f"{p['peak_db']:.3f} dB")
+            f"Kvco {p['kvco_hz_per_v'] / 1e9:.4f} GHz/V, C2 {p['c2_f'] * 1e12:.3f} pF, shunt "
+            f"{1e-6 / p['g_shunt_s'] if p['g_shunt_s'] > 0 else math.inf:.1f} MOhm: "
+            f"{p['bw_hz'] / 1e6:.3f} MHz, {p['peak_db']:.3f} dB, {p['pm_deg']:.1f} deg")
+    pm = min(pts, key=lambda p: p["pm_deg"])
     spice.figure("bw_mhz", worst["bw_hz"] / 1e6)
     spice.figure("bw_min_mhz", lo["bw_hz"] / 1e6)
     spice.figure("bw_max_mhz", hi["bw_hz"] / 1e6)
     spice.figure("peaking_db", pk["peak_db"])
+    spice.figure("pm_min_deg", pm["pm_deg"])
     spice.figure("bands_in_use", len(m["used"]))
     for k, v in m["startup"].items():             # settle_us: row c1_startup
         spice.figure(k, v)
     spice.figure("div_clamp_ratio", m["div_ratio"])
-    path = write_params(corner, m, table)
+    path = write_params(corner, m, table, (worst["band"], worst["point"]))
     log(f"parameters written: {path}")
 
     failed = []

@@ -59,6 +59,7 @@ def pt(bw, pk):
 def test_judge_worst_in_both_orders(monkeypatch):
     monkeypatch.setattr(mb.loopmodel, "bandwidth_hz", lambda p: p["bw"])
     monkeypatch.setattr(mb.loopmodel, "peaking_db", lambda p: p["pk"])
+    monkeypatch.setattr(mb.loopmodel, "phase_margin_deg", lambda p: 60.0)
     a = {"bw": 1.4e6, "pk": 0.5}
     b = {"bw": 2.9e6, "pk": 1.5}
     for pts in ([dict(a), dict(b)], [dict(b), dict(a)]):
@@ -144,3 +145,79 @@ def test_tail_bad_floor_fails():
     for f in (0.0, -1e9, float("nan")):
         with pytest.raises(ValueError):
             mb.tail_for(f, 6e-9)
+
+
+# ---- everything on vctrl: R, C1, C2 and a shunt (G12) -------------------------------------------
+
+def vctrl_z(f, r, c1, c2, g):
+    import numpy as np
+    w = 2 * np.pi * f
+    return 1 / (1j * w * c2 + g + 1 / (r + 1 / (1j * w * c1)))
+
+
+def vctrl_f():
+    import numpy as np
+    return np.logspace(1, 7, 31)        # the deck's sweep: 10 Hz to 10 MHz, 5 a decade
+
+
+def test_fit_vctrl_known_answer():
+    # the lpf alone and the assembled netlist at tt (C2 2.46 pF, 30 MOhm), and a shunt of 4 MOhm
+    f = vctrl_f()
+    for r, c1, c2, g in ((12.5e3, 65e-12, 1.6e-12, 0.0), (12.46e3, 65.05e-12, 2.466e-12, 1 / 30e6),
+                         (22e3, 37e-12, 2.15e-12, 1 / 4e6)):
+        got = mb.blocks.fit_vctrl(f, vctrl_z(f, r, c1, c2, g))
+        assert got[0] == pytest.approx(r, rel=1e-3)
+        assert got[1] == pytest.approx(c1, rel=1e-3)
+        assert got[2] == pytest.approx(c2, rel=1e-3)
+        assert got[3] == pytest.approx(g, rel=1e-3, abs=1e-11)
+        assert got[4] < 1e-4
+
+
+def test_fit_vctrl_catches_factor_of_two():
+    f = vctrl_f()
+    base = (12.46e3, 65.05e-12, 2.466e-12, 1 / 30e6)
+    for i in range(4):
+        x = list(base)
+        x[i] *= 2
+        got = mb.blocks.fit_vctrl(f, vctrl_z(f, *x))
+        assert got[i] == pytest.approx(x[i], rel=1e-3)
+        assert abs(got[i] / base[i] - 1) > 0.9
+
+
+def test_fit_vctrl_garbled_fails():
+    import numpy as np
+    f = vctrl_f()
+    z = vctrl_z(f, 12.46e3, 65.05e-12, 2.466e-12, 1 / 30e6)
+    with pytest.raises(mb.spice.SimError):
+        mb.blocks.fit_vctrl(f[:5], z[:5])           # too few points
+    bad = z.copy()
+    bad[7] = np.nan
+    with pytest.raises(mb.spice.SimError):
+        mb.blocks.fit_vctrl(f, bad)
+    with pytest.raises(mb.spice.SimError):
+        mb.blocks.fit_vctrl(f[::-1], z)             # frequencies out of order
+    with pytest.raises(mb.spice.SimError):
+        mb.blocks.fit_vctrl(f, np.conj(z))          # inductive: a sign lost
+    # a second pole at 2 MHz: no R, C1, C2 and shunt fits it within 2%
+    with pytest.raises(mb.spice.SimError):
+        mb.blocks.fit_vctrl(f, z / (1 + 1j * f / 2e6))
+
+
+def test_vctrl_filter_reads_the_run(tmp_path, monkeypatch):
+    import numpy as np
+    f = vctrl_f()
+    z = vctrl_z(f, 12.46e3, 65.05e-12, 2.466e-12, 1 / 30e6)
+
+    def fake_run(corner, name, body, **kw):
+        assert "xcp 0 vdd 0 vdd" in body and "xvco vctrl" in body and "xwin vctrl" in body
+        (tmp_path / name).mkdir(exist_ok=True)
+        np.savetxt(tmp_path / name / "vctrl.txt", np.column_stack([f, z.real, z.imag]))
+        (tmp_path / name / f"{name}.log").write_text(log)
+        return {}
+    monkeypatch.setattr(mb.blocks.spice, "run", fake_run)
+    log = "Note: Source stepping completed\n"
+    got = mb.blocks.vctrl_filter(_Corner(tmp_path), 6, 9, 0.8825)
+    assert got[2] == pytest.approx(2.466e-12, rel=1e-3)
+    log = "Warning: source stepping failed\n"
+    with pytest.raises(mb.spice.SimError):
+        mb.blocks.vctrl_filter(_Corner(tmp_path), 6, 9, 0.8825)

@@ -98,3 +98,93 @@ def test_missing_or_bad_parameter_fails():
         loopmodel.step_response(dict(NOMINAL, icp_a=float("nan")), 0.5e-9, 10)
     with pytest.raises(ValueError):
         loopmodel.peaking_db(dict(NOMINAL, kvco_hz_per_v=-1))
+
+
+# ---- the transistor step against the model (G11, G17) -------------------------------------------
+CASES = Path(__file__).resolve().parent / "cases" / "loop_step"
+LIMIT_PCT = 20.0          # row model_match
+
+
+def step_case(name):
+    import json
+    c = json.loads((CASES / "params.json").read_text())
+    return np.loadtxt(CASES / f"{name}.csv"), c
+
+
+def compare_case(name):
+    meas, c = step_case(name)
+    return loopmodel.compare_applied(meas, c["params"], c["step_s"], c["window"], c["drift_s"])
+
+
+def test_applied_step_right_answer_passes():
+    r = compare_case("right")
+    assert r["gain"] == pytest.approx(1.0, abs=0.005)
+    assert r["error_pct"] < 1.0 and r["gap_pct"] < 1.0
+    assert r["applied"] == 0.5e-9
+    # the offset the window means give, and the step about it
+    assert r["step"] == pytest.approx(0.5e-9 - r["offset"])
+
+
+def test_applied_step_flipped_sign_fails():
+    r = compare_case("flipped")
+    assert r["gap_pct"] > 150 and r["error_pct"] > LIMIT_PCT
+
+
+def test_applied_step_doubled_fails():
+    r = compare_case("doubled")
+    assert r["gap_pct"] > 80 and r["error_pct"] > LIMIT_PCT
+
+
+@pytest.mark.parametrize("name,k", [("gain_1p4", 1.4), ("gain_0p7", 0.7)])
+def test_loop_gain_off_fails_by_the_fitted_factor(name, k):
+    r = compare_case(name)
+    assert r["gain"] == pytest.approx(k, rel=0.01)
+    assert r["error_pct"] == pytest.approx(100 * abs(k - 1), abs=1.0)
+    assert r["error_pct"] > LIMIT_PCT
+    # the fitted loop follows the sequence: the factor explains the whole gap
+    assert r["fit_gap_pct"] < 1.0
+
+
+def test_fitted_bandwidth_follows_the_factor():
+    _, c = step_case("right")
+    p = c["params"]
+    r = compare_case("gain_1p4")
+    bw = loopmodel.bandwidth_hz(loopmodel.scaled(p, r["gain"]))
+    assert bw > 1.25 * loopmodel.bandwidth_hz(p)
+
+
+def test_applied_step_garbled_or_short_fails():
+    meas, c = step_case("right")
+    p, s, w = c["params"], c["step_s"], c["window"]
+    bad = meas.copy()
+    bad[10] = np.nan
+    with pytest.raises(ValueError):
+        loopmodel.compare_applied(bad, p, s, w)
+    with pytest.raises(ValueError):
+        loopmodel.compare_applied(meas[:50], p, s, w)
+    with pytest.raises(ValueError):
+        loopmodel.compare_applied(meas, p, 0.0, w)
+    with pytest.raises(ValueError):
+        loopmodel.compare_applied(meas, dict(p, icp_a=float("nan")), s, w)
+
+
+# ---- the filter with a shunt (G12) --------------------------------------------------------------
+
+def test_shunt_filter_and_phase_margin():
+    base = dict(NOMINAL, icp_a=45.29e-6, kvco_hz_per_v=0.363e9)
+    # C2 1.6 to 2.42 pF: bandwidth up 4 to 6%, phase margin 72 to 67 degrees
+    wide = dict(base, c2_f=2.42e-12)
+    assert loopmodel.phase_margin_deg(base) == pytest.approx(72.0, abs=1.0)
+    assert loopmodel.phase_margin_deg(wide) == pytest.approx(67.0, abs=1.0)
+    assert 1.03 < loopmodel.bandwidth_hz(wide) / loopmodel.bandwidth_hz(base) < 1.07
+    # the shunt: Z at DC is 1/G, at 1 MHz nearly as without it
+    g = dict(wide, g_shunt_s=1 / 4e6)
+    assert abs(loopmodel.z_filter(g, 2j * math.pi * 1.0)) == pytest.approx(4e6, rel=0.01)
+    z1 = loopmodel.z_filter(wide, 2j * math.pi * 1e6)
+    assert abs(loopmodel.z_filter(g, 2j * math.pi * 1e6) / z1 - 1) < 0.01
+    # the sampled loop with a tiny shunt equals the one without
+    a = loopmodel.step_response(wide, 0.5e-9, 60)
+    b = loopmodel.step_response(dict(wide, g_shunt_s=1e-18), 0.5e-9, 60)
+    assert np.max(np.abs(a - b)) < 1e-15
+    with pytest.raises(ValueError):
+        loopmodel.bandwidth_hz(dict(wide, g_shunt_s=-1e-6))
