@@ -363,6 +363,7 @@ def measure(corner):
     log(f"oscillator on code 0 at the clamp ({m['vclamp']:.3f} V): {fclamp0 / 1e9:.3f} GHz")
 
     m["startup"], rail = f_start.result()
+    m["rail"] = rail
     settle = m["startup"]["settle_us"] * 1e-6
     m["settle_s"] = settle
     log(f"start-up: slowest node settles in {settle * 1e6:.3f} us; rail vrep {rail['vrep']:.4f} "
@@ -563,6 +564,7 @@ def main():
         import noise
         p = dict(lo)
         p["f0_hz"] = p["n"] * FREF
+        p["vdiv_v"] = m["rail"]["vdiv"]              # the start-up run's settled rail
         if corner.name == "tt":
             out = noise.jitter(corner, p)
             for k in sorted(out):

@@ -37,12 +37,24 @@ KICK_SKIP = 3.0                        # cycles after a kick before its shift is
 STEPS = 200                            # time steps a cycle (jitter)
 WARM = 20e-9                           # ring start-up
 PHASES = 24                            # bias points of the cycle for .noise
-DIV_DELAY_S = 154e-12                  # clock-to-output delay of the divider (tt, plan figure)
-DIV_DELAY_EXP = 1.2                    # |d ln delay / d ln vdiv| (alpha-power estimate)
-DIV_LOAD_A = 62e-6                     # divider cells' current at 1 GHz (plan figure)
-RAIL_V = 1.1                           # vrep, typical (plan figure)
+# the loop's static phase error, fb leading (measured: bench loop, phase_error_ps, sign-off run
+# at 33786a4); the pump's DN runs this much longer than UP each cycle
+LOOP_OFFSET_S = {"tt": 91.59e-12, "ss_hot": 120.4e-12, "ss_cold": 105.7e-12, "ff_cold": 58.82e-12,
+                 "ff_hot": 75.13e-12}
+DIV_DV = 0.02                          # rail step for the divider's delay slope, +-V
+REF_PERIOD = 3e-9                      # reference buffer runs: each edge settles well within
+REF_KICKS = 24                         # kicks on each node of the buffer, one an edge
+REF_Q = 0.2e-15                        # kick charge: about 2% of the output's swing charge
+REF_STEP = 2e-12                       # time step of the buffer runs
+REP_DI = 0.4e-6                        # current step into the replica's vr (5% of its feed)
 RIPPLE_V, RIPPLE_HZ = 0.02, 10e6       # supply ripple of the stretch row
-SOURCES = ("vco", "r", "pump", "ref", "div")
+SOURCES = ("vco", "r", "pump", "ref", "refbuf", "div")
+LABELS = {"vco": "oscillator (ISF transient and .noise)",
+          "r": "filter R (4kTR of the fitted R)",
+          "pump": "pump (.noise, on for the reset overlap and the loop's offset)",
+          "ref": "reference crystal (assumed: -130 dBc/Hz at 1 kHz, -150 above 10 kHz)",
+          "refbuf": "reference buffer (kicks and .noise over its edge)",
+          "div": "divider (delay slope from its cells, vdiv's .noise with the regulator and vrep)"}
 
 
 class NoiseError(ValueError):
@@ -366,12 +378,16 @@ def ring_noise_run(corner, p, bias):
     return rings, feed, (cur[2] - cur[0]) / 0.02
 
 
-def pump_noise_run(corner, p):
-    """.noise of the pump's output current with UP and DN both on, vctrl held at the lock point;
-    and the UP/DN overlap of the PFD at zero phase error (transient)."""
+def pump_noise_run(corner, p, offset_s):
+    """.noise of the pump's output current, vctrl held at the lock point: with UP and DN both on
+    (the reset overlap) and with the leading side alone (the loop's offset: DN when fb leads,
+    offset_s > 0); and the PFD's overlap at zero phase error (transient).
+    Returns [(raw, seconds on a reference cycle)] and the overlap."""
     code = int(round(p["icp_a"] / 5e-6))
     if not 1 <= code <= 15:
         raise NoiseError(f"pump current {p['icp_a']} A is no code of 5 uA steps")
+    if not math.isfinite(offset_s):
+        raise NoiseError(f"loop offset {offset_s!r} is not a number")
     bits = [(code >> k) & 1 for k in range(4)]
     common = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ven en 0 {vdd}",
               "Xbias en irefcp ivco irefrep irefldo vmid vfast vslow vlo vhi vdd vss bias",
@@ -381,11 +397,20 @@ def pump_noise_run(corner, p):
               "Vh0 hold0 0 0", "Vh1 hold1 0 0"]
     common += [f"Vi{k} icp{k} 0 {{vdd * {b}}}" for k, b in enumerate(bits)]
     cp = "Xcp up upb dn dnb icp0 icp1 icp2 icp3 hold0 hold1 vmid vfast vslow irefcp vctrl vdd vss cp"
-    noise = common + [
-        "Vup up 0 dc {vdd} ac 1", "Vupb upb 0 0", "Vdn dn 0 {vdd}", "Vdnb dnb 0 0", cp,
-        "Vhc vctrl hc 0", f"Vhcs hc 0 dc {p['vctrl_v']:.6f}", "Hc oc 0 Vhc 1",
-        ".control", "set filetype=ascii", f"noise v(oc) Vup {NOISE_SWEEP} 1",
-        "write pump.raw noise1.all", "quit", ".endc"]
+    # UP on: up high, upb low; DN on: dn high, dnb low
+    states = {"both": (1, 1), "up": (1, 0), "dn": (0, 1)}
+    lead = "dn" if offset_s > 0 else "up"
+    runs = {}
+    for tag in ("both", lead):
+        u, d = states[tag]
+        deck = common + [
+            f"Vup up 0 dc {{vdd * {u}}} ac 1", f"Vupb upb 0 {{vdd * {1 - u}}}",
+            f"Vdn dn 0 {{vdd * {d}}}", f"Vdnb dnb 0 {{vdd * {1 - d}}}", cp,
+            "Vhc vctrl hc 0", f"Vhcs hc 0 dc {p['vctrl_v']:.6f}", "Hc oc 0 Vhc 1",
+            ".control", "set filetype=ascii", f"noise v(oc) Vup {NOISE_SWEEP} 1",
+            f"write pump_{tag}.raw noise1.all", "quit", ".endc"]
+        spice.run(corner, f"noise_pump_{tag}", "\n".join(deck))
+        runs[tag] = read_raw(corner.dir / f"noise_pump_{tag}" / f"pump_{tag}.raw")
     tref = 1 / p["fref_hz"]
     tpfd = 5e-9                 # the overlap does not depend on the period: a short one
     tran = [
@@ -397,32 +422,237 @@ def pump_noise_run(corner, p):
         f".tran 5p {2 * tpfd + 4e-9:.4e} 0 5p", ".options method=trap",
         f".meas tran tup trig v(up) val={{vdd/2}} rise=2 targ v(up) val={{vdd/2}} fall=2",
         f".meas tran tdn trig v(dn) val={{vdd/2}} rise=2 targ v(dn) val={{vdd/2}} fall=2"]
-    spice.run(corner, "noise_pump", "\n".join(noise))
     pfd = spice.run(corner, "noise_pfd", "\n".join(tran), want=("tup", "tdn"))
     t_on = 0.5 * (pfd["tup"] + pfd["tdn"])
     if not 20e-12 < t_on < 0.2 * tref:
         raise spice.SimError(f"noise_pfd: overlap {t_on:.3e} s out of range")
-    return read_raw(corner.dir / "noise_pump" / "pump.raw"), t_on
+    return [(runs["both"], t_on), (runs[lead], abs(offset_s))], t_on
 
 
-def rail_noise_run(corner, vrep=RAIL_V):
-    """.noise of the divider's rail vdiv (regulator and its bias; the replica ring, which has no
-    DC point, as a quiet vrep at the plan's level), cells as a noiseless load."""
-    body = ["Vdd vdd 0 dc {vdd} ac 1", "Vss vss 0 0", "Ven en 0 {vdd}",
+def rail_noise_run(corner, vrep, load_a):
+    """.noise of the divider's rail vdiv from the regulator and its bias, vrep a quiet source at
+    its measured level and the cells a noiseless load of their measured current; and vdiv's gain
+    from vrep (AC). Returns (noise raw, vdiv, frequency, |vdiv / vrep|)."""
+    body = ["Vdd vdd 0 dc {vdd}", "Vss vss 0 0", "Ven en 0 {vdd}",
             "Xbias en irefcp ivco irefrep irefldo vmid vfast vslow vlo vhi vdd vss bias",
             "Vcp irefcp_s 0 {vdd}", "Rcp irefcp irefcp_s 1k noisy=0",
             "Vvc ivco_s 0 {vdd}", "Rvc ivco ivco_s 1k noisy=0",
-            "Rrp irefrep vdd 1k noisy=0", f"Vrep vrep 0 {vrep:.4f}",
+            "Rrp irefrep vdd 1k noisy=0", f"Vrep vrep 0 dc {vrep:.5f} ac 1",
             "xldo vrep en irefldo vdiv vdd vss ldo",
-            f"Iload vdiv vss {DIV_LOAD_A:.4e}",
-            ".control", "set filetype=ascii", f"noise v(vdiv) Vdd {NOISE_SWEEP} 1",
-            "write rail.raw noise1.all", "op", "print v(vdiv)", "quit", ".endc"]
+            f"Iload vdiv vss {load_a:.4e}",
+            ".control", "set filetype=ascii", f"noise v(vdiv) Vrep {NOISE_SWEEP} 1",
+            "write rail.raw noise1.all", "destroy all", f"ac {NOISE_SWEEP}",
+            "wrdata gain.txt v(vdiv)", "op", "print v(vdiv)", "quit", ".endc"]
     spice.run(corner, "noise_rail", "\n".join(body))
     work = corner.dir / "noise_rail"
     m = re.search(r"^v\(vdiv\)\s*=\s*([-+.\deE]+)", (work / "noise_rail.log").read_text(), re.M)
     if not m:
         raise spice.SimError("noise_rail: v(vdiv) not printed")
-    return read_raw(work / "rail.raw"), float(m.group(1))
+    g = np.loadtxt(work / "gain.txt", ndmin=2)
+    if g.ndim != 2 or g.shape[1] != 3 or g.shape[0] < 20:
+        raise spice.SimError("noise_rail: gain.txt short or garbled")
+    return read_raw(work / "rail.raw"), float(m.group(1)), g[:, 0], np.hypot(g[:, 1], g[:, 2])
+
+
+def replica_run(corner):
+    """The replica with the bias block: vrep's level and vr's small-signal resistance (a 5%
+    current step into vr, the ring oscillating). Returns (vrep, vr, r_vr)."""
+    t1, t2, tw = 0.35e-6, 0.6e-6, 0.1e-6
+    body = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
+            "Xbias en irefcp ivco irefrep irefldo vmid vfast vslow vlo vhi vdd 0 bias",
+            "Rcp vdd irefcp 1k", "Rvc vdd ivco 1k", "Rld vdd irefldo 1k",
+            "xrep irefrep vrep vdd 0 replica",
+            f"Istep 0 xrep.vr pwl(0 0 {t1:.4e} 0 {t1 + 1e-9:.4e} {REP_DI:.4e})",
+            ".ic v(xrep.n1)=0",
+            ".options method=trap", f".tran 5p {t2:.4e} 0 5p",
+            f".meas tran vr0 avg v(xrep.vr) from={t1 - tw:.4e} to={t1:.4e}",
+            f".meas tran vr1 avg v(xrep.vr) from={t2 - tw:.4e} to={t2:.4e}",
+            f".meas tran vrep0 avg v(vrep) from={t1 - tw:.4e} to={t1:.4e}"]
+    v = spice.run(corner, "noise_replica", "\n".join(body), want=("vr0", "vr1", "vrep0"))
+    r = (v["vr1"] - v["vr0"]) / REP_DI
+    if not 1e3 < r < 1e8:
+        raise spice.SimError(f"noise_replica: vr moves {r:.3g} Ohm with its current, out of range")
+    return v["vrep0"], v["vr0"], r
+
+
+def vrep_noise_run(corner, vr, r_vr):
+    """.noise of vrep: the replica's feed and bias, its ring as its measured small-signal
+    resistance r_vr at vr (noiseless; the ring's devices held off)."""
+    body = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
+            "Xbias en irefcp ivco irefrep irefldo vmid vfast vslow vlo vhi vdd 0 bias",
+            "Rcp vdd irefcp 1k noisy=0", "Rvc vdd ivco 1k noisy=0", "Rld vdd irefldo 1k noisy=0",
+            "xrep irefrep vrep vdd 0 replica",
+            "* ring held off: its nodes at vr (PMOS Vgs 0); in its place its resistance",
+            f"Vn1 xrep.n1 0 {vr:.5f}", f"Vn2 xrep.n2 0 {vr:.5f}", f"Vn3 xrep.n3 0 {vr:.5f}",
+            f"Rring xrep.vr 0 {r_vr:.5g} noisy=0",
+            f"Vh vh 0 {vr:.5f} ac 1", "Lh vh xrep.vr 1e12           $ vr's DC level, open to AC",
+            ".control", "set filetype=ascii", f"noise v(vrep) Vh {NOISE_SWEEP} 1",
+            "write vrep.raw noise1.all", "quit", ".endc"]
+    spice.run(corner, "noise_vrep", "\n".join(body))
+    return read_raw(corner.dir / "noise_vrep" / "vrep.raw")
+
+
+def divider_delay_run(corner, p, vdiv):
+    """The divider's cells (head, tail, level shifter) on an ideal rail at vdiv and vdiv +- DIV_DV,
+    clocked at f0 with ratio N: fb's delay after its clock edge and the rail's current.
+    Returns (delay at vdiv, d delay / d vdiv, current at vdiv)."""
+    import divider_count
+    f0, n = float(p["f0_hz"]), int(p["n"])
+    pv = divider_count.pbits(n)
+    tset = 40e-9
+    tstop = tset + (2 * n + 4) / f0
+    body = ["Vdd vdd 0 {vdd}", f"Vdiv vdiv 0 {vdiv:.5f}",
+            f"Vck clk 0 pulse(0 {{vdd}} 0 50p 50p {0.5 / f0 - 50e-12:.5e} {1 / f0:.5e})"]
+    body += [f"V{k} {k} 0 {'{vdd}' if b else 0}" for k, b in pv.items()]
+    body += ["xhead clk p0 p1 mod2 ck2 out vdiv vdd 0 div_head",
+             "xtail ck2 p2 p3 mod2 vdiv 0 div_tail",
+             "xlvl out fb vdiv vdd 0 lvlup",
+             "Cfb fb 0 11f                       $ PFD input and wire, as in jolt_pll",
+             ".options method=trap", f".tran {1 / f0 / 50:.4e} {tstop:.4e} 0 {1 / f0 / 50:.4e}",
+             ".control"]
+    for k, v in enumerate((vdiv - DIV_DV, vdiv, vdiv + DIV_DV)):
+        body += [f"alter vdiv dc = {v:.5f}", "run",
+                 f"meas tran tfb{k} when v(fb)={{vdd/2}} rise=1 td={tset:.4e}",
+                 f"meas tran iv{k} avg i(vdiv) from={tset:.4e} to={tset + n / f0:.4e}",
+                 f"let dl{k} = tfb{k} - 25e-12 - floor((tfb{k} - 25e-12) * {f0:.6e}) / {f0:.6e}",
+                 f"print dl{k} iv{k}", "destroy all"]
+    body += ["quit", ".endc"]
+    v = spice.run(corner, "noise_divider", "\n".join(body), parents=(),
+                  want=["dl0", "dl1", "dl2", "iv1"])
+    slope = (v["dl2"] - v["dl0"]) / (2 * DIV_DV)
+    if not 0 < v["dl1"] < 1 / f0:
+        raise spice.SimError(f"noise_divider: delay {v['dl1']:.3e} s outside a clock period")
+    return v["dl1"], slope, abs(v["iv1"])
+
+
+# ---- reference buffer: kicks and .noise over its rising edge ----------------------------------
+
+def _refbuf_lines(t_edges, wave=None):
+    """The reference source as in the loop bench (50 Ohm, 1 pF pad) into refbuf and the PFD's
+    input; `wave` holds ref_in instead (noise runs)."""
+    lines = ["Vdd vdd 0 {vdd}"]
+    if wave is None:
+        lines += [f"Vsrc src 0 pulse(0 1.8 {t_edges:.4e} 0.5n 0.5n {REF_PERIOD / 2 - 0.5e-9:.4e} "
+                  f"{REF_PERIOD:.4e})", "Rsrc src ref_in 50", "Cpad ref_in 0 1p"]
+    lines += ["Xref ref_in ref_clk vdd 0 refbuf",
+              "Xpfd ref_clk 0 up upb dn dnb vdd 0 pfd",
+              "Cw ref_clk 0 6f                     $ wire load as in jolt_pll"]
+    return lines
+
+
+def refbuf_edge(corner):
+    """One clean rising edge: times and node voltages (ref_in, sx, ref_clk) through it."""
+    t0 = 1e-9
+    lines = _refbuf_lines(t0) + [
+        ".options method=trap", f".tran {REF_STEP:.3e} {t0 + REF_PERIOD:.4e} 0 {REF_STEP:.3e}",
+        ".control", "run", "set wr_singlescale", "wrdata edge.txt v(ref_in) v(xref.sx) v(ref_clk)",
+        "quit", ".endc"]
+    spice.run(corner, "noise_refedge", "\n".join(lines))
+    d = np.loadtxt(corner.dir / "noise_refedge" / "edge.txt", ndmin=2)
+    if d.ndim != 2 or d.shape[1] != 4 or d.shape[0] < 100:
+        raise spice.SimError("noise_refedge: edge.txt short or garbled")
+    keep = np.concatenate([[True], np.diff(d[:, 0]) > 0])
+    return d[keep]
+
+
+def edge_window(t, vin, sx, out, vdd):
+    """From ref_in's first move (10%) to past 90% of ref_clk's rise: the edge's sensitive span
+    (sx, the Schmitt's node, is sensitive from when the input nears its threshold)."""
+    start = crossings(t, vin, 0.1 * vdd)
+    fall = crossings(t, sx, 0.5 * vdd, rising=False)
+    rise = crossings(t, out, 0.9 * vdd)
+    if len(start) < 1 or len(fall) < 1 or len(rise) < 1 or not start[0] < fall[0] < rise[0]:
+        raise NoiseError("reference edge: ref_in, sx and ref_clk do not move in that order")
+    return start[0], rise[0] + 0.25 * (rise[0] - fall[0])
+
+
+def refbuf_kicks(corner, times, node):
+    """ref_clk's rise shift (s) for a kick of REF_Q on `node` at each time of one edge (relative to
+    the source's edge), one kick an edge, against the unkicked edges between them."""
+    t0 = 1e-9
+    k = len(times)
+    # edges 0 and 1 settle from the operating point (the PFD's state): left out;
+    # 3, 5, ...: kicked; 2, 4, ...: clean
+    kicks = [t0 + (2 * j + 3) * REF_PERIOD + times[j] for j in range(k)]
+    tend = t0 + (2 * k + 3) * REF_PERIOD
+    lines = _refbuf_lines(t0) + [
+        f"Ik 0 {node} {_pulse_train(kicks, REF_Q, width=4e-12, edge=2e-12)}",
+        ".options method=trap", f".tran {REF_STEP:.3e} {tend:.4e} 0 {REF_STEP:.3e}",
+        ".control", "run", "set wr_singlescale", "wrdata kick.txt v(ref_clk)", "quit", ".endc"]
+    name = "noise_refkick_" + node.split(".")[-1]
+    spice.run(corner, name, "\n".join(lines))
+    d = np.loadtxt(corner.dir / name / "kick.txt", ndmin=2)
+    keep = np.concatenate([[True], np.diff(d[:, 0]) > 0])
+    rise = crossings(d[keep, 0], d[keep, 1], corner.vdd / 2)
+    return kick_edge_shifts(rise, t0, k)
+
+
+def kick_edge_shifts(rise, t0, k, period=REF_PERIOD):
+    """Shift of each kicked edge (3, 5, ... 2k + 1 from t0) against the mean of its clean
+    neighbours (2, 4, ... 2k + 2); edges 0 and 1, settling from the operating point, not used."""
+    rise = np.asarray(rise, float)
+    if len(rise) != 2 * k + 3 or not np.all(np.isfinite(rise)) or np.any(np.diff(rise) <= 0):
+        raise NoiseError(f"reference kicks: {len(rise)} rising edges, want {2 * k + 3} in order")
+    rel = rise - (t0 + period * np.arange(2 * k + 3))
+    return rel[3::2] - 0.5 * (rel[2:-1:2] + rel[4::2])
+
+
+def refbuf_noise_run(corner, edge, times):
+    """.noise of the current into sx and into ref_clk, each held at its value at the given times
+    of the edge (ref_in held too)."""
+    t, vin, vsx, vout = edge.T
+    t0 = 1e-9
+    lines = _refbuf_lines(t0, wave=True) + [
+        "Vin ref_in 0 dc 0 ac 1",
+        "Vhs xref.sx hs 0", "Vhss hs 0 dc 0", "Vho ref_clk ho 0", "Vhos ho 0 dc 0",
+        "Hs os 0 Vhs 1", "Ho oo 0 Vho 1", ".control", "set filetype=ascii"]
+    for j, tj in enumerate(times):
+        a, b, c = (float(np.interp(t0 + tj, t, w)) for w in (vin, vsx, vout))
+        lines += [f"alter vin dc = {a:.6f}", f"alter vhss dc = {b:.6f}", f"alter vhos dc = {c:.6f}",
+                  f"noise v(os) Vin {NOISE_SWEEP} 1", f"write sx{j:02d}.raw noise1.all", "destroy all",
+                  f"noise v(oo) Vin {NOISE_SWEEP} 1", f"write out{j:02d}.raw noise1.all",
+                  "destroy all"]
+    lines += ["quit", ".endc"]
+    spice.run(corner, "noise_refbuf", "\n".join(lines))
+    work = corner.dir / "noise_refbuf"
+    return ([read_raw(work / f"sx{j:02d}.raw") for j in range(len(times))],
+            [read_raw(work / f"out{j:02d}.raw") for j in range(len(times))])
+
+
+def edge_timing(times, h, raws, f):
+    """Timing noise of one edge from its sensitivity h (s/C) at the given times and the noise
+    current raws there: (variance of each edge from the white part, s^2; flicker S_t(f), s^2/Hz).
+        var = sum h^2 W / 2 dt,   S_t,fl(f) = (sum h sqrt(F(f)) dt)^2"""
+    times = np.asarray(times, float)
+    h = np.asarray(h, float)
+    if len(times) != len(h) or len(raws) != len(h) or len(h) < 3:
+        raise NoiseError("edge timing: times, sensitivities and noise runs differ in number")
+    if not (np.all(np.isfinite(h)) and np.all(np.diff(times) > 0)):
+        raise NoiseError("edge timing: sensitivity not finite or times not increasing")
+    dt = np.gradient(times)
+    var, amp = 0.0, np.zeros(len(f))
+    for j, raw in enumerate(raws):
+        fr = raw["frequency"]
+        tot = sum(t for t, _ in by_device(raw).values())
+        fl = sum(x for _, x in by_device(raw).values())
+        white = float(np.interp(1e9, fr, tot - fl))
+        var += h[j] ** 2 * max(white, 0.0) / 2 * dt[j]
+        amp += h[j] * np.sqrt(np.interp(f, fr, fl)) * dt[j]
+    return var, amp ** 2
+
+
+def refbuf_run(corner, f):
+    """The reference buffer's edge timing noise: (variance a edge, flicker S_t(f), window)."""
+    edge = refbuf_edge(corner)
+    t0 = 1e-9
+    a, b = edge_window(edge[:, 0], edge[:, 1], edge[:, 2], edge[:, 3], corner.vdd)
+    times = np.linspace(a - t0, b - t0, REF_KICKS)
+    h_sx = refbuf_kicks(corner, times, "xref.sx") / REF_Q
+    h_out = refbuf_kicks(corner, times, "ref_clk") / REF_Q
+    sx, out = refbuf_noise_run(corner, edge, times)
+    v1, f1 = edge_timing(times, h_sx, sx, f)
+    v2, f2 = edge_timing(times, h_out, out, f)
+    return v1 + v2, f1 + f2, (a - t0, b - t0), (h_sx, h_out)
 
 
 # ---- budget --------------------------------------------------------------------------------
@@ -470,8 +700,12 @@ def _transfers(p, f):
     return low, high
 
 
-def budget(p, f, vco_free, pump_on, t_on, rail, vdiv, temp_c):
-    """Output S_phi(f) by source (rad^2/Hz), from the measured pieces."""
+def budget(p, f, vco_free, pump_parts, ref_edge, div, temp_c):
+    """Output S_phi(f) by source (rad^2/Hz), from the measured pieces.
+
+    pump_parts: [(noise raw of the pump's current, seconds on a reference cycle)];
+    ref_edge: (variance of each edge, s^2; flicker S_t on f, s^2/Hz) of the reference buffer;
+    div: dict frequency, s_vdiv (V^2/Hz) and slope (delay over vdiv, s/V)."""
     low, high = _transfers(p, f)
     s = {"vco": vco_free * np.abs(high) ** 2}
     # filter R
@@ -479,29 +713,32 @@ def budget(p, f, vco_free, pump_on, t_on, rail, vdiv, temp_c):
     r, c1, c2 = p["r_ohm"], p["c1_f"], p["c2_f"]
     vr = 4 * K_B * (temp_c + 273.15) * r * np.abs(c1 / (c1 + c2 + 1j * w * r * c1 * c2)) ** 2
     s["r"] = vr * (2 * np.pi * p["kvco_hz_per_v"] / w) ** 2 * np.abs(high) ** 2
-    # pump: white part x duty, flicker part x duty^2 (the switching's mean)
-    d = t_on * p["fref_hz"]
-    fr = pump_on["frequency"]
-    tot = sum(t for t, _ in by_device(pump_on).values())
-    fl = sum(x for _, x in by_device(pump_on).values())
-    i_eff = d * np.interp(f, fr, tot - fl) + d ** 2 * np.interp(f, fr, fl)
-    s["pump"] = i_eff * (2 * np.pi / p["icp_a"]) ** 2 * np.abs(low) ** 2
-    # reference
+    # pump: white part x duty, flicker part x duty^2 (the switching's mean), each state's duty
+    fs = p["fref_hz"]
+    white, amp = np.zeros(len(f)), np.zeros(len(f))
+    for raw, t_on in pump_parts:
+        d = t_on * fs
+        fr = raw["frequency"]
+        tot = sum(t for t, _ in by_device(raw).values())
+        fl = sum(x for _, x in by_device(raw).values())
+        white += d * np.interp(f, fr, tot - fl)
+        amp += d * np.sqrt(np.interp(f, fr, fl))
+    s["pump"] = (white + amp ** 2) * (2 * np.pi / p["icp_a"]) ** 2 * np.abs(low) ** 2
+    # reference crystal (assumed)
     lref = np.where(f < REF_L[1][0],
                     np.interp(np.log10(f), np.log10([REF_L[0][0], REF_L[1][0]]),
                               [REF_L[0][1], REF_L[1][1]]), REF_L[1][1])
     s["ref"] = l_to_sphi(lref) * np.abs(low) ** 2
+    # reference buffer: each edge's white variance spread over 0..fs/2, flicker as it is
+    var, s_fl = ref_edge
+    s["refbuf"] = (2 * np.pi * fs) ** 2 * (2 * var / fs + np.asarray(s_fl)) * np.abs(low) ** 2
     # divider: rail noise into the delay, sampled once a reference cycle
-    fq = rail["frequency"]
-    sv = sum(t for t, _ in by_device(rail).values())
-    k = DIV_DELAY_EXP * p.get("div_delay_s", DIV_DELAY_S) / vdiv
-    fs = p["fref_hz"]
+    fq, sv = div["frequency"], div["s_vdiv"]
     alias = np.zeros(len(f))
     for m in range(-200, 201):
         fa = np.abs(f + m * fs)
         alias += np.interp(fa, fq, sv, left=sv[0], right=0.0)
-    s_dt = k ** 2 * alias
-    s["div"] = (2 * np.pi * fs) ** 2 * s_dt * np.abs(low) ** 2
+    s["div"] = (2 * np.pi * fs) ** 2 * div["slope"] ** 2 * alias * np.abs(low) ** 2
     return s
 
 
@@ -533,10 +770,21 @@ def jitter(corner, p):
     rings, feed, didv = ring_noise_run(corner, p, isf["bias"])
     ring, tune, c0, share = vco_phase_noise(isf, rings, feed, f)
     feed_lines = feed_by_device(isf, feed, f, p)
-    pump, t_on = pump_noise_run(corner, p)
-    rail, vdiv = rail_noise_run(corner, float(p.get("vrep_v", RAIL_V)))
+    offset = float(p["phase_offset_s"]) if "phase_offset_s" in p else LOOP_OFFSET_S[corner.name]
+    pump_parts, t_on = pump_noise_run(corner, p, offset)
+    var_ref, fl_ref, span, _ = refbuf_run(corner, f)
+    vrep, vr, r_vr = replica_run(corner)
+    vrep_raw = vrep_noise_run(corner, vr, r_vr)
+    vdiv_set = float(p.get("vdiv_v", vrep))
+    delay, slope, load = divider_delay_run(corner, p, vdiv_set)
+    rail, vdiv, fg, gain = rail_noise_run(corner, vrep, load)
+    fq = rail["frequency"]
+    s_ldo = sum(t for t, _ in by_device(rail).values())
+    s_vrep = np.interp(fq, vrep_raw["frequency"], sum(t for t, _ in by_device(vrep_raw).values()))
+    s_vdiv = s_ldo + np.interp(fq, fg, gain) ** 2 * s_vrep
     f0 = p["f0_hz"]
-    s = budget(p, f, ring + tune, pump, t_on, rail, vdiv, corner.temp)
+    s = budget(p, f, ring + tune, pump_parts, (var_ref, fl_ref),
+               {"frequency": fq, "s_vdiv": s_vdiv, "slope": slope}, corner.temp)
     out = {f"jitter_{k}_ps": rms_jitter(f, s[k], f0) * 1e12 for k in SOURCES}
     out["jitter_ps"] = math.sqrt(sum(out[f"jitter_{k}_ps"] ** 2 for k in SOURCES))
     pn1 = float(sphi_to_l(np.interp(1e6, f, ring + tune)))
@@ -552,19 +800,25 @@ def jitter(corner, p):
     print(f"noise: oscillator L(1 MHz) {pn1:.1f} dBc/Hz (ring "
           f"{float(sphi_to_l(np.interp(1e6, f, ring))):.1f}, feed "
           f"{float(sphi_to_l(np.interp(1e6, f, tune))):.1f}; ring white share at 1 MHz "
-          f"{float(np.interp(1e6, f, share)):.2f}); pump overlap {t_on * 1e12:.0f} ps; "
-          f"vdiv {vdiv:.3f} V")
-    print(f"noise: divider line from vdiv's .noise, delay {p.get('div_delay_s', DIV_DELAY_S) * 1e12:.0f} ps "
-          f"({'measured' if 'div_delay_s' in p else 'plan figure'}), vrep "
-          f"{float(p.get('vrep_v', RAIL_V)):.3f} V ({'measured' if 'vrep_v' in p else 'plan figure'}), "
-          f"|dln(delay)/dln(vdiv)| {DIV_DELAY_EXP} (estimate)")
+          f"{float(np.interp(1e6, f, share)):.2f})")
+    print(f"noise: pump: UP and DN both on {t_on * 1e12:.0f} ps a cycle (reset overlap, noise_pfd), "
+          f"{'DN' if offset > 0 else 'UP'} alone {abs(offset) * 1e12:.1f} ps (the loop's offset, "
+          f"{'given as measured' if 'phase_offset_s' in p else 'bench loop phase_error_ps at 33786a4'})")
+    print(f"noise: reference buffer: {REF_KICKS} kicks of {REF_Q * 1e15:.1f} fC on sx and on ref_clk "
+          f"over {span[0] * 1e12:.0f} to {span[1] * 1e12:.0f} ps of the source's edge, .noise held "
+          f"there: {math.sqrt(var_ref) * 1e15:.1f} fs rms a edge (white)")
+    print(f"noise: divider: vrep {vrep:.4f} V (replica run), vr's resistance {r_vr / 1e3:.1f} kOhm; "
+          f"cells on {vdiv_set:.4f} V: fb delay {delay * 1e12:.1f} ps, slope {slope * 1e12:.1f} ps/V "
+          f"(+-{DIV_DV * 1e3:.0f} mV), load {load * 1e6:.1f} uA; regulator's vdiv {vdiv:.4f} V; vdiv "
+          f"noise at 1 MHz {math.sqrt(float(np.interp(1e6, fq, s_vdiv))) * 1e9:.1f} nV/rtHz (vrep's "
+          f"share {math.sqrt(float(np.interp(1e6, fq, np.interp(fq, fg, gain) ** 2 * s_vrep))) * 1e9:.1f})")
     ring_ps = rms_jitter(f, ring * np.abs(_transfers(p, f)[1]) ** 2, f0) * 1e12
     print(f"noise: vco ring devices {ring_ps:.3f} ps; feed of vr "
           f"{math.sqrt(max(out['jitter_vco_ps'] ** 2 - ring_ps ** 2, 0)):.3f} ps, largest:")
     for dev, ps in feed_lines[:6]:
         print(f"noise:   feed {dev:24s} {ps:.3f} ps")
     for k in SOURCES:
-        print(f"noise: jitter {k:5s} {out[f'jitter_{k}_ps']:.3f} ps rms (10 kHz to 25 MHz)")
+        print(f"noise: jitter {k:6s} {out[f'jitter_{k}_ps']:.3f} ps rms (10 kHz to 25 MHz): {LABELS[k]}")
     print(f"noise: jitter total {out['jitter_ps']:.3f} ps rms")
     with open(corner.dir / f"noise_{corner.name}.csv", "w", newline="") as fh:
         w = csv.writer(fh)
@@ -574,7 +828,9 @@ def jitter(corner, p):
                        + [f"{s[k][i]:.6e}" for k in SOURCES])
     (corner.dir / f"noise_{corner.name}.json").write_text(json.dumps(dict(
         out, corner=corner.name, commit=_commit(), run=_run_name(corner), band=int(p["band"]),
-        vctrl_v=p["vctrl_v"], f0_hz=f0, ring_ps=ring_ps, pump_overlap_ps=t_on * 1e12), indent=1))
+        vctrl_v=p["vctrl_v"], f0_hz=f0, ring_ps=ring_ps, pump_overlap_ps=t_on * 1e12,
+        pump_offset_ps=offset * 1e12, div_delay_ps=delay * 1e12, div_slope_ps_per_v=slope * 1e12,
+        div_load_ua=load * 1e6, vrep_v=vrep, vdiv_v=vdiv, labels=LABELS), indent=1))
     return out
 
 

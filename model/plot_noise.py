@@ -10,8 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-LABELS = {"vco": "oscillator", "r": "filter R", "pump": "pump", "ref": "reference (assumed)",
-          "div": "divider rail (estimate)"}
+LABELS = {"vco": "oscillator", "r": "filter R", "pump": "pump at the loop's offset",
+          "ref": "crystal (assumed)", "refbuf": "reference buffer", "div": "divider and its rail"}
 
 
 def main(rundir, png, corner="tt"):

@@ -194,22 +194,110 @@ def _flat(value, f):
             name + ".1overf": np.zeros(len(f))}
 
 
-def test_budget_lines():
-    p = dict(icp_a=45e-6, r_ohm=12.5e3, c1_f=65e-12, c2_f=1.6e-12, kvco_hz_per_v=0.34e9, n=20,
-             fref_hz=50e6)
+def _pump(white, flick, f):
+    name = "onoise.m.xcp.xsn3.msky130_fd_pr__nfet_01v8"
+    return {"frequency": f, name: np.full(len(f), math.sqrt(white + flick)),
+            name + ".1overf": np.full(len(f), math.sqrt(flick))}
+
+
+BUDGET_P = dict(icp_a=45e-6, r_ohm=12.5e3, c1_f=65e-12, c2_f=1.6e-12, kvco_hz_per_v=0.34e9, n=20,
+                fref_hz=50e6)
+
+
+def _budget(pump_parts, ref_edge=(0.0, 0.0), slope=-800e-12, s_vdiv=1e-18):
     fr = np.logspace(3, 10, 71)
     f = np.array([1e4, 2e4])
-    zero = np.zeros(len(f))
-    s = noise.budget(p, f, zero, _flat(1e-22, fr), 200e-12, _flat(1e-18, fr), 1.1, 27.0)
+    div = {"frequency": fr, "s_vdiv": np.full(len(fr), s_vdiv), "slope": slope}
+    return noise.budget(BUDGET_P, f, np.zeros(len(f)), pump_parts, ref_edge, div, 27.0)
+
+
+def test_budget_lines():
+    fr = np.logspace(3, 10, 71)
+    s = _budget([(_flat(1e-22, fr), 200e-12)])
     # inside the loop: pump i (2 pi / Icp) N, white share x on-time share
     want = 1e-22 * 200e-12 * 50e6 * (2 * np.pi / 45e-6) ** 2 * 400
     assert s["pump"][0] == pytest.approx(want, rel=2e-3)
-    s2 = noise.budget(p, f, zero, _flat(1e-22, fr), 400e-12, _flat(1e-18, fr), 1.1, 27.0)
+    s2 = _budget([(_flat(1e-22, fr), 400e-12)])
     assert s2["pump"][0] == pytest.approx(2 * want, rel=2e-3)
-    # reference -150 dBc/Hz above 10 kHz, x N^2 in band
+    # reference crystal -150 dBc/Hz above 10 kHz, x N^2 in band
     assert s["ref"][1] == pytest.approx(2e-15 * 400, rel=2e-3)
-    # divider: flat rail noise sampled at fref, delay k = 1.2 x 154 ps / 1.1 V
-    k = noise.DIV_DELAY_EXP * noise.DIV_DELAY_S / 1.1
-    assert s["div"][1] == pytest.approx((2 * np.pi * 50e6) ** 2 * k ** 2 * 1e-18 * 401 * 400, rel=2e-2)
+    # divider: flat rail noise sampled at fref through the measured delay slope (-800 ps/V)
+    assert s["div"][1] == pytest.approx((2 * np.pi * 50e6) ** 2 * (800e-12) ** 2 * 1e-18 * 401 * 400,
+                                        rel=2e-2)
+    # twice the slope, four times the line
+    assert _budget([(_flat(1e-22, fr), 200e-12)], slope=-1.6e-9)["div"][1] == pytest.approx(
+        4 * s["div"][1], rel=1e-6)
     # filter R: 4kTR through Kvco / f, high-passed by the loop (far below its bandwidth: small)
     assert 0 < s["r"][0] < 4 * noise.K_B * 300 * 12.5e3 * (0.34e9 / 1e4) ** 2
+
+
+def test_budget_pump_at_the_loop_offset():
+    # both on for the overlap (240 ps), one side alone for the offset (92 ps): white adds by duty,
+    # flicker by duty x amplitude, squared
+    fr = np.logspace(3, 10, 71)
+    both, lead = _pump(1e-22, 4e-22, fr), _pump(0.5e-22, 1e-22, fr)
+    s = _budget([(both, 240e-12), (lead, 92e-12)])
+    d1, d2 = 240e-12 * 50e6, 92e-12 * 50e6
+    want = (d1 * 1e-22 + d2 * 0.5e-22 + (d1 * 2e-11 + d2 * 1e-11) ** 2) * (2 * np.pi / 45e-6) ** 2 * 400
+    assert s["pump"][0] == pytest.approx(want, rel=2e-3)
+    # the overlap alone (the old line) is smaller by the offset's share (0.46 x 0.5 / 2.4)
+    s0 = _budget([(both, 240e-12)])
+    assert s["pump"][0] > 1.15 * s0["pump"][0]
+
+
+def test_budget_reference_buffer_line():
+    # a white edge variance of (200 fs)^2 spreads over 0..fref/2: S_t = 2 var / fref
+    s = _budget([], ref_edge=((200e-15) ** 2, 0.0))
+    want = (2 * np.pi * 50e6) ** 2 * 2 * (200e-15) ** 2 / 50e6 * 400
+    assert s["refbuf"][1] == pytest.approx(want, rel=2e-3)
+    # flicker as given
+    s = _budget([], ref_edge=(0.0, np.array([1e-31, 1e-31])))
+    assert s["refbuf"][0] == pytest.approx((2 * np.pi * 50e6) ** 2 * 1e-31 * 400, rel=2e-3)
+    # every line is labelled; the crystal as an assumption
+    assert set(noise.LABELS) == set(noise.SOURCES)
+    assert "assumed" in noise.LABELS["ref"]
+    assert all("assumed" not in noise.LABELS[k] and "plan" not in noise.LABELS[k]
+               for k in noise.SOURCES if k != "ref")
+
+
+def test_no_plan_constants_left():
+    # the divider's plan figures (154 ps, 1.2, 62 uA, 1.1 V) are gone from the budget
+    text = (Path(noise.__file__)).read_text()
+    for name in ("DIV_DELAY_S", "DIV_DELAY_EXP", "DIV_LOAD_A", "RAIL_V"):
+        assert name not in text
+
+
+def test_kick_edge_shifts_known_answer():
+    t0, k, per = 1e-9, 4, 3e-9
+    base = t0 + per * np.arange(2 * k + 3) + 0.6e-9 + 0.02e-12 * np.arange(2 * k + 3)   # slow drift
+    shifts = np.array([1e-12, -2e-12, 0.5e-12, 3e-12])
+    rise = base.copy()
+    rise[3::2] += shifts
+    rise[0] += 5e-12                     # the first edges settle: not used
+    rise[1] -= 2e-12
+    assert noise.kick_edge_shifts(rise, t0, k, per) == pytest.approx(shifts, abs=1e-18)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_edge_shifts(rise[:-1], t0, k, per)          # an edge missing
+    bad = rise.copy()
+    bad[4] = np.nan
+    with pytest.raises(noise.NoiseError):
+        noise.kick_edge_shifts(bad, t0, k, per)
+
+
+def test_edge_timing_known_answer():
+    # h = 20 ps/fC over 100 ps in 5 points, white 1e-22 A^2/Hz: var = h^2 W / 2 x 100 ps
+    fr = np.logspace(3, 10, 71)
+    f = np.array([1e4, 1e5])
+    times = np.linspace(0, 100e-12, 5)
+    h = np.full(5, 20e3)
+    raws = [_pump(1e-22, 0.0, fr)] * 5
+    var, fl = noise.edge_timing(times, h, raws, f)
+    assert var == pytest.approx(20e3 ** 2 * 1e-22 / 2 * 125e-12, rel=1e-6)   # gradient widths
+    assert np.all(fl == 0)
+    # flicker: (sum h sqrt(F) dt)^2
+    var, fl = noise.edge_timing(times, h, [_pump(0.0, 1e-22, fr)] * 5, f)
+    assert fl[0] == pytest.approx((20e3 * 1e-11 * 125e-12) ** 2, rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_timing(times[:4], h, raws, f)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_timing(times[::-1], h, raws, f)
