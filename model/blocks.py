@@ -242,8 +242,10 @@ def fit_filter(f_hz, z_ohm):
 
 # ---- everything on vctrl: the filter as the loop sees it --------------------------------------
 
-VCTRL_F = (10, None, 10e6, 5)      # AC sweep: from, to, points a decade (above 10 MHz the
-                                   # vctrl load turns resistive (a series RC); the loop ends below)
+VCTRL_F = (1e3, None, 5e6, 10)     # AC sweep: from, to, points a decade: the loop's band (zero
+                                   # near 200 kHz, unity gain near 2 MHz); above 10 MHz vctrl's load
+                                   # turns resistive (a series RC), below 100 Hz at ff_hot near vhi
+                                   # a millisecond element shows: neither fits R, C1, C2 and a shunt
 VCTRL_FIT_MAX = 0.02               # worst relative gap of the fitted admittance
 L_HOLD = 1e12                      # holds vctrl at its DC level, open to AC above 1 Hz
 

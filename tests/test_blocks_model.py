@@ -157,7 +157,7 @@ def vctrl_z(f, r, c1, c2, g):
 
 def vctrl_f():
     import numpy as np
-    return np.logspace(1, 7, 31)        # the deck's sweep: 10 Hz to 10 MHz, 5 a decade
+    return np.logspace(3, 6.7, 38)      # the deck's sweep: 1 kHz to 5 MHz, 10 a decade
 
 
 def test_fit_vctrl_known_answer():
@@ -169,7 +169,7 @@ def test_fit_vctrl_known_answer():
         assert got[0] == pytest.approx(r, rel=1e-3)
         assert got[1] == pytest.approx(c1, rel=1e-3)
         assert got[2] == pytest.approx(c2, rel=1e-3)
-        assert got[3] == pytest.approx(g, rel=1e-3, abs=1e-11)
+        assert got[3] == pytest.approx(g, rel=1e-3, abs=1e-9)       # 1 GOhm: none in the loop
         assert got[4] < 1e-4
 
 
