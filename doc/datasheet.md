@@ -562,37 +562,70 @@ loop stays under the 14 mW goal (section 9).
 
 ## 6 Loop equations
 
-Symbols: Icp pump current (A), R, C1, C2 the filter, Kvco the oscillator's gain (Hz/V, magnitude),
-N the divide ratio, fref the reference. The same equations are model/loopmodel.py.
+Symbols: Icp pump current (A), R, C1, C2 the filter, G the shunt on vctrl, Kvco the oscillator's
+gain (Hz/V, magnitude), N the divide ratio, fref the reference. The same equations are
+model/loopmodel.py; the sampled loop (tristate PFD, pump pulses, filter and oscillator solved
+exactly between edges) is its step_response.
 
 ```
-Z(s)  = (1 + s R C1) / ( s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)) )     filter impedance
+Y(s)  = s C2 + G + 1 / (R + 1 / (s C1))                                 admittance on vctrl
+Z(s)  = 1 / Y(s)          (G = 0: (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))))
 A(s)  = Icp / (2 pi) * Z(s) * 2 pi Kvco / s / N                        open-loop gain
 H(s)  = N A(s) / (1 + A(s))                                             reference to output phase
 fz    = 1 / (2 pi R C1)                                                 zero
 fp    = (C1 + C2) / (2 pi R C1 C2)                                      pole
 K     = Icp R Kvco / N                                                  loop gain, held within 25%
+PM    = 180 deg + arg A(j 2 pi fu),  |A(j 2 pi fu)| = 1                 phase margin
 ```
 
-| quantity | plan (typ, N = 18, mid band) | model run (bench model, design runs) |
+The filter as the loop sees it. R, C1, C2 and G are fitted (model/blocks.py, fit_vctrl, within 2%
+from 1 kHz to 5 MHz, the loop's band) to the impedance of vctrl on the assembled blocks at the lock voltage: the
+pump idle on its code (UP and DN off, hold off), the oscillator on its band, the window
+comparators, the bias block, the filter and vctrl's 20 fF of wire (vctrl_deck). Bench model fits
+at vlo and vhi of every band in use, bench loop at its preset's lock voltage, with the same deck
+and fit. Above 10 MHz (5 MHz at ss_cold) the load turns resistive (a series RC in it), and at
+ff_hot near vhi an element of about a millisecond shows below 100 Hz; neither is in the loop's
+band, so the sweep leaves them out. The lpf alone is fitted too and printed, but no longer used.
+Runs at 38da4aa (bench model):
+
+| corner | lpf alone R / C1 / C2 | on vctrl at vlo: R / C1 / C2 / shunt | on vctrl at vhi: R / C1 / C2 / shunt |
+|---|---|---|---|
+| tt | 12.505 kOhm / 65.03 pF / 1.609 pF | 12.443 kOhm / 65.08 pF / 2.562 pF / 13.8 MOhm | 12.422 kOhm / 65.11 pF / 2.555 pF / 36.1 MOhm |
+| ss_hot | 14.766 kOhm / 72.96 pF / 1.807 pF | 14.689 kOhm / 73.01 pF / 2.807 pF / 4.6 MOhm | 14.668 kOhm / 73.05 pF / 2.893 pF / 8.0 MOhm |
+| ss_cold | 13.758 kOhm / 72.96 pF / 1.807 pF | 13.680 kOhm / 73.02 pF / 2.895 pF / 73.7 MOhm | 13.669 kOhm / 73.03 pF / 2.938 pF / 169.6 MOhm |
+| ff_cold | 10.419 kOhm / 57.51 pF / 1.422 pF | 10.363 kOhm / 57.56 pF / 2.309 pF / 79.1 MOhm | 10.348 kOhm / 57.60 pF / 2.248 pF / 489.8 MOhm |
+| ff_hot | 11.182 kOhm / 57.51 pF / 1.422 pF | 11.132 kOhm / 57.55 pF / 2.226 pF / 1.7 MOhm | 11.106 kOhm / 57.61 pF / 2.241 pF / 2.2 to 2.3 MOhm |
+
+The band and the pump's code do not move the fit (the same figures at every band in use but for
+ff_hot's shunt near vhi). vctrl carries 0.80 to 1.13 pF more than the lpf's C2 and a shunt of
+1.7 to 490 MOhm (the hot corners lowest); at tt this raises the bandwidth by about 5% and lowers
+the phase margin from about 72 to 67 degrees (tests/test_loopmodel.py,
+test_shunt_filter_and_phase_margin).
+
+| quantity | plan (typ, N = 18, mid band) | model run (bench model, 38da4aa, filter fitted on vctrl) |
 |---|---|---|
-| zero fz | 196 kHz (12.5 kOhm, 65 pF) | not run yet |
-| pole fp | 10.2 MHz | not run yet |
-| -3 dB bandwidth | 2.0 MHz | 1.578 to 2.536 MHz over every band in use and N, five corners |
-| peaking | 0.8 dB | 0.785 to 1.196 dB, worst of each corner |
-| phase margin | - | not run yet |
+| zero fz | 196 kHz (12.5 kOhm, 65 pF) | 197 kHz at tt (12.44 kOhm, 65.1 pF at vlo) |
+| pole fp | 10.2 MHz | 5.19 MHz at tt (C2 2.562 pF on vctrl at vlo; 8.11 MHz with lpf alone) |
+| -3 dB bandwidth | 2.0 MHz | 1.625 to 2.661 MHz over every band in use and N, five corners |
+| peaking | 0.8 dB | 0.871 to 1.272 dB, worst of each corner |
+| phase margin | - | at least 62.7 degrees (ss_cold), 66.1 at tt |
 | loop gain spread over bands, N, vlo..vhi, corners | within 25% | not run yet |
 
-By corner (bench model, `signoff sim` at afae59b, the table of that commit; drift every N from
-both temperature ends). The loop is judged at vlo and vhi of every band in use.
+By corner (bench model, `signoff sim` at 38da4aa, the filter fitted on vctrl; drift every N from
+both temperature ends). The loop is judged at vlo and vhi of every band in use. The bandwidth and
+peaking with the filter of lpf alone (afae59b) follow in brackets.
 
-| corner | bandwidth (MHz) | peaking (dB) | cold lock (us) | drift losses | drift steps |
-|---|---|---|---|---|---|
-| tt | 1.845 to 2.264 | 0.891 | 7.50 | 0 | 2 |
-| ss_hot | 1.592 to 2.104 | 0.810 | 7.50 | 0 | 3 |
-| ss_cold | 1.786 to 2.536 | 0.785 | 7.50 | 0 | 3 |
-| ff_cold | 1.908 to 2.534 | 1.090 | 7.50 | 0 | 1 |
-| ff_hot | 1.578 to 2.099 | 1.196 | 7.50 | 0 | 1 |
+| corner | bandwidth (MHz) | peaking (dB) | phase margin (deg, least) | cold lock (us) | drift losses | drift steps |
+|---|---|---|---|---|---|---|
+| tt | 1.941 to 2.377 (1.845 to 2.264) | 0.974 (0.891) | 66.1 | 7.50 | 0 | 2 |
+| ss_hot | 1.666 to 2.185 (1.592 to 2.104) | 0.886 (0.810) | 64.2 | 7.50 | 0 | 1 |
+| ss_cold | 1.879 to 2.611 (1.786 to 2.536) | 0.871 (0.785) | 62.7 | 7.50 | 0 | 1 |
+| ff_cold | 1.996 to 2.661 (1.908 to 2.534) | 1.181 (1.090) | 67.3 | 7.50 | 0 | 1 |
+| ff_hot | 1.625 to 2.185 (1.578 to 2.099) | 1.272 (1.196) | 67.9 | 7.50 | 0 | 0 |
+
+The highest bandwidth, 2.661 MHz at ff_cold, keeps 11% to the 3 MHz limit (2.534 MHz with the
+filter of lpf alone). ff_hot takes no band step on the drift ramps (row drift_steps, on
+signoff/pending).
 
 Drift steps: over the whole -40 to 100 C ramp the locked vctrl moves 0.21 to 0.24 V, and vlo and
 vhi sit 0.25 V either side of vmid, where the search leaves the loop; a band step comes only where
@@ -619,27 +652,68 @@ at code 11, the highest code the pump bench measures; their worst corner is 1.78
 | 16 to 23 | 10 | 50 |
 | 24 to 31 (27 to 31 not in use) | 11 | 55 |
 
+### 6.1 The model against the transistor loop
+
+Bench loop starts the whole transistor loop from a preset with fb 500 ps behind the reference
+(the applied step) and compares fb minus ref at every reference edge with the sampled model of
+the same preset (model/loopmodel.py, compare_applied). The loop settles to a static offset o of
+its own (the pump's charge while UP and DN are both on, which the model does not hold), so the
+model answers the applied step about o, plus the preset's free-running fb drift as a reference
+step every cycle; o makes the two window means equal. One loop-gain factor k (the model's Icp
+times k) is fitted to the whole sequence by least squares.
+
+```
+model_k[j]      = o + e_k(step - o)[j] + drift sum_{i=1..j} u_k[j - i]
+gap             = max_j |meas[j] - model_1[j]| / |step|          step = +500 ps as applied
+model_error_pct = max(100 gap, 100 |k - 1|)                      row model_match, at most 20%
+```
+
+A flipped sign or a doubled step gives a gap of 200 or 100%; a loop gain 1.4 or 0.7 times the
+model's gives k = 1.4 or 0.7, so 40 or 30% (tests/test_loopmodel.py: test_applied_step_flipped_sign_fails,
+test_applied_step_doubled_fails, test_loop_gain_off_fails_by_the_fitted_factor; the sequences in
+tests/cases/loop_step are the model's own). The bench prints the gap (model_gap_pct), k
+(fit_gain), the model's bandwidth at the preset (model_bw_mhz) and the bandwidth k implies
+(fit_bw_mhz).
+
+Runs of bench loop (`signoff sim`, one corner each) at the commits named; the filter is fitted
+on vctrl at each preset's lock voltage. At 51dd6ea (the 10 Hz to 10 MHz fit) tt read 4.26% with
+k = 0.976.
+
+| corner | commit | step at the PFD (ps) | static offset (ps, fb leading) | gap (% of 500 ps) | k | model bandwidth (MHz) | bandwidth from k (MHz) | model_error_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt | 38da4aa | 503.9 | -91.85 | 4.27 | 0.975 | 2.288 | 2.227 | 4.27 |
+| ff_cold | ebd7f65 | 501.2 | -59.04 | 2.65 | 0.997 | 2.192 | 2.186 | 2.65 |
+
 ## 7 Noise budget by source
 
-Integrated 10 kHz to 25 MHz, each line at the corner's lowest bandwidth (plan); the reference is a
-crystal oscillator's phase noise, -130 dBc/Hz at 1 kHz and -150 dBc/Hz at 10 kHz and above, an
-assumption. Model values come from an impulse-sensitivity transient and .noise of the blocks.
+Integrated 10 kHz to 25 MHz, each line at the corner's lowest bandwidth (plan). Each line names
+its source (model/noise.py, LABELS; the bench prints each line with its label):
 
-| source | plan (ps rms) | before the feed filter, 79a6522 (ps rms) | after, f2e49b6 (ps rms) | bench model, tt, cb2711a (ps rms) |
-|---|---|---|---|---|
-| VCO | 4.8 | 33.76 | 7.70 | 8.56 |
-| VCO phase noise at 1 MHz (dBc/Hz) | -95 at most | -77.1 | -90.3 (not met) | -91.7 (not met) |
-| filter resistor | 1.0 | 0.79 | 0.79 | 0.76 |
-| charge pump | 1.5 | 1.12 | 1.12 | 1.07 |
-| reference and refbuf | 1.0 | 0.23 (assumed crystal) | 0.23 (assumed crystal) | 0.23 (assumed crystal) |
-| divider and regulator | 1.0 | 0.02 | 0.02 | 0.02 |
-| total (root sum of squares) | 5.4 | 33.79 (limit 12: not met) | 7.82 (limit 12: met) | 8.67 (limit 12: met) |
-| supply-induced, 20 mV at 10 MHz (ps pp) | 20 (stretch limit) | 207 tt, 283 ss_cold | 129 tt, 159 ss_cold (not met) | 139.7 tt; 117 to 171 over five corners at afae59b (not met) |
+| line | source |
+|---|---|
+| oscillator | impulse sensitivity from charge kicks in one transient, .noise of the ring's and the feed's devices at the cycle's bias points |
+| filter R | 4kTR of the R fitted on vctrl (section 6) |
+| pump | .noise of the pump's current at the lock point, with UP and DN both on for the PFD's reset overlap (a PFD transient at zero offset) and with the leading side alone (DN: fb leads) for the loop's static offset, 91.6 ps at tt (bench loop, phase_error_ps, sign-off run at 33786a4; a parameter named as measured) |
+| reference crystal | assumed: -130 dBc/Hz at 1 kHz, -150 dBc/Hz at 10 kHz and above |
+| reference buffer | ref_clk's shift for charge kicks on the Schmitt node sx and on ref_clk over the source's 500 ps edge, and .noise of the current into each, held at the edge's points: each edge's white variance and the flicker's slow part |
+| divider | fb's delay slope against the cells' rail (head, tail and level shifter on vdiv +-20 mV at the lock frequency), sampled once a reference cycle, times vdiv's noise: the regulator's .noise at the measured vrep and cells' load, plus vrep's own .noise through the regulator's gain (the replica's feed and bias, its ring as its measured 28 kOhm on vr) |
+
+| source | plan (ps rms) | before the feed filter, 79a6522 (ps rms) | after, f2e49b6 (ps rms) | bench model, tt, cb2711a (ps rms) | bench model, tt, 38da4aa (ps rms) |
+|---|---|---|---|---|---|
+| VCO | 4.8 | 33.76 | 7.70 | 8.56 | 9.02 |
+| VCO phase noise at 1 MHz (dBc/Hz) | -95 at most | -77.1 | -90.3 (not met) | -91.7 (not met) | -91.7 (not met) |
+| filter resistor | 1.0 | 0.79 | 0.79 | 0.76 | 0.76 |
+| charge pump | 1.5 | 1.12 | 1.12 | 1.07 (overlap only) | 1.39 (overlap and the loop's offset) |
+| reference crystal | 1.0 with refbuf | 0.23 (assumed crystal) | 0.23 (assumed crystal) | 0.23 (assumed crystal) | 0.23 (assumed) |
+| reference buffer | (above) | - | - | - | 0.12 |
+| divider and regulator | 1.0 | 0.02 | 0.02 | 0.02 (plan delay, noiseless vrep) | 0.25 |
+| total (root sum of squares) | 5.4 | 33.79 (limit 12: not met) | 7.82 (limit 12: met) | 8.67 (limit 12: met) | 9.16 (limit 12: met) |
+| supply-induced, 20 mV at 10 MHz (ps pp) | 20 (stretch limit) | 207 tt, 283 ss_cold | 129 tt, 159 ss_cold (not met) | 139.7 tt; 117 to 171 over five corners at afae59b (not met) | 138.1 tt (not met) |
 
 Design runs of model/noise.py outside the sign-off (model), at tt, band 7, vctrl 0.756 V, 1.0 GHz;
-the supply line also at ss_cold. The last column is bench model's own run at tt (band 14, vctrl
-0.501 V, 0.800 GHz, the corner's lowest bandwidth; plot doc/plots/noise_tt.png), a different
-band and vctrl from the columns before it, so the two are not a like-for-like comparison. Before: the oscillator as at 79a6522, whose line was the bias
+the supply line also at ss_cold. The last two columns are bench model's own runs at tt (band 14,
+vctrl 0.501 V, 0.800 GHz, the corner's lowest bandwidth; plot doc/plots/noise_tt.png), a
+different band and vctrl from the columns before them, so they are not a like-for-like comparison with those. Before: the oscillator as at 79a6522, whose line was the bias
 block's current noise copied into the ring's supply node about 130 times. After: the feed filter
 of f2e49b6 on the fixed copy's gate (1 MOhm, 20 pF; section 2.2) and the tuning NMOS mirror at
 L = 1. The oscillator's line is still the largest: -90.3 dBc/Hz at 1 MHz against the plan's -95,
@@ -647,6 +721,16 @@ most of it from the tuning mirror in weak inversion. The supply line stays over 
 limit: the copies into the ring's supply node cannot be cascoded in 0.26 V of headroom, and a
 regulated ring supply is open. Causes and fixes: doc/failures.md (section 6 and the oscillator
 feed filter).
+
+At 38da4aa (bench model, tt; plot doc/plots/noise_tt.png) the pieces behind the lines: pump both on 246 ps a cycle and DN
+alone 91.6 ps; the reference buffer 231 fs rms a edge (white), its kicks spanning 92 to 682 ps of
+the source's edge; the divider's fb delay 334.8 ps on 1.125 V with a slope of -886 ps/V (its
+delay goes as vdiv to the power -3.0, not the plan's -1.2), the cells' load 33.4 uA at 0.8 GHz,
+vrep 1.119 V; vdiv's noise at 1 MHz 164 nV/rtHz, 152 of it from vrep (the plan's line held vrep
+quiet). The oscillator and pump lines grew from cb2711a also through C2 fitted on vctrl (0.97 dB
+of peaking against 0.89). Tests: tests/test_noise.py (test_budget_pump_at_the_loop_offset,
+test_budget_reference_buffer_line, test_no_plan_constants_left, test_kick_edge_shifts_known_answer,
+test_edge_timing_known_answer, test_budget_lines).
 
 ## 8 Divider rail: the port from 1.2 V
 
@@ -788,10 +872,11 @@ benches/plot_tuning.py RUN/spec/vco/tt/tuning.csv doc/plots/tuning_tt.png`).
 
 ![Lock from a 0.5 ns step at tt](plots/lock_tt.png)
 
-Lock from a preset with a reference-leading step at tt (bench loop, sign-off run at 33786a4,
+Lock from a preset with a reference-leading step at tt (bench loop, `signoff sim` at 38da4aa,
 schematic with div_head and replica extracted; `python3 model/plot_lock.py RUN/spec/loop/tt
-doc/plots/lock_tt.png`): the step as the preset's trim left it, 597 ps; locked, model error 8.8%,
-static phase error -91.6 ps (fb leading; the row's figure is its magnitude, 91.6 ps).
+doc/plots/lock_tt.png`): the applied step 500 ps, 592 ps about the settled offset; locked, model
+error 4.3% (largest gap against the applied step; loop-gain factor fitted 0.975), static phase
+error -91.8 ps (fb leading; the row's figure is its magnitude, 91.8 ps).
 
 ![Logic bench: cold start to lock at N = 20](../tb/plots/logic_cold_n20.png)
 
@@ -806,10 +891,10 @@ parameters, commit e25b3f3): locked throughout, five band steps.
 
 ![Phase noise by source at tt](plots/noise_tt.png)
 
-Phase noise by source at the output, 10 kHz to 25 MHz (bench model, sign-off run at 33786a4, tt,
+Phase noise by source at the output, 10 kHz to 25 MHz (bench model, `signoff sim` at 38da4aa, tt,
 band 14 at vctrl 0.501 V, 0.8 GHz, as the bench takes it; `python3 model/plot_noise.py
-RUN/spec/model/tt doc/plots/noise_tt.png`): 8.67 ps rms against 12, the oscillator 8.56 ps of it;
-L(1 MHz) -91.7 dBc/Hz against the plan's -95.
+RUN/spec/model/tt doc/plots/noise_tt.png`): 9.16 ps rms against 12, the oscillator 9.02 ps of it;
+L(1 MHz) -91.7 dBc/Hz against the plan's -95; each line labelled with its source (section 7).
 
 ![Control logic, placed and routed](plots/flow_layout.png)
 

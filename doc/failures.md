@@ -214,6 +214,15 @@ may supersede it. A commit named here that is not on main's history was folded i
   the current into vr: 0.51 mA/V from the oscillator's own mirrors, 0.83 mA/V at 10 MHz with the
   bias block), so the copies into vr still need a cascode.
 
+- The budget's lines claimed more than they computed (design review G13): the reference line was an
+  assumed crystal only; the divider line took the plan's 154 ps, an exponent of 1.2, 62 uA and vrep
+  1.1 V with vrep noiseless; the pump's on time was the reset overlap only, though the loop sits
+  92 ps off. Measured (bench model, tt, ebd7f65): fb's delay 335 ps with -886 ps/V on the rail (an
+  exponent of 3.0), 33.4 uA at 0.8 GHz, and vrep's own noise (152 nV/rtHz at 1 MHz, from the
+  replica's feed) above the regulator's: the divider line 0.02 to 0.25 ps; the pump line 1.07 to
+  1.39 ps with DN alone 91.6 ps a cycle; the reference buffer 0.12 ps beside the assumed crystal.
+  Fix: each line from its own runs, labelled with its source; the crystal labelled assumed.
+
 ## 7 Loop bench
 
 - Too slow for CI: the whole loop is about 450 BSIM4 devices at about 5 us per device and Newton
@@ -263,6 +272,14 @@ may supersede it. A commit named here that is not on main's history was folded i
   nanosecond at the fast corners and their 1.6 us loop run cannot stay under 25 core-minutes as it
   is (open: find what shortens the step there).
 
+- The comparison with the model took the step from the transistors' first sample and divided by
+  it, so a flipped sign or a doubled step read 0.00% and a loop gain 1.4 times read 17.3% (design
+  review G11); against the applied step, gains of 1.4 and 0.7 times still left gaps of 16.0 and
+  16.3%, inside the 20% (G17). Fix: the gap is read against the applied step (500 ps, reference
+  leading), and one loop-gain factor k is fitted to the sequence; model_error_pct is the larger of
+  the gap and 100 |k - 1| (tests/test_loopmodel.py). tt at 51dd6ea: gap 4.26%, k 0.976 (bandwidth
+  2.226 MHz against the model's 2.284).
+
 ## 8 Model bench
 
 - Pump currents by a DC sweep of six codes on one deck ran over 8 minutes (each sweep point of a
@@ -276,6 +293,19 @@ may supersede it. A commit named here that is not on main's history was folded i
 - A tuning level whose last crossings fell past the end of the run made ngspice print
   "Error: measure ... out of interval", which fails the deck. Fix: the last level asks for fewer
   crossings and the run ends 15 ns after that level's first timed edge.
+
+- The filter was fitted on lpf alone (C2 1.61 pF at tt), but the idle pump, the oscillator's
+  tuning input, the window comparators and the wire sit on vctrl too (design review G12): at the
+  lock voltage C2 is 2.55 pF with a 14 to 37 MOhm shunt at tt (bench model, ebd7f65; 2.24 to 2.30 pF, 79 to 502 MOhm at
+  ff_cold), the bandwidth about 5% higher and the phase margin 66 to 67 degrees, not 72. Fix: R,
+  C1, C2 and the shunt fitted to vctrl's impedance on the assembled blocks at the lock voltage, in
+  both benches. That deck's operating point needed gmin stepping ("dynamic gmin stepping failed"
+  before true gmin stepping converged: the pump's hold logic); it now uses source stepping and
+  fails on any stepping failure in its log. Above 10 MHz (above 5 MHz at ss_cold) the vctrl load
+  turns resistive (a series RC), and at ff_hot near vhi an element of about a millisecond shows
+  below 100 Hz: the 10 Hz to 10 MHz fit missed by 2.2% (ss_cold) and 13% (ff_hot) against 2%.
+  Fix: the sweep covers the loop's band, 1 kHz to 5 MHz (zero near 200 kHz, unity gain near
+  2 MHz), where every corner fits within 1% and C2 moves under 0.5%.
 
 ## 9 Netlists and benches
 
