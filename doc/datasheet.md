@@ -684,6 +684,10 @@ k = 0.976.
 | tt | 38da4aa | 503.9 | -91.85 | 4.27 | 0.975 | 2.288 | 2.227 | 4.27 |
 | ff_cold | 38da4aa | 501.2 | -59.04 | 2.63 | 0.997 | 2.194 | 2.186 | 2.63 |
 | ss_cold | be17fec | 503.2 | -105.93 | 3.62 | 1.028 | 1.957 | 2.014 | 3.62 |
+| ff_hot | be17fec | 503.3 | -75.35 | 6.25 | 0.905 | 1.816 | 1.643 | 9.48 |
+
+At ff_hot the fitted factor, 0.905, sets the figure: the transistor loop's gain is about 10% under
+the model's there (1.64 MHz against 1.82), inside the row's 20% but the largest of the corners run.
 
 ## 7 Noise budget by source
 
