@@ -682,6 +682,7 @@ k = 0.976.
 | corner | commit | step at the PFD (ps) | static offset (ps, fb leading) | gap (% of 500 ps) | k | model bandwidth (MHz) | bandwidth from k (MHz) | model_error_pct |
 |---|---|---|---|---|---|---|---|---|
 | tt | 38da4aa | 503.9 | -91.85 | 4.27 | 0.975 | 2.288 | 2.227 | 4.27 |
+| ss_hot | 43d21aa | 503.0 | -120.58 | 4.29 | 0.980 | 1.880 | 1.840 | 4.29 |
 | ff_cold | 38da4aa | 501.2 | -59.04 | 2.63 | 0.997 | 2.194 | 2.186 | 2.63 |
 | ss_cold | be17fec | 503.2 | -105.93 | 3.62 | 1.028 | 1.957 | 2.014 | 3.62 |
 | ff_hot | be17fec | 503.3 | -75.35 | 6.25 | 0.905 | 1.816 | 1.643 | 9.48 |
