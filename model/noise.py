@@ -37,10 +37,10 @@ KICK_SKIP = 3.0                        # cycles after a kick before its shift is
 STEPS = 200                            # time steps a cycle (jitter)
 WARM = 20e-9                           # ring start-up
 PHASES = 24                            # bias points of the cycle for .noise
-# the loop's static phase error, fb leading (measured: bench loop, phase_error_ps, sign-off run
-# at 33786a4); the pump's DN runs this much longer than UP each cycle
-LOOP_OFFSET_S = {"tt": 91.59e-12, "ss_hot": 120.4e-12, "ss_cold": 105.7e-12, "ff_cold": 58.82e-12,
-                 "ff_hot": 75.13e-12}
+# the loop's static phase error, fb leading positive (measured: bench loop, phase_error_ps, design
+# runs on the pump of 7f911b1); DN runs this much longer than UP each cycle (UP when negative)
+LOOP_OFFSET_S = {"tt": -31.8e-12, "ss_hot": -53.2e-12, "ss_cold": -25.1e-12, "ff_cold": -6.5e-12,
+                 "ff_hot": -17.0e-12}
 DIV_DV = 0.02                          # rail step for the divider's delay slope, +-V
 REF_PERIOD = 3e-9                      # reference buffer runs: each edge settles well within
 REF_KICKS = 24                         # kicks on each node of the buffer, one an edge
@@ -803,7 +803,7 @@ def jitter(corner, p):
           f"{float(np.interp(1e6, f, share)):.2f})")
     print(f"noise: pump: UP and DN both on {t_on * 1e12:.0f} ps a cycle (reset overlap, noise_pfd), "
           f"{'DN' if offset > 0 else 'UP'} alone {abs(offset) * 1e12:.1f} ps (the loop's offset, "
-          f"{'given as measured' if 'phase_offset_s' in p else 'bench loop phase_error_ps at 33786a4'})")
+          f"{'given as measured' if 'phase_offset_s' in p else 'bench loop phase_error_ps, pump of 7f911b1'})")
     print(f"noise: reference buffer: {REF_KICKS} kicks of {REF_Q * 1e15:.1f} fC on sx and on ref_clk "
           f"over {span[0] * 1e12:.0f} to {span[1] * 1e12:.0f} ps of the source's edge, .noise held "
           f"there: {math.sqrt(var_ref) * 1e15:.1f} fs rms a edge (white)")
