@@ -8,7 +8,7 @@ from pathlib import Path
 
 # ---- ngspice 45's own words (cktop.c, dctran.c, sperror.c; `strings` of the binary)
 # Its operating point tries Newton, then dynamic and true gmin stepping, then source stepping, then a
-# transient: a gmin method that fails before another gmin method completes is a step of that chain,
+# transient: a gmin method that fails before a later method completes is a step of that chain,
 # but gmin stepping that ends failed, source stepping that fails, the transient fallback, a timestep
 # too small or an analysis aborted leave no converged solution, so no figure of the run counts.
 FAILURES = [
@@ -23,8 +23,8 @@ FAILURES = [
     ("analysis aborted", re.compile(r"simulation\(s\) aborted|simulation aborted", re.I)),
 ]
 GMIN_FAILED = re.compile(r"gmin stepping failed", re.I)           # dynamic, true, spice3
-GMIN_DONE = re.compile(r"gmin stepping completed", re.I)
-CHAIN_ON = re.compile(r"starting source stepping|transient op started|simulation\(s\) aborted|"
+GMIN_DONE = re.compile(r"(gmin|source) stepping completed", re.I)     # a later method converged
+CHAIN_ON = re.compile(r"transient op started|simulation\(s\) aborted|"
                       r"starting dynamic gmin stepping|ngspice-\S+ done", re.I)
 GMIN = "gmin stepping failed"
 # a singular matrix during Newton's iterations that stepping then mends: told, not failed

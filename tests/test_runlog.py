@@ -87,16 +87,19 @@ def test_gmin_mended_by_true_gmin_passes():
     runlog.check_text(DYN_FAIL + TRUE_DONE + DYN_FAIL + TRUE_DONE + END)
 
 
+def test_gmin_mended_by_source_stepping_passes():
+    # both gmin methods fail; source stepping then completes: a converged operating point
+    runlog.check_text(DYN_FAIL + TRUE_FAIL + SRC_DONE + END)
+    runlog.check_text(DYN_FAIL + TRUE_DONE + DYN_FAIL + TRUE_FAIL + SRC_DONE + END)
+
+
 def test_gmin_stepping_that_ends_failed_fails():
-    # both gmin methods fail; source stepping then completes: still a stepping failure
-    with pytest.raises(runlog.RunLogError, match="gmin stepping failed"):
-        runlog.check_text(DYN_FAIL + TRUE_FAIL + SRC_DONE + END)
-    # a mended chain first, a failed one after: the second counts
-    with pytest.raises(runlog.RunLogError, match="gmin stepping failed"):
-        runlog.check_text(DYN_FAIL + TRUE_DONE + DYN_FAIL + TRUE_FAIL + SRC_DONE + END)
-    # a failed gmin chain at the log's end
+    # a failed gmin chain with no later method completed, at the log's end
     with pytest.raises(runlog.RunLogError, match="gmin stepping failed"):
         runlog.check_text("x = 1\nngspice-45 done\n" + DYN_FAIL)
+    # a failed gmin chain that the next operating point interrupts
+    with pytest.raises(runlog.RunLogError, match="gmin stepping failed"):
+        runlog.check_text(DYN_FAIL + TRUE_FAIL + DYN_FAIL + TRUE_DONE + END)
 
 
 def test_singular_matrix_mended_is_a_note():

@@ -88,14 +88,14 @@ may supersede it. A commit named here that is not on main's history was folded i
   also reach 75 uA by 0.38 V where vfast is 0.3976 V (ss_hot) with a loop of this bandwidth.
 - Bench: the clamp transient at a 20 ps step over 3 us with two bias blocks ran over 5 minutes.
   Fix: a 300 ns run at 20 ps (dip and response) and a 3 us run at 200 ps (settled level).
-- The fast clamp alone (commit 81de8f6) was too soft at the hot corners: at ff_hot it already gave
+- The fast clamp alone (a folded commit) was too soft at the hot corners: at ff_hot it already gave
   about 6 uA at 0.40 V (pump_mismatch 27.8%, both bench pumps clamp) and settled at 0.332 V (bench
   pump, ff_hot). Fix: the level comes from a precise slow path again (the Miller-compensated
   amplifier, onset 1.4 x ratio under vfast, settled 0.382 V at tt), and the fast stages catch the
   dip with an onset 25 mV lower; the dip is still open (0.320 V at tt, bench pump).
 - The band table now uses codes 5 to 11 (25 to 55 uA). With the catch's onset 25 mV under vfast
   its leak at 0.40 V (about 0.4 uA at ff_hot) gave 5.82% at code 5 and 5.22% at code 6 (bench
-  pump's DC decks, ff_hot, commit 79a6522). Fix: onset 30 mV under vfast; the bench measures every
+  pump's DC decks, ff_hot, a folded commit). Fix: onset 30 mV under vfast; the bench measures every
   code of the table: 4.84% worst at ff_hot (code 5, 0.40 V).
 - Static phase error from the pump (review G7): at zero offset UP passed 3.3 fC more than DN a
   cycle (tt, 0.886 V), 68 ps of the loop's 91.6 ps. Cause: each steering pair conducts from its idle
@@ -456,12 +456,12 @@ may supersede it. A commit named here that is not on main's history was folded i
   tuning path fell to -3 dB at 20.5 MHz at ss_cold (81 MHz before), 7.8 degrees of lag at 2 MHz
   (1.9 before). Kept L = 1: 53 MHz and 3.1 degrees at ss_cold (.ac of the current into vr).
 - The restart left the PFD to the operating point, where its DN latch came up set (dq 1.71 V, uq 0)
-  with reference and fb both low: at ss_hot (commit 8732130, pump code 6) DN ran from t = 0 to the
+  with reference and fb both low: at ss_hot (a folded commit, pump code 6) DN ran from t = 0 to the
   first reference edge at 17 ns, vctrl rose from 0.857 V to 1.09 V by 100 ns, fb slipped a cycle
   and the window was not locked (spread 1080 ps). At tt the same restart kicked vctrl 8 mV. Fix:
   the restart's .ic sets both latches to reset (uq = dq = 0, uqb = dqb = vdd); a 4 ns piece of
   the same ss_hot deck then holds vctrl within 0.1 mV with UP and DN off.
-- Bench model with one ngspice at a time (JOLT_JOBS=1) on a busy machine, commit 24f9f24: ff_cold
+- Bench model with one ngspice at a time (JOLT_JOBS=1) on a busy machine, a folded commit: ff_cold
   hit the bench's 30 minutes in its logic bench (13 bands tuned), tt ended at 29.6 and ss_cold,
   ss_hot at 23 to 24 minutes; the 1 us start-up transient alone took 10 minutes and runs first.
   With two (JOLT_JOBS=2, as CI) the start-up overlaps the tuning runs. Fix: run the bench with
@@ -475,36 +475,36 @@ may supersede it. A commit named here that is not on main's history was folded i
 - Divider and pump benches, cost: every .dc sweep point took 1 to 4 s. In the kit's HSPICE mode
   (ngbehavior=hsa) ngspice solves each .dc point from nothing, and there the bias block's loop
   fails plain Newton and dynamic gmin stepping; true gmin stepping then finds it. The pump's
-  seven 15-point sweeps were 470 of its 734 CPU seconds at tt (24f9f24). Fix: one operating
+  seven 15-point sweeps were 470 of its 734 CPU seconds at tt (a folded commit). Fix: one operating
   point first, then the sweep with a .nodeset on every node from it and source stepping where
   Newton still fails: 57 s to 7 s a sweep, the pump's currents the same to five digits (tt,
   ss_cold). The regulator's load sweep moves its pass gate too far for the nodesets to hold at
   every point; source stepping still halves it.
-- Loop bench, ff_cold, commit eede634: the settle deck (150 ns from a DC start with the filter,
-  the ring and the replica set by .ic) ran over 30 minutes against 2 at 0701922. Cause: its DC
+- Loop bench, ff_cold, a folded commit: the settle deck (150 ns from a DC start with the filter,
+  the ring and the replica set by .ic) ran over 30 minutes against 2 at a folded commit. Cause: its DC
   operating point failed gmin and source stepping for a preset 0.6 mV away (0.76686 V against
   0.76624) and fell to ngspice's transient operating point; the earlier deck had converged only
   by source stepping. Fix: the DC start alone takes `.options rshunt=1e12` (1 pA a volt, a 1 ms
   time constant on 1 fF); both presets then converge by source stepping in 30 s for 10 ns.
-- Sign-off run of CI at 24f9f24 (loop bench at 1.8 us): SIGNOFF FAIL after 101 minutes; the run
+- Sign-off run of CI at a folded commit (loop bench at 1.8 us): SIGNOFF FAIL after 101 minutes; the run
   measured no loop figure at any corner (the part of CI's output on record lists the figures of
   the run; the failing rows themselves were not in that part). Likely cause: each loop corner
   needed 24 to 27 core-minutes of transient plus its preset on a machine running sixteen ngspice,
-  about the bench's 60-minute limit; the clean-clone run at 0701922 had also shown drift_steps 0
+  about the bench's 60-minute limit; the clean-clone run at a folded commit had also shown drift_steps 0
   at ff_cold and bandwidth 3.45 MHz at ss_cold with the pump table of f8ed41f. Fix: the loop back
-  at 1.6 us with the table of afae59b (spread 21 to 34 ps), the
+  at 1.6 us with the table of a folded commit (spread 21 to 34 ps), the
   short benches' ngspice at nice 10 below the loop's, and the short benches cut 1.4 to 4 times;
-  the clean-clone run at 3697593 ended SIGNOFF OPEN in 66.4 minutes.
-- Logic bench, commit afae59b: scenario registers failed (ICP after reset a9, expected 99): the
+  the clean-clone run at a folded commit ended SIGNOFF OPEN in 66.4 minutes.
+- Logic bench, a folded commit: scenario registers failed (ICP after reset a9, expected 99): the
   check held the old table's code for band 16 as a constant. Fix: the bench reads
   rtl/icp_table.mem itself ($readmemh, apart from the logic) and expects its band-16 code.
-- Model bench, commit 3c0b271: the start-up deck gained a .save line naming the same nodes as its
+- Model bench, a folded commit: the start-up deck gained a .save line naming the same nodes as its
   wrdata line, so the model's edit of that deck (adding the pass gate) matched twice and its own
   guard would have stopped the bench. Fix (05e3f62): the guard checks the .save and wrdata lines
-  themselves; the model's runs at afae59b and 3697593 use it.
+  themselves; the model's runs at a folded commit and another folded commit use it.
 - Sign-off run with up to four ngspice a bench (d305245, clean clone): the vco bench took its five
   corners' slots 1.4 minutes longer, the last two loop corners started later, and the spec phase
-  took 62.5 minutes against 50.8 for the run at 3697593 (two ngspice a bench), with the same
+  took 62.5 minutes against 50.8 for the run at a folded commit (two ngspice a bench), with the same
   verdict on every row. Back to two.
 - Divider bench, commit 2d38b62: the counting decks and the 1 GHz deck started the rail from the
   regulator's rest point at a guessed load of 70 uA a GHz, about twice what the four cells draw
