@@ -370,7 +370,7 @@ Review of the built design (G1 to G20)
 The review of the design as built (shared design review, "Review of the built design"): every
 block on transistors with junction areas, the logic, the model and noise budget, the drawn cells
 and the flow. G1, G2, G3, G8, G10, G14, G16, G19 and G20 wait for the oscillator and divider
-redesigns; the others are being built. An open row names its test when its fix lands.
+redesigns; the others are built, each with the run behind its state.
 
 .. list-table::
    :header-rows: 1
@@ -402,21 +402,31 @@ redesigns; the others are being built. An open row names its test when its fix l
      - not built yet (``vco_phase_noise`` on ``signoff/pending``)
    * - G4
      - the lock flag cannot see a frequency error under about 1.6% (dead pump, heated band end)
-     - TBD
-     - open
+     - logic bench scenarios ``dead_pump`` and ``band_end_hot`` (each flags the loss); planted fault
+       ``logic_sum_per_window`` (the old rule, caught by ``dead_pump``)
+     - built, met in design runs: bench logic at 3e1b64d (0 failures, 28 scenarios); the fault
+       caught on a copy of 895b499 (2 failures)
    * - G5
      - the logic bench checks lock only when the flag rises
-     - TBD
-     - open
+     - the logic bench's checks at every fb edge while locked (ref less fb edges within one, phase
+       under 10 ns) and a locked window of all its fb edges counting exactly 32;
+       ``tests/test_rtl_lock_checks.py``; scenario ``fb_jitter``
+     - built, met in design runs: bench logic at 3e1b64d; ``logic_rising_window`` caught (26
+       failures on a copy of 895b499)
    * - G6
      - the sequencer hangs when the reference returns while the divider is stopped
-     - TBD
-     - open
+     - logic bench scenario ``ref_lost_stuck`` (relock after the reference returns with the
+       divider stopped, then disable and enable); ``reset_search``, ``n_locked``, ``no_lock``
+     - built, met in a design run: bench logic at 3e1b64d (relock 11.0 us after the reference returns)
    * - G7
      - the static phase error is the pump's charge during the reset pulse (-3.08 fC a cycle at
        tt, 68 ps of the loop's 91.6)
-     - TBD
-     - open
+     - own row ``pump_net_charge`` (bench pump, five corners, 2.25 fC: 50 ps at 45 uA);
+       ``phase_error`` (bench loop) and ``mm_phase_offset`` (30 samples);
+       ``tests/test_pump_deck.py`` (``test_charge_*``)
+     - built; ``phase_error`` met in design runs at five corners on the pump of 7f911b1 (-53.2 to
+       -6.5 ps); ``mm_phase_offset`` met in the sign-off run at 07a05d7 (3 sigma -36.0 to 46.2 ps);
+       ``pump_net_charge`` not met at ff_hot (the clamp's leak, ``signoff/pending``)
    * - G8
      - the clamp's onset follows vfast, which moves with skew and mismatch
      - ``r6_clamp_level``, ``r6_clamp_response``, ``pump_mismatch`` and ``mm_pump_mismatch`` at
@@ -425,8 +435,11 @@ redesigns; the others are being built. An open row names its test when its fix l
        ``signoff/pending``)
    * - G9
      - the pump deck accepts sweeps that did not converge (gminsteps=0)
-     - TBD
-     - open
+     - ``model/runlog.py`` on every post script, the deck runner and every deck bench;
+       ``tests/test_runlog.py`` (``test_sweep_with_gmin_stepping_off_fails`` and the rest);
+       the pump deck steps gmin (``test_charge_section_is_in_the_deck``)
+     - built; ``make pytest`` passes at 1b4e5de. The sign-off run at 07a05d7 failed on the check's
+       first rule (a gmin chain mended by source stepping read as a failure: doc/failures.md)
    * - G10
      - the regulator rejects nothing at 10 MHz and dips 10% on a load step
      - a regulator bench at every corner: phase margin at 20 and 150 uA, vdiv over vdd at
@@ -434,16 +447,27 @@ redesigns; the others are being built. An open row names its test when its fix l
      - not built yet
    * - G11
      - ``model_match`` cannot see a wrong sign, a wrong step or a loop gain 1.4 times off
-     - TBD
-     - open
+     - ``tests/test_loopmodel.py``: ``test_applied_step_flipped_sign_fails``,
+       ``test_applied_step_doubled_fails``, ``test_loop_gain_off_fails_by_the_fitted_factor``,
+       ``test_applied_step_right_answer_passes``; ``model_match`` with ``fit_gain`` and
+       ``fit_bw_mhz`` printed by bench loop
+     - built, met in design runs: bench loop at five corners (38da4aa to 4909337: model error 2.6
+       to 9.5%, k 0.905 to 1.028)
    * - G12
      - the filter fit leaves out everything else on vctrl (C2 2.42 pF, not 1.61, at tt)
-     - TBD
-     - open
+     - ``tests/test_blocks_model.py``: ``test_fit_vctrl_known_answer``,
+       ``test_fit_vctrl_catches_factor_of_two``, ``test_fit_vctrl_garbled_fails``;
+       ``tests/test_loopmodel.py``: ``test_shunt_filter_and_phase_margin``; bandwidth and peaking
+       (bench model) and ``model_match`` (bench loop) from the fit on vctrl
+     - built, met in design runs: bench model at five corners at 38da4aa (C2 on vctrl 2.23 to
+       2.94 pF; bandwidth 1.625 to 2.661 MHz)
    * - G13
      - noise lines claim more than they compute
-     - TBD
-     - open
+     - ``tests/test_noise.py``: ``test_budget_pump_at_the_loop_offset``,
+       ``test_budget_reference_buffer_line``, ``test_no_plan_constants_left``; ``jitter`` (bench
+       model, tt) with its lines by source
+     - built, met in a design run: bench model at tt at 38da4aa (jitter 9.16 ps; the crystal line
+       stays an assumption, so labelled)
    * - G14
      - drift tracking never steps at some corners (``drift_steps`` 0 at ff_hot)
      - ``drift_steps`` and ``drift_no_loss`` at every corner, with a ramp from each temperature
@@ -458,7 +482,8 @@ redesigns; the others are being built. An open row names its test when its fix l
        ``test_row_states_from_the_report``, ``test_table_states_by_row``;
        ``tests/test_flow.py``: ``test_kit_unset_fails_clearly``;
        ``tests/test_fault_patches.py``; ``git cat-file -e HASH^{commit}`` on every cited commit
-     - open (figures of the generated tables are cited again from the final sign-off run)
+     - built; tests pass at 1b4e5de; hashes absent from main's history remain only where a run
+       cannot be repeated (failure notes, named as folded; the logic plots of e25b3f3)
    * - G16
      - narrower bands halve Kvco; the pump and filter were sized for the old gain
      - bandwidth and peaking at five corners; the loop bench's run time at each corner
@@ -466,13 +491,15 @@ redesigns; the others are being built. An open row names its test when its fix l
    * - G17
      - ``model_match`` still passes a loop gain 1.4 times the model's once the step is the
        applied one
-     - TBD
-     - open
+     - ``tests/test_loopmodel.py``: ``test_loop_gain_off_fails_by_the_fitted_factor`` (1.4 and
+       0.7 times), ``test_fitted_bandwidth_follows_the_factor``
+     - built, met in design runs: bench loop at five corners (as G11)
    * - G18
      - with 1.5 to 2.7% band steps the 32-cycle count cannot resolve a band, and lock detect
        refuses a loop that settles outside vlo..vhi
-     - TBD
-     - open
+     - logic bench scenarios ``g18_bands_lo`` and ``g18_bands_hi`` on a table of 1.5 to 2.7% steps
+       (96 targets); ``slow_ramp`` (no band chatter)
+     - built, met in a design run: bench logic at 3e1b64d (96 targets, no search_fail)
    * - G19
      - a switched-capacitor ring current puts a 50 MHz ripple on the oscillator, and one pole
        cannot meet both the spur and the start wait

@@ -570,6 +570,14 @@ may supersede it. A commit named here that is not on main's history was folded i
   model/spice.py and every post call it (tests/test_runlog.py). A dynamic gmin failure that true
   gmin then completes is ngspice's own chain, not a failure (32 of them in the oscillator bench
   at tt).
+- Sign-off run at 07a05d7 (clean clone): SIGNOFF FAIL. The log check read a gmin chain that
+  source stepping then completed (dynamic and true gmin failed, "Source stepping completed") as a
+  failure, so the oscillator bench and the loop at ff_cold, the model bench at ff_cold and
+  ff_hot, the drawn head at tt and 8 of 25 divider mismatch samples gave no figure. Cause: the
+  check ended a gmin chain at "Starting source stepping" instead of at its outcome. Fix: any
+  later method that completes (gmin or source stepping) mends the chain; source stepping that
+  fails stays a failure (tests/test_runlog.py, test_gmin_mended_by_source_stepping_passes); no
+  log of that run fails under the mended rule.
 - Window comparators' mismatch bench, first ramps: a fixed 50 mV either side of 0.50 and 1.00 V
   missed the trip points in 9 of 30 samples, as the bias block's levels spread by tens of mV
   under mismatch; a vctrl that followed the live vhi and vlo instead read hysteresis 3.7 mV
