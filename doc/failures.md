@@ -586,3 +586,9 @@ may supersede it. A commit named here that is not on main's history was folded i
 - Mismatch, open: the trip points sit up to 70.1 mV from the plan's 1.00 and 0.50 V (vhi sigma
   44.7 mV): the bias block's levels move together with its core, while the comparators alone
   stay within 12.2 mV (row mm_vwin_offset, signoff/pending).
+- Model against transistors, open: in the clean-clone sign-off run at d609690 the loop's
+  step settles faster than the model at all five corners; the fitted loop-gain factor k is 1.11
+  to 1.26 (model_match 10.9 to 26.2%, over 20 at ss_hot), with the fitted loop within 3.2 to
+  5.5% of the transistor sequence. Design runs of the same comparison at be17fec gave k 0.905 to
+  1.028. Cause not found yet: the candidates are kvco taken from the tuning table rather than at
+  the locked point, and the pump's gain on a 500 ps step (row model_match, signoff/pending).
