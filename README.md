@@ -217,14 +217,16 @@ and jitter, and runs the real RTL for cold lock and the drift ramps (every N, fr
 temperature end). The divider is judged both ways over the five corners: on its replica rail
 (bench divider) and on the direct supply (bench divider_direct), side by side in doc/datasheet.md
 section 8. Mismatch rows run 25 to 30 fixed-seed samples at tt (datasheet section 12); the
-crossing corners are run outside CI by `make crossings` (doc/crossings.md). Four planted faults
-(two circuit, one logic, one layout) must each be caught.
+crossing corners are run outside CI by `make crossings` (doc/crossings.md). Five planted faults
+(two circuit, two logic, one layout) must each be caught.
 
 Open, and listed on signoff/pending with figures: the drawn head's speed margin at ff_cold (1.10
 against 1.2, with r6_clamp_count there), drift tracking's band step at ff_hot, the pump clamp's
-dip under a sustained UP and its response time, the pump's UP/DN match under device mismatch, the
-static phase error (stretch) and its mismatch spread, supply-induced jitter (stretch), the
-oscillator's phase noise against the plan's -95 dBc/Hz, the misses at the crossing corners, and
-the window comparators' mismatch run (not built). The model bench's block decks are its own, not
+dip under a sustained UP and its response time, the pump's net reset charge at ff_hot and its
+UP/DN match under device mismatch (both at the clamp), the model's loop gain against the
+transistors' (model_match), the window comparators' trip points under mismatch,
+supply-induced jitter (stretch), the oscillator's settling and phase noise against the plan's
+-95 dBc/Hz, the logic's power against the plan, and the misses at the crossing corners.
+The model bench's block decks are its own, not
 the block benches': those figures are computed twice.
 The sign-off run behind the table above is named in its first line.
