@@ -227,6 +227,6 @@ UP/DN match under device mismatch (both at the clamp), the model's loop gain aga
 transistors' (model_match), the window comparators' trip points under mismatch,
 supply-induced jitter (stretch), the oscillator's settling and phase noise against the plan's
 -95 dBc/Hz, the logic's power against the plan, and the misses at the crossing corners.
-The model bench's block decks are its own, not
-the block benches': those figures are computed twice.
+The model bench's block decks are its own, not the block benches': those figures are computed
+twice.
 The sign-off run behind the table above is named in its first line.
