@@ -483,7 +483,7 @@ redesigns; the others are built, each with the run behind its state.
        ``tests/test_flow.py``: ``test_kit_unset_fails_clearly``;
        ``tests/test_fault_patches.py``; ``git cat-file -e HASH^{commit}`` on every cited commit
      - built; tests pass at 1b4e5de; hashes absent from main's history remain only where a run
-       cannot be repeated (failure notes, named as folded; the logic plots of e25b3f3)
+       cannot be repeated (failure notes, named as folded); the logic plots re-drawn at 9930861
    * - G16
      - narrower bands halve Kvco; the pump and filter were sized for the old gain
      - bandwidth and peaking at five corners; the loop bench's run time at each corner

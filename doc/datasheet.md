@@ -925,13 +925,14 @@ error -91.8 ps (fb leading; the row's figure is its magnitude, 91.8 ps).
 ![Logic bench: cold start to lock at N = 20](../tb/plots/logic_cold_n20.png)
 
 Cold start to lock at N = 20 (bench logic, model (RTL) around real-number block models, commit
-e25b3f3): locked about 7 us after reset. Its block parameters are hand-written
+9930861): the search ends at about 7 us and the flag rises at about 9 us after reset. Its
+block parameters are hand-written
 (tests/cases/logic_params_tt.txt), not yet a corner's measured ones.
 
 ![Logic bench: drift ramp](../tb/plots/logic_drift.png)
 
 Drift ramp -40 to 100 C and back at 1 C/us, N = 20 (bench logic, model (RTL), hand-written
-parameters, commit e25b3f3): locked throughout, five band steps.
+parameters, commit 9930861): locked throughout, five band steps (four warming, one cooling).
 
 ![Phase noise by source at tt](plots/noise_tt.png)
 
