@@ -926,8 +926,8 @@ error -91.8 ps (fb leading; the row's figure is its magnitude, 91.8 ps).
 
 Cold start to lock at N = 20 (bench logic, model (RTL) around real-number block models, commit
 9930861): the search ends at about 7 us and the flag rises at about 9 us after reset. Its
-block parameters are hand-written
-(tests/cases/logic_params_tt.txt), not yet a corner's measured ones.
+block parameters are hand-written (tests/cases/logic_params_tt.txt), not yet a corner's measured
+ones.
 
 ![Logic bench: drift ramp](../tb/plots/logic_drift.png)
 
