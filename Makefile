@@ -31,14 +31,14 @@ tuning: layout
 
 plots: loop tuning
 
-# measurement tests first
+# measurement tests
 pytest:
 	python3 -m pytest -q tests
 
-# three configurations side by side, a log each; two ngspice jobs a bench
-test: pytest layout
+# measurement tests beside three configurations, a log each; two ngspice jobs a bench
+test: layout
 	@mkdir -p build/logs
-	$(MAKE) -k -j3 $(CONFIGS:%=signoff-%)
+	$(MAKE) -k -j4 pytest $(CONFIGS:%=signoff-%)
 
 signoff-%:
 	JOLT_JOBS=2 signoff run signoff/$*.toml > build/logs/$*.log 2>&1; rc=$$?; \

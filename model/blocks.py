@@ -327,3 +327,43 @@ def vctrl_filter(corner, code, icp, v, name=None):
           f"{(1 / g / 1e6 if g > 0 else math.inf):.1f} MOhm (fit within {100 * worst:.2f}%)",
           file=sys.stderr)
     return fit
+
+
+# ---- the PFD and pump's charge a cycle against the phase offset ------------------------------
+CHARGE_T = (22e-9, 42e-9)          # second reference cycle, as the pump bench's net charge
+CHARGE_STEP = 5e-12                # at 10 ps, ss_hot's run with fb 15 ps late ended in a
+                                   # timestep failure
+
+
+def charge_deck(icp, v, offsets_s):
+    """PFD and pump on code icp, vctrl pinned at v, fb behind the reference by each offset; the
+    charge into vctrl over one cycle, printed as qc<i> (C, into vctrl positive: DN)."""
+    body = ["vdd vdd 0 {vdd}", "ven ben 0 {vdd}", ".param toff=0",
+            "vref ref 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)",
+            "* fb high 5 ns: its falls stay clear of the reference's",
+            "vfb fb 0 pulse(0 {vdd} {10n+toff} 100p 100p 4.9n 20n)",
+            "xpfd ref fb up upb dn dnb vdd 0 pfd",
+            "xb ben ib ivco irep ildo vmid vfast vslow vlo vhi vdd 0 bias",
+            "vba ivco vdd 0", "vbb irep vdd 0", "vbc ildo vdd 0"]
+    body += [f"vi{k} icp{k} 0 {'{vdd}' if b else 0}" for k, b in enumerate(bits(icp, 4))]
+    body += ["xcp up upb dn dnb icp0 icp1 icp2 icp3 0 0 vmid vfast vslow ib vcp vdd 0 cp",
+             "vsense vcp vctrl 0                   $ pump current into vctrl",
+             f"vpin vctrl 0 {v:.5f}", f".options {OPTIONS}", ".control"]
+    for i, d in enumerate(offsets_s):
+        body += [f"alterparam toff={d:.6e}", "reset",
+                 f"tran {CHARGE_STEP:.3e} {CHARGE_T[1] + 0.5e-9:.4e}",     # ends clear of the window
+                 f"meas tran qc{i} integ i(vsense) from={CHARGE_T[0]:.4e} to={CHARGE_T[1]:.4e}"]
+    body += ["quit", ".endc"]
+    return "\n".join(body)
+
+
+def charge_sweep(corner, icp, v, offsets_s, name=None):
+    """(offsets, charges) of the PFD and pump at code icp and vctrl v: offsets as given (s, the
+    reference leading), charges in the loop model's sign (C, UP positive)."""
+    name = name or f"charge_c{icp:02d}_{round(v * 1e3):04d}mv"
+    want = [f"qc{i}" for i in range(len(offsets_s))]
+    r = spice.run(corner, name, charge_deck(icp, v, offsets_s), want=want)
+    q = np.array([-r[w] for w in want])
+    print(f"{name}: pump code {icp}, vctrl {v:.4f} V: charge a cycle " + ", ".join(
+        f"{d * 1e12:.0f} ps {c * 1e15:.3f} fC" for d, c in zip(offsets_s, q)), file=sys.stderr)
+    return np.asarray(offsets_s, dtype=float), q

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------------------------
 # loop_bench.py: whole transistor loop, phase step from a preset
 # ---------------------------------------------------------------------------------------------
+import concurrent.futures
 import json
 import resource
 import subprocess
@@ -49,6 +50,10 @@ MAX_STEP = 20e-12          # 50 points a 1 GHz cycle
 OPTIONS = "method=trap reltol=2e-3"
 KLU = True                 # sparse solver, checked at tt
 RSHUNT = 1e12              # DC start only: 1 pA a volt, 1 ms on 1 fF
+
+# the PFD and pump's charge a cycle: offsets about the step's path (reference leading positive)
+CHARGE_OFFSETS = tuple(x * 1e-12 for x in (-300, -120, -60, -30, -15, 0, 15, 30, 60, 120, 250,
+                                           450, 700))
 
 
 def icp_code(band):
@@ -337,8 +342,9 @@ def figures(corner, wave, p, drift, commit):
     seq = lock.step_sequence(wave["t"], wave["ref"], wave["fb"], corner.vdd)
     print(f"step: measured at the PFD inputs {seq[0] * 1e12:.1f} ps (ref leading)", file=sys.stderr)
     cmp = model_step(p, seq, drift)
-    cmp["bw_hz"] = loopmodel.bandwidth_hz(p)
-    cmp["fit_bw_hz"] = loopmodel.bandwidth_hz(loopmodel.scaled(p, cmp["gain"]))
+    cmp["bw_hz"] = loopmodel.bandwidth_hz(loopmodel.lock_params(p))
+    cmp["fit_bw_hz"] = loopmodel.bandwidth_hz(loopmodel.lock_params(loopmodel.scaled(p, cmp["gain"])))
+    cmp["dc_bw_hz"] = loopmodel.bandwidth_hz(dict((k, v) for k, v in p.items() if k != "q_curve"))
     print(f"step: applied {cmp['applied'] * 1e12:.1f} ps (reference leading); static offset "
           f"{cmp['offset'] * 1e12:.2f} ps, step about it {cmp['step'] * 1e12:.1f} ps, model tail "
           f"in the window {cmp['tail'] * 1e12:.2f} ps; largest gap {cmp['gap_pct']:.2f}% of the "
@@ -348,6 +354,8 @@ def figures(corner, wave, p, drift, commit):
           f"{cmp['fit_gap_pct']:.2f}%): bandwidth {cmp['fit_bw_hz'] / 1e6:.3f} MHz against the "
           f"model's {cmp['bw_hz'] / 1e6:.3f} MHz; model_error_pct = max(gap, 100 |k - 1|) = "
           f"{cmp['error_pct']:.2f}", file=sys.stderr)
+    print(f"step: bandwidth at lock (the charge curve's slope) {cmp['bw_hz'] / 1e6:.3f} MHz; with "
+          f"the pump's DC current {cmp['dc_bw_hz'] / 1e6:.3f} MHz", file=sys.stderr)
     for k, (a, b, c) in enumerate(zip(cmp["meas"], cmp["model"], cmp["fitted"])):
         print(f"step: cycle {k:3d} fb {a * 1e12:9.2f} ps  model {b * 1e12:9.2f} ps  "
               f"fitted {c * 1e12:9.2f} ps", file=sys.stderr)
@@ -362,7 +370,8 @@ def figures(corner, wave, p, drift, commit):
         "corner": corner.name, "commit": commit, "window_from_s": wave["t"][-1] - WINDOW / FREF,
         "step_ps": cmp["step"] * 1e12, "offset_ps": cmp["offset"] * 1e12,
         "model_error_pct": cmp["error_pct"], "gap_pct": cmp["gap_pct"], "gain": cmp["gain"],
-        "model_bw_mhz": cmp["bw_hz"] / 1e6, "fit_bw_mhz": cmp["fit_bw_hz"] / 1e6}))
+        "model_bw_mhz": cmp["bw_hz"] / 1e6, "fit_bw_mhz": cmp["fit_bw_hz"] / 1e6,
+        "dc_bw_mhz": cmp["dc_bw_hz"] / 1e6}))
     return m, seq, cmp
 
 
@@ -404,8 +413,21 @@ def main():
         raise RuntimeError(f"fb's first edge at {t_fb1 * 1e9:.3f} ns leaves no room for the reference")
     print(f"step: reference path {d_ref * 1e12:.1f} ps, source starts at {t_ref * 1e9:.4f} ns",
           file=sys.stderr)
-    power, cpu, wall = loop_run(corner, code, icp, v1, t_ref, state)
+    # the PFD and pump's charge curve at the trimmed voltage, beside the loop transient
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        charge = pool.submit(blocks.charge_sweep, corner, icp, v1, CHARGE_OFFSETS)
+        power, cpu, wall = loop_run(corner, code, icp, v1, t_ref, state)
+        d_q, q_q = charge.result()
     print(f"run: loop transient {cpu:.2f} core-min ({wall:.2f} min wall)", file=sys.stderr)
+    p["q_curve"] = loopmodel.charge_curve(d_q, q_q)
+    gain = loopmodel.curve_gain(p["q_curve"])
+    print(f"preset: PFD and pump at lock: rest offset {p['q_curve']['d0'] * 1e12:.2f} ps, gain "
+          f"{gain * 1e6:.2f} uA against the DC current {icp_a * 1e6:.2f} uA ({gain / icp_a:.3f} "
+          f"times); the model pumps the charge curve", file=sys.stderr)
+    (corner.dir / "loop_params.json").write_text(json.dumps(
+        {"band": code, "icp_code": icp, "vpreset_v": v0, "vtrim_v": v1, "drift_s": drift,
+         **{k: v for k, v in p.items() if k != "q_curve"},
+         "charge_offsets_s": list(map(float, d_q)), "charge_c": list(map(float, q_q))}))
     wave = read_wave(corner)
     m, seq, cmp = figures(corner, wave, p, drift, commit)
     total = (time.monotonic() - start) / 60
@@ -431,6 +453,9 @@ def main():
     spice.figure("model_gap_pct", cmp["gap_pct"])
     spice.figure("fit_gain", cmp["gain"])
     spice.figure("model_bw_mhz", cmp["bw_hz"] / 1e6)
+    spice.figure("dc_bw_mhz", cmp["dc_bw_hz"] / 1e6)
+    spice.figure("pump_gain_ua", loopmodel.curve_gain(p["q_curve"]) * 1e6)
+    spice.figure("rest_offset_ps", p["q_curve"]["d0"] * 1e12)
     spice.figure("fit_bw_mhz", cmp["fit_bw_hz"] / 1e6)
     spice.figure("c2_pf", c2 * 1e12)
     spice.figure("run_minutes", cpu)

@@ -4,7 +4,9 @@
 """Loop of Jolt-Replica in the architecture's symbols.
 
 p: dict with icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v (magnitude), n, fref_hz; optional g_shunt_s,
-the conductance that everything else on vctrl puts in parallel (0 if absent).
+the conductance that everything else on vctrl puts in parallel (0 if absent), and optional
+q_curve, the PFD and pump's charge a cycle against the phase offset (charge_curve), which the
+sampled model then uses in place of Icp times the offset.
 
     Y(s) = s C2 + G + 1 / (R + 1 / (s C1)),   Z = 1 / Y
            (G = 0: Z = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))))
@@ -91,8 +93,67 @@ def phase_margin_deg(p):
 
 
 def scaled(p, k):
-    """The same loop with its gain Icp R Kvco / N times k (the pump current scaled)."""
-    return dict(p, icp_a=k * p["icp_a"])
+    """The same loop with its gain Icp R Kvco / N times k (the pump current, and its charge
+    curve if it has one, scaled)."""
+    return dict(p, icp_a=k * p["icp_a"], q_scale=k * float(p.get("q_scale", 1.0)))
+
+
+# ---- the PFD and pump as measured: charge a cycle against the phase offset --------------------
+# d: reference leading fb (s); q: charge a cycle in the model's sign (UP positive, C). The loop
+# rests at d0, where q(d0) = 0; a deviation x from it pumps q(d0 + x). Between the points q is
+# linear, past the ends it follows the end segments. Its slope at d0 is the pump's gain at lock.
+
+def charge_curve(d_s, q_c):
+    """A measured charge curve, checked: at least five points, offsets rising, charge rising with
+    the offset (UP for a leading reference), and a zero crossing inside."""
+    d = np.asarray(d_s, dtype=float)
+    q = np.asarray(q_c, dtype=float)
+    if d.ndim != 1 or d.shape != q.shape or len(d) < 5:
+        raise ValueError(f"charge curve: {d.size} offsets and {q.size} charges, want five or more of each")
+    if not (np.all(np.isfinite(d)) and np.all(np.isfinite(q))):
+        raise ValueError("charge curve holds a value that is not finite")
+    if np.any(np.diff(d) <= 0):
+        raise ValueError("charge curve: offsets not rising")
+    if np.any(np.diff(q) <= 0):
+        raise ValueError("charge curve: charge does not rise with the offset (sign or order wrong)")
+    if not q[0] < 0 < q[-1]:
+        raise ValueError("charge curve: no zero crossing inside the offsets")
+    d0 = float(np.interp(0.0, q, d))
+    return {"d": d, "q": q, "d0": d0}
+
+
+def curve_charge(curve, x):
+    """Charge a cycle for a deviation x (s) from the rest offset d0."""
+    d, q = curve["d"], curve["q"]
+    at = curve["d0"] + x
+    if at < d[0]:
+        return float(q[0] + (at - d[0]) * (q[1] - q[0]) / (d[1] - d[0]))
+    if at > d[-1]:
+        return float(q[-1] + (at - d[-1]) * (q[-1] - q[-2]) / (d[-1] - d[-2]))
+    return float(np.interp(at, d, q))
+
+
+def curve_gain(curve, half=15e-12):
+    """The pump's gain at lock: the charge curve's secant over d0 +- half, A (the curve kinks
+    where the inputs' order changes; 15 ps spans the loop's small excursions)."""
+    return (curve_charge(curve, half) - curve_charge(curve, -half)) / (2 * half)
+
+
+def lock_params(p):
+    """The linear loop at lock: Icp replaced by the charge curve's slope at its rest offset."""
+    if "q_curve" not in p:
+        return dict(p)
+    return dict(p, icp_a=float(p.get("q_scale", 1.0)) * curve_gain(p["q_curve"]))
+
+
+def _pulse_current(p, x):
+    """Pump current over a pulse of deviation x (s, positive UP): Icp, or the charge curve's
+    charge spread over the pulse."""
+    if "q_curve" not in p:
+        return p["icp_a"] if x > 0 else -p["icp_a"]
+    if x == 0:
+        return 0.0
+    return float(p.get("q_scale", 1.0)) * curve_charge(p["q_curve"], x) / abs(x)
 
 
 # ---- sampled model: tristate PFD, pump pulses, filter and oscillator, solved exactly ----------
@@ -174,7 +235,6 @@ def step_response(p, step_s, cycles):
         raise ValueError("cycles must be at least 1")
     loop = _ShuntLoop(p) if shunt(p) else _Loop(p)
     tref = 1 / p["fref_hz"]
-    icp = p["icp_a"]
     x = (0.0, 0.0, 0.0)
     t = -tref + min(0.0, -abs(step_s))          # loop at rest before the first edge
     out = []
@@ -184,13 +244,23 @@ def step_response(p, step_s, cycles):
         if t_f <= t_r:
             # fb first: DN (frequency down) from the fb edge to the ref edge
             x = loop.advance(x, 0.0, t_f - t)
-            x = loop.advance(x, -icp, t_r - t_f)
+            x = loop.advance(x, _pulse_current(p, t_f - t_r), t_r - t_f)
             t = t_r
         else:
-            # ref first: UP (frequency up) from the ref edge until the fb edge
+            # ref first: UP (frequency up) from the ref edge until the fb edge; with a charge
+            # curve the current hangs on the pulse's length, found by iteration
             x = loop.advance(x, 0.0, t_r - t)
-            t_f = loop.fb_edge(x, t_r, icp, k * tref)
-            x = loop.advance(x, icp, t_f - t_r)
+            i = p["icp_a"] if "q_curve" not in p else _pulse_current(p, t_f - t_r)
+            for _ in range(50):
+                t_f = loop.fb_edge(x, t_r, i, k * tref)
+                i_new = _pulse_current(p, t_f - t_r)
+                if abs(i_new - i) <= 1e-9 * max(abs(i), 1e-12) or "q_curve" not in p:
+                    break
+                i = i_new
+            else:
+                raise ValueError("pump pulse did not converge")
+            t_f = loop.fb_edge(x, t_r, i, k * tref)
+            x = loop.advance(x, i, t_f - t_r)
             t = t_f
         out.append(t_f - t_r)
     return np.array(out)
@@ -239,12 +309,17 @@ def model_sequence(p, step, cycles, window, meas_mean_w, drift=0.0):
     """(model, offset, tail) of the loop p for an applied step: the offset o makes the model's
     window mean equal meas_mean_w (the transistor loop's)."""
     o = meas_mean_w
-    for _ in range(4):
+    curved = "q_curve" in p
+    # with a charge curve the step's answer is not linear in its size: the drift's answer comes
+    # from the loop at lock (a small step)
+    unit_small = (np.asarray(step_response(p, 1e-13, cycles), dtype=float) / 1e-13
+                  if curved else None)
+    for _ in range(6 if curved else 4):
         s = step - o
         if abs(s) < 1e-13:
             s = step
         resp = np.asarray(step_response(p, s, cycles), dtype=float)
-        unit = resp / s
+        unit = unit_small if curved else resp / s
         moved = resp * (step - o) / s + drift_response(unit, drift)
         o_new = meas_mean_w - _window_mean(moved, window)
         if abs(o_new - o) < 1e-15:

@@ -27,6 +27,8 @@ TUNE_V = (1.10, 1.00 + DV, 1.00, 1.00 - DV, 0.75 + DV, 0.75, 0.75 - DV,
           0.50 + DV, 0.50, 0.50 - DV, 0.40)
 TEMPS = (-40.0, 27.0, 100.0)           # drift tables
 PUMP_CODES = range(5, 12)              # codes the table may use (25 to 55 uA)
+GAIN_CODE = 8                          # the PFD and pump's gain at lock: the table's middle code
+GAIN_OFFSETS = tuple(x * 1e-12 for x in (-30, -15, 0, 15, 30))   # the rest offset and +-15 ps about it
 TUNE_STEP = 12e-12                     # probes: 50 steps a cycle up to 1.6 GHz
 STEPS_CYCLE = 50                       # at the band's fastest, 1.25 x its vmid law (0.40 V, heat)
 PROBES = (4, 14)                       # two bands at vmid place the others by the law
@@ -349,6 +351,10 @@ def measure(corner):
         for tag in ("lo", "hi"):
             calls[("vctrl", band, tag)] = (blocks.vctrl_filter, (corner, band, table[band],
                                                                  lv[f"v{tag}"]))
+    # the PFD and pump's charge a cycle about the rest offset: their gain at lock, per level
+    for tag in ("lo", "mid", "hi"):
+        calls[("charge", tag)] = (blocks.charge_sweep, (corner, GAIN_CODE, lv[f"v{tag}"],
+                                                        GAIN_OFFSETS))
     calls["clamp0"] = (blocks.tuning, (corner, 0, [m["vclamp"]], None, "tune_clamp0",
                                        blocks.TSTEP, blocks.WINDOW,
                                        tail_for(guess[0] / TAIL_MARGIN, blocks.WINDOW)))
@@ -358,6 +364,15 @@ def measure(corner):
         if t != own:
             m["measured_t"][t] = {c: dict(res[("drift", t, c)]) for c in spread}
     m["vctrl_fit"] = {(band, tag): res[("vctrl", band, tag)] for band in used for tag in ("lo", "hi")}
+    # gain at lock over the DC current, applied to every code (1.58 at codes 5, 8 and 11 alike at
+    # tt and 0.75 V in a design run)
+    m["gain_ratio"] = {}
+    for tag in ("lo", "mid", "hi"):
+        curve = loopmodel.charge_curve(*res[("charge", tag)])
+        m["gain_ratio"][tag] = loopmodel.curve_gain(curve) / icp_at(m, GAIN_CODE, tag)
+        log(f"PFD and pump at v{tag}: rest offset {curve['d0'] * 1e12:.2f} ps, gain at lock "
+            f"{loopmodel.curve_gain(curve) * 1e6:.2f} uA on code {GAIN_CODE}, "
+            f"{m['gain_ratio'][tag]:.3f} times its DC current")
     fclamp0 = res["clamp0"][0][1]
     m["fclamp0"] = fclamp0
     log(f"oscillator on code 0 at the clamp ({m['vclamp']:.3f} V): {fclamp0 / 1e9:.3f} GHz")
@@ -401,7 +416,9 @@ def loop_points(m, table):
             r, c1, c2, g, _ = m["vctrl_fit"][(band, tag)]
             for n in ns:
                 pts.append({"band": band, "n": n, "point": tag, "vctrl_v": vmeas,
-                            "icp_a": icp_at(m, code, tag), "r_ohm": r, "c1_f": c1, "c2_f": c2,
+                            "icp_a": m["gain_ratio"][tag] * icp_at(m, code, tag),
+                            "icp_dc_a": icp_at(m, code, tag), "icp_code": code,
+                            "r_ohm": r, "c1_f": c1, "c2_f": c2,
                             "g_shunt_s": g, "kvco_hz_per_v": kv, "fref_hz": FREF,
                             "f_hz": interp(m["curves"][band], vmeas)})
     return pts
@@ -533,7 +550,8 @@ def main():
     pts = loop_points(m, table)
     worst, lo, hi, pk = judge(pts)
     for p in pts:
-        log(f"loop band {p['band']:2d} N {p['n']} at v{p['point']}: Icp {p['icp_a'] * 1e6:.2f} uA, "
+        log(f"loop band {p['band']:2d} N {p['n']} at v{p['point']}: gain at lock "
+            f"{p['icp_a'] * 1e6:.2f} uA (DC {p['icp_dc_a'] * 1e6:.2f} uA), "
             f"Kvco {p['kvco_hz_per_v'] / 1e9:.4f} GHz/V, C2 {p['c2_f'] * 1e12:.3f} pF, shunt "
             f"{1e-6 / p['g_shunt_s'] if p['g_shunt_s'] > 0 else math.inf:.1f} MOhm: "
             f"{p['bw_hz'] / 1e6:.3f} MHz, {p['peak_db']:.3f} dB, {p['pm_deg']:.1f} deg")
@@ -544,6 +562,11 @@ def main():
     spice.figure("peaking_db", pk["peak_db"])
     spice.figure("pm_min_deg", pm["pm_deg"])
     spice.figure("bands_in_use", len(m["used"]))
+    for tag in ("lo", "mid", "hi"):
+        spice.figure(f"pump_gain_ratio_{tag}", m["gain_ratio"][tag])
+    dc = [loopmodel.bandwidth_hz(dict(p, icp_a=p["icp_dc_a"])) for p in pts]
+    spice.figure("bw_dc_min_mhz", min(dc) / 1e6)
+    spice.figure("bw_dc_max_mhz", max(dc) / 1e6)
     for k, v in m["startup"].items():             # settle_us: row c1_startup
         spice.figure(k, v)
     spice.figure("div_clamp_ratio", m["div_ratio"])

@@ -383,9 +383,10 @@ def pump_noise_run(corner, p, offset_s):
     (the reset overlap) and with the leading side alone (the loop's offset: DN when fb leads,
     offset_s > 0); and the PFD's overlap at zero phase error (transient).
     Returns [(raw, seconds on a reference cycle)] and the overlap."""
-    code = int(round(p["icp_a"] / 5e-6))
+    # the table's code; else the DC current in 5 uA steps (the gain at lock is no code)
+    code = int(p["icp_code"]) if "icp_code" in p else int(round(p.get("icp_dc_a", p["icp_a"]) / 5e-6))
     if not 1 <= code <= 15:
-        raise NoiseError(f"pump current {p['icp_a']} A is no code of 5 uA steps")
+        raise NoiseError(f"pump current {p.get('icp_dc_a', p['icp_a'])} A is no code of 5 uA steps")
     if not math.isfinite(offset_s):
         raise NoiseError(f"loop offset {offset_s!r} is not a number")
     bits = [(code >> k) & 1 for k in range(4)]

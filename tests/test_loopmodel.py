@@ -188,3 +188,78 @@ def test_shunt_filter_and_phase_margin():
     assert np.max(np.abs(a - b)) < 1e-15
     with pytest.raises(ValueError):
         loopmodel.bandwidth_hz(dict(wide, g_shunt_s=-1e-6))
+
+
+# ---- the PFD and pump as a measured charge curve ---------------------------------------------
+def linear_curve(icp, d0=7e-12):
+    d = np.array([-300, -100, -30, 0, 30, 100, 300, 700]) * 1e-12
+    return loopmodel.charge_curve(d, icp * (d - d0))
+
+
+def measured_curve():
+    import json
+    c = json.loads((Path(__file__).resolve().parent / "cases" / "charge_curve" / "ss_hot.json").read_text())
+    # the bench's charge is into vctrl (DN positive); the model's sign is UP positive
+    return loopmodel.charge_curve(c["offsets_s"], -np.array(c["charge_c"])), c["icp_dc_a"]
+
+
+def test_linear_curve_is_the_linear_pump():
+    p = dict(NOMINAL, q_curve=linear_curve(NOMINAL["icp_a"]))
+    assert p["q_curve"]["d0"] == pytest.approx(7e-12, abs=1e-18)
+    e = loopmodel.step_response(NOMINAL, 0.5e-9, 80)
+    c = loopmodel.step_response(p, 0.5e-9, 80)
+    assert np.max(np.abs(c - e)) < 1e-16
+    assert loopmodel.curve_gain(p["q_curve"]) == pytest.approx(NOMINAL["icp_a"], rel=1e-9)
+    assert loopmodel.bandwidth_hz(loopmodel.lock_params(p)) == pytest.approx(
+        loopmodel.bandwidth_hz(NOMINAL), rel=1e-6)
+
+
+def test_doubled_curve_is_twice_the_current():
+    p = dict(NOMINAL, q_curve=linear_curve(2 * NOMINAL["icp_a"]))
+    e2 = loopmodel.step_response(dict(NOMINAL, icp_a=2 * NOMINAL["icp_a"]), 0.5e-9, 80)
+    e1 = loopmodel.step_response(NOMINAL, 0.5e-9, 80)
+    c = loopmodel.step_response(p, 0.5e-9, 80)
+    assert np.max(np.abs(c - e2)) < 1e-16
+    assert np.max(np.abs(c - e1)) > 0.1e-9
+    assert loopmodel.lock_params(p)["icp_a"] == pytest.approx(2 * NOMINAL["icp_a"], rel=1e-9)
+
+
+def test_measured_curve_gain_at_lock():
+    curve, icp_dc = measured_curve()
+    # zero charge 11.5 ps before the reference; over +-15 ps about it 65 uA, far out the DC 34 uA
+    assert curve["d0"] == pytest.approx(-11.52e-12, abs=0.05e-12)
+    assert loopmodel.curve_gain(curve) == pytest.approx(65.27e-6, rel=0.005)
+    far = (curve["q"][-1] - curve["q"][-2]) / (curve["d"][-1] - curve["d"][-2])
+    assert far == pytest.approx(icp_dc, rel=0.02)
+    # scaled: the curve and the DC current alike
+    p = loopmodel.scaled(dict(NOMINAL, icp_a=icp_dc, q_curve=curve), 0.5)
+    assert loopmodel.lock_params(p)["icp_a"] == pytest.approx(0.5 * 65.27e-6, rel=0.005)
+
+
+def test_curve_model_passes_its_own_step_and_the_linear_model_fails_it():
+    curve, icp_dc = measured_curve()
+    p_dc = dict(NOMINAL, icp_a=icp_dc)
+    p_q = dict(p_dc, q_curve=curve)
+    meas = loopmodel.step_response(p_q, 0.5e-9, 80)
+    r = loopmodel.compare_applied(meas, p_q, 0.5e-9, 40)
+    assert r["gain"] == pytest.approx(1.0, abs=0.01) and r["error_pct"] < 1.0
+    lin = loopmodel.compare_applied(meas, p_dc, 0.5e-9, 40)
+    assert lin["gain"] > 1.1 and lin["error_pct"] > LIMIT_PCT
+
+
+def test_charge_curve_garbled_fails():
+    d = np.array([-100, -30, 0, 30, 100]) * 1e-12
+    q = 40e-6 * d
+    loopmodel.charge_curve(d, q)
+    with pytest.raises(ValueError):
+        loopmodel.charge_curve(d, -q)                       # sign flipped
+    with pytest.raises(ValueError):
+        loopmodel.charge_curve(d[::-1], q[::-1])            # offsets falling
+    with pytest.raises(ValueError):
+        loopmodel.charge_curve(d[:4], q[:4])                # too few points
+    bad = q.copy()
+    bad[2] = np.nan
+    with pytest.raises(ValueError):
+        loopmodel.charge_curve(d, bad)
+    with pytest.raises(ValueError):
+        loopmodel.charge_curve(d, q + 10e-15)               # no zero crossing

@@ -154,8 +154,8 @@ is on the list signoff/pending (printed by CI), with its reason.
 
 ```
 make loop     # the whole transistor loop at typical: band search, lock, figures; writes doc/plots/lock_tt.png
-make test     # the measurement tests (pytest), the drawn cells (make layout), then the sign-off:
-              # signoff run on signoff/div_head.toml, signoff/replica.toml and signoff/jolt.toml
+make test     # the drawn cells (make layout), then the measurement tests (pytest) beside the
+              # sign-off: signoff run on signoff/div_head.toml, signoff/replica.toml and signoff/jolt.toml
 ```
 
 `make sim BENCH=vco CORNER=tt` runs one bench at one corner while designing; `make flow` takes
@@ -174,7 +174,7 @@ layout plots.
 
 `make pytest` (`python3 -m pytest -q tests`) runs the tests of the project's measurement code
 (lock, oscillator figures, divider delay, loop model, the logic's reset); `make test` runs them
-first, and a failure stops it before the sign-off. Known answers and inputs the tests read are in
+beside the three sign-off runs, and a failure fails it (make's exit) while the runs go on. Known answers and inputs the tests read are in
 tests/cases/. A case that fails stays in as a listed miss: a line in tests/misses (its node id,
 then a reason of three words or more), or `@pytest.mark.xfail(strict=True, reason=...)` on the
 test. A listed miss does not fail CI; it fails once the case passes, so the list stays true. A
