@@ -36,8 +36,8 @@
 .param vfb=0.9
 .csparam vsup={vdd} ua_ghz={ua_ghz} tol={tol} vfb={vfb} start={start} halvings={halvings}
 
-* every part: options stay set across reset; klu about 1.2 times faster
-.options method=trap klu
+* every part: options stay set across reset; klu about 1.2 times faster; reltol 1e-3 for counts
+.options method=trap klu reltol=1e-3
 
 .if (part == 1)
 * ---- replica alone, on the bias block's irep

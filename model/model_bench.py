@@ -28,7 +28,8 @@ TUNE_V = (1.10, 1.00 + DV, 1.00, 1.00 - DV, 0.75 + DV, 0.75, 0.75 - DV,
 TEMPS = (-40.0, 27.0, 100.0)           # drift tables
 PUMP_CODES = range(5, 12)              # codes the table may use (25 to 55 uA)
 GAIN_CODE = 8                          # the PFD and pump's gain at lock: the table's middle code
-GAIN_OFFSETS = tuple(x * 1e-12 for x in (-30, -15, 0, 15, 30))   # the rest offset and +-15 ps about it
+GAIN_OFFSETS = tuple(x * 1e-12 for x in (-80, -40, -20, 0, 20, 40, 80))   # the rest offset
+                                       # and +-15 ps about it (+35 ps at ff_hot's vlo)
 TUNE_STEP = 12e-12                     # probes: 50 steps a cycle up to 1.6 GHz
 STEPS_CYCLE = 50                       # at the band's fastest, 1.25 x its vmid law (0.40 V, heat)
 PROBES = (4, 14)                       # two bands at vmid place the others by the law
@@ -352,7 +353,7 @@ def measure(corner):
             calls[("vctrl", band, tag)] = (blocks.vctrl_filter, (corner, band, table[band],
                                                                  lv[f"v{tag}"]))
     # the PFD and pump's charge a cycle about the rest offset: their gain at lock, per level
-    for tag in ("lo", "mid", "hi"):
+    for tag in ("lo", "hi"):
         calls[("charge", tag)] = (blocks.charge_sweep, (corner, GAIN_CODE, lv[f"v{tag}"],
                                                         GAIN_OFFSETS))
     calls["clamp0"] = (blocks.tuning, (corner, 0, [m["vclamp"]], None, "tune_clamp0",
@@ -367,7 +368,7 @@ def measure(corner):
     # gain at lock over the DC current, applied to every code (1.58 at codes 5, 8 and 11 alike at
     # tt and 0.75 V in a design run)
     m["gain_ratio"] = {}
-    for tag in ("lo", "mid", "hi"):
+    for tag in ("lo", "hi"):
         curve = loopmodel.charge_curve(*res[("charge", tag)])
         m["gain_ratio"][tag] = loopmodel.curve_gain(curve) / icp_at(m, GAIN_CODE, tag)
         log(f"PFD and pump at v{tag}: rest offset {curve['d0'] * 1e12:.2f} ps, gain at lock "
@@ -562,7 +563,7 @@ def main():
     spice.figure("peaking_db", pk["peak_db"])
     spice.figure("pm_min_deg", pm["pm_deg"])
     spice.figure("bands_in_use", len(m["used"]))
-    for tag in ("lo", "mid", "hi"):
+    for tag in ("lo", "hi"):
         spice.figure(f"pump_gain_ratio_{tag}", m["gain_ratio"][tag])
     dc = [loopmodel.bandwidth_hz(dict(p, icp_a=p["icp_dc_a"])) for p in pts]
     spice.figure("bw_dc_min_mhz", min(dc) / 1e6)

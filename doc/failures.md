@@ -586,9 +586,11 @@ may supersede it. A commit named here that is not on main's history was folded i
 - Mismatch, open: the trip points sit up to 70.1 mV from the plan's 1.00 and 0.50 V (vhi sigma
   44.7 mV): the bias block's levels move together with its core, while the comparators alone
   stay within 12.2 mV (row mm_vwin_offset, signoff/pending).
-- Model against transistors, open: in the clean-clone sign-off run at d609690 the loop's
-  step settles faster than the model at all five corners; the fitted loop-gain factor k is 1.11
-  to 1.26 (model_match 10.9 to 26.2%, over 20 at ss_hot), with the fitted loop within 3.2 to
-  5.5% of the transistor sequence. Design runs of the same comparison at be17fec gave k 0.905 to
-  1.028. Cause not found yet: the candidates are kvco taken from the tuning table rather than at
-  the locked point, and the pump's gain on a 500 ps step (row model_match, signoff/pending).
+- Model against transistors: in the clean-clone sign-off run at d609690 the loop's step settled
+  faster than the model at all five corners (k 1.11 to 1.26, model_match 26.15% at ss_hot).
+  Cause: the PFD and pump deliver up to twice their DC current's charge a picosecond near zero
+  offset (65.3 uA against 34.06 at ss_hot, 1.48 to 1.58 times at tt): the output cut's NAND falls
+  later when both flip-flops rise together, and short pulses end before the switch's source node
+  recovers. Fix: the model pumps the measured charge curve (3.22% at ss_hot, 3.37% at tt); the
+  model bench judges bandwidth at the gain at lock, which misses 3 MHz with the present pump
+  table (row bandwidth, signoff/pending); doc/attempts/model_match.md.
