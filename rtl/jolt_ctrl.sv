@@ -162,8 +162,8 @@ module jolt_ctrl #(
   logic [7:0] cnt_m;
   logic [8:0] pair_sum;
   logic       pick_cur, slower;
-  logic [4:0] pick_band;
-  logic [7:0] pick_cnt;
+  logic [4:0] pick_band, end_band;
+  logic [7:0] pick_cnt, end_cnt;
   logic signed [2:0] esum_nx;
 
   assign win_end  = counting && tcnt == ((state == S_SEARCH && fin != 2'd0) ? 8'(WIN_FINE - 1)
@@ -180,6 +180,9 @@ module jolt_ctrl #(
   assign pick_cur  = up_pair ? slower : !slower;           // the code now counted
   assign pick_band = pick_cur ? band_q : (up_pair ? band_q - 5'd1 : band_q + 5'd1);
   assign pick_cnt  = pick_cur ? cnt_m : cnt1;
+  // search's end: a final code with no neighbour, else the pair's pick
+  assign end_band  = fin == 2'd1 ? band_q : pick_band;
+  assign end_cnt   = fin == 2'd1 ? cnt_m : pick_cnt;
 
   // ---- lock: signed sum of the count's error since lock, band ends ----
   assign esum_nx = esum + (diff == 8'(WIN + 1) ? 3'sd1 : diff == 8'(WIN - 1) ? -3'sd1 : 3'sd0);
@@ -292,44 +295,29 @@ module jolt_ctrl #(
                   bitpos             <= bitpos - 3'd1;
                   band_q[bitpos - 1] <= 1'b1;
                 end
-              end else if (fin == 2'd1) begin
+              end else if (fin == 2'd1 && cnt_m >= 8'(WIN_FINE) && band_q != 5'd31) begin
                 // final code: pair it with the neighbour on the target's side
-                cnt1 <= cnt_m;
-                if (cnt_m >= 8'(WIN_FINE) && band_q != 5'd31) begin
-                  band_q  <= band_q + 5'd1;
-                  up_pair <= 1'b1;
-                  fin     <= 2'd2;
-                end else if (cnt_m < 8'(WIN_FINE) && band_q != 5'd0) begin
-                  band_q  <= band_q - 5'd1;
-                  up_pair <= 1'b0;
-                  fin     <= 2'd2;
-                end else if (band_q == 5'd0 && cnt_m < 8'(WIN_FINE)) begin
+                cnt1    <= cnt_m;
+                band_q  <= band_q + 5'd1;
+                up_pair <= 1'b1;
+                fin     <= 2'd2;
+              end else if (fin == 2'd1 && cnt_m < 8'(WIN_FINE) && band_q != 5'd0) begin
+                cnt1    <= cnt_m;
+                band_q  <= band_q - 5'd1;
+                up_pair <= 1'b0;
+                fin     <= 2'd2;
+              end else begin
+                // search's end: the final code at a band end, or the nearer of the pair (a tie
+                // to the slower code)
+                if (fin == 2'd1) cnt1 <= cnt_m;
+                band_q <= end_band;
+                if (end_band == 5'd0 && end_cnt < 8'(WIN_FINE)) begin
                   state      <= S_RANGE;                    // slow on code 0: check at vfast
                   range_fast <= 1'b1;
                   hold_q     <= HOLD_FAST;
                   first      <= 1'b1;
-                end else if (band_q == 5'd31 && cnt_m > 8'(WIN_FINE)) begin
+                end else if (end_band == 5'd31 && end_cnt > 8'(WIN_FINE)) begin
                   state      <= S_RANGE;                    // fast on code 31: check at vslow
-                  range_fast <= 1'b0;
-                  hold_q     <= HOLD_SLOW;
-                  first      <= 1'b1;
-                end else begin
-                  state    <= S_ACQ;
-                  hold_q   <= HOLD_OFF;
-                  counting <= 1'b1;
-                  snap     <= fbc;
-                  tout     <= '0;
-                end
-              end else begin
-                // neighbour: the nearer of the pair, a tie to the slower code
-                band_q <= pick_band;
-                if (pick_band == 5'd0 && pick_cnt < 8'(WIN_FINE)) begin
-                  state      <= S_RANGE;
-                  range_fast <= 1'b1;
-                  hold_q     <= HOLD_FAST;
-                  first      <= 1'b1;
-                end else if (pick_band == 5'd31 && pick_cnt > 8'(WIN_FINE)) begin
-                  state      <= S_RANGE;
                   range_fast <= 1'b0;
                   hold_q     <= HOLD_SLOW;
                   first      <= 1'b1;
