@@ -49,8 +49,7 @@ Xvco vctrl ivco b0 b1 b2 b3 b4 en out vddv vss vco
 Cload out vss 30f
 * ring held for the operating point
 .ic v(xvco.n1)=0
-* reltol 1e-3: periods within 40 ppm of 1e-4 (three bands, tt), a quarter less time
-.options method=trap reltol=1e-3
+.options method=trap
 
 * ---- to the .control loop
 .csparam vdd={vdd} half={vdd/2}

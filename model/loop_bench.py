@@ -52,8 +52,7 @@ KLU = True                 # sparse solver, checked at tt
 RSHUNT = 1e12              # DC start only: 1 pA a volt, 1 ms on 1 fF
 
 # the PFD and pump's charge a cycle: offsets about the step's path (reference leading positive)
-CHARGE_OFFSETS = tuple(x * 1e-12 for x in (-300, -120, -60, -30, -15, 0, 15, 30, 60, 120, 250,
-                                           450, 700))
+CHARGE_OFFSETS = tuple(x * 1e-12 for x in (-300, -60, -30, -15, 0, 15, 30, 60, 150, 350, 700))
 
 
 def icp_code(band):

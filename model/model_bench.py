@@ -28,8 +28,8 @@ TUNE_V = (1.10, 1.00 + DV, 1.00, 1.00 - DV, 0.75 + DV, 0.75, 0.75 - DV,
 TEMPS = (-40.0, 27.0, 100.0)           # drift tables
 PUMP_CODES = range(5, 12)              # codes the table may use (25 to 55 uA)
 GAIN_CODE = 8                          # the PFD and pump's gain at lock: the table's middle code
-GAIN_OFFSETS = tuple(x * 1e-12 for x in (-80, -40, -20, 0, 20, 40, 80))   # the rest offset
-                                       # and +-15 ps about it (+35 ps at ff_hot's vlo)
+GAIN_OFFSETS = tuple(x * 1e-12 for x in (-60, -30, 0, 30, 60))   # the rest offset and
+                                       # +-15 ps about it (+35 ps at ff_hot's vlo)
 TUNE_STEP = 12e-12                     # probes: 50 steps a cycle up to 1.6 GHz
 STEPS_CYCLE = 50                       # at the band's fastest, 1.25 x its vmid law (0.40 V, heat)
 PROBES = (4, 14)                       # two bands at vmid place the others by the law

@@ -213,7 +213,8 @@ is a plain ngspice deck (benches/*.cir), with a post script where the analysis n
 loop bench starts the transistor loop from a preset (the band the search picks from the measured
 bands, the filter at the band's lock voltage, a 0.5 ns reference-leading step) and runs 1.8 us;
 the model bench measures the blocks at each corner with its own decks, judges bandwidth, peaking
-and jitter, and runs the real RTL for cold lock and the drift ramps (every N, from either
+and jitter at the pump's gain at lock (the slope of its measured charge a cycle over the phase
+offset; the loop bench's model pumps that whole charge curve), and runs the real RTL for cold lock and the drift ramps (every N, from either
 temperature end). The divider is judged both ways over the five corners: on its replica rail
 (bench divider) and on the direct supply (bench divider_direct), side by side in doc/datasheet.md
 section 8. Mismatch rows run 25 to 30 fixed-seed samples at tt (datasheet section 12); the
@@ -223,8 +224,9 @@ crossing corners are run outside CI by `make crossings` (doc/crossings.md). Five
 Open, and listed on signoff/pending with figures: the drawn head's speed margin at ff_cold (1.10
 against 1.2, with r6_clamp_count there), drift tracking's band step at ff_hot, the pump clamp's
 dip under a sustained UP and its response time, the pump's net reset charge at ff_hot and its
-UP/DN match under device mismatch (both at the clamp), the model's loop gain against the
-transistors' (model_match), the window comparators' trip points under mismatch,
+UP/DN match under device mismatch (both at the clamp), the loop's bandwidth at the pump's gain
+at lock (1.5 to 1.9 times its DC current, over 3 MHz with the present pump table), the window
+comparators' trip points under mismatch,
 supply-induced jitter (stretch), the oscillator's settling and phase noise against the plan's
 -95 dBc/Hz, the logic's power against the plan, and the misses at the crossing corners.
 The model bench's block decks are its own, not the block benches': those figures are computed

@@ -594,3 +594,8 @@ may supersede it. A commit named here that is not on main's history was folded i
   recovers. Fix: the model pumps the measured charge curve (3.22% at ss_hot, 3.37% at tt); the
   model bench judges bandwidth at the gain at lock, which misses 3 MHz with the present pump
   table (row bandwidth, signoff/pending); doc/attempts/model_match.md.
+- Oscillator deck at reltol 1e-3 (a quarter less time, periods within 40 ppm at tt): in the
+  clean-clone sign-off run at 4ca27e1 band 3 at ss_hot aborted (timestep too small at a control
+  step), so the oscillator bench gave no figure there. Fix: the deck back at the configuration's
+  1e-4 (5e-4 passed bands 0 to 3 at ss_hot but saved only 9%). The head deck keeps 1e-3: the
+  same head_margin at all five corners in that run.
