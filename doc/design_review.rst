@@ -52,11 +52,12 @@ First review of the plan (R1 to R10)
        15%); model rows ``bandwidth`` and ``peaking`` judged at vlo and vhi of every band in use
        (``tests/test_loopmodel.py`` checks the loop model's known answers)
      - ``r1_kvco_flat``: built, met at 33786a4: 4.15% tt to 11.31% ff_hot, with the
-       oscillator's feed filter (5.9 to 12.5% at dac697e). ``bandwidth``, ``peaking``: built, met
-       at 33786a4: 1.578 to 2.536 MHz and at most 1.196 dB over every band in use at five
-       corners. Planted
-       fault ``circuit_c2_tenfold``: jitter 14.57 ps and peaking 4.73 dB at tt (bench model,
-       6a8e2ef with the patch); the sign-off's fault run judges the jitter row.
+       oscillator's feed filter (5.9 to 12.5% at dac697e). ``bandwidth``, ``peaking``: built; at the
+       pump's DC current met at 33786a4 (1.578 to 2.536 MHz); judged since c19d184 at the
+       pump's gain at lock (G11): 3.64 to 4.38 MHz over the five corners, not met
+       (``jolt:spec:bandwidth`` on ``signoff/pending``), peaking at most 1.01 dB, met. Planted
+       fault ``circuit_c2_tenfold``: caught by row ``lpf_c2`` of bench blocks (16.0 pF against
+       at most 1.95), in the sign-off run at c19d184.
        ``tests/test_loopmodel.py``: built, met (``make pytest`` on a clean clone at 62e60eb:
        368 passed)
    * - R2
@@ -451,8 +452,15 @@ redesigns; the others are built, each with the run behind its state.
        ``test_applied_step_doubled_fails``, ``test_loop_gain_off_fails_by_the_fitted_factor``,
        ``test_applied_step_right_answer_passes``; ``model_match`` with ``fit_gain`` and
        ``fit_bw_mhz`` printed by bench loop
-     - built, met in design runs: bench loop at five corners (38da4aa to 4909337: model error 2.6
-       to 9.5%, k 0.905 to 1.028)
+     - built. In the sign-off runs at d609690 and ce82ad7 the loop ran faster than the model
+       (k 1.11 to 1.26, 26.15% at ss_hot): the PFD and pump pass 1.5 to 2.1 times their DC
+       current's charge a picosecond near zero offset. The model now pumps their measured
+       charge curve (``test_linear_curve_is_the_linear_pump``,
+       ``test_doubled_curve_is_twice_the_current``,
+       ``test_curve_model_passes_its_own_step_and_the_linear_model_fails_it``,
+       ``test_charge_curve_garbled_fails``): met in the clean-clone sign-off run at c19d184,
+       1.75 to 4.64% at the five corners, k 0.954 to 0.989 (doc/attempts/model_match.md). Row
+       ``bandwidth`` follows at the gain at lock and misses (R1)
    * - G12
      - the filter fit leaves out everything else on vctrl (C2 2.42 pF, not 1.61, at tt)
      - ``tests/test_blocks_model.py``: ``test_fit_vctrl_known_answer``,
@@ -493,7 +501,7 @@ redesigns; the others are built, each with the run behind its state.
        applied one
      - ``tests/test_loopmodel.py``: ``test_loop_gain_off_fails_by_the_fitted_factor`` (1.4 and
        0.7 times), ``test_fitted_bandwidth_follows_the_factor``
-     - built, met in design runs: bench loop at five corners (as G11)
+     - built, met in the clean-clone sign-off run at c19d184 (as G11)
    * - G18
      - with 1.5 to 2.7% band steps the 32-cycle count cannot resolve a band, and lock detect
        refuses a loop that settles outside vlo..vhi

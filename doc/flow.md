@@ -36,23 +36,24 @@ signoff/jolt.toml. Work folder build/flow/ (emptied at every run, not committed)
 
 ## 3 Figures
 
-Run: `make flow` at commit 62e60eb on a clean clone, beside other work on the machine (4 min 7 s).
-The sign-off run at 33786a4 (`.ci/run` on a clean clone, bench flow inside `make test`) printed
-the same six figures and judged flow_setup_slack, flow_hold_slack, flow_drc, flow_route and
-flow_lvs met.
+Run: the clean-clone sign-off run at c19d184 (`.ci/run`, bench flow inside `make test`, 4.3
+minutes beside the rest of the sign-off), on the RTL with the lock's signed sum, the 64-cycle final
+count and the search's end decided in one place; it judged flow_setup_slack, flow_hold_slack,
+flow_drc, flow_route and flow_lvs met. The layout figures and the slack by corner below are from
+`make flow` at commit 62e60eb, on the RTL before those changes.
 
 | figure | value | limit (signoff/jolt.limits.toml) | how |
 |---|---|---|---|
-| setup_slack_ns | 2.6751 | >= 0 | OpenSTA on 6_final.odb and 6_final.spef, slow Liberty alone, then fast alone; worst of both |
-| hold_slack_ns | 0.1368 | >= 0 | as above |
+| setup_slack_ns | 1.7630 | >= 0 | OpenSTA on 6_final.odb and 6_final.spef, slow Liberty alone, then fast alone; worst of both |
+| hold_slack_ns | 0.1367 | >= 0 | as above |
 | drc_violations | 0 | <= 0 | Magic, kit deck sky130A, style drc(full), on 6_final.gds |
 | route_violations | 0 (router 0, antennas 0) | <= 0 | detailed router's last count plus check_antennas (nets and pins) |
 | lvs_errors | 0 (Circuits match uniquely) | <= 0 | Magic extracts 6_final.gds; Netgen (sky130A_setup.tcl) against the final netlist with power pins and the kit's cell SPICE |
-| power_mw | 1.5728 | (stretch) | report_power at tt 25 C 1.80 V, ref_clk 50 MHz, fb 167 MHz, OpenSTA's default activity |
+| power_mw | 1.6239 | (stretch) | report_power at tt 25 C 1.80 V, ref_clk 50 MHz, fb 167 MHz, OpenSTA's default activity |
 
-Slack by corner: slow, setup 2.6751 ns and hold 0.1926 ns; fast, setup 5.0430 ns and hold 0.1368 ns.
+Slack by corner (62e60eb): slow, setup 2.6751 ns and hold 0.1926 ns; fast, setup 5.0430 ns and hold 0.1368 ns.
 
-Power by group (tt): sequential 0.636 mW, combinational 0.513 mW, clock tree 0.424 mW, leakage 5 nW.
+Power by group (tt, c19d184): sequential 0.645 mW, combinational 0.617 mW, clock tree 0.362 mW, leakage 5 nW.
 
 | layout | value |
 |---|---|
@@ -69,8 +70,8 @@ of the run above.
 
 ## 4 Against the plan
 
-- Power: 1.57 mW against the plan's 0.2 mW for the logic (shared architecture, "Budgets"). The
-  flip-flops (0.64 mW, nearly all internal power) and the clock tree (0.42 mW) make 67% of it;
+- Power: 1.62 mW (c19d184) against the plan's 0.2 mW for the logic (shared architecture, "Budgets"). The
+  flip-flops (0.65 mW, nearly all internal power) and the clock tree (0.36 mW) make 62% of it;
   the RTL gates no clock.
   With the loop's 6.118 mW (bench loop, tt, sign-off run at 0af7851) the total is 7.69 mW against
   the goal's 14 mW.
