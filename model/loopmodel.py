@@ -251,15 +251,16 @@ def step_response(p, step_s, cycles):
             # curve the current hangs on the pulse's length, found by iteration
             x = loop.advance(x, 0.0, t_r - t)
             i = p["icp_a"] if "q_curve" not in p else _pulse_current(p, t_f - t_r)
-            for _ in range(50):
-                t_f = loop.fb_edge(x, t_r, i, k * tref)
-                i_new = _pulse_current(p, t_f - t_r)
-                if abs(i_new - i) <= 1e-9 * max(abs(i), 1e-12) or "q_curve" not in p:
-                    break
-                i = i_new
-            else:
-                raise ValueError("pump pulse did not converge")
             t_f = loop.fb_edge(x, t_r, i, k * tref)
+            if "q_curve" in p:
+                for _ in range(50):
+                    i_new = _pulse_current(p, t_f - t_r)
+                    if abs(i_new - i) <= 1e-9 * max(abs(i), 1e-12):
+                        break
+                    i = i_new
+                    t_f = loop.fb_edge(x, t_r, i, k * tref)
+                else:
+                    raise ValueError("pump pulse did not converge")
             x = loop.advance(x, i, t_f - t_r)
             t = t_f
         out.append(t_f - t_r)

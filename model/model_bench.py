@@ -370,9 +370,10 @@ def measure(corner):
     m["gain_ratio"] = {}
     for tag in ("lo", "hi"):
         curve = loopmodel.charge_curve(*res[("charge", tag)])
-        m["gain_ratio"][tag] = loopmodel.curve_gain(curve) / icp_at(m, GAIN_CODE, tag)
+        gain = loopmodel.curve_gain(curve)
+        m["gain_ratio"][tag] = gain / icp_at(m, GAIN_CODE, tag)
         log(f"PFD and pump at v{tag}: rest offset {curve['d0'] * 1e12:.2f} ps, gain at lock "
-            f"{loopmodel.curve_gain(curve) * 1e6:.2f} uA on code {GAIN_CODE}, "
+            f"{gain * 1e6:.2f} uA on code {GAIN_CODE}, "
             f"{m['gain_ratio'][tag]:.3f} times its DC current")
     fclamp0 = res["clamp0"][0][1]
     m["fclamp0"] = fclamp0
