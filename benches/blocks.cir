@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------------------------
-* blocks.cir: window comparators, output buffer, reference buffer, loop filter
+* blocks.cir: window comparators, output buffer, reference buffer
 * ---------------------------------------------------------------------------------------------
 * edge levels: 10, 50 and 90% of vdd
 .param v10={0.1*vdd} v50={0.5*vdd} v90={0.9*vdd}
@@ -35,11 +35,6 @@ Vrb rbin 0 pwl(0 0 1u {vdd} 2u 0 2.02u 0 2.0205u {vdd} 2.0305u {vdd} 2.031u 0 2.
 + 2.0405u {vdd} 2.0505u {vdd} 2.051u 0 2.06u 0)
 XR rbin rbout vddr 0 refbuf
 Crb rbout 0 {crb}
-
-* ---- lpf: unit AC current into vctrl, returned to vdd
-Iin 0 lfctrl dc 0 ac 1
-Rdc lfctrl vdd 1e12
-XF lfctrl vdd 0 lpf
 
 .options method=trap
 
@@ -112,33 +107,6 @@ let vwin_hyst_lo_mv = (vlr - vlf) * 1e3
 let vwin_hyst_mv = (vwin_hyst_hi_mv + vwin_hyst_lo_mv - abs(vwin_hyst_hi_mv - vwin_hyst_lo_mv)) / 2
 let vwin_power_mw = -iddw * vsup * 1e3
 print vwin_lo_trip_v vwin_hi_trip_v vwin_hyst_hi_mv vwin_hyst_lo_mv vwin_hyst_mv vwin_power_mw
-
-* ---- lpf: Z at 1 kHz, 1 MHz and 100 MHz (points 0, 3 and 5)
-ac dec 1 1e3 1e8
-let y = 1 / v(lfctrl)
-let w = 2 * pi * real(frequency)
-let y_lo = y[0]
-let y_mid = y[3]
-let y_hi = y[5]
-let w_lo = w[0]
-let w_mid = w[3]
-let w_hi = w[5]
-* fit R + 1/sC1 beside 1/sC2: C2 from 100 MHz, C1 from 1 kHz, R from 1 MHz, in turn
-let c2 = imag(y_hi) / w_hi
-let c1 = 0
-let rz = 0
-repeat 200
-  let z1_lo = 1 / (y_lo - j(w_lo * c2))
-  let c1 = -1 / (w_lo * imag(z1_lo))
-  let z1_mid = 1 / (y_mid - j(w_mid * c2))
-  let rz = real(z1_mid)
-  let g_hi = 1 / (rz + 1 / j(w_hi * c1))
-  let c2 = imag(y_hi - g_hi) / w_hi
-end
-let lpf_r_kohm = rz / 1e3
-let lpf_c1_pf = c1 * 1e12
-let lpf_c2_pf = c2 * 1e12
-print lpf_r_kohm lpf_c1_pf lpf_c2_pf
 quit
 .endc
 .end

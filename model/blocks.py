@@ -333,26 +333,43 @@ def vctrl_filter(corner, code, icp, v, name=None):
 CHARGE_T = (22e-9, 42e-9)          # second reference cycle, as the pump bench's net charge
 CHARGE_STEP = 5e-12                # at 10 ps, ss_hot's run with fb 15 ps late ended in a
                                    # timestep failure
+CHARGE_PER = 20e-9                 # reference period
+CHARGE_EDGE = 100e-12              # ref and fb rise and fall
+CHARGE_FB_HIGH = 4.9e-9            # fb's falls clear of the reference's
+
+
+def charge_fb_pwl(offsets_s):
+    """fb's PWL points: a rise every period, offset i on cycles i + 1 (cycle 0 repeats offset 0)."""
+    pts = [(0.0, 0)]
+    for k, d in enumerate([offsets_s[0], *offsets_s]):
+        t = CHARGE_T[0] - 12e-9 + k * CHARGE_PER + d
+        if not t > pts[-1][0]:
+            raise ValueError(f"charge: offset {d!r} puts fb's edge {k} out of order")
+        pts += [(t, 0), (t + CHARGE_EDGE, 1), (t + CHARGE_EDGE + CHARGE_FB_HIGH, 1),
+                (t + 2 * CHARGE_EDGE + CHARGE_FB_HIGH, 0)]
+    return pts
 
 
 def charge_deck(icp, v, offsets_s):
-    """PFD and pump on code icp, vctrl pinned at v, fb behind the reference by each offset; the
-    charge into vctrl over one cycle, printed as qc<i> (C, into vctrl positive: DN)."""
-    body = ["vdd vdd 0 {vdd}", "ven ben 0 {vdd}", ".param toff=0",
+    """PFD and pump on code icp, vctrl pinned at v, fb behind the reference by offset i on cycle
+    i + 1 of one run; the charge into vctrl over cycle i + 1, printed as qc<i> (C, into vctrl
+    positive: DN)."""
+    fb = " ".join(f"{t:.6e} {'{vdd}' if hi else 0}" for t, hi in charge_fb_pwl(offsets_s))
+    body = ["vdd vdd 0 {vdd}", "ven ben 0 {vdd}",
             "vref ref 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)",
-            "* fb high 5 ns: its falls stay clear of the reference's",
-            "vfb fb 0 pulse(0 {vdd} {10n+toff} 100p 100p 4.9n 20n)",
+            f"vfb fb 0 pwl({fb})",
             "xpfd ref fb up upb dn dnb vdd 0 pfd",
             "xb ben ib ivco irep ildo vmid vfast vslow vlo vhi vdd 0 bias",
             "vba ivco vdd 0", "vbb irep vdd 0", "vbc ildo vdd 0"]
     body += [f"vi{k} icp{k} 0 {'{vdd}' if b else 0}" for k, b in enumerate(bits(icp, 4))]
     body += ["xcp up upb dn dnb icp0 icp1 icp2 icp3 0 0 vmid vfast vslow ib vcp vdd 0 cp",
              "vsense vcp vctrl 0                   $ pump current into vctrl",
-             f"vpin vctrl 0 {v:.5f}", f".options {OPTIONS}", ".control"]
-    for i, d in enumerate(offsets_s):
-        body += [f"alterparam toff={d:.6e}", "reset",
-                 f"tran {CHARGE_STEP:.3e} {CHARGE_T[1] + 0.5e-9:.4e}",     # ends clear of the window
-                 f"meas tran qc{i} integ i(vsense) from={CHARGE_T[0]:.4e} to={CHARGE_T[1]:.4e}"]
+             f"vpin vctrl 0 {v:.5f}", f".options {OPTIONS}", ".control",
+             # ends clear of the last window
+             f"tran {CHARGE_STEP:.3e} {CHARGE_T[1] + (len(offsets_s) - 1) * CHARGE_PER + 0.5e-9:.4e}"]
+    for i in range(len(offsets_s)):
+        t0 = CHARGE_T[0] + i * CHARGE_PER
+        body.append(f"meas tran qc{i} integ i(vsense) from={t0:.4e} to={t0 + CHARGE_PER:.4e}")
     body += ["quit", ".endc"]
     return "\n".join(body)
 

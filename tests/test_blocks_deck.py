@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# test_blocks_deck.py: known answers of the blocks deck's figures
+# test_blocks_deck.py: known answers of the blocks and lpf decks
 # ---------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -15,21 +15,23 @@ CASES = ROOT / "tests" / "cases"
 DECK = ROOT / "benches" / "blocks.cir"
 FIGURES = ("vwin_lo_trip_v", "vwin_hi_trip_v", "vwin_hyst_mv", "vwin_power_mw", "duty_pct",
            "rise_ps", "fall_ps", "power_mw", "refbuf_vth_rise_v", "refbuf_vth_fall_v",
-           "refbuf_delay_ps", "refbuf_power_mw", "lpf_r_kohm", "lpf_c1_pf", "lpf_c2_pf")
+           "refbuf_delay_ps", "refbuf_power_mw")
+LPF_DECK = ROOT / "benches" / "lpf.cir"
+LPF_FIGURES = ("lpf_r_kohm", "lpf_c1_pf", "lpf_c2_pf")
 # stand-ins: vwin half-hysteresis hi and lo, outbuf inverted, refbuf rise and fall delays
 PLAIN = {"hhi": 3e-3, "hlo": 2e-3, "obinv": 0, "drise": 300e-12, "dfall": 200e-12}
 SWAPPED = {"hhi": 2e-3, "hlo": 3e-3, "obinv": 0, "drise": 200e-12, "dfall": 300e-12}
 
 
-def run_case(tmp_path, case, params):
-    """The whole deck at 1.8 V on a case's cells, with the stand-ins' parameters."""
+def run_case(tmp_path, case, params, deck=DECK, want=FIGURES):
+    """A whole deck at 1.8 V on a case's cells, with the stand-ins' parameters."""
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
     cells = tmp_path / "cells.spice"
     line = ".param " + " ".join(f"{k}={v}" for k, v in params.items())
     cells.write_text(line + "\n" + (CASES / case).read_text())
     corner = SimpleNamespace(header=header, netlist=cells, dir=tmp_path, name="case")
-    return spice.run(corner, "blocks", DECK.read_text(), want=FIGURES)
+    return spice.run(corner, deck.stem, deck.read_text(), want=want)
 
 
 @pytest.fixture(scope="module")
@@ -43,9 +45,10 @@ def swapped(tmp_path_factory):
 
 
 def test_deck_prints_its_figures():
-    text = DECK.read_text().lower()
-    for name in FIGURES:
-        assert name in text
+    for deck, figures in ((DECK, FIGURES), (LPF_DECK, LPF_FIGURES)):
+        text = deck.read_text().lower()
+        for name in figures:
+            assert name in text
 
 
 def test_vwin_known_answer(plain):
@@ -82,10 +85,11 @@ def test_refbuf_slower_either_way(swapped):
     assert swapped["refbuf_delay_ps"] == pytest.approx(361.0, abs=25)
 
 
-def test_lpf_known_answer(plain):
-    assert plain["lpf_r_kohm"] == pytest.approx(10.0, rel=1e-3)
-    assert plain["lpf_c1_pf"] == pytest.approx(50.0, rel=1e-3)
-    assert plain["lpf_c2_pf"] == pytest.approx(2.0, rel=1e-3)
+def test_lpf_known_answer(tmp_path):
+    lpf = run_case(tmp_path, "blocks_cells.sp", PLAIN, LPF_DECK, LPF_FIGURES)
+    assert lpf["lpf_r_kohm"] == pytest.approx(10.0, rel=1e-3)
+    assert lpf["lpf_c1_pf"] == pytest.approx(50.0, rel=1e-3)
+    assert lpf["lpf_c2_pf"] == pytest.approx(2.0, rel=1e-3)        # not C1's 50
 
 
 def test_outbuf_inverted_fails(tmp_path):
@@ -96,6 +100,11 @@ def test_outbuf_inverted_fails(tmp_path):
 def test_garbled_case_fails(tmp_path):
     with pytest.raises(spice.SimError):
         run_case(tmp_path, "cells_garbled.sp", PLAIN)
+
+
+def test_lpf_garbled_case_fails(tmp_path):
+    with pytest.raises(spice.SimError):
+        run_case(tmp_path, "cells_garbled.sp", PLAIN, LPF_DECK, LPF_FIGURES)
 
 
 def test_missing_case_fails(tmp_path):

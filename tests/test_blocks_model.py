@@ -221,3 +221,21 @@ def test_vctrl_filter_reads_the_run(tmp_path, monkeypatch):
     log = "Warning: source stepping failed\n"
     with pytest.raises(mb.spice.SimError):
         mb.blocks.vctrl_filter(_Corner(tmp_path), 6, 9, 0.8825)
+
+
+def test_charge_fb_edges_known_answer():
+    import blocks
+    pts = blocks.charge_fb_pwl([0.0, 100e-12, -50e-12])
+    rises = [t for (t, hi), (_, nxt) in zip(pts, pts[1:]) if not hi and nxt]
+    # cycle 0 repeats the first offset; offset i on cycle i + 1; the reference at 10 + 20 k ns
+    assert rises == pytest.approx([10e-9, 30e-9, 50.1e-9, 69.95e-9], abs=1e-15)
+    deck = blocks.charge_deck(8, 0.5, [0.0, 100e-12, -50e-12])
+    assert "from=2.2000e-08 to=4.2000e-08" in deck          # qc0: cycle 1
+    assert "qc2 integ i(vsense) from=6.2000e-08 to=8.2000e-08" in deck
+    assert "tran 5.000e-12 8.2500e-08" in deck
+
+
+def test_charge_fb_out_of_order_fails():
+    import blocks
+    with pytest.raises(ValueError):
+        blocks.charge_fb_pwl([0.0, -25e-9])
