@@ -26,7 +26,7 @@ TABLE_V = (0.40, 0.50, 0.75, 1.00, 1.10)     # band table points of the paramete
 TUNE_V = (1.10, 1.00 + DV, 1.00, 1.00 - DV, 0.75 + DV, 0.75, 0.75 - DV,
           0.50 + DV, 0.50, 0.50 - DV, 0.40)
 TEMPS = (-40.0, 27.0, 100.0)           # drift tables
-PUMP_CODES = range(2, 12)              # codes the table may use (10 to 55 uA)
+PUMP_CODES = range(5, 12)              # codes the table may use (25 to 55 uA)
 GAIN_CODE = 8                          # the PFD and pump's gain at lock: the table's middle code
 GAIN_OFFSETS = tuple(x * 1e-12 for x in (-60, -30, 0, 30, 60))   # the rest offset and
                                        # +-15 ps about it (+35 ps at ff_hot's vlo)
@@ -463,11 +463,6 @@ def write_csv(corner, m):
             for tag in ("lo", "mid", "hi"):
                 iu, idn = m["pump"][code][tag]
                 w.writerow([corner.name, code, tag, f"{abs(iu):.6e}", f"{abs(idn):.6e}"])
-    with open(corner.dir / "model_gain.csv", "w", newline="") as fh:
-        w = csv.writer(fh)
-        w.writerow(["corner", "point", "gain_ratio"])
-        for tag in ("lo", "hi"):
-            w.writerow([corner.name, tag, f"{m['gain_ratio'][tag]:.6f}"])
 
 
 def write_params(corner, m, table, at):

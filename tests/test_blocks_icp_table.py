@@ -30,36 +30,6 @@ def test_low_gain_corner_pulls_its_band_up_in_both_orders():
         assert chosen[6][0] == 15
 
 
-def with_gain(tmp_path, src, lo, hi):
-    """A copy of a case with the gain at lock lo and hi times the DC current."""
-    d = tmp_path / src.name
-    shutil.copytree(src, d)
-    corner = (src / "model_gain.csv").read_text().splitlines()[1].split(",")[0]
-    (d / "model_gain.csv").write_text(f"corner,point,gain_ratio\n{corner},lo,{lo}\n{corner},hi,{hi}\n")
-    return d
-
-
-def test_gain_at_lock_scales_the_current(tmp_path):
-    # 2.25 x 20 uA on code 4 is code 9's 45 uA: the same loop, so the same worst bandwidth
-    plain = icp_table.choose(*icp_table.read_runs([A]))
-    chosen = icp_table.choose(*icp_table.read_runs([with_gain(tmp_path, A, 2.25, 2.25)]))
-    assert {b: c[0] for b, c in chosen.items()} == {5: 4, 6: 4}
-    assert chosen[5][2] == pytest.approx(plain[5][2], rel=1e-9)
-
-
-def test_gain_missing_or_out_of_range_fails(tmp_path):
-    d = with_gain(tmp_path, A, 1.5, 1.5)
-    (d / "model_gain.csv").write_text("corner,point,gain_ratio\ntt,lo,1.5\n")
-    with pytest.raises(ValueError):
-        icp_table.read_runs([d])                      # no ratio at vhi
-    (d / "model_gain.csv").write_text("corner,point,gain_ratio\ntt,lo,1.5\ntt,hi,15\n")
-    with pytest.raises(ValueError):
-        icp_table.read_runs([d])
-    (d / "model_gain.csv").unlink()
-    with pytest.raises(ValueError):
-        icp_table.read_runs([d])
-
-
 def test_fill_takes_nearest_used_band():
     chosen = {5: (9, 0, 0, 0), 6: (15, 0, 0, 0)}
     table = icp_table.fill(chosen)
