@@ -19,5 +19,5 @@ current, doc/attempts/model_match.md); rtl/icp_table.mem chosen from the DC curr
 
 Open on signoff/pending. The reset charge sets a rest offset of charge / gain, so the pump's
 current cannot fall far without the static phase error passing 100 ps; the loop's gain comes down
-with R at about the same current (Icp x R for the new Kvco, issue of the oscillator), and the table
+with R at about the same current (Icp x R sized for the redesigned oscillator's Kvco), and the table
 is then chosen from the gain at lock interpolated over code from two codes' charge sweeps.
