@@ -48,7 +48,7 @@ sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # crossing corners x1 and x2: each block's shortest bench, outside CI (doc/crossings.md)
-CROSSINGS ?= crossings:bias crossings:blocks crossings:pump crossings:hold crossings:divider_direct \
+CROSSINGS ?= crossings:bias crossings:blocks crossings:lpf crossings:pump crossings:hold crossings:divider_direct \
 	crossings_replica:ring crossings:divider crossings:vco crossings_div_head:head
 
 crossings: layout

@@ -13,8 +13,8 @@ CROSSINGS = ["x1", "x2"]
 SIGNOFF = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 
 # bench by configuration, in make crossings' order
-RUNS = [("crossings", "bias"), ("crossings", "blocks"), ("crossings", "pump"), ("crossings", "hold"),
-        ("crossings", "divider_direct"), ("crossings_replica", "ring"), ("crossings", "divider"),
+RUNS = [("crossings", "bias"), ("crossings", "blocks"), ("crossings", "lpf"), ("crossings", "pump"),
+        ("crossings", "hold"), ("crossings", "divider_direct"), ("crossings_replica", "ring"), ("crossings", "divider"),
         ("crossings", "vco"), ("crossings_div_head", "head")]
 BASE = {"crossings": "jolt", "crossings_replica": "replica", "crossings_div_head": "div_head"}
 
