@@ -14,8 +14,8 @@ SIGNOFF = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 
 # bench by configuration, in make crossings' order
 RUNS = [("crossings", "bias"), ("crossings", "blocks"), ("crossings", "lpf"), ("crossings", "pump"),
-        ("crossings", "hold"), ("crossings", "divider_direct"), ("crossings_replica", "ring"), ("crossings", "divider"),
-        ("crossings", "vco"), ("crossings_div_head", "head")]
+        ("crossings", "hold"), ("crossings", "divider_direct"), ("crossings_replica", "ring"),
+        ("crossings", "divider"), ("crossings", "vco"), ("crossings_div_head", "head")]
 BASE = {"crossings": "jolt", "crossings_replica": "replica", "crossings_div_head": "div_head"}
 
 # signoff sim's row line: "row NAME, STATUS: TEXT"
