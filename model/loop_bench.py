@@ -50,6 +50,8 @@ MAX_STEP = 20e-12          # 50 points a 1 GHz cycle
 OPTIONS = "method=trap reltol=2e-3"
 KLU = True                 # sparse solver, checked at tt
 RSHUNT = 1e12              # DC start only: 1 pA a volt, 1 ms on 1 fF
+# no DC point: a 10 ps transient fallback, not 10 us, and the log says so (runlog fails it)
+OPTRAN = "optran 0 1 1 2e-13 1e-11 0"
 
 # the PFD and pump's charge a cycle: offsets about the step's path (reference leading positive)
 CHARGE_OFFSETS = tuple(x * 1e-12 for x in (-300, -60, -30, -15, 0, 15, 30, 60, 150, 350, 700))
@@ -125,11 +127,47 @@ def pump_current(corner, icp, v):
     return (abs(r["iu"]) + abs(r["idn"])) / 2
 
 
-def pll_deck(code, icp, v0, t_ref, t_stop, record, state=None, t_save=0.0):
-    """Deck body: jolt_pll from the preset; t_ref None holds the reference low.
+BIAS_RAMP = ["vdd vdd 0 pwl(0 0 1u {vdd})                     $ supply ramp from 0 V",
+             "ven en 0 pwl(0 0 1u {vdd})",
+             "xbias en icp ivco irep ibias vmid vfast vslow vlo vhi vdd 0 bias",
+             "ricp vdd icp 1", "rivco vdd ivco 1", "rirep vdd irep 1", "ribias vdd ibias 1",
+             ".options method=trap klu", ".tran 10n 20u 0 10n",
+             ".meas tran ng avg v(xbias.ng) from=18u to=20u",
+             ".meas tran ngpp pp v(xbias.ng) from=18u to=20u"]
 
-    state None: from the DC point (rails started, rings kicked); else every node of `state`
-    held at its value for the operating point, the filter at v0."""
+
+def bias_ng(corner):
+    """The bias core's OTA output where the block settles alone from a supply ramp, V."""
+    v = spice.run(corner, "bias_ramp", "\n".join(BIAS_RAMP), want=["ng", "ngpp"])
+    if v["ngpp"] > 1e-5:
+        raise spice.SimError(f"bias_ramp: ng still moves {v['ngpp']:.2e} V in the last 2 us")
+    return v["ng"]
+
+
+def start_ic(netlist, ng):
+    """.ic lines of the DC start's dynamic nodes, the same at every N and band: divider clock
+    low, QA = QB = 0 in the four cells, the band plates at 0 V, the bias core's OTA at ng."""
+    try:
+        flat = "xc1_qa" in Path(netlist).read_text().lower()      # drawn head: flat names
+    except OSError as e:
+        raise spice.SimError(f"netlist: {e}") from None
+    head = "xpll.xdiv.xhead.xc{}_" if flat else "xpll.xdiv.xhead.xc{}."
+    c1, c2 = head.format(1), head.format(2)
+    return ["* DC start: nodes that no device sets while the clock stands (doc/failures.md)",
+            ".ic v(xpll.xvco.ra)=0 v(xpll.xvco.rb)=0              $ divider clock low",
+            f"+ v({c1}qa)=0 v({c1}qbb)={{vdd}}                      $ cell 1: QA = QB = 0",
+            f"+ v({c2}qa)=0 v({c2}qbb)={RAIL_IC}",
+            f"+ v(xpll.xdiv.xtail.xc3.qa)=0 v(xpll.xdiv.xtail.xc3.qbb)={RAIL_IC}",
+            f"+ v(xpll.xdiv.xtail.xc4.qa)=0 v(xpll.xdiv.xtail.xc4.qbb)={RAIL_IC}"] + \
+        ["+ " + " ".join(f"v(xpll.xvco.c{i}_{k})=0" for k in range(5)) for i in (1, 2, 3)] + \
+        [f"+ v(xpll.xbias.ng)={ng:.6g}                           $ bias core, settled alone"]
+
+
+def pll_deck(code, icp, v0, t_ref, t_stop, record, state=None, t_save=0.0, start=None, n=N):
+    """Deck body: jolt_pll from the preset at divide ratio n; t_ref None holds the reference low.
+
+    state None: from the DC point (rails started, rings kicked, `start` the start_ic lines);
+    else every node of `state` held at its value for the operating point, the filter at v0."""
     src = ["vdd vdd 0 {vdd}"]
     if t_ref is None:
         src += ["vrefsrc refsrc 0 0                               $ held low: PFD idle"]
@@ -140,7 +178,7 @@ def pll_deck(code, icp, v0, t_ref, t_stop, record, state=None, t_save=0.0):
     ctl = {}
     ctl.update({f"b{i}": v for i, v in enumerate(bits(code, 5))})
     ctl.update({f"icp{i}": v for i, v in enumerate(bits(icp, 4))})
-    ctl.update({f"p{i}": v for i, v in enumerate(bits(N - 16, 4))})
+    ctl.update({f"p{i}": v for i, v in enumerate(bits(n - 16, 4))})
     ctl.update({"hold0": 0, "hold1": 0, "en": 1})
     src += ["* control words"]
     src += [f"v{k} {k} 0 {'{vdd}' if v else 0}" for k, v in ctl.items()]
@@ -152,6 +190,9 @@ def pll_deck(code, icp, v0, t_ref, t_stop, record, state=None, t_save=0.0):
                 f".ic v(xpll.vctrl)={v0:.5f} v(xpll.xlpf.nz)={v0:.5f} v(xpll.xvco.n1)=0",
                 f"+ v(xpll.xdiv.xrep.n1)=0 v(xpll.xdiv.xrep.n2)={RAIL_IC} v(xpll.xdiv.xrep.n3)=0",
                 f"+ v(xpll.vrep)={RAIL_IC} v(xpll.xdiv.xrep.vr)={RAIL_IC} v(xpll.vdiv)={RAIL_IC}"]
+        if start is None:
+            raise ValueError("DC start without its start_ic lines")
+        src += start
     else:
         ic = {n: (v0 if n == "xpll.vctrl" or n.startswith("xpll.xlpf.") else x)
               for n, x in state.items()}
@@ -161,7 +202,8 @@ def pll_deck(code, icp, v0, t_ref, t_stop, record, state=None, t_save=0.0):
         src += ["+ v(xpll.xpfd.uq)=0 v(xpll.xpfd.uqb)={vdd} v(xpll.xpfd.dq)=0 v(xpll.xpfd.dqb)={vdd}"]
     options = OPTIONS + (" klu" if KLU else "")
     if state is None:
-        options += f" rshunt={RSHUNT:.0e}"     # DC start: source stepping converges
+        options += f" rshunt={RSHUNT:.0e}"     # DC start
+        record = [r + "\n" + OPTRAN if r == ".control" else r for r in record]
     src += [f".options {options}", f".tran 5p {t_stop:.6e} {t_save:.6e} {MAX_STEP:.3g}"]
     return "\n".join(src + record), ctl
 
@@ -233,13 +275,14 @@ def edge_rate_ppm(edges, period):
 def settle(corner, code, v, state=None, name="settle"):
     """Pump off, reference low: rails, bias and divider settle with the filter at v.
 
-    From the DC point the divider's first periods are short (its cells start in no counting
-    state), so the loop starts from a settled state just after a full-count fb edge. state None:
-    from the DC point for T_SETTLE; else from that state, the filter at v, for T_TRIM."""
+    From the DC point the rails and bias settle first, so the loop starts from a settled state
+    just after a full-count fb edge. state None: from the DC point for T_SETTLE; else from that
+    state, the filter at v, for T_TRIM."""
     half = corner.vdd / 2
     t_end = T_SETTLE if state is None else T_TRIM
     rec = [".control", "set filetype=binary", "run", f"write {name}.raw", "quit", ".endc"]
-    body, _ = pll_deck(code, 0, v, None, t_end, rec, state, t_save=t_end - T_SAVE)
+    start = start_ic(corner.netlist, bias_ng(corner)) if state is None else None
+    body, _ = pll_deck(code, 0, v, None, t_end, rec, state, t_save=t_end - T_SAVE, start=start)
     _, cpu, wall = timed_run(corner, name, body, parents=("divider", "pll"))
     names, d = read_raw(corner.dir / name / f"{name}.raw")
     t = d[:, names.index("time")]
