@@ -370,7 +370,7 @@ Review of the built design (G1 to G20)
 
 The review of the design as built (shared design review, "Review of the built design"): every
 block on transistors with junction areas, the logic, the model and noise budget, the drawn cells
-and the flow. G1, G2, G3, G8, G10, G14, G16, G19 and G20 wait for the oscillator and divider
+and the flow. G1, G2, G3, G8, G10, G14, G16 and G19 wait for the oscillator and divider
 redesigns; the others are built, each with the run behind its state.
 
 .. list-table::
@@ -516,6 +516,7 @@ redesigns; the others are built, each with the run behind its state.
      - not built yet
    * - G20
      - the whole loop netlist does not start at every divide ratio
-     - a short deck: the loop netlist's operating point and first nanoseconds at every N from 16
-       to 20 at every corner, as an own row
-     - not built yet
+     - bench ``loop_start``, row ``loop_start``: the loop netlist's operating point and first
+       3 ns at every N from 16 to 20 at every corner, on the band the search picks; cause and
+       fix in doc/failures.md
+     - built, met in design runs: bench loop_start at five corners at 25a4576 (25 of 25 start)

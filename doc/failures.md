@@ -607,3 +607,19 @@ may supersede it. A commit named here that is not on main's history was folded i
   deck at reltol 1e-3. Added: the PFD and pump charge sweeps (loop and model benches). The
   largest shares are the model bench (its band tunes, start-up and tt's noise decks), the loop
   bench and the oscillator bench, whose band tunes overlap.
+- Loop start at other divide ratios (G20): trial decks of the loop bench's DC start as at
+  c19d184 (its settle deck's .ic lines, the operating point and 3 ns, reference low) found no
+  operating point at ff_cold with N = 17 and 19 (dynamic and true gmin and source stepping all
+  failed; ngspice's default transient fallback ran 9 core-minutes without ending), and every other
+  (corner, N) needed true gmin or source stepping. Cause: with the clock standing at DC no device
+  sets the TSPC cells' dynamic nodes (qa and qbb with the clock low, xa and ya with it high);
+  at the ff corners the oscillator's AC-coupled restorer held the divider's clock mid-rail, so
+  cell 1 was half clocked and its leakage-set qa clocked cell 2; the p bits change which loops
+  close, hence the N. The bias core's self-biased OTA and the band capacitors' bottom plates
+  made the gmin steps fail at every N. Fix: the DC start holds the divider's clock low (the
+  restorer's nodes at 0), every cell's QA = QB = 0, the 15 band plates at 0 V and the bias
+  core's OTA output where the block settles alone from a supply ramp (a short deck a corner),
+  with a 10 ps transient fallback so that a start with no DC point fails at once; bench
+  loop_start runs N = 16 to 20 at every corner (design runs at 25a4576: operating point by
+  dynamic gmin at all 25, first 3 ns reached).
+
