@@ -197,9 +197,9 @@ $PDK_ROOT, python3 with numpy, scipy, matplotlib and pytest (requirements.txt), 
 | path | what |
 |---|---|
 | spice/ | one leaf block a file (refbuf, pfd, cp, lpf, vco, outbuf, div_head, div_tail, replica, ldo, lvlup, bias, vwin), and the parents divider.spice and jolt_pll.spice |
-| benches/ | plain ngspice decks, one a bench (vco, divider, head, pump, bias, hold, blocks, divider_direct, ring, pump_match, phase_offset, div_delay_mc, loop_behav), post scripts where the analysis needs numpy (vco_post.py, pump_post.py, loop_behav.py), kit_unused.spice (parameters of the kit's unused parasitic models, which a deck with .if reads); the start-up deck and its settling rule (startup.py, run by bench model) |
+| benches/ | plain ngspice decks, one a bench (vco, divider, head, pump, bias, hold, blocks, lpf, divider_direct, ring, pump_match, phase_offset, div_delay_mc, loop_behav), post scripts where the analysis needs numpy (vco_post.py, pump_post.py, loop_behav.py), kit_unused.spice (parameters of the kit's unused parasitic models, which a deck with .if reads); the start-up deck and its settling rule (startup.py, run by bench model) |
 | flow/ | the control logic's OpenROAD configuration (config.mk, jolt_ctrl.sdc, post_cts.tcl) and flow.py (flow, timing one corner at a time, power, Magic DRC, Netgen LVS) |
-| model/ | jolt.py (benches model and loop), model_bench.py, blocks.py (block measurements), loopmodel.py (the loop's equations), noise.py (noise budget), icp_table.py (the pump table's generator), loop_bench.py (the whole transistor loop from a preset), lock.py (lock figures), spice.py (runs the decks), plots |
+| model/ | jolt.py (benches model and loop), model_bench.py, blocks.py (block measurements), loopmodel.py (the loop's equations), noise.py (noise budget), icp_table.py (the pump table's generator), loop_bench.py (the whole transistor loop from a preset), loop_start.py (the loop's start at every divide ratio), lock.py (lock figures), spice.py (runs the decks), plots |
 | rtl/ | jolt_ctrl.sv and its parts (sequencer, band search, drift tracking, lock and reference-loss detection, registers), icp_table.mem (pump code by band), jolt_ctrl.md (the logic's datasheet) |
 | tb/ | the logic bench: jolt_tb.sv around real-number models of the PFD, pump, filter, oscillator and divider; logic.py (bench logic and the model's cold-start and drift runs); misses (failing scenarios kept in) |
 | layout/ | div_head.py and replica.py: one klayout.db script a drawn cell, writing build/gds/CELL.gds |
