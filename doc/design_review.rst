@@ -56,8 +56,8 @@ First review of the plan (R1 to R10)
        pump's DC current met at 33786a4 (1.578 to 2.536 MHz); judged since c19d184 at the
        pump's gain at lock (G11): 3.64 to 4.38 MHz over the five corners, not met
        (``jolt:spec:bandwidth`` on ``signoff/pending``), peaking at most 1.01 dB, met. Planted
-       fault ``circuit_c2_tenfold``: caught by row ``lpf_c2`` of bench blocks (16.0 pF against
-       at most 1.95), in the sign-off run at c19d184.
+       fault ``circuit_c2_tenfold``: caught by row ``lpf_c2`` of bench lpf (16.0 pF against
+       at most 1.95), in the sign-off run at 8c738f1 (bench blocks at c19d184).
        ``tests/test_loopmodel.py``: built, met (``make pytest`` on a clean clone at 62e60eb:
        368 passed)
    * - R2
@@ -519,4 +519,5 @@ redesigns; the others are built, each with the run behind its state.
      - bench ``loop_start``, row ``loop_start``: the loop netlist's operating point and first
        3 ns at every N from 16 to 20 at every corner, on the band the search picks; cause and
        fix in doc/failures.md
-     - built, met in design runs: bench loop_start at five corners at 25a4576 (25 of 25 start)
+     - built, met: bench loop_start at five corners, 25 of 25 start (design runs at 25a4576;
+       clean-clone sign-off run at 8c738f1)

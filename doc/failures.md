@@ -599,14 +599,16 @@ may supersede it. A commit named here that is not on main's history was folded i
   step), so the oscillator bench gave no figure there. Fix: the deck back at the configuration's
   1e-4 (5e-4 passed bands 0 to 3 at ss_hot but saved only 9%). The head deck keeps 1e-3: the
   same head_margin at all five corners in that run.
-- CI time, open: the clean-clone CI at c19d184 took 37.3 minutes on 8 cores against the aim of
-  30 and the bound of 35 (33.9 at 4ca27e1 with the oscillator deck at reltol 1e-3, where one
-  corner aborted). The sign-off is throughput-bound: the machine stays full until the mismatch
-  samples and the faults at its end. Cut so far: the C2 fault caught by the blocks bench (2.2
-  minutes at the end instead of 6.5 for a model run), the tests beside the sign-off, the head
-  deck at reltol 1e-3. Added: the PFD and pump charge sweeps (loop and model benches). The
-  largest shares are the model bench (its band tunes, start-up and tt's noise decks), the loop
-  bench and the oscillator bench, whose band tunes overlap.
+- CI time: the clean-clone CI at c19d184 took 37.3 minutes on 8 cores against the aim of 30
+  and the bound of 35 (33.9 at 4ca27e1 with the oscillator deck at reltol 1e-3, where one corner
+  aborted). The sign-off is throughput-bound: the machine stays full until the mismatch samples
+  and the faults at its end. Fix: the loop filter's figures in a bench of their own (one AC run),
+  so the C2 fault reruns seconds instead of the blocks bench (faults 44 s in all instead of 2.2
+  minutes); the PFD and pump's charge curve in one transient, one offset a cycle (loop bench 11
+  offsets in 252 ns instead of 11 runs of 42.5 ns; model bench likewise); the tests beside the
+  sign-off; the head deck at reltol 1e-3. Clean-clone CI at 8c738f1: 33.1 minutes. The largest
+  shares stay the loop bench, the model bench (band tunes, start-up, tt's noise decks) and the
+  oscillator bench.
 - Loop start at other divide ratios (G20): trial decks of the loop bench's DC start as at
   c19d184 (its settle deck's .ic lines, the operating point and 3 ns, reference low) found no
   operating point at ff_cold with N = 17 and 19 (dynamic and true gmin and source stepping all
