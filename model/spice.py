@@ -105,7 +105,8 @@ def run(corner, name, body, parents=(), want=(), may_fail=(), schematics=()):
     except runlog.RunLogError as e:
         raise SimError(f"{name}: {e}") from None
     for bad in ("Error:", "Error on line", "fatal", "singular matrix", "Timestep too small",
-                "could not find a valid modelname", "unknown subckt", "Unable to find definition"):
+                "could not find a valid modelname", "unknown subckt", "Unable to find definition",
+                "IC on non-existent node"):
         if bad.lower() in log.lower():
             raise SimError(f"{name}: ngspice said '{bad}'; see {work / (name + '.log')}")
     values, failed = {}, set()

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -65,3 +66,15 @@ def test_dc_start_needs_its_state():
                             start=["* s"], n=17)
     assert (ctl["p0"], ctl["p1"], ctl["p2"], ctl["p3"]) == (1, 0, 0, 0)
     assert lb.OPTRAN in body
+
+
+def test_start_state_on_a_missing_node_fails(tmp_path):
+    # ngspice only warns of an .ic on a node the netlist lacks: the run must fail
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    corner = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                             dir=tmp_path, name="case")
+    body = ["v1 a 0 1", "r1 a b 1k", "c1 b 0 1p", ".tran 1n 10n", ".meas tran vb find v(b) at=10n"]
+    assert spice.run(corner, "ic_ok", "\n".join(body + [".ic v(b)=0"]), want=["vb"])["vb"] > 0.99
+    with pytest.raises(spice.SimError):
+        spice.run(corner, "ic_missing", "\n".join(body + [".ic v(b)=0 v(xpll.nosuch)=0"]))
