@@ -59,9 +59,7 @@ def main():
     corner = spice.Corner()
     probes = {c: mb.tune(corner, c, [0.75], None, f"probe_b{c:02d}", mb.PROBE_WINDOW)[0][1]
               for c in mb.PROBES}
-    b = (1 / probes[mb.PROBES[1]] - 1 / probes[mb.PROBES[0]]) / (mb.PROBES[1] - mb.PROBES[0])
-    a = 1 / probes[mb.PROBES[0]] - b * mb.PROBES[0]
-    guess = {c: 1 / (a + b * c) for c in range(32)}
+    guess = mb.probe_law(probes)
     start = lb.start_ic(corner.netlist, lb.bias_ng(corner))
     bands = {n: band_for(guess, n) for n in NS}
     with concurrent.futures.ThreadPoolExecutor(max_workers=spice.jobs()) as pool:

@@ -266,6 +266,13 @@ def tune(corner, code, volts, temp=None, name=None, window=blocks.WINDOW, f_vmid
     return blocks.tuning(corner, code, volts, temp, name, step, window, tail_for(f_low, window))
 
 
+def probe_law(pts):
+    """Every band's frequency at vmid by the capacitor law through the probes' {code: f}."""
+    b = (1 / pts[PROBES[1]] - 1 / pts[PROBES[0]]) / (PROBES[1] - PROBES[0])
+    a = 1 / pts[PROBES[0]] - b * PROBES[0]
+    return {c: 1 / (a + b * c) for c in range(blocks.NBANDS)}
+
+
 def measure(corner):
     """Every block figure that the model needs, at the corner."""
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs())
@@ -286,9 +293,7 @@ def measure(corner):
 
     # candidates: the capacitor law through the two probes at vmid, the window about +-8%
     pts = {c: first[("probe", c)][0][1] for c in PROBES}
-    b = (1 / pts[PROBES[1]] - 1 / pts[PROBES[0]]) / (PROBES[1] - PROBES[0])
-    a = 1 / pts[PROBES[0]] - b * PROBES[0]
-    guess = {c: 1 / (a + b * c) for c in range(blocks.NBANDS)}
+    guess = probe_law(pts)
     cand = [c for c in range(blocks.NBANDS)
             if 16 * FREF / 1.08 <= guess[c] <= 20 * FREF * 1.08]
     if not cand:

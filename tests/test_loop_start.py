@@ -78,3 +78,12 @@ def test_start_state_on_a_missing_node_fails(tmp_path):
     assert spice.run(corner, "ic_ok", "\n".join(body + [".ic v(b)=0"]), want=["vb"])["vb"] > 0.99
     with pytest.raises(spice.SimError):
         spice.run(corner, "ic_missing", "\n".join(body + [".ic v(b)=0 v(xpll.nosuch)=0"]))
+
+
+def test_probe_law_known_answer():
+    import model_bench as mb
+    # periods 1.0 ns on code 4 and 1.5 ns on code 14: 50 ps a code, 0.8 ns on code 0
+    guess = mb.probe_law({4: 1e9, 14: 1 / 1.5e-9})
+    assert guess[0] == pytest.approx(1.25e9, rel=1e-9)
+    assert guess[24] == pytest.approx(0.5e9, rel=1e-9)
+    assert len(guess) == 32
