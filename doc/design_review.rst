@@ -269,7 +269,9 @@ Review of the first transistor loop (F1 to F16)
        from the rail at the cells' measured load, fmax at
        N = 20 1.8 GHz ss_cold to 2.6 GHz ff). ``head_margin`` on the drawn head
        (layout/div_head.py, DRC clean in KLayout and Magic, LVS 72 devices, extracted; CI at
-       2ffe894): 1.55 tt, 1.35 ss_hot, 1.60 ss_cold, 1.10 ff_cold, 1.55 ff_hot, unmet at ff_cold
+       2ffe894; implant enclosure clean by layout/implants.py in tests/test_layout_implants.py,
+       its extracted netlist the same to the byte as that of e84e48e's head): 1.55 tt, 1.35
+       ss_hot, 1.60 ss_cold, 1.10 ff_cold, 1.55 ff_hot, unmet at ff_cold
        and pending with that figure. With the drawn head ``r6_clamp_count`` misses at ff_cold too
        (design run). Both come from cell 2's modulus path through the level shifter, which the
        extracted wiring slowed; six attempts in doc/attempts/head_margin.md (shifter and driver
@@ -292,7 +294,8 @@ Review of the first transistor loop (F1 to F16)
        1.2754 V and headroom
        146.5 mV at ss_cold, both missed. Ring re-centred and pass device resized since.
        ``ring_vrep`` on the drawn ring (layout/replica.py, DRC clean in KLayout and Magic, LVS
-       17 devices; extracted, fed by the bias block's schematic): 1.119 V tt, 1.111 ss_hot, 1.236
+       17 devices, implant enclosure clean by layout/implants.py in tests/test_layout_implants.py;
+       extracted, fed by the bias block's schematic): 1.119 V tt, 1.111 ss_hot, 1.236
        ss_cold, 1.151 ff_cold, 1.022 ff_hot, met at five corners (``signoff run
        signoff/replica.toml`` in CI at 2ffe894, SIGNOFF PASS; its planted open contact caught by
        LVS). Drawing moved vrep by under 2 mV at tt (bench divider, 1.1195 V extracted against

@@ -91,6 +91,7 @@ TR = 0.7                         # over the PMOS row: wider, less coupling
 TN = 0.5                         # over the NMOS row: three tracks above the rail
 GAP = 2.65                       # PMOS columns across the nwell gap (rule 1.27)
 X0 = -0.3                        # block's left edge
+SDM = 0.125                      # implant past diffusion and tap (psd.5a, 5b)
 
 
 def yp():
@@ -191,7 +192,7 @@ def build():
     x1, ytop = x + 0.1, yp() + WP
     # substrate tap and vss rail along the bottom
     blk.box("psdm", X0, -0.025, x1, 0.625)
-    blk.row("tap", X0, x1, 0.10, 0.50, 0.34, "licon")
+    blk.row("tap", X0 + SDM, x1 - SDM, 0.10, 0.50, 0.34, "licon")   # psdm past each end
     blk.row("li", X0, x1, 0.13, 0.47, 0.36, "mcon")
     blk.box("met1", X0, 0.10, x1, 0.50)
     blk.label("m1lbl", "vss", X0 + 0.3, 0.3)

@@ -179,7 +179,8 @@ layout plots.
 ## Tests
 
 `make pytest` (`python3 -m pytest -q tests`) runs the tests of the project's measurement code
-(lock, oscillator figures, divider delay, loop model, the logic's reset); `make test` runs them
+(lock, oscillator figures, divider delay, loop model, the logic's reset, the drawn cells' implant
+enclosure); `make test` runs them
 beside the three sign-off runs, and a failure fails it (make's exit) while the runs go on. Known answers and inputs the tests read are in
 tests/cases/. A case that fails stays in as a listed miss: a line in tests/misses (its node id,
 then a reason of three words or more), or `@pytest.mark.xfail(strict=True, reason=...)` on the
@@ -202,7 +203,7 @@ $PDK_ROOT, python3 with numpy, scipy, matplotlib and pytest (requirements.txt), 
 | model/ | jolt.py (benches model and loop), model_bench.py, blocks.py (block measurements), loopmodel.py (the loop's equations), noise.py (noise budget), icp_table.py (the pump table's generator), loop_bench.py (the whole transistor loop from a preset), loop_start.py (the loop's start at every divide ratio), lock.py (lock figures), spice.py (runs the decks), plots |
 | rtl/ | jolt_ctrl.sv and its parts (sequencer, band search, drift tracking, lock and reference-loss detection, registers), icp_table.mem (pump code by band), jolt_ctrl.md (the logic's datasheet) |
 | tb/ | the logic bench: jolt_tb.sv around real-number models of the PFD, pump, filter, oscillator and divider; logic.py (bench logic and the model's cold-start and drift runs); misses (failing scenarios kept in) |
-| layout/ | div_head.py and replica.py: one klayout.db script a drawn cell, writing build/gds/CELL.gds |
+| layout/ | div_head.py and replica.py: one klayout.db script a drawn cell, writing build/gds/CELL.gds; implants.py: nsdm and psdm enclosure of diffusion and tap, which the sign-off's DRC decks do not judge |
 | signoff/ | jolt.toml (cells, benches, the project's own rows), div_head.toml and replica.toml (the drawn cells' DRC, LVS and rows), the locked limits (*.limits.toml, exact copies), pending (open items); crossings*.toml (the crossing corners beside each configuration, for `make crossings` only) |
 | doc/ | datasheet.md, design_review.rst (each finding, the test of its fix and its state), failures.md (design failures met), attempts/ (records of the open rows' attempts), flow.md, crossings.md (and crossings.py, its table's generator), plots/, results.py (this README's table) |
 | tests/ | pytest tests of the measurement code, cases/ (their inputs), misses (failing cases kept in) |
@@ -213,7 +214,8 @@ This release is the whole loop on transistors with junction areas on every MOS, 
 (SystemVerilog, with its bench around real-number block models) placed and routed on sky130hd by
 OpenROAD's flow (timing at the slow and fast corners, Magic's DRC and Netgen's LVS clean), and the
 loop model with its noise budget, with the divider head (2/3 cells 1 and 2) and the replica ring
-drawn by a klayout.db script each (layout/), DRC clean in KLayout's deck and Magic's, LVS matched,
+drawn by a klayout.db script each (layout/), DRC clean in KLayout's deck and Magic's and in the
+implant enclosure rules that neither deck carries (layout/implants.py), LVS matched,
 and simulated from their extracted capacitance in every bench that holds them. Every block bench
 is a plain ngspice deck (benches/*.cir), with a post script where the analysis needs numpy. The
 loop bench starts the transistor loop from a preset (the band the search picks from the measured

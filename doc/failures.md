@@ -200,6 +200,12 @@ may supersede it. A commit named here that is not on main's history was folded i
   the NAND merged into A's stage 1 (xa from qbb and NOT p), qba's pull-down and B's stage-1
   pull-up widened: N = 17 and 19 count at 1.79 GHz at tt; still not at 1.96 GHz, the 1.2 x clamp
   frequency of the oscillator's latest code 0 (open).
+- Drawn head: the substrate tap ran to both ends of its psdm strip, no enclosure there against
+  0.125 um (the kit's periphery rules psd.5a and 5b, for diffusion and tap), which neither the
+  kit's KLayout deck nor Magic's rules in the sign-off's DRC report. Fix: the tap
+  ends 0.125 um inside the strip (layout/div_head.py); the extracted netlist is the same to the
+  byte. The implant rules are checked on both drawn cells by layout/implants.py
+  (tests/test_layout_implants.py, with the flush tap as a planted case).
 
 ## 5 Control logic
 
