@@ -807,41 +807,35 @@ its source (model/noise.py, LABELS; the bench prints each line with its label):
 | reference buffer | ref_clk's shift for charge kicks on the Schmitt node sx and on ref_clk over the source's 500 ps edge, and .noise of the current into each, held at the edge's points: each edge's white variance and the flicker's slow part | 0.14 |
 | divider | fb's delay slope against the cells' rail (head, tail and level shifter on vdiv +-20 mV at the lock frequency), sampled once a reference cycle, times vdiv's noise: the regulator's .noise at the measured vrep and cells' load, plus vrep's own .noise through the regulator's gain (the replica's feed and bias, its ring as its measured 28 kOhm on vr) |
 
-| source | plan (ps rms) | after, f2e49b6 (ps rms) | bench model, tt, cb2711a (ps rms) | bench model, tt, 38da4aa (ps rms) | bench model, tt, 8c738f1 (ps rms) |
-|---|---|---|---|---|---|
-| VCO | 4.8 | 7.70 | 8.56 | 9.02 | 5.10 |
-| VCO phase noise at 1 MHz (dBc/Hz) | -95 at most | -90.3 (not met) | -91.7 (not met) | -91.7 (not met) | -94.5 (not met) |
-| filter resistor | 1.0 | 0.79 | 0.76 | 0.76 | 0.60 |
-| charge pump | 1.5 | 1.12 | 1.07 (overlap only) | 1.39 (overlap and the loop's offset) | 0.65 (at the gain at lock) |
-| reference crystal | 1.0 with refbuf | 0.23 (assumed crystal) | 0.23 (assumed crystal) | 0.23 (assumed) |
-| reference buffer | (above) | - | - | 0.12 |
-| divider and regulator | 1.0 | 0.02 | 0.02 (plan delay, noiseless vrep) | 0.25 | 0.28 |
-| total (root sum of squares) | 5.4 | 7.82 (limit 12: met) | 8.67 (limit 12: met) | 9.16 (limit 12: met) | 5.19 (limit 12: met) |
-| supply-induced, 20 mV at 10 MHz (ps pp) | 20 (stretch limit) | 129 tt, 159 ss_cold (not met) | 139.7 tt; 117 to 171 over five corners at 33786a4 (not met) | 138.1 tt (not met) | 127.3 tt (not met) |
+| source | plan (ps rms) | bench model, tt, 38da4aa (ps rms) | bench model, tt, 8c738f1 and bd9910a (ps rms) |
+|---|---|---|---|
+| VCO | 4.8 | 9.02 | 5.10 |
+| VCO phase noise at 1 MHz (dBc/Hz) | -95 at most | -91.7 (not met) | -94.5 (not met) |
+| filter resistor | 1.0 | 0.76 | 0.60 |
+| charge pump | 1.5 | 1.39 (overlap and the loop's offset) | 0.65 (at the gain at lock) |
+| reference crystal | 1.0 with refbuf | 0.23 (assumed) | 0.28 (assumed) |
+| reference buffer | (above) | 0.12 | 0.14 |
+| divider and regulator | 1.0 | 0.25 | 0.28 |
+| total (root sum of squares) | 5.4 | 9.16 (limit 12: met) | 5.19 (limit 12: met) |
+| supply-induced, 20 mV at 10 MHz (ps pp) | 20 (stretch limit) | 138.1 tt (not met) | 127.3 tt (not met) |
 
-The last column is the clean-clone sign-off run at 8c738f1 (the same to the digits shown at
-c19d184): the loop at the pump's gain at lock
-(section 6), so a wider bandwidth takes more of the oscillator's noise out. Design runs of
-model/noise.py outside the sign-off (model), at tt, band 7, vctrl 0.756 V, 1.0 GHz;
-the supply line also at ss_cold. The last two columns are bench model's own runs at tt (band 14,
-vctrl 0.501 V, 0.800 GHz, the corner's lowest bandwidth; plot doc/plots/noise_tt.png), a
-different band and vctrl from the columns before them, so they are not a like-for-like comparison with those. Before the feed filter (a design whose commit was folded out of main's history: 33.76 ps
-of oscillator jitter) the line was the bias block's current noise copied into the ring's supply
-node about 130 times. After: the feed filter
-of f2e49b6 on the fixed copy's gate (1 MOhm, 20 pF; section 2.2) and the tuning NMOS mirror at
-L = 1. The oscillator's line is still the largest: -90.3 dBc/Hz at 1 MHz against the plan's -95,
-most of it from the tuning mirror in weak inversion. The supply line stays over its stretch
-limit: the copies into the ring's supply node cannot be cascoded in 0.26 V of headroom, and a
-regulated ring supply is open. Causes and fixes: doc/failures.md (section 6 and the oscillator
-feed filter).
+The last column is the clean-clone sign-off runs at 8c738f1 and bd9910a (the same to the digits
+shown; at c19d184 too): the loop at the pump's gain at lock (section 6), so a wider bandwidth
+takes more of the oscillator's noise out. Both columns are bench model's own runs at tt (band 14,
+vctrl 0.501 V, 0.800 GHz, the corner's lowest bandwidth; plot doc/plots/noise_tt.png). The
+oscillator's supply feed runs through a filter on the fixed copy's gate (1 MOhm, 20 pF; section
+2.2) and a tuning NMOS mirror at L = 1. The oscillator's line is still the largest: -94.5 dBc/Hz
+at 1 MHz against the plan's -95, most of it from the tuning mirror (xmnm 3.15 and xmnd 3.11 ps
+at bd9910a) in weak inversion. The supply line stays over its stretch limit: the copies into the
+ring's supply node cannot be cascoded in 0.26 V of headroom, and a regulated ring supply is
+open. Causes and fixes: doc/failures.md (section 6 and the oscillator feed filter).
 
 At 38da4aa (bench model, tt) the pieces behind the lines: pump both on 246 ps a cycle and DN
 alone 91.6 ps; the reference buffer 231 fs rms a edge (white), its kicks spanning 92 to 682 ps of
 the source's edge; the divider's fb delay 334.8 ps on 1.125 V with a slope of -886 ps/V (its
 delay goes as vdiv to the power -3.0, not the plan's -1.2), the cells' load 33.4 uA at 0.8 GHz,
 vrep 1.119 V; vdiv's noise at 1 MHz 164 nV/rtHz, 152 of it from vrep (the plan's line held vrep
-quiet). The oscillator and pump lines grew from cb2711a also through C2 fitted on vctrl (0.97 dB
-of peaking against 0.89). Tests: tests/test_noise.py (test_budget_pump_at_the_loop_offset,
+quiet). Tests: tests/test_noise.py (test_budget_pump_at_the_loop_offset,
 test_budget_reference_buffer_line, test_no_plan_constants_left, test_kick_edge_shifts_known_answer,
 test_edge_timing_known_answer, test_budget_lines).
 

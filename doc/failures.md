@@ -3,8 +3,9 @@
 One note for each failure met while designing: what failed, its cause and its fix, with the
 bench and corner where it was seen. Notes stand by block along the signal path, then the
 benches; each keeps its words as written when it was met, so a later note on the same block
-may supersede it. A commit named here that is not on main's history was folded into commits
-48685e2 to 0550449 with the rest of that work.
+may supersede it. A run on "a commit not on main's history" (or "a folded commit") was made on
+a tree that main does not hold (most of it folded into commits 48685e2 to 0550449): its figures
+are records of that tree and cannot be re-run.
 
 ## 1 Bias and window comparators
 
@@ -144,15 +145,15 @@ may supersede it. A commit named here that is not on main's history was folded i
 ### 3.1 With junction areas
 
 - Code 0 too slow at ss_cold once the junctions were simulated: 0.992 GHz at vmid (vco bench,
-  ss_cold, vco.spice of 3010e1c) against 1.05; 1.356 GHz at tt. Cause: drain junctions on the ring
-  nodes, much of it from the off band switches, whose drains sit in series with their MIMs. Fix
-  (91f4e0a): band switches in two fingers (half the drain junction on the node), fixed MIM 6.9 to
-  6.3 um; 1.092 GHz at ss_cold, 1.478 GHz at tt.
+  ss_cold, vco.spice of a commit not on main's history) against 1.05; 1.356 GHz at tt. Cause: drain
+  junctions on the ring nodes, much of it from the off band switches, whose drains sit in series
+  with their MIMs. Fix (a commit not on main's history): band switches in two fingers (half the
+  drain junction on the node), fixed MIM 6.9 to 6.3 um; 1.092 GHz at ss_cold, 1.478 GHz at tt.
 - The vco bench read local Kvco before the ring settled: each level was timed 3 ns after its step
-  while vr settles with a time constant near 3 ns, so the first level of each triplet lagged and
-  the spread read 13.9% at ss_cold (vco bench, 91f4e0a) where settled decks of the same band give
-  19%. Fix: 12 ns after start-up or a step of 75 mV or more, 6 ns after a 25 mV step (12/6 and
-  24/12 ns agree within 0.5 MHz).
+  while vr settles with a time constant near 3 ns, so the first level of each triplet lagged and the
+  spread read 13.9% at ss_cold (vco bench, a commit not on main's history) where settled decks of
+  the same band give 19%. Fix: 12 ns after start-up or a step of 75 mV or more, 6 ns after a 25 mV
+  step (12/6 and 24/12 ns agree within 0.5 MHz).
 - Settled, Kvco sagged at the ends: at vhi at ss_cold (19%, band 1) and at vlo at ff_hot (13 to
   14%, bands 14 and 24). Cause: the x10 tuning copy at L = 0.25, whose current followed vr, plus a
   tuner too small for ss_cold's headroom at vhi. Fix: copy mirror at L = 0.5 (W doubled), tuner
@@ -242,16 +243,16 @@ may supersede it. A commit named here that is not on main's history was folded i
 
 ## 6 Noise budget
 
-- Oscillator feed noise (model/noise.py at tt, band 5, vctrl 0.80 V, 1.0 GHz, tree of 8740de9
-  before the re-centred oscillator): L(1 MHz) -76.7 dBc/Hz against the -95 budget, 35 ps of output
-  jitter from the oscillator alone. The ring's own devices give -102.9 dBc/Hz (1.7 ps); the rest is
-  current noise into vr: the fixed current is the bias block's 10 uA master copied x5 (ivco) and
-  x26 (XMPO), so the master's white noise (XMNO, XMPD, XMPO, XOvco of bias) reaches vr 130 times
-  larger, 5.3e-10 A/rtHz at 1 MHz, at 0.39 GHz/mA. Tried outside the tree: 100 kOhm and 10 pF on
-  XMPO's gate gave 13 ps (the filter resistor itself and the tuning NMOS mirror XMND/XMNM, x10
-  through XMPTO, then lead with 5 to 6 ps each). Fix to make in the oscillator: a quiet fixed
-  current (source degeneration of the x26 mirror with its gate filtered by a large MIM to vdd) and
-  a tuning mirror in strong inversion with a lower copy ratio.
+- Oscillator feed noise (model/noise.py at tt, band 5, vctrl 0.80 V, 1.0 GHz, tree of a commit not
+  on main's history, before the re-centred oscillator): L(1 MHz) -76.7 dBc/Hz against the -95
+  budget, 35 ps of output jitter from the oscillator alone. The ring's own devices give -102.9
+  dBc/Hz (1.7 ps); the rest is current noise into vr: the fixed current is the bias block's 10 uA
+  master copied x5 (ivco) and x26 (XMPO), so the master's white noise (XMNO, XMPD, XMPO, XOvco of
+  bias) reaches vr 130 times larger, 5.3e-10 A/rtHz at 1 MHz, at 0.39 GHz/mA. Tried outside the
+  tree: 100 kOhm and 10 pF on XMPO's gate gave 13 ps (the filter resistor itself and the tuning NMOS
+  mirror XMND/XMNM, x10 through XMPTO, then lead with 5 to 6 ps each). Fix to make in the
+  oscillator: a quiet fixed current (source degeneration of the x26 mirror with its gate filtered by
+  a large MIM to vdd) and a tuning mirror in strong inversion with a lower copy ratio.
 - Oscillator supply sensitivity (same run, 20 mV at 10 MHz on vdd, vctrl riding through the
   filter): 325 MHz/V at tt and 424 MHz/V at ss_cold (band 0), so 223 and 294 ps pp at the output
   against the 20 ps stretch row (budget 30 MHz/V). Cause: the x26 mirror into vr is a single
@@ -439,7 +440,7 @@ may supersede it. A commit named here that is not on main's history was folded i
 
 - Bench divider's dropout (row r7_dropout; CI at 2ffe894: 241.5 mV at ss_cold against 200): the
   dropout deck loaded the regulator with all that the divider draws from VDD at 1.2 x the clamp
-  frequency. Since cell 1's flip-flops moved to vdd (61bf6cb) that includes their current, which
+  frequency. Since cell 1's flip-flops moved to vdd that includes their current, which
   never passes the regulator; with the drawn head it grew (200 uA at ss_cold against 65 uA through
   the pass device). Fix: the counting decks measure the pass device's current, and the dropout is
   taken at the highest of it (printed as rail_load_ua): ss_cold 31.2 mV at 65.1 uA, headroom
@@ -492,26 +493,27 @@ may supersede it. A commit named here that is not on main's history was folded i
   0.76624) and fell to ngspice's transient operating point; the earlier deck had converged only
   by source stepping. Fix: the DC start alone takes `.options rshunt=1e12` (1 pA a volt, a 1 ms
   time constant on 1 fF); both presets then converge by source stepping in 30 s for 10 ns.
-- Sign-off run of CI at a folded commit (loop bench at 1.8 us): SIGNOFF FAIL after 101 minutes; the run
-  measured no loop figure at any corner (the part of CI's output on record lists the figures of
-  the run; the failing rows themselves were not in that part). Likely cause: each loop corner
-  needed 24 to 27 core-minutes of transient plus its preset on a machine running sixteen ngspice,
-  about the bench's 60-minute limit; the clean-clone run at a folded commit had also shown drift_steps 0
-  at ff_cold and bandwidth 3.45 MHz at ss_cold with the pump table of f8ed41f. Fix: the loop back
-  at 1.6 us with the table of a folded commit (spread 21 to 34 ps), the
-  short benches' ngspice at nice 10 below the loop's, and the short benches cut 1.4 to 4 times;
-  the clean-clone run at a folded commit ended SIGNOFF OPEN in 66.4 minutes.
+- Sign-off run of CI at a folded commit (loop bench at 1.8 us): SIGNOFF FAIL after 101 minutes; the
+  run measured no loop figure at any corner (the part of CI's output on record lists the figures of
+  the run; the failing rows themselves were not in that part). Likely cause: each loop corner needed
+  24 to 27 core-minutes of transient plus its preset on a machine running sixteen ngspice, about the
+  bench's 60-minute limit; the clean-clone run at a folded commit had also shown drift_steps 0 at
+  ff_cold and bandwidth 3.45 MHz at ss_cold with the pump table of a commit not on main's history.
+  Fix: the loop back at 1.6 us with the table of a folded commit (spread 21 to 34 ps), the short
+  benches' ngspice at nice 10 below the loop's, and the short benches cut 1.4 to 4 times; the
+  clean-clone run at a folded commit ended SIGNOFF OPEN in 66.4 minutes.
 - Logic bench, a folded commit: scenario registers failed (ICP after reset a9, expected 99): the
   check held the old table's code for band 16 as a constant. Fix: the bench reads
   rtl/icp_table.mem itself ($readmemh, apart from the logic) and expects its band-16 code.
 - Model bench, a folded commit: the start-up deck gained a .save line naming the same nodes as its
   wrdata line, so the model's edit of that deck (adding the pass gate) matched twice and its own
-  guard would have stopped the bench. Fix (05e3f62): the guard checks the .save and wrdata lines
-  themselves; the model's runs at a folded commit and another folded commit use it.
-- Sign-off run with up to four ngspice a bench (d305245, clean clone): the vco bench took its five
-  corners' slots 1.4 minutes longer, the last two loop corners started later, and the spec phase
-  took 62.5 minutes against 50.8 for the run at a folded commit (two ngspice a bench), with the same
-  verdict on every row. Back to two.
+  guard would have stopped the bench. Fix (a commit not on main's history): the guard checks the
+  .save and wrdata lines themselves; the model's runs at a folded commit and another folded commit
+  use it.
+- Sign-off run with up to four ngspice a bench (a commit not on main's history, clean clone): the
+  vco bench took its five corners' slots 1.4 minutes longer, the last two loop corners started
+  later, and the spec phase took 62.5 minutes against 50.8 for the run at a folded commit (two
+  ngspice a bench), with the same verdict on every row. Back to two.
 - Divider bench, commit 2d38b62: the counting decks and the 1 GHz deck started the rail from the
   regulator's rest point at a guessed load of 70 uA a GHz, about twice what the four cells draw
   (34.5 uA at 1 GHz, tt). vdiv started 20 to 40 mV high and was still falling when counting

@@ -1,7 +1,7 @@
 # jitter_vco_feed: the oscillator's feed noise
 
 Noise budget at tt (model/noise.py outside the sign-off, band 7, vctrl 0.756 V, 1.0 GHz; "before"
-is the oscillator of commit ad8a0be, "after" the change of this record).
+is the oscillator of a commit not on main's history, "after" the change of this record).
 
 | step | what | jitter, tt (ps rms) | L(1 MHz) (dBc/Hz) | outcome |
 |---|---|---|---|---|
@@ -30,13 +30,14 @@ Start-up (transient of bias and oscillator from en at 20 ns, band 7, vctrl 0.756
 sign-off): bypass off at 0.70 us (ff_hot), 0.85 us (tt), 1.02 us (ss_cold); the ring within 0.04%
 of its settled frequency from 0.7 us at tt and ff_hot and from 0.9 us at ss_cold.
 
-Oscillator rows after the change (bench vco, tree at eade91d with this change): tt cover_low 0.402 GHz,
-cover_high 1.666 GHz, band_overlap 74.8%, r1_kvco_flat 3.98%, r4_vmid_low 0.460 GHz, r4_vmid_high
-1.493 GHz; ss_cold 0.262, 1.268 GHz, 75.5%, 6.77%, 0.303, 1.104 GHz; ff_hot (same change on a copy
-of the tree at 79a6522) 0.616, 2.123 GHz, 72.5%, 11.29%, 0.684, 1.952 GHz.
+Oscillator rows after the change (bench vco, tree at a commit not on main's history with this
+change): tt cover_low 0.402 GHz, cover_high 1.666 GHz, band_overlap 74.8%, r1_kvco_flat 3.98%,
+r4_vmid_low 0.460 GHz, r4_vmid_high 1.493 GHz; ss_cold 0.262, 1.268 GHz, 75.5%, 6.77%, 0.303, 1.104
+GHz; ff_hot (same change on a copy of the tree at a commit not on main's history) 0.616, 2.123 GHz,
+72.5%, 11.29%, 0.684, 1.952 GHz.
 
-Noise budget on the tree at eade91d with this change (model/noise.py outside the sign-off, tt,
-band 7, vctrl 0.756 V): 7.82 ps rms (oscillator 7.70, filter R 0.79, pump 1.12), L(1 MHz)
--90.3 dBc/Hz.
+Noise budget on the tree at a commit not on main's history with this change (model/noise.py outside
+the sign-off, tt, band 7, vctrl 0.756 V): 7.82 ps rms (oscillator 7.70, filter R 0.79, pump 1.12),
+L(1 MHz) -90.3 dBc/Hz.
 
 Start-up bench at ss_cold on the same tree: c1_startup 0.558 us (at most 1; its cells hold no oscillator).

@@ -8,7 +8,7 @@ samples it conducts at 0.40 V and reverses UP there (the figure reads 200%).
 
 | attempt | pump mirrors | samples over 5% | at 0.75 and 1.10 V alone | run |
 |---|---|---|---|---|
-| 1 | units PMOS w=6 l=2, NMOS w=4 l=2 | 21 of 30 (2.48 to 200%; 8 reversed at 0.40 V) | 1.44 to 6.72% (mean 3.90, sigma 1.70), 10 over 5% | pump_match, tt, 70ffd0c |
+| 1 | units PMOS w=6 l=2, NMOS w=4 l=2 | 21 of 30 (2.48 to 200%; 8 reversed at 0.40 V) | 1.44 to 6.72% (mean 3.90, sigma 1.70), 10 over 5% | pump_match, tt, a commit not on main's history |
 | 2 | units at l=4 (twice the area, more overdrive), with every current that copies them | 13 of 30 (1.52 to 200%; 9 reversed), all 13 at 0.40 V | 0.75 to 3.52% (mean 1.93, sigma 0.88), none over 5% | pump_match, tt, 7f911b1 |
 | 3 | units at l=6 | 12 of 30 (1.23 to 200%; 9 reversed), all at 0.40 V | 0.51 to 2.39% (mean 1.32, sigma 0.59), none over 5% | pump_match, tt, 7ccea87 |
 

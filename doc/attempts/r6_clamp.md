@@ -11,7 +11,7 @@ leak there costs pump_mismatch (5% at every code). Each step below is told in do
 | 1 | Miller-compensated amplifier onto a PMOS pair | dips to 0.14-0.19, settles 0.382-0.393 | 20-30 ns below | output slews 0.7 V first |
 | 2 | current-mode (amplifier into a PMOS diode mirrored 16 to 64 times) | 0.27-0.53 (rings at 50 MHz, tt) | - | diode gate the slowest pole; removed |
 | 3 | three resistor-loaded stages steering a standing current | settles 0.352 (tt), 0.363 (ss_cold) | about 3 ns | onset off at 0.40 V (ff_hot) cannot reach 75 uA by 0.38 V (ss_hot) |
-| 4 | fast stages alone (81de8f6) | settles 0.332 (ff_hot) | - | 6 uA at 0.40 V at ff_hot: pump_mismatch 27.8% |
+| 4 | fast stages alone | settles 0.332 (ff_hot) | - | 6 uA at 0.40 V at ff_hot: pump_mismatch 27.8% |
 | 5 | slow path (step 1's amplifier, onset 1.4 x under vfast) for the level, fast stages (onset 30 mV under vfast) to catch the dip | dips to 0.287-0.322, settles 0.374-0.387 | 3.7-10.1 ns | kept: pump_mismatch 4.84% worst (ff_hot); level and response open |
 
 Analysis (step 3's runs): each stage's gain goes as It R / (2 n kT/q), so the stages are twice as

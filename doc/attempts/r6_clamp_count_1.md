@@ -2,7 +2,7 @@
 
 Row r6_clamp_count: the divider counts N = 17, 19 and 20 at 1.2 times the oscillator on code 0 at
 vctrl 0.38 V, at every corner. Before: missed at tt, ss_cold, ff_cold and ff_hot (bench divider at
-78b936b: fmax 1.8 to 2.4 GHz against 1.52 to 2.55 GHz needed).
+a commit not on main's history: fmax 1.8 to 2.4 GHz against 1.52 to 2.55 GHz needed).
 
 ## Cause
 
@@ -27,7 +27,7 @@ The divider's port list is unchanged; div_head gains a vdd port.
 Tracking: out's edge is cell 1's flip-flop B at 1.8 V (about 60 ps, untracked) and the vdiv
 inverter (tracked); the delay is defined as before, clock 50% to out at 50% of vdiv.
 
-## Figures (bench divider, working tree over c8506ed)
+## Figures (bench divider, working tree over a commit not on main's history)
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
